@@ -1,0 +1,2 @@
+bands = {}
+sites = 1

@@ -1,0 +1,1 @@
+bands = {"footer": ["XN1"]}

@@ -1,0 +1,3 @@
+bands = {}
+sites = 3
+ties = ["substrate", "well"]

@@ -1,0 +1,285 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from knot import placer, router, template
+from knot.primitives import (CONTACT, POLY_PAD, Shapes, contact_rows, device, substrate_tie,
+                             well_tie)
+from knot.tech import RULES, snap
+
+RAILS = {"VSS": "bottom", "VDD": "top"}
+GATED_GROUND = "VGND"
+
+
+@dataclass
+class Cell:
+    name: str
+    width: float
+    ports: list
+    directions: dict
+    shapes: Shapes
+
+
+def port_directions(schematic):
+    gates, diffusion = set(), set()
+    for instance in schematic.instances.values():
+        gates.add(instance.gate)
+        diffusion.update((instance.drain, instance.source))
+    directions = {}
+    for port in schematic.ports:
+        if port in RAILS:
+            directions[port] = "INOUT"
+        elif port == GATED_GROUND:
+            directions[port] = "INOUT"
+        elif port in diffusion:
+            directions[port] = "OUTPUT"
+        elif port in gates:
+            directions[port] = "INPUT"
+        else:
+            raise ValueError(f"{schematic.name}: port {port} connects to no device")
+    return directions
+
+
+def draw_frame(shapes, width, tie_hole=None):
+    """Rails, prBoundary and the full-width NWell, pSD and ThickGateOx strips."""
+    shapes.add("prBoundary", 0, 0, width, template.HEIGHT)
+    half = template.RAIL_WIDTH / 2
+    shapes.add("Metal1", 0, -half, width, half, "VSS")
+    shapes.add("Metal1", 0, template.HEIGHT - half, width, template.HEIGHT + half, "VDD")
+    shapes.add("NWell", 0, template.NWELL_BOTTOM, width, template.HEIGHT)
+    shapes.add("ThickGateOx", 0, template.THICK_OXIDE_STRIP[0], width, template.THICK_OXIDE_STRIP[1])
+    if tie_hole is None:
+        shapes.add("pSD", 0, template.PSD_BOTTOM, width, template.HEIGHT)
+        return
+    x0, y0, x1, y1 = tie_hole
+    shapes.add("pSD", 0, template.PSD_BOTTOM, width, y0)
+    shapes.add("pSD", 0, y1, width, template.HEIGHT)
+    shapes.add("pSD", 0, y0, x0, y1)
+    shapes.add("pSD", x1, y0, width, y1)
+
+
+def clip_implants(shapes, width):
+    kept = []
+    for layer, box, net in shapes.rects:
+        if layer in ("NWell", "pSD", "ThickGateOx"):
+            box = (max(box[0], 0.0), box[1], min(box[2], width), box[3])
+        kept.append((layer, box, net))
+    shapes.rects = kept
+
+
+def column_index(x):
+    return int(round((x - template.COLUMN_OFFSET) / template.COLUMN_PITCH))
+
+
+def rail_strip(shapes, x, net, side):
+    half = RULES["M1.a"] / 2
+    if side == "bottom":
+        shapes.add("Metal1", x - half, 0, x + half, 0.6, net)
+    else:
+        shapes.add("Metal1", x - half, template.HEIGHT - 0.6, x + half, template.HEIGHT, net)
+
+
+def build_logic(schematic, recipe):
+    bands, count = placer.place(schematic, recipe)
+    used = [band for band in template.BAND_ORDER if band in bands]
+    if len(used) > 2:
+        raise router.RoutingError(f"{schematic.name}: routing across more than two bands is not built")
+    width = snap(count * template.SITE_WIDTH)
+    shapes = Shapes()
+    draw_frame(shapes, width)
+
+    column_x = [template.contact_x(i, count) for i in range(count)]
+    terminals, pad_y, gate_edge = [], {}, {}
+    lower, upper = used[0], used[-1]
+    bottom_pads, top_pads, bottom_edges, top_edges = [], [], [], []
+    for band in used:
+        slots, devices = bands[band]
+        side = "bottom" if band == lower and len(used) == 2 else "top"
+        if len(used) == 1:
+            side = "bottom"
+        for column in placer.columns_for(band, devices, count):
+            device(column, shapes)
+            top = snap(column.bottom + column.w)
+            for x, net, contacted in column.diffusion:
+                if not contacted:
+                    continue
+                index = column_index(x)
+                rows = contact_rows(column.bottom, top)
+                if net in RAILS:
+                    if RAILS[net] == "bottom" and side != "bottom" or RAILS[net] == "top" and side != "top":
+                        raise ValueError(f"{schematic.name}: {net} diffusion in band {band} faces the wrong rail")
+                    rail_strip(shapes, x, net, RAILS[net])
+                    continue
+                y = rows[-1] if side == "bottom" else rows[0]
+                pad_y[(side, index)] = y
+                (bottom_pads if side == "bottom" else top_pads).append(y)
+                terminals.append(router.Terminal(index, side, net, "diffusion"))
+            for x in column.gates:
+                index = column_index(x)
+                edge = top if side == "bottom" else column.bottom
+                gate_edge[(side, index)] = (edge, column.l)
+                (bottom_edges if side == "bottom" else top_edges).append(edge)
+                terminals.append(router.Terminal(index, side, column.gate_net, "gate"))
+
+    # the channel lies between the two bands' contacts and gate contacts
+    clearance = RULES["M1.b"] + router.TRUNK_END
+    gate_reach = RULES["Cnt.e"] + CONTACT / 2
+    half_trunk = RULES["V1.a"] / 2 + RULES["V1.c"]
+    low = max([y + clearance + half_trunk for y in bottom_pads] + [y + gate_reach for y in bottom_edges] + [0.0])
+    high = min([y - clearance - half_trunk for y in top_pads] + [y - gate_reach for y in top_edges]
+               + [template.HEIGHT - template.RAIL_WIDTH / 2 - RULES["M1.b"] - half_trunk])
+    fixed = {}
+    if any(t.net == GATED_GROUND for t in terminals):
+        if any(t.net == GATED_GROUND and (t.side != "bottom" or t.kind != "diffusion") for t in terminals):
+            raise ValueError(f"{schematic.name}: {GATED_GROUND} reaches only thin N sources in the lower band")
+        fixed[GATED_GROUND] = template.VGND_TRACK
+        low = max(low, template.VGND_TRACK[1] + RULES["M1.b"] + half_trunk)
+    tracks = list(reversed(template.trunk_tracks(low, high)))
+    channel = router.Channel(f"{schematic.name}:{lower}-{upper}", column_x, tracks, pad_y, gate_edge, fixed)
+
+    routed = [t for t in terminals if t.net not in fixed]
+    last_error = None
+    for separation in (1, 2):
+        trial = Shapes(list(shapes.rects), list(shapes.texts))
+        try:
+            segments = router.assign(channel.name, routed, column_x, len(tracks), separation)
+            router.draw(channel, segments, terminals, trial)
+            router.check_spacing(schematic.name, trial)
+        except router.RoutingError as error:
+            last_error = error
+            continue
+        clip_implants(trial, width)
+        return width, trial
+    raise last_error
+
+
+FOOTER_FINGER = (1.55, 1.80)
+
+
+def build_footer(schematic, recipe):
+    order = [name for name in recipe.bands["footer"] if name != "|"]
+    if len(order) != 1:
+        raise ValueError(f"{schematic.name}: a footer is one thick N device")
+    instance = schematic.instances[order[0]]
+    if (instance.drain, instance.gate, instance.source) != (GATED_GROUND, "SLEEP", "VSS"):
+        raise ValueError(f"{schematic.name}: the footer joins VGND to VSS under SLEEP")
+    finger = snap(instance.w / instance.fingers)
+    if not FOOTER_FINGER[0] - 1e-9 <= finger <= FOOTER_FINGER[1] + 1e-9:
+        raise ValueError(f"{schematic.name}: fingers of {finger} um lie outside {FOOTER_FINGER} um")
+
+    # tie, gap, the device, gap, tie
+    count = instance.fingers * 2 + 5
+    width = snap(count * template.SITE_WIDTH)
+    if width / 2 > RULES["LU.b"]:
+        raise ValueError(f"{schematic.name}: the middle of the footer lies beyond LU.b from its ties")
+    shapes = Shapes()
+    draw_frame(shapes, width)
+    band = template.BANDS["footer"]
+    bottom, top = band["bottom"], snap(band["bottom"] + finger)
+
+    gates, diffusion = [], []
+    for index in range(instance.fingers * 2 + 1):
+        column = index + 2
+        x = template.column_x(column, count)
+        if index % 2:
+            gates.append(x)
+        else:
+            net = "VSS" if index % 4 == 0 else GATED_GROUND
+            diffusion.append((x, net, True))
+    vgnd_low, vgnd_high = template.VGND_TRACK
+    source_top = vgnd_low - RULES["M1.b"] - RULES["M1.c1"] + RULES["Cnt.c"]
+    drain_low = template.RAIL_WIDTH / 2 + RULES["M1.b"] + RULES["M1.c1"] - RULES["Cnt.c"]
+    column = placer.Column(instance.name, instance.kind, "SLEEP", finger, instance.l, gates, diffusion, bottom,
+                           {"VSS": (bottom, source_top), GATED_GROUND: (drain_low, top)})
+    device(column, shapes)
+    for x, net, _ in diffusion:
+        if net == "VSS":
+            rail_strip(shapes, x, net, "bottom")
+    drains = [x for x, net, _ in diffusion if net == GATED_GROUND]
+    shapes.add("Metal1", drains[0] - POLY_PAD / 2, vgnd_low, drains[-1] + POLY_PAD / 2, vgnd_high, GATED_GROUND)
+
+    # gate bus in GatPoly across the finger tops, contacted at every finger
+    bus_low = top + RULES["Gat.c"]
+    bus_high = bus_low + POLY_PAD
+    left, right = gates[0] - instance.l / 2, gates[-1] + instance.l / 2
+    shapes.add("GatPoly", left, bus_low, right, bus_high, "SLEEP")
+    middle = (bus_low + bus_high) / 2
+    for x in gates:
+        shapes.add("Cont", x - CONTACT / 2, middle - CONTACT / 2, x + CONTACT / 2, middle + CONTACT / 2, "SLEEP")
+    end = CONTACT / 2 + RULES["M1.c1"]
+    shapes.add("Metal1", gates[0] - end, middle - 0.13, gates[-1] + end, middle + 0.13, "SLEEP")
+
+    # substrate ties at both ends, and ThickGateOx widened between them
+    for index in (0, count - 1):
+        substrate_tie(shapes, template.contact_x(index, count), bottom, 1.20)
+        rail_strip(shapes, template.contact_x(index, count), "VSS", "bottom")
+    shapes.add("ThickGateOx", template.column_x(1, count), 0, template.column_x(count - 2, count),
+               template.THICK_OXIDE_STRIP[0])
+    router.check_spacing(schematic.name, shapes)
+    clip_implants(shapes, width)
+    return width, shapes
+
+
+def build_ties(schematic, recipe):
+    count = max(recipe.sites, 1)
+    width = snap(count * template.SITE_WIDTH)
+    shapes = Shapes()
+    x = snap(width / 2)
+    hole = None
+    if "well" in recipe.ties:
+        band = template.BANDS["thin_p"]
+        grow = RULES["pSD.d1"]
+        hole = (x - 0.15 - grow, band["bottom"] - grow, x + 0.15 + grow, band["top"] + grow)
+    draw_frame(shapes, width, hole)
+    if "substrate" in recipe.ties:
+        band = template.BANDS["thin_n"]
+        substrate_tie(shapes, x, band["bottom"], band["top"])
+        rail_strip(shapes, x, "VSS", "bottom")
+    if "well" in recipe.ties:
+        band = template.BANDS["thin_p"]
+        well_tie(shapes, x, band["bottom"], band["top"])
+        rail_strip(shapes, x, "VDD", "top")
+    clip_implants(shapes, width)
+    return width, shapes
+
+
+def build(name, cells_dir="cells"):
+    cells_dir = Path(cells_dir)
+    schematic = placer.read_schematic(cells_dir / f"{name}.spice", name)
+    recipe = placer.read_recipe(cells_dir / f"{name}.py")
+    if "footer" in recipe.bands:
+        width, shapes = build_footer(schematic, recipe)
+    elif recipe.bands:
+        width, shapes = build_logic(schematic, recipe)
+    else:
+        if schematic.instances:
+            raise ValueError(f"{name}: the recipe places none of the schematic's devices")
+        width, shapes = build_ties(schematic, recipe)
+    label(shapes, schematic)
+    return Cell(name, width, schematic.ports, port_directions(schematic), shapes)
+
+
+def label(shapes, schematic):
+    """Pin shapes and text on every port, and text on every inner net with Metal1."""
+    metal = {}
+    for box, net in shapes.on("Metal1"):
+        if net is not None:
+            metal.setdefault(net, []).append(box)
+    nets = set(schematic.ports)
+    for instance in schematic.instances.values():
+        nets.update((instance.drain, instance.gate, instance.source))
+    for net in sorted(nets):
+        boxes = metal.get(net)
+        if not boxes:
+            if net in schematic.ports:
+                raise ValueError(f"{schematic.name}: port {net} has no Metal1")
+            continue
+        box = max(boxes, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        if net in schematic.ports:
+            for pin in boxes:
+                shapes.add("Metal1.pin", *pin, net)
+        if net in RAILS:
+            x = (box[0] + box[2]) / 2
+            shapes.text("Metal1.text", x, 0.0 if net == "VSS" else template.HEIGHT, net)
+        else:
+            shapes.text("Metal1.text", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, net)

@@ -1,0 +1,32 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO knot_fill_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN knot_fill_1 0 0 ;
+  SIZE 0.480 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE KnotSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+      RECT 0.000 7.340 0.480 7.780 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+      RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+END knot_fill_1
+
+END LIBRARY

@@ -1,0 +1,36 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO knot_tap_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN knot_tap_1 0 0 ;
+  SIZE 1.440 BY 7.560 ;
+  SYMMETRY X Y ;
+  SITE KnotSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+      RECT 0.000 7.340 1.440 7.780 ;
+      RECT 0.640 6.070 0.800 7.010 ;
+      RECT 0.640 6.960 0.800 7.560 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+      RECT 0.000 -0.220 1.440 0.220 ;
+      RECT 0.640 0.430 0.800 1.030 ;
+      RECT 0.640 0.000 0.800 0.600 ;
+    END
+  END VSS
+END knot_tap_1
+
+END LIBRARY

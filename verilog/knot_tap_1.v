@@ -1,0 +1,3 @@
+`timescale 1ns / 1ps
+module knot_tap_1 ();
+endmodule

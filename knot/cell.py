@@ -71,10 +71,10 @@ def column_index(x):
     return int(round((x - template.COLUMN_OFFSET) / template.COLUMN_PITCH))
 
 
-def rail_strip(shapes, x, net, side):
+def rail_strip(shapes, x, net, side, reach=0.6):
     half = RULES["M1.a"] / 2
     if side == "bottom":
-        shapes.add("Metal1", x - half, 0, x + half, 0.6, net)
+        shapes.add("Metal1", x - half, 0, x + half, reach, net)
     else:
         shapes.add("Metal1", x - half, template.HEIGHT - 0.6, x + half, template.HEIGHT, net)
 
@@ -153,7 +153,7 @@ def build_logic(schematic, recipe):
     raise last_error
 
 
-FOOTER_FINGER = (1.55, 1.80)
+FOOTER_FINGER = (1.15, 1.80)
 
 
 def build_footer(schematic, recipe):
@@ -194,7 +194,7 @@ def build_footer(schematic, recipe):
     device(column, shapes)
     for x, net, _ in diffusion:
         if net == "VSS":
-            rail_strip(shapes, x, net, "bottom")
+            rail_strip(shapes, x, net, "bottom", bottom + 0.3)
     drains = [x for x, net, _ in diffusion if net == GATED_GROUND]
     shapes.add("Metal1", drains[0] - POLY_PAD / 2, vgnd_low, drains[-1] + POLY_PAD / 2, vgnd_high, GATED_GROUND)
 
@@ -210,11 +210,12 @@ def build_footer(schematic, recipe):
     shapes.add("Metal1", gates[0] - end, middle - 0.13, gates[-1] + end, middle + 0.13, "SLEEP")
 
     # substrate ties at both ends, and ThickGateOx widened between them
-    for index in (0, count - 1):
-        substrate_tie(shapes, template.contact_x(index, count), bottom, 1.20)
-        rail_strip(shapes, template.contact_x(index, count), "VSS", "bottom")
-    shapes.add("ThickGateOx", template.column_x(1, count), 0, template.column_x(count - 2, count),
-               template.THICK_OXIDE_STRIP[0])
+    tie = template.BANDS["thin_n"]
+    for x in (template.FOOTER_TIE_X, width - template.FOOTER_TIE_X):
+        substrate_tie(shapes, x, tie["bottom"], 1.20)
+        rail_strip(shapes, x, "VSS", "bottom")
+    shapes.add("ThickGateOx", template.FOOTER_OXIDE_SIDE, template.FOOTER_OXIDE_BOTTOM,
+               width - template.FOOTER_OXIDE_SIDE, template.THICK_OXIDE_STRIP[0])
     router.check_spacing(schematic.name, shapes)
     clip_implants(shapes, width)
     return width, shapes

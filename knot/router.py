@@ -1,9 +1,13 @@
 from dataclasses import dataclass, field
 
 from knot.tech import RULES, snap
+from knot.template import COLUMN_OFFSET, EDGE_SHIFT
 
 TRUNK_END = RULES["V1.a"] / 2 + RULES["V1.c1"]
 TRUNK_MIN_LENGTH = 0.45
+
+# from a first or last column's contact to the cell's side edge
+COLUMN_HALF = COLUMN_OFFSET + EDGE_SHIFT
 
 
 class RoutingError(ValueError):
@@ -31,11 +35,19 @@ class Segment:
 
 
 def trunk_extent(segment, column_x):
+    """A trunk's x span; a short one grows to Metal1's least area, but never
+    nearer than half of M1.b to the cell's side edges."""
     x0 = column_x[segment.left] - TRUNK_END
     x1 = column_x[segment.right] + TRUNK_END
     if x1 - x0 < TRUNK_MIN_LENGTH:
         middle = (x0 + x1) / 2
         x0, x1 = middle - TRUNK_MIN_LENGTH / 2, middle + TRUNK_MIN_LENGTH / 2
+    lowest = column_x[0] - COLUMN_HALF + RULES["M1.b"] / 2
+    highest = column_x[-1] + COLUMN_HALF - RULES["M1.b"] / 2
+    if x0 < lowest:
+        x0, x1 = lowest, x1 + lowest - x0
+    if x1 > highest:
+        x0, x1 = x0 - (x1 - highest), highest
     return snap(x0), snap(x1)
 
 

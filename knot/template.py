@@ -26,7 +26,7 @@ BANDS = {
     "thin_p": {"bottom": 5.98, "top": 7.10, "align": "top", "kind": ("sg13_lv_pmos",)},
     # footer fingers take the thin N band, channel A and the thick N band, under
     # a ThickGateOx widened inside the footer
-    "footer": {"bottom": 0.36, "top": 2.16, "align": "bottom", "kind": ("sg13_hv_nmos",)},
+    "footer": {"bottom": 0.78, "top": 2.58, "align": "bottom", "kind": ("sg13_hv_nmos",)},
 }
 
 BAND_ORDER = ["thin_n", "thick_n", "thick_p", "thin_p"]
@@ -34,6 +34,12 @@ BAND_ORDER = ["thin_n", "thick_n", "thick_p", "thin_p"]
 # full-width strips at fixed heights
 THICK_OXIDE_STRIP = (1.60, 5.44)
 NWELL_BOTTOM = 3.68
+
+# The footer's widened ThickGateOx keeps half of TGO.e from the rails' edge and
+# from its side edges, so footers in any two placed rows never come closer.
+FOOTER_OXIDE_BOTTOM = 0.44
+FOOTER_OXIDE_SIDE = 0.76
+FOOTER_TIE_X = 0.335
 PSD_BOTTOM = 3.68
 
 # Metal1 trunks sit on y = 0.21 + 0.42 k, half a track off the block's Metal1 grid

@@ -14,7 +14,7 @@ MACRO knot_footer_w8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 1.550 2.160 5.650 2.420 ;
+      RECT 1.550 2.580 5.650 2.840 ;
     END
   END SLEEP
   PIN VGND
@@ -22,9 +22,9 @@ MACRO knot_footer_w8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 2.080 0.530 2.240 1.810 ;
-      RECT 4.000 0.530 4.160 1.810 ;
-      RECT 5.920 0.530 6.080 1.810 ;
+      RECT 2.080 0.940 2.240 2.220 ;
+      RECT 4.000 0.940 4.160 2.220 ;
+      RECT 5.920 0.940 6.080 2.220 ;
       RECT 2.010 1.630 6.150 1.930 ;
     END
   END VGND
@@ -44,16 +44,16 @@ MACRO knot_footer_w8
     PORT
       LAYER Metal1 ;
       RECT 0.000 -0.220 7.200 0.220 ;
-      RECT 1.120 0.445 1.280 1.385 ;
-      RECT 3.040 0.445 3.200 1.385 ;
-      RECT 4.960 0.445 5.120 1.385 ;
-      RECT 1.120 0.000 1.280 0.600 ;
-      RECT 3.040 0.000 3.200 0.600 ;
-      RECT 4.960 0.000 5.120 0.600 ;
-      RECT 0.175 0.480 0.335 1.080 ;
-      RECT 0.175 0.000 0.335 0.600 ;
-      RECT 6.865 0.480 7.025 1.080 ;
-      RECT 6.865 0.000 7.025 0.600 ;
+      RECT 1.120 0.825 1.280 1.425 ;
+      RECT 3.040 0.825 3.200 1.425 ;
+      RECT 4.960 0.825 5.120 1.425 ;
+      RECT 1.120 0.000 1.280 1.080 ;
+      RECT 3.040 0.000 3.200 1.080 ;
+      RECT 4.960 0.000 5.120 1.080 ;
+      RECT 0.255 0.480 0.415 1.080 ;
+      RECT 0.255 0.000 0.415 0.600 ;
+      RECT 6.785 0.480 6.945 1.080 ;
+      RECT 6.785 0.000 6.945 0.600 ;
     END
   END VSS
 END knot_footer_w8

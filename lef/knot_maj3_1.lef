@@ -40,7 +40,7 @@ MACRO knot_maj3_1
       LAYER Metal1 ;
       RECT 5.425 0.430 5.585 1.030 ;
       RECT 5.425 6.070 5.585 7.010 ;
-      RECT 5.280 5.565 5.730 5.775 ;
+      RECT 5.220 5.565 5.670 5.775 ;
       RECT 5.425 0.900 5.585 6.200 ;
     END
   END X

@@ -1,0 +1,2 @@
+bands = {
+    "thin_n": ["XN1", "XN4", "XN5",

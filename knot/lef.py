@@ -86,10 +86,11 @@ def cell_lef(cell):
         if port in USES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [rect(box) for box in boxes]
+        lines += [rect(box) for box in sorted(boxes)]
         lines += ["    END", f"  END {port}"]
 
-    inner = [box for net, boxes in metal1.items() if net not in cell.ports for box in boxes]
+    inner = sorted(box for net, boxes in metal1.items() if net not in cell.ports for box in boxes)
+    metal2 = sorted(metal2)
     if inner or metal2:
         lines.append("  OBS")
         if inner:

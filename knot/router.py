@@ -212,8 +212,8 @@ def draw(channel, segments, terminals, shapes):
         else:
             own = [channel.track_y[s.track] for s in segments
                    if s.net == net and s.left <= column <= s.right]
-        gate_sides = {t.side for t in members if t.kind == "gate"}
-        diffusion_sides = {t.side for t in members if t.kind == "diffusion"}
+        gate_sides = sorted({t.side for t in members if t.kind == "gate"})
+        diffusion_sides = sorted({t.side for t in members if t.kind == "diffusion"})
 
         # gates reach their tracks in GatPoly, with a contact on each track
         if gate_sides:

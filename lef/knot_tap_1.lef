@@ -27,8 +27,8 @@ MACRO knot_tap_1
     PORT
       LAYER Metal1 ;
       RECT 0.000 -0.220 1.440 0.220 ;
-      RECT 0.640 0.430 0.800 1.030 ;
       RECT 0.640 0.000 0.800 0.600 ;
+      RECT 0.640 0.430 0.800 1.030 ;
     END
   END VSS
 END knot_tap_1

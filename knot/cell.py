@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -94,9 +93,7 @@ def build_logic(schematic, recipe):
     bottom_pads, top_pads, bottom_edges, top_edges = [], [], [], []
     for band in used:
         slots, devices = bands[band]
-        side = "bottom" if band == lower and len(used) == 2 else "top"
-        if len(used) == 1:
-            side = "bottom"
+        side = "top" if band == upper and len(used) == 2 else "bottom"
         for column in placer.columns_for(band, devices, count):
             device(column, shapes)
             top = snap(column.bottom + column.w)

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := knot_maj3_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
+CELLS := knot_maj3_1 knot_rdff_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
 
 .PHONY: all gds lef check test signoff clean
 

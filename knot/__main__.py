@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from knot import gds, lef
+from knot import gds, lef, template
 from knot.cell import build
 
 
@@ -21,7 +21,7 @@ def main(argv=None):
         cell = build(name, args.cells_dir)
         gds.write(cell, out / "gds" / f"{name}.gds")
         (out / "lef" / f"{name}.lef").write_text(lef.cell_lef(cell))
-        print(f"{name}: {cell.width:.2f} x 7.56 um")
+        print(f"{name}: {cell.width:.2f} x {template.HEIGHT:.2f} um")
     return 0
 
 

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from knot import placer, router, template
+from knot.bands import route_cell
 from knot.primitives import (CONTACT, POLY_PAD, Shapes, contact_rows, device, substrate_tie,
                              well_tie)
 from knot.tech import RULES, snap
@@ -80,74 +81,12 @@ def rail_strip(shapes, x, net, side, reach=0.6):
 
 def build_logic(schematic, recipe):
     bands, count = placer.place(schematic, recipe)
-    used = [band for band in template.BAND_ORDER if band in bands]
-    if len(used) > 2:
-        raise router.RoutingError(f"{schematic.name}: routing across more than two bands is not built")
     width = snap(count * template.SITE_WIDTH)
     shapes = Shapes()
     draw_frame(shapes, width)
-
-    column_x = [template.contact_x(i, count) for i in range(count)]
-    terminals, pad_y, gate_edge = [], {}, {}
-    lower, upper = used[0], used[-1]
-    bottom_pads, top_pads, bottom_edges, top_edges = [], [], [], []
-    for band in used:
-        slots, devices = bands[band]
-        side = "top" if band == upper and len(used) == 2 else "bottom"
-        for column in placer.columns_for(band, devices, count):
-            device(column, shapes)
-            top = snap(column.bottom + column.w)
-            for x, net, contacted in column.diffusion:
-                if not contacted:
-                    continue
-                index = column_index(x)
-                rows = contact_rows(column.bottom, top)
-                if net in RAILS:
-                    if RAILS[net] == "bottom" and side != "bottom" or RAILS[net] == "top" and side != "top":
-                        raise ValueError(f"{schematic.name}: {net} diffusion in band {band} faces the wrong rail")
-                    rail_strip(shapes, x, net, RAILS[net])
-                    continue
-                y = rows[-1] if side == "bottom" else rows[0]
-                pad_y[(side, index)] = y
-                (bottom_pads if side == "bottom" else top_pads).append(y)
-                terminals.append(router.Terminal(index, side, net, "diffusion"))
-            for x in column.gates:
-                index = column_index(x)
-                edge = top if side == "bottom" else column.bottom
-                gate_edge[(side, index)] = (edge, column.l)
-                (bottom_edges if side == "bottom" else top_edges).append(edge)
-                terminals.append(router.Terminal(index, side, column.gate_net, "gate"))
-
-    # the channel lies between the two bands' contacts and gate contacts
-    clearance = RULES["M1.b"] + router.TRUNK_END
-    gate_reach = RULES["Cnt.e"] + CONTACT / 2
-    half_trunk = RULES["V1.a"] / 2 + RULES["V1.c"]
-    low = max([y + clearance + half_trunk for y in bottom_pads] + [y + gate_reach for y in bottom_edges] + [0.0])
-    high = min([y - clearance - half_trunk for y in top_pads] + [y - gate_reach for y in top_edges]
-               + [template.HEIGHT - template.RAIL_WIDTH / 2 - RULES["M1.b"] - half_trunk])
-    fixed = {}
-    if any(t.net == GATED_GROUND for t in terminals):
-        if any(t.net == GATED_GROUND and (t.side != "bottom" or t.kind != "diffusion") for t in terminals):
-            raise ValueError(f"{schematic.name}: {GATED_GROUND} reaches only thin N sources in the lower band")
-        fixed[GATED_GROUND] = template.VGND_TRACK
-        low = max(low, template.VGND_TRACK[1] + RULES["M1.b"] + half_trunk)
-    tracks = list(reversed(template.trunk_tracks(low, high)))
-    channel = router.Channel(f"{schematic.name}:{lower}-{upper}", column_x, tracks, pad_y, gate_edge, fixed)
-
-    routed = [t for t in terminals if t.net not in fixed]
-    last_error = None
-    for separation in (1, 2):
-        trial = Shapes(list(shapes.rects), list(shapes.texts))
-        try:
-            segments = router.assign(channel.name, routed, column_x, len(tracks), separation)
-            router.draw(channel, segments, terminals, trial)
-            router.check_spacing(schematic.name, trial)
-        except router.RoutingError as error:
-            last_error = error
-            continue
-        clip_implants(trial, width)
-        return width, trial
-    raise last_error
+    routed, _ = route_cell(schematic, bands, count, shapes, width)
+    clip_implants(routed, width)
+    return width, routed
 
 
 FOOTER_FINGER = (1.15, 1.80)

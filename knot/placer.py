@@ -5,7 +5,7 @@ from pathlib import Path
 
 from knot import template
 from knot.primitives import Column
-from knot.tech import device as device_entry, snap
+from knot.tech import RULES, device as device_entry, snap
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -145,16 +145,38 @@ def finger_nets(instance, flipped):
     return nets[::-1] if flipped else nets
 
 
+def gate_margin(length):
+    """Columns that a long gate takes on each side of its own, so that the
+    contacts beside it keep Cnt.f."""
+    reach = length / 2 + RULES["Cnt.f"] + RULES["Cnt.a"] / 2
+    margin = 0
+    while (1 + margin) * template.COLUMN_PITCH < reach - 1e-9:
+        margin += 1
+    return margin
+
+
+def series_column(before, before_x, instance, column):
+    """The first column at which a gate keeps its poly spacing from the gate
+    before it, across diffusion that the two share without a contact."""
+    thick = device_entry(before.kind)["thick"] and device_entry(instance.kind)["thick"]
+    space = RULES["Gat.b1"] if thick else RULES["Gat.b"]
+    while template.column_x(column, 0) - before_x < (before.l + instance.l) / 2 + space - 1e-9:
+        column += 1
+    return column
+
+
 def place_band(band, order, schematic):
     """Columns of one band, with gates and contacted diffusion on the column grid."""
     spec = template.BANDS[band]
     uses = net_uses(schematic)
-    groups, current = [], []
+    # each "|" leaves one empty column, and ends a run of shared diffusion
+    groups, current, gap = [], [], 0
     for item in order:
         if item == "|":
             if current:
-                groups.append(current)
-            current = []
+                groups.append((gap, current))
+                current, gap = [], 0
+            gap += 1
             continue
         if item not in schematic.instances:
             raise ValueError(f"recipe names {item}, which the schematic of {schematic.name} does not have")
@@ -163,12 +185,11 @@ def place_band(band, order, schematic):
             raise ValueError(f"{item} is {instance.kind}, which band {band} does not hold")
         current.append(instance)
     if current:
-        groups.append(current)
+        groups.append((gap, current))
 
     slots, devices, cursor = {}, [], 0
-    for group_index, group in enumerate(groups):
-        if group_index:
-            cursor += 1
+    for gap, group in groups:
+        cursor += gap
 
         # orient each device so that neighbours face each other with a common net
         flips = []
@@ -206,9 +227,15 @@ def place_band(band, order, schematic):
                     diffusion.append((template.column_x(cursor, 0), net, True, cursor))
                     cursor += 1
                 if finger < instance.fingers:
-                    slots[cursor] = Slot("gate", instance.gate)
+                    margin = gate_margin(instance.l)
+                    if finger == 0 and index > 0 and previous_x == "pending":
+                        cursor = series_column(devices[-1][0], devices[-1][1][-1], instance, cursor + margin)
+                    else:
+                        cursor += margin
+                    for spanned in range(cursor - margin, cursor + margin + 1):
+                        slots[spanned] = Slot("gate", instance.gate)
                     gates.append(template.column_x(cursor, 0))
-                    cursor += 1
+                    cursor += 1 + margin
             devices.append([instance, gates, diffusion])
             if diffusion[-1] is None:
                 previous_x = "pending"
@@ -259,6 +286,10 @@ def columns_for(band, devices, count):
             if index is not None:
                 x = template.contact_x(index, count)
             placed.append((x, net, contacted))
+        if spec["align"] == "bottom":
+            anchor = snap(spec["bottom"] + spec["row"])
+        else:
+            anchor = snap(spec["top"] - spec["row"])
         result.append(Column(instance.name, instance.kind, instance.gate,
-                             snap(instance.w / instance.fingers), instance.l, gates, placed, bottom))
+                             snap(instance.w / instance.fingers), instance.l, gates, placed, bottom, anchor=anchor))
     return result

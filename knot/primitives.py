@@ -1,6 +1,7 @@
+import math
 from dataclasses import dataclass, field
 
-from knot.tech import RULES, device as device_entry, snap
+from knot.tech import GRID, RULES, device as device_entry, snap
 
 CONTACT = RULES["Cnt.a"]
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]
@@ -10,6 +11,10 @@ VIA = RULES["V1.a"]
 GATE_END = RULES["Gat.c"]
 POLY_PAD = RULES["Cnt.a"] + 2 * RULES["Cnt.d"]
 STRIP = RULES["M1.a"]
+
+# A strip widened for Metal1's least area stays half of M1.b inside the cell
+# at the first and last columns, whose contacts sit 0.255 um from the edge.
+WIDE_STRIP = 0.33
 
 
 @dataclass
@@ -35,25 +40,44 @@ class Shapes:
         return [(box, net) for name, box, net in self.rects if name == layer]
 
 
-def contact_rows(low, high):
-    """Centres of the most contacts that fit between low and high, centred."""
+def contact_rows(low, high, anchor=None):
+    """Centres of the most contacts that fit between low and high: centred, or
+    on a pitch from anchor, so that devices of different widths that share a
+    diffusion column put their contacts on the same rows."""
     span = high - low - 2 * CONTACT_ENCLOSURE
     if span < CONTACT - 1e-9:
         raise ValueError(f"diffusion of {high - low:.3f} um has no room for a contact (Cnt.c)")
-    count = int((span - CONTACT) / CONTACT_PITCH + 1e-9) + 1
-    middle = (low + high) / 2
-    first = middle - (count - 1) * CONTACT_PITCH / 2
-    return [snap(first + i * CONTACT_PITCH) for i in range(count)]
+    if anchor is None:
+        count = int((span - CONTACT) / CONTACT_PITCH + 1e-9) + 1
+        middle = (low + high) / 2
+        first = middle - (count - 1) * CONTACT_PITCH / 2
+        return [snap(first + i * CONTACT_PITCH) for i in range(count)]
+    least = low + CONTACT_ENCLOSURE + CONTACT / 2 - 1e-9
+    most = high - CONTACT_ENCLOSURE - CONTACT / 2 + 1e-9
+    step = CONTACT_PITCH if anchor <= (low + high) / 2 else -CONTACT_PITCH
+    rows, y = [], anchor
+    while least <= y <= most:
+        rows.append(snap(y))
+        y += step
+    if not rows:
+        raise ValueError(f"diffusion from {low:.3f} to {high:.3f} um has no contact row at {anchor:.3f} um")
+    return sorted(rows)
 
 
 def contact_column(shapes, x, low, high, net, rows=None):
-    """Contacts on diffusion from low to high and the Metal1 strip over them."""
+    """Contacts on diffusion from low to high and the Metal1 strip over them.
+    A strip too short for Metal1's least area (M1.d) is drawn wider instead
+    of longer, so that it reaches no nearer to the channels."""
     centres = rows if rows is not None else contact_rows(low, high)
     for y in centres:
         shapes.add("Cont", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2, net)
     bottom = centres[0] - CONTACT / 2 - CONTACT_END
     top = centres[-1] + CONTACT / 2 + CONTACT_END
-    shapes.add("Metal1", x - STRIP / 2, bottom, x + STRIP / 2, top, net)
+    width = max(STRIP, min(WIDE_STRIP, math.ceil(RULES["M1.d"] / (top - bottom) / GRID / 2) * GRID * 2))
+    grow = max(0.0, RULES["M1.d"] / width - (top - bottom)) / 2
+    grow = math.ceil(grow / GRID - 1e-6) * GRID
+    bottom, top = bottom - grow, top + grow
+    shapes.add("Metal1", x - width / 2, bottom, x + width / 2, top, net)
     return centres, (bottom, top)
 
 
@@ -91,6 +115,7 @@ class Column:
     diffusion: list      # (x, net, contacted) left of, between and right of the gates
     bottom: float        # y of the diffusion's lower edge
     windows: dict = field(default_factory=dict)   # net -> (low, high) that its contacts keep within
+    anchor: float = None                          # y of a contact row that every device of the band shares
 
 
 def device(column, shapes=None):
@@ -120,7 +145,8 @@ def device(column, shapes=None):
     for x, net, contacted in column.diffusion:
         if contacted:
             low, high = column.windows.get(net, (bottom, top))
-            contact_column(shapes, x, max(bottom, low), min(top, high), net)
+            low, high = max(bottom, low), min(top, high)
+            contact_column(shapes, x, low, high, net, contact_rows(low, high, column.anchor))
 
     # implants, well and thick oxide that this kind needs
     left = min(ends[0], column.gates[0] - column.l / 2)

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+import gdstk
+
 from knot.tech import RULES, snap
 from knot.template import COLUMN_OFFSET, EDGE_SHIFT
 
@@ -11,7 +13,12 @@ COLUMN_HALF = COLUMN_OFFSET + EDGE_SHIFT
 
 
 class RoutingError(ValueError):
-    pass
+    """A net that cannot be routed; channel and nets name where, for a retry."""
+
+    def __init__(self, message, channel=None, nets=()):
+        super().__init__(message)
+        self.channel = channel
+        self.nets = tuple(nets)
 
 
 @dataclass(frozen=True)
@@ -19,7 +26,7 @@ class Terminal:
     column: int
     side: str          # "top" or "bottom"
     net: str
-    kind: str = "diffusion"   # or "gate"
+    kind: str = "diffusion"   # or "gate", or "link" to the next channel
 
 
 @dataclass
@@ -28,7 +35,8 @@ class Segment:
     left: int
     right: int
     track: int = None
-    above: set = field(default_factory=set)   # segments that must lie above this one
+    above: dict = field(default_factory=dict)   # id of a segment that must lie above -> least track distance
+    gates: tuple = ()                            # columns at which a gate is contacted on this segment
 
     def key(self):
         return (self.net, self.left, self.right)
@@ -51,39 +59,69 @@ def trunk_extent(segment, column_x):
     return snap(x0), snap(x1)
 
 
-def segments_of(terminals):
-    """Split each net at its terminal columns (doglegs at every terminal)."""
-    columns = {}
+def segments_of(terminals, keep=()):
+    """Split each net at its terminal columns (doglegs at every terminal). A
+    net whose terminals all lie in one column with no gate among them passes
+    straight through and takes no track, unless it is one of keep."""
+    columns, gates = {}, {}
     for terminal in terminals:
         if terminal.side not in ("top", "bottom"):
             raise RoutingError(f"terminal of net {terminal.net} has side '{terminal.side}'")
         columns.setdefault(terminal.net, set()).add(terminal.column)
+        if terminal.kind == "gate":
+            gates.setdefault(terminal.net, set()).add(terminal.column)
     segments = []
     for net in sorted(columns):
         ordered = sorted(columns[net])
+        own_gates = gates.get(net, set())
         if len(ordered) == 1:
-            segments.append(Segment(net, ordered[0], ordered[0]))
+            if own_gates or net in keep:
+                segments.append(Segment(net, ordered[0], ordered[0], gates=tuple(own_gates)))
+            continue
         for left, right in zip(ordered, ordered[1:]):
-            segments.append(Segment(net, left, right))
+            segments.append(Segment(net, left, right, gates=tuple(sorted(own_gates & {left, right}))))
     return segments
 
 
+def order_at(column_terminals):
+    """Pairs (upper, lower, distance) that one column demands of its nets.
+
+    A terminal on the top side puts its net above a net that enters from the
+    bottom, where both come in poly or both in metal; two gates need two
+    tracks between them, for their poly pads. A gate and a metal vertical need
+    no order, since the metal crosses the poly and, in Metal2, the contact.
+    A link that enters on the same side as another net's diffusion comes from
+    further away, so it passes that net's pad and must lie beyond it.
+    """
+    pairs = []
+    for a in column_terminals:
+        for b in column_terminals:
+            if a.net == b.net:
+                continue
+            gates = (a.kind == "gate") + (b.kind == "gate")
+            if a.side == "top" and b.side == "bottom" and gates != 1:
+                pairs.append((a.net, b.net, 2 if gates == 2 else 1))
+            elif a.side == b.side and a.kind == "link" and b.kind == "diffusion":
+                if a.side == "bottom":
+                    pairs.append((a.net, b.net, 1))
+                else:
+                    pairs.append((b.net, a.net, 1))
+    return pairs
+
+
 def constrain(segments, terminals):
-    """Vertical constraints: at a column, the top terminal's net runs above the bottom one's."""
+    """Vertical constraints between the segments that meet at each column."""
     by_column = {}
     for terminal in terminals:
-        by_column.setdefault(terminal.column, {"top": set(), "bottom": set()})[terminal.side].add(terminal.net)
-    for column, sides in by_column.items():
-        for upper in sides["top"]:
-            for lower in sides["bottom"]:
-                if upper == lower:
+        by_column.setdefault(terminal.column, []).append(terminal)
+    for column, found in by_column.items():
+        for upper, lower, distance in order_at(found):
+            for below in segments:
+                if below.net != lower or not below.left <= column <= below.right:
                     continue
-                for below in segments:
-                    if below.net != lower or not below.left <= column <= below.right:
-                        continue
-                    for over in segments:
-                        if over.net == upper and over.left <= column <= over.right:
-                            below.above.add(id(over))
+                for over in segments:
+                    if over.net == upper and over.left <= column <= over.right:
+                        below.above[id(over)] = max(distance, below.above.get(id(over), 0))
 
 
 def find_cycle(segments):
@@ -112,14 +150,18 @@ def find_cycle(segments):
     return None
 
 
-def assign(channel, terminals, column_x, track_count, separation=1):
-    """Left-edge track assignment with doglegs; track 0 is the highest."""
+def assign(channel, terminals, column_x, track_count, separation=1, fits=None, keep=()):
+    """Left-edge track assignment with doglegs; track 0 is the highest.
+
+    fits(segment, track), where given, refuses a track to a segment, such as
+    one where a gate contact would come too near another net's poly.
+    """
     if not terminals:
         return []
     for terminal in terminals:
         if not 0 <= terminal.column < len(column_x):
             raise RoutingError(f"channel {channel}: net {terminal.net} has a terminal off the cell")
-    segments = segments_of(terminals)
+    segments = segments_of(terminals, keep)
     constrain(segments, terminals)
     by_id = {id(s): s for s in segments}
     space = RULES["M1.b"]
@@ -129,12 +171,14 @@ def assign(channel, terminals, column_x, track_count, separation=1):
         for segment in segments:
             if segment.track is not None:
                 continue
-            uppers = [by_id[key] for key in segment.above]
-            if all(u.track is not None and u.track <= track - separation for u in uppers):
+            uppers = [(by_id[key], distance) for key, distance in segment.above.items()]
+            if all(u.track is not None and u.track <= track - max(distance, separation) for u, distance in uppers):
                 ready.append(segment)
         ready.sort(key=lambda s: (trunk_extent(s, column_x)[0], s.net))
         placed = []
         for segment in ready:
+            if fits is not None and not fits(segment, track):
+                continue
             x0, x1 = trunk_extent(segment, column_x)
             clash = False
             for other in placed:
@@ -152,21 +196,12 @@ def assign(channel, terminals, column_x, track_count, separation=1):
     if left:
         cycle = find_cycle(segments)
         if cycle:
-            raise RoutingError(f"channel {channel}: vertical constraint cycle among nets {', '.join(cycle)}")
+            raise RoutingError(f"channel {channel}: vertical constraint cycle among nets {', '.join(cycle)}",
+                               channel, cycle)
         names = ", ".join(sorted({s.net for s in left}))
-        raise RoutingError(f"channel {channel}: nets {names} need more than the {track_count} tracks of the channel")
+        raise RoutingError(f"channel {channel}: nets {names} need more than the {track_count} tracks of the channel",
+                           channel, sorted({s.net for s in left}))
     return segments
-
-
-@dataclass
-class Channel:
-    """Where a channel lies and how its terminals meet it."""
-    name: str
-    column_x: list
-    track_y: list                  # y of each track, index 0 the highest
-    pad_y: dict                    # (side, column) -> y of a diffusion terminal's via landing
-    gate_edge: dict                # (side, column) -> (y of the diffusion edge, gate length)
-    fixed: dict = field(default_factory=dict)   # net -> (y0, y1) of a reserved track
 
 
 def rect_gap(a, b):
@@ -177,81 +212,35 @@ def rect_gap(a, b):
     return max(dx, dy)
 
 
-def draw(channel, segments, terminals, shapes):
-    """Trunks in Metal1, and the verticals: GatPoly for gates, Metal1 where
-    they cross no other net's trunk, Metal2 where they do."""
-    from knot.primitives import CONTACT, POLY_PAD, STRIP, poly_contact, via1
-
-    half_trunk = RULES["V1.a"] / 2 + RULES["V1.c"]
-    trunks = []
-    for segment in segments:
-        x0, x1 = trunk_extent(segment, channel.column_x)
-        y = channel.track_y[segment.track]
-        box = shapes.add("Metal1", x0, y - half_trunk, x1, y + half_trunk, segment.net)
-        trunks.append((box, segment.net))
-
-    # reserved tracks span the columns of their own terminals
-    for net, (y0, y1) in channel.fixed.items():
-        columns = [t.column for t in terminals if t.net == net]
-        if not columns:
-            continue
-        x0 = channel.column_x[min(columns)] - POLY_PAD / 2
-        x1 = channel.column_x[max(columns)] + POLY_PAD / 2
-        box = shapes.add("Metal1", x0, y0, x1, y1, net)
-        trunks.append((box, net))
-
-    space = RULES["M1.b"]
-    groups = {}
-    for terminal in terminals:
-        groups.setdefault((terminal.column, terminal.net), []).append(terminal)
-
-    for (column, net), members in sorted(groups.items()):
-        x = channel.column_x[column]
-        if net in channel.fixed:
-            own = [sum(channel.fixed[net]) / 2]
-        else:
-            own = [channel.track_y[s.track] for s in segments
-                   if s.net == net and s.left <= column <= s.right]
-        gate_sides = sorted({t.side for t in members if t.kind == "gate"})
-        diffusion_sides = sorted({t.side for t in members if t.kind == "diffusion"})
-
-        # gates reach their tracks in GatPoly, with a contact on each track
-        if gate_sides:
-            edges = [channel.gate_edge[(side, column)] for side in gate_sides]
-            length = max(l for _, l in edges)
-            ys = [y for y, _ in edges] + own
-            low = min(ys) - (POLY_PAD / 2 if min(ys) in own else 0)
-            high = max(ys) + (POLY_PAD / 2 if max(ys) in own else 0)
-            shapes.add("GatPoly", x - length / 2, low, x + length / 2, high, net)
-            for y in own:
-                poly_contact(shapes, x, y, net)
-
-        if not diffusion_sides:
-            continue
-        ends = [channel.pad_y[(side, column)] for side in diffusion_sides]
-        ys = ends + own
-        low, high = min(ys), max(ys)
-        strip = (x - STRIP / 2, low, x + STRIP / 2, high)
-        crossed = [other for box, other in trunks
-                   if other != net and rect_gap(strip, box) < space - 1e-9]
-        if not crossed:
-            shapes.add("Metal1", *strip, net)
-            continue
-        for y in ends:
-            via1(shapes, x, y, net, metal1_vertical=True)
-        for y in own:
-            via1(shapes, x, y, net, metal1_vertical=False)
-        half = max(RULES["Mn.a"], RULES["V1.a"] + 2 * RULES["Mn.c"]) / 2
-        end = RULES["V1.a"] / 2 + RULES["Mn.c1"]
-        shapes.add("Metal2", x - half, low - end, x + half, high + end, net)
-
-
 SPACING = {"Metal1": RULES["M1.b"], "Metal2": RULES["Mn.b"], "GatPoly": RULES["Gat.b"]}
+
+# a gap this much under the spacing still counts as one, against rounding
+NOTCH_TOLERANCE = 0.001
+
+
+def notches(boxes, space):
+    """Gaps and notches under space inside the union of one net's boxes: the
+    parts that a closing by just under half the space fills in."""
+    merged = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or", precision=1e-4)
+    reach = (space - 2 * NOTCH_TOLERANCE) / 2
+    closed = gdstk.offset(gdstk.offset(merged, reach, join="miter", precision=1e-4), -reach, join="miter",
+                          precision=1e-4)
+    found = gdstk.boolean(closed, merged, "not", precision=1e-4)
+    return [polygon.bounding_box() for polygon in found if polygon.area() > 1e-6]
 
 
 def check_spacing(cell, shapes, layers=("Metal1", "Metal2", "GatPoly")):
-    """Shapes of two different nets on one layer keep the layer's spacing."""
+    """Shapes of two different nets on one layer keep the layer's spacing, and
+    no net leaves a gap or notch under it."""
     problems = []
+    for layer in layers:
+        by_net = {}
+        for box, net in shapes.on(layer):
+            if net is not None:
+                by_net.setdefault(net, []).append(box)
+        for net, boxes in sorted(by_net.items()):
+            for low, high in notches(boxes, SPACING[layer]):
+                problems.append(f"{layer} notch of {net} at ({low[0]:.3f}, {low[1]:.3f})")
     for layer in layers:
         items = [(box, net) for box, net in shapes.on(layer) if net is not None]
         items.sort(key=lambda item: item[0][0])

@@ -2,8 +2,6 @@ from knot.tech import RULES, snap
 
 SITE_NAME = "KnotSite"
 SITE_WIDTH = 0.48
-HEIGHT = 7.56
-TRACKS = 18
 TRACK_PITCH = 0.42
 RAIL_WIDTH = 0.44
 
@@ -18,33 +16,62 @@ EDGE_SHIFT = 0.015
 VGND_TRACK = (1.63, 1.93)
 VGND_EDGE_CLEARANCE = 0.09
 
-# band y values as drawn; "align" is the edge at which narrower devices sit
-BANDS = {
-    "thin_n": {"bottom": 0.36, "top": 1.10, "align": "bottom", "kind": ("sg13_lv_nmos",)},
-    "thick_n": {"bottom": 2.16, "top": 3.06, "align": "bottom", "kind": ("sg13_hv_nmos",)},
-    "thick_p": {"bottom": 4.30, "top": 5.10, "align": "top", "kind": ("sg13_hv_pmos",)},
-    "thin_p": {"bottom": 5.98, "top": 7.10, "align": "top", "kind": ("sg13_lv_pmos",)},
-    # footer fingers take the thin N band, channel A and the thick N band, under
-    # a ThickGateOx widened inside the footer
-    "footer": {"bottom": 0.78, "top": 2.58, "align": "bottom", "kind": ("sg13_hv_nmos",)},
-}
-
-BAND_ORDER = ["thin_n", "thick_n", "thick_p", "thin_p"]
-
-# full-width strips at fixed heights
-THICK_OXIDE_STRIP = (1.60, 5.44)
-NWELL_BOTTOM = 3.68
+# Rows of the least height, 18 tracks, as the plan drew them. Each track above
+# 18 goes to a channel in the order of GROWTH.
+BASE_TRACKS = 18
+GROWTH = ("A", "A", "B", "middle")
 
 # The footer's widened ThickGateOx keeps half of TGO.e from the rails' edge and
 # from its side edges, so footers in any two placed rows never come closer.
 FOOTER_OXIDE_BOTTOM = 0.44
 FOOTER_OXIDE_SIDE = 0.76
 FOOTER_TIE_X = 0.335
-PSD_BOTTOM = 3.68
 
-# Metal1 trunks sit on y = 0.21 + 0.42 k, half a track off the block's Metal1 grid
-TRUNK_OFFSET = 0.21
+BAND_ORDER = ["thin_n", "thick_n", "thick_p", "thin_p"]
+
+
+def set_tracks(tracks, growth=GROWTH):
+    """Lay the row out for a height of the given number of Metal1 tracks, each
+    track above the least height going to the channel that growth names next."""
+    global TRACKS, HEIGHT, BANDS, THICK_OXIDE_STRIP, NWELL_BOTTOM, PSD_BOTTOM, CHANNEL_GROWTH
+    if tracks < BASE_TRACKS:
+        raise ValueError(f"a row needs at least {BASE_TRACKS} tracks")
+    grow = {name: 0.0 for name in ("A", "middle", "B")}
+    for index in range(tracks - BASE_TRACKS):
+        grow[growth[index % len(growth)]] += TRACK_PITCH
+    a, middle, b = grow["A"], grow["middle"], grow["B"]
+    TRACKS = tracks
+    CHANNEL_GROWTH = grow
+    HEIGHT = snap(tracks * TRACK_PITCH)
+
+    # band y values as drawn; "align" is the edge at which narrower devices sit
+    # "row" is the first contact row from that edge; in the thin N band it
+    # keeps the contact's Metal1 M1.b from the VSS rail
+    BANDS = {
+        "thin_n": {"bottom": 0.36, "top": 1.10, "align": "bottom", "row": 0.20, "kind": ("sg13_lv_nmos",)},
+        "thick_n": {"bottom": snap(2.16 + a), "top": snap(3.06 + a), "align": "bottom", "row": 0.15,
+                    "kind": ("sg13_hv_nmos",)},
+        "thick_p": {"bottom": snap(4.30 + a + middle), "top": snap(5.10 + a + middle), "align": "top",
+                    "row": 0.15, "kind": ("sg13_hv_pmos",)},
+        "thin_p": {"bottom": snap(HEIGHT - 1.58), "top": snap(HEIGHT - 0.46), "align": "top", "row": 0.15,
+                   "kind": ("sg13_lv_pmos",)},
+        # footer fingers take the thin N band, channel A and the thick N band, under
+        # a ThickGateOx widened inside the footer
+        "footer": {"bottom": 0.78, "top": 2.58, "align": "bottom", "kind": ("sg13_hv_nmos",)},
+    }
+
+    # full-width strips at fixed heights
+    THICK_OXIDE_STRIP = (1.60, snap(5.44 + a + middle))
+    NWELL_BOTTOM = snap(3.68 + a + middle)
+    PSD_BOTTOM = NWELL_BOTTOM
+
+
+# Metal1 trunks are packed at the least pitch from the top of each channel;
+# the block never routes Metal1 inside a cell, so they keep no grid of its own.
 TRUNK_WIDTH = 0.21
+TRUNK_PITCH = snap(TRUNK_WIDTH + RULES["M1.b"])
+
+set_tracks(21)
 
 
 def column_x(index, columns):
@@ -63,16 +90,12 @@ def contact_x(index, columns):
 
 
 def trunk_tracks(low, high):
-    """Trunk centres from low to high, both inclusive."""
+    """Trunk centres from high down to low, both inclusive."""
     tracks = []
-    k = 0
-    while True:
-        y = snap(TRUNK_OFFSET + TRACK_PITCH * k)
-        if y > high + 1e-9:
-            break
-        if y >= low - 1e-9:
-            tracks.append(y)
-        k += 1
+    y = snap(high)
+    while y >= low - 1e-9:
+        tracks.append(y)
+        y = snap(y - TRUNK_PITCH)
     return tracks
 
 

@@ -6,7 +6,7 @@ MACRO knot_fill_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN knot_fill_4 0 0 ;
-  SIZE 1.920 BY 7.560 ;
+  SIZE 1.920 BY 8.820 ;
   SYMMETRY X Y ;
   SITE KnotSite ;
   PIN VDD
@@ -15,7 +15,7 @@ MACRO knot_fill_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 7.340 1.920 7.780 ;
+      RECT 0.000 8.600 1.920 9.040 ;
     END
   END VDD
   PIN VSS

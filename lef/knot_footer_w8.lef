@@ -6,7 +6,7 @@ MACRO knot_footer_w8
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN knot_footer_w8 0 0 ;
-  SIZE 7.200 BY 7.560 ;
+  SIZE 7.200 BY 8.820 ;
   SYMMETRY X Y ;
   SITE KnotSite ;
   PIN SLEEP
@@ -34,7 +34,7 @@ MACRO knot_footer_w8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 7.340 7.200 7.780 ;
+      RECT 0.000 8.600 7.200 9.040 ;
     END
   END VDD
   PIN VSS

@@ -6,7 +6,7 @@ MACRO knot_maj3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN knot_maj3_1 0 0 ;
-  SIZE 5.760 BY 7.560 ;
+  SIZE 5.760 BY 8.820 ;
   SYMMETRY X Y ;
   SITE KnotSite ;
   PIN A
@@ -14,7 +14,7 @@ MACRO knot_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 0.575 4.725 1.825 4.935 ;
+      RECT 0.575 6.135 1.825 6.345 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO knot_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 2.015 4.725 4.225 4.935 ;
+      RECT 2.015 6.135 4.225 6.345 ;
     END
   END B
   PIN C
@@ -30,7 +30,7 @@ MACRO knot_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 2.895 3.885 3.345 4.095 ;
+      RECT 2.895 5.355 3.345 5.565 ;
     END
   END C
   PIN X
@@ -38,10 +38,11 @@ MACRO knot_maj3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 5.220 5.565 5.670 5.775 ;
+      RECT 5.220 6.915 5.670 7.125 ;
       RECT 5.425 0.430 5.585 1.030 ;
-      RECT 5.425 0.900 5.585 6.200 ;
-      RECT 5.425 6.070 5.585 7.010 ;
+      RECT 5.425 0.900 5.585 7.020 ;
+      RECT 5.425 7.020 5.585 7.530 ;
+      RECT 5.425 7.400 5.585 8.340 ;
     END
   END X
   PIN VDD
@@ -50,15 +51,13 @@ MACRO knot_maj3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 7.340 5.760 7.780 ;
-      RECT 1.120 6.070 1.280 7.010 ;
-      RECT 1.120 6.070 1.280 7.010 ;
-      RECT 1.120 6.960 1.280 7.560 ;
-      RECT 1.120 6.960 1.280 7.560 ;
-      RECT 4.480 6.070 4.640 7.010 ;
-      RECT 4.480 6.070 4.640 7.010 ;
-      RECT 4.480 6.960 4.640 7.560 ;
-      RECT 4.480 6.960 4.640 7.560 ;
+      RECT 0.000 8.600 5.760 9.040 ;
+      RECT 1.120 7.400 1.280 8.340 ;
+      RECT 1.120 7.400 1.280 8.340 ;
+      RECT 1.120 8.210 1.280 8.820 ;
+      RECT 4.480 7.400 4.640 8.340 ;
+      RECT 4.480 7.400 4.640 8.340 ;
+      RECT 4.480 8.210 4.640 8.820 ;
     END
   END VDD
   PIN VSS
@@ -86,35 +85,30 @@ MACRO knot_maj3_1
   END VGND
   OBS
       LAYER Metal1 ;
-      RECT 0.110 5.145 3.745 5.355 ;
-      RECT 0.110 5.565 3.745 5.775 ;
+      RECT 0.110 6.525 3.745 6.735 ;
+      RECT 0.110 6.915 3.745 7.125 ;
       RECT 0.175 0.430 0.335 1.030 ;
-      RECT 0.175 0.900 0.335 5.250 ;
-      RECT 0.175 5.670 0.335 6.200 ;
-      RECT 0.175 6.070 0.335 7.010 ;
-      RECT 2.495 4.305 2.785 4.515 ;
-      RECT 2.495 4.305 5.185 4.515 ;
+      RECT 0.175 0.900 0.335 6.630 ;
+      RECT 0.175 7.020 0.335 7.530 ;
+      RECT 0.175 7.400 0.335 8.340 ;
+      RECT 2.495 5.745 2.785 5.955 ;
+      RECT 2.495 5.745 5.185 5.955 ;
       RECT 2.535 0.755 2.745 1.045 ;
-      RECT 2.535 6.055 2.745 6.345 ;
+      RECT 2.535 7.385 2.745 7.675 ;
       RECT 2.560 0.430 2.720 1.030 ;
       RECT 2.560 0.430 2.720 1.030 ;
-      RECT 2.560 6.070 2.720 7.010 ;
-      RECT 2.560 6.070 2.720 7.010 ;
-      RECT 3.455 5.145 3.745 5.355 ;
+      RECT 2.560 7.400 2.720 8.340 ;
+      RECT 2.560 7.400 2.720 8.340 ;
+      RECT 3.455 6.525 3.745 6.735 ;
       RECT 3.495 0.755 3.705 1.045 ;
       RECT 3.520 0.430 3.680 1.030 ;
       RECT 3.520 0.430 3.680 1.030 ;
-      RECT 3.520 5.670 3.680 6.200 ;
-      RECT 3.520 6.070 3.680 7.010 ;
-      RECT 3.520 6.070 3.680 7.010 ;
+      RECT 3.520 7.020 3.680 7.530 ;
+      RECT 3.520 7.400 3.680 8.340 ;
+      RECT 3.520 7.400 3.680 8.340 ;
       LAYER Metal2 ;
-      RECT 2.540 0.755 2.740 1.045 ;
-      RECT 2.540 0.755 2.740 6.345 ;
-      RECT 2.540 4.265 2.740 4.555 ;
-      RECT 2.540 6.055 2.740 6.345 ;
-      RECT 3.500 0.755 3.700 1.045 ;
-      RECT 3.500 0.755 3.700 5.395 ;
-      RECT 3.500 5.105 3.700 5.395 ;
+      RECT 2.540 0.755 2.740 7.675 ;
+      RECT 3.500 0.755 3.700 6.775 ;
   END
 END knot_maj3_1
 

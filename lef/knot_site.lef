@@ -5,7 +5,7 @@ DIVIDERCHAR "/" ;
 SITE KnotSite
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.480 BY 7.560 ;
+  SIZE 0.480 BY 8.820 ;
 END KnotSite
 
 END LIBRARY

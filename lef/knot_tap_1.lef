@@ -6,7 +6,7 @@ MACRO knot_tap_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN knot_tap_1 0 0 ;
-  SIZE 1.440 BY 7.560 ;
+  SIZE 1.440 BY 8.820 ;
   SYMMETRY X Y ;
   SITE KnotSite ;
   PIN VDD
@@ -15,9 +15,9 @@ MACRO knot_tap_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-      RECT 0.000 7.340 1.440 7.780 ;
-      RECT 0.640 6.070 0.800 7.010 ;
-      RECT 0.640 6.960 0.800 7.560 ;
+      RECT 0.000 8.600 1.440 9.040 ;
+      RECT 0.640 7.330 0.800 8.270 ;
+      RECT 0.640 8.220 0.800 8.820 ;
     END
   END VDD
   PIN VSS

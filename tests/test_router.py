@@ -71,10 +71,20 @@ def test_vertical_constraint(upper, lower, reverse, separation):
 def test_constraint_wins_over_names_and_lengths():
     terminals = [
         Terminal(0, "bottom", "long"), Terminal(6, "bottom", "long"),
-        Terminal(6, "top", "short"),
+        Terminal(6, "top", "short"), Terminal(7, "top", "short"),
     ]
     tracks = tracks_of(router.assign("ch", terminals, COLUMN_X, 2))
     assert tracks == {"short": 0, "long": 1}
+
+
+def test_one_column_net_passes_without_a_track():
+    terminals = [
+        Terminal(3, "bottom", "through"), Terminal(3, "top", "through"),
+        Terminal(1, "bottom", "gate", "gate"), Terminal(1, "top", "gate", "gate"),
+    ]
+    assert tracks_of(router.assign("ch", terminals, COLUMN_X, 1)) == {"gate": 0}
+    kept = router.assign("ch", terminals, COLUMN_X, 2, keep=("through",))
+    assert sorted(tracks_of(kept)) == ["gate", "through"]
 
 
 @pytest.mark.parametrize("side", ["left", "Top", ""])

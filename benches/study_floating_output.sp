@@ -1,7 +1,7 @@
 knot_maj3_1 gated output in sleep driving an always-on inverter
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include ../cells/knot_maj3_1.spice
+.lib cornerMOSlv.lib mos_tt
+.include dut.spice
 .temp 25
 .option noinit
 

@@ -74,6 +74,8 @@ class Route:
     links: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)     # channel -> nets that take a trunk there
     overflow: list = field(default_factory=list)   # (channel, column) with more trunks than tracks
+    capacity: dict = field(default_factory=dict)   # channel -> its number of tracks
+    contacts: list = field(default_factory=list)   # (channel, column, net) of gates contacted off their trunks
     tracks: dict = field(default_factory=dict)     # channel -> y of each track, highest first
     segments: dict = field(default_factory=dict)   # channel -> segments
 
@@ -263,6 +265,7 @@ def plan(route, history=None, pressure=1, shuffle=None):
         planner.accept(best, nets[net])
     route.links = planner.links
     route.overflow = planner.overflow()
+    route.capacity = planner.capacity
     return nets
 
 
@@ -322,6 +325,7 @@ class Planner:
                 self.density[channel][column] += 1
         for channel, column in option.contacts:
             self.density[channel][column] += 1
+            self.route.contacts.append((channel, column, option.net))
 
     def cell_cost(self, channel, column):
         """Cost of one more trunk over a column: its share of the channel's
@@ -390,7 +394,10 @@ class Planner:
                     cost += 1 + self.cell_cost(adjacent, column)
             columns[target].append(column)
 
-        # one straight link between each pair of neighbouring trunk channels
+        # one straight link between each pair of neighbouring trunk channels,
+        # each of which must hold some terminal of its own
+        if any(not columns[channel] for channel in chosen):
+            return None
         for lower, upper in zip(chosen, chosen[1:]):
             column = self.link_column(net, lower, upper, columns, links)
             if column is None:
@@ -894,8 +901,13 @@ def route_cell(schematic, bands, count, shapes, width):
         if route.overflow:
             for cell in route.overflow:
                 history[cell] = history.get(cell, 0) + 1
-            last_error = RoutingError(f"channel {route.channel_name(route.overflow[0][0])}: more trunks than "
-                                      f"tracks in column {route.overflow[0][1]}")
+            channel, column = route.overflow[0]
+            crossing = {real(net) for net in route.trunks.get(channel, ())
+                        if column in trunk_columns(route, nets, channel, net)}
+            crossing = sorted(crossing | {real(net) for c, spot, net in route.contacts if (c, spot) == (channel, column)})
+            last_error = RoutingError(f"channel {route.channel_name(channel)}: nets {', '.join(crossing)} need "
+                                      f"more than the {route.capacity[channel]} tracks of the channel in "
+                                      f"column {column}", route.channel_name(channel), crossing)
             last_error.route = route
             continue
         found = terminals_of(route, nets)

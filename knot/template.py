@@ -71,7 +71,10 @@ def set_tracks(tracks, growth=GROWTH):
 TRUNK_WIDTH = 0.21
 TRUNK_PITCH = snap(TRUNK_WIDTH + RULES["M1.b"])
 
-set_tracks(21)
+# the height that the densest cells route at, as doc/template.rst records
+TRACKS_CHOSEN = 21
+
+set_tracks(TRACKS_CHOSEN)
 
 
 def column_x(index, columns):

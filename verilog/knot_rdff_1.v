@@ -1,7 +1,7 @@
-module knot_rdff_1 (D, CLK, SLEEP, Q, VGND);
+`timescale 1ns / 1ps
+module knot_rdff_1 (D, CLK, SLEEP, Q);
   input D, CLK, SLEEP;
   output Q;
-  inout VGND;
   reg state;
   assign Q = SLEEP ? state : 1'bz;
   always @(posedge CLK)

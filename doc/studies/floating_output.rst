@@ -105,7 +105,14 @@ and a block standby-current row.
 Running the bench
 -----------------
 
-Run ngspice in batch mode from a folder that holds a copy of the kit's
-``.spiceinit``, with ``PDK`` set to ``ihp-sg13g2`` because that file builds
-the OSDI model paths from ``PDK_ROOT`` and ``PDK``. The bench prints each
-figure as a name followed by its value.
+Run the bench from the top of the repository through the deck runner, with
+the schematic of knot_maj3_1 as the netlist under test.
+
+.. code-block:: sh
+
+   benches/run_deck.sh benches/study_floating_output.sp cells/knot_maj3_1.spice
+
+The runner loads the kit from ``$PDK_ROOT/ihp-sg13g2`` and runs ngspice with
+one thread in ``build/runs/study_floating_output``, where the netlist is
+copied as ``dut.spice``. It prints each figure as a name followed by its value
+and keeps the full log in ``run.log`` in that folder.

@@ -4,12 +4,19 @@ Row template
 Design
 ------
 
-KNOT cells sit on rows of their own site, KnotSite, 0.48 um wide and 7.56 um high (18 Metal1 tracks of 0.42 um). They do not abut sg13g2_stdcell rows. Rows alternate N and FS and share their rails. Every cell is a whole number of sites wide. The generator (knot/template.py) holds every value below, and ``template.check_band_rules`` checks the spacings between the bands against the SG13G2 Layout Rules each time the unit tests run. No DigiBnd relaxation of Section 8.1 is used.
+KNOT cells sit on rows of their own site, KnotSite, 0.48 um wide and 8.82 um high (21 Metal1 tracks of 0.42 um). They do not abut sg13g2_stdcell rows. Rows alternate N and FS and share their rails. Every cell is a whole number of sites wide. The generator (knot/template.py) holds every value below, and ``template.check_band_rules`` checks the spacings between the bands against the SG13G2 Layout Rules each time the unit tests run. No DigiBnd relaxation of Section 8.1 is used.
+
+Row height
+----------
+
+The plan asks for 18 tracks and allows 19 or 20 with a recorded reason from the densest cell. The template takes 21, because neither knot_rdff_1 nor the trial of one copy of knot_tmrdff_1 beside its voting output stage routes at 18, 19 or 20 tracks, and both route at 21. The study that shows this, its results and the way to run it are in doc/studies/row_height.rst.
+
+The shortage lies in the channels, not in the bands. Channel A carries the VGND track, every thin N gate contact of the slave stage and the nets that join the slave to the retention cell. A gate contact next to a thick gate needs its poly pad Gat.b from that gate's end cap, so the track nearest each thick band takes no gate contact beside a thick gate. The three tracks above 18 therefore go two to channel A and one to channel B, in that order (``template.GROWTH``). Every cell is generated on this height.
 
 Bands
 -----
 
-The table gives each band's diffusion as drawn, from the bottom edge upward. Narrower devices sit against the edge named in the last column.
+The table gives each band's diffusion as drawn at 21 tracks, from the bottom edge upward. Narrower devices sit against the edge named in the last column.
 
 ============================  ================  ===========================================
 Item                          y (um)            Note
@@ -17,24 +24,40 @@ Item                          y (um)            Note
 VSS rail, Metal1              -0.22 to 0.22     centred on the bottom edge
 thin N band, sg13_lv_nmos     0.36 to 1.10      aligned at the bottom
 VGND track, Metal1            1.63 to 1.93      channel A, local pin segments only
-ThickGateOx strip             1.60 to 5.44      full width, TGO.d to thin gates
-thick N band, sg13_hv_nmos    2.16 to 3.06      aligned at the bottom, TGO.c
-NWell and pSD strips          3.68 to 7.56      full width, NW.d1, NW.c1, pSD.j1, pSD.i1
-thick P band, sg13_hv_pmos    4.30 to 5.10      aligned at the top
-thin P band, sg13_lv_pmos     5.98 to 7.10      aligned at the top
-VDD rail, Metal1              7.34 to 7.78      centred on the top edge
+ThickGateOx strip             1.60 to 6.28      full width, TGO.d to thin gates
+thick N band, sg13_hv_nmos    3.00 to 3.90      aligned at the bottom, TGO.c
+NWell and pSD strips          4.52 to 8.82      full width, NW.d1, NW.c1, pSD.j1, pSD.i1
+thick P band, sg13_hv_pmos    5.14 to 5.94      aligned at the top
+thin P band, sg13_lv_pmos     7.24 to 8.36      aligned at the top
+VDD rail, Metal1              8.60 to 9.04      centred on the top edge
 ============================  ================  ===========================================
 
 The NWell, pSD and ThickGateOx strips run the full cell width at fixed heights, so abutment never leaves a notch or a gap in them. The tap and fill cells carry the strips and the rails too.
 
+Contacts in a band lie on rows at a pitch of 0.34 um from a line 0.20 um inside the thin N band's lower edge, and 0.15 um inside the aligned edge of the other bands, so that two devices of different widths that share a diffusion column put their contacts on the same rows. In the thin N band the line keeps the contact's Metal1 M1.b from the VSS rail, so thin N devices are at least 0.35 um wide. A contact strip too short for Metal1's least area (M1.d) is drawn up to 0.33 um wide instead of longer, which keeps it out of the channels and half of M1.b inside the cell's side edges.
+
 Columns and channels
 --------------------
 
-Gates and contacted diffusion lie on columns at x = 0.24 + 0.48 k, the Metal2 tracks of the block. A contacted finger therefore takes two columns, and two gates in series without a contact between them take one column each. A contact in the first or last column moves 0.015 um inward, so that its diffusion keeps half of Act.b from the side edge.
+Gates and contacted diffusion lie on columns at x = 0.24 + 0.48 k, the Metal2 tracks of the block. A contacted finger therefore takes two columns, and two thin gates in series without a contact between them take one column each. Two thick gates in series are a column further apart, for Gat.b1. A gate longer than a column allows (the Node3 keeper's 2.0 um) takes extra columns on each side, so that the contacts beside it keep Cnt.f. A contact in the first or last column moves 0.015 um inward, so that its diffusion keeps half of Act.b from the side edge. In a recipe each ``|`` leaves one empty column.
 
-The channel router joins the bands. Trunks are Metal1, 0.21 um wide, on y = 0.21 + 0.42 k. A gate reaches its net's trunk in GatPoly and is contacted there. A diffusion terminal reaches its trunk in Metal1 where it crosses no other net's trunk, and in Metal2 with a Via1 at each end where it does. Every Metal2 shape is an obstruction in the cell's LEF. Routing across three or more bands is not built yet, so the central cells of this issue use at most two bands, or the footer's own band.
+A cell with all four bands has three channels: A between the thin and thick N bands, the middle channel between the thick bands, and B between the thick and thin P bands. A cell that uses two bands has one channel between them. The rails count as two more channels that only VSS and VDD use.
 
-Signal pins are Metal1. Each covers a Metal2 track with room for a Via1, which the LEF writer checks for every pin.
+Routing
+-------
+
+The channel router (knot/bands.py with the left-edge assignment of knot/router.py) first plans every net, then gives each channel's trunks their tracks, then draws.
+
+* Each port of VSS or VDD that does not face its rail reaches the rail on its own, through a column of the band between that holds no other net's contact.
+* Every other net chooses the channels that carry its trunks. A port that faces none of them rises to the nearest in its own column. A gate rises in poly where the bands on the way have no diffusion in that column or a gate of the same net. Any other port rises in metal, and a gate that rises in metal is first contacted on a short segment of its own in the channel it faces. A long gate may rise from any column under it. Two trunk channels of one net are joined by one straight link at a column chosen for its cost.
+* The plan runs up to 150 times. Each run raises the cost of the columns where a channel had more trunks than tracks, or where track assignment failed, so that the nets that can move elsewhere do (negotiated congestion). Every 25 runs the nets are planned in another order, drawn from a fixed seed.
+* In each channel the left-edge algorithm with doglegs at every terminal column assigns the tracks. A net whose terminals in a channel all lie in one column and include no gate passes straight through with no trunk, unless it is a pin. Where two gates of different nets meet in one column, their trunks are two tracks apart, for their poly pads. A gate contact takes no track where its poly pad would come nearer than Gat.b to another net's gate or end cap.
+* Trunks are Metal1, 0.21 um wide, packed at 0.39 um from the top of each channel, with one more below the VGND track in channel A. A gate reaches its trunk in poly and is contacted there. Between two stations of a net in one column (a contact row, a trunk, a rail stub) the wire is Metal1 where it meets no other net's Metal1 and Metal2 with a Via1 on each station where it does. Two stations closer than the Via1 pitch share one via.
+* Every Metal2 shape is an obstruction in the cell's LEF.
+
+Before a cell is written the generator checks that shapes of different nets on Metal1, Metal2, GatPoly and Via1 keep the layer's spacing, and that no net leaves a gap or notch under it. A plan that fails is retried, and after the last run the router fails with the channel's and the nets' names. It never leaves a net open.
+
+Signal pins are Metal1. Each pin net takes a trunk, and each pin covers a Metal2 track with room for a Via1, which the LEF writer checks.
 
 Ground policy
 -------------

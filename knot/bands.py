@@ -709,9 +709,21 @@ class Drawing:
                 self.add_metal1((x - STRIP / 2, lower, x + STRIP / 2, upper), net)
         boxes = []
         for lower, upper in merge([(lower, upper) for lower, upper, clear in pieces if not clear]):
+            # Two stations closer than Via1's pitch share one via, and the
+            # second is joined to the first in Metal1 where that is clear.
+            placed = []
             for y in levels:
-                if lower - 1e-9 <= y <= upper + 1e-9:
-                    self.via(x, y, net, stations[y] == "trunk")
+                if not lower - 1e-9 <= y <= upper + 1e-9:
+                    continue
+                if placed and y - placed[-1] < RULES["V1.a"] + RULES["V1.b"] - 1e-9:
+                    joint = (x - STRIP / 2, placed[-1], x + STRIP / 2, y)
+                    if not self.clear(joint, net):
+                        raise RoutingError(f"channel {where}: net {net} has stations too close for two vias "
+                                           f"in column {column_index(x)}", where, (net,))
+                    self.add_metal1(joint, net)
+                    continue
+                self.via(x, y, net, stations[y] == "trunk")
+                placed.append(y)
             bottom, top = lower - M2_END, upper + M2_END
             if top - bottom < M2_LEAST_LENGTH:
                 grow = (M2_LEAST_LENGTH - (top - bottom)) / 2

@@ -212,7 +212,7 @@ def rect_gap(a, b):
     return max(dx, dy)
 
 
-SPACING = {"Metal1": RULES["M1.b"], "Metal2": RULES["Mn.b"], "GatPoly": RULES["Gat.b"]}
+SPACING = {"Metal1": RULES["M1.b"], "Metal2": RULES["Mn.b"], "GatPoly": RULES["Gat.b"], "Via1": RULES["V1.b"]}
 
 # a gap this much under the spacing still counts as one, against rounding
 NOTCH_TOLERANCE = 0.001
@@ -229,7 +229,7 @@ def notches(boxes, space):
     return [polygon.bounding_box() for polygon in found if polygon.area() > 1e-6]
 
 
-def check_spacing(cell, shapes, layers=("Metal1", "Metal2", "GatPoly")):
+def check_spacing(cell, shapes, layers=("Metal1", "Metal2", "GatPoly", "Via1")):
     """Shapes of two different nets on one layer keep the layer's spacing, and
     no net leaves a gap or notch under it."""
     problems = []

@@ -14,10 +14,10 @@ MACRO knot_rdff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 3.375 6.135 3.825 6.345 ;
+      RECT 3.375 4.475 3.825 4.685 ;
       RECT 3.435 0.420 3.765 0.700 ;
       RECT 3.435 8.070 3.765 8.350 ;
-      RECT 3.455 6.135 3.745 6.345 ;
+      RECT 3.455 4.475 3.745 4.685 ;
       RECT 3.495 0.415 3.705 0.705 ;
       RECT 3.495 8.065 3.705 8.355 ;
     END
@@ -27,15 +27,12 @@ MACRO knot_rdff_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-      RECT 0.575 4.085 0.865 4.295 ;
-      RECT 0.575 4.085 2.305 4.295 ;
+      RECT 0.575 2.615 0.865 2.825 ;
+      RECT 0.575 2.615 2.305 2.825 ;
       RECT 0.575 6.915 0.865 7.125 ;
       RECT 0.575 6.915 3.265 7.125 ;
-      RECT 2.015 4.085 6.145 4.295 ;
+      RECT 2.015 2.225 6.145 2.435 ;
       RECT 2.975 6.915 7.585 7.125 ;
-      RECT 5.775 2.225 6.225 2.435 ;
-      RECT 5.855 2.225 6.145 2.435 ;
-      RECT 5.855 4.085 6.145 4.295 ;
     END
   END CLK
   PIN SLEEP
@@ -125,12 +122,10 @@ MACRO knot_rdff_1
       RECT 4.480 0.430 4.640 1.030 ;
       RECT 4.480 0.900 4.640 1.780 ;
       RECT 9.195 0.420 9.525 0.700 ;
-      RECT 9.215 1.675 9.505 1.885 ;
-      RECT 9.255 0.415 9.465 0.705 ;
+      RECT 9.280 0.560 9.440 1.780 ;
       RECT 12.075 0.420 12.405 0.700 ;
-      RECT 12.095 1.675 12.385 1.885 ;
-      RECT 12.135 0.415 12.345 0.705 ;
       RECT 12.160 0.430 12.320 1.030 ;
+      RECT 12.160 0.560 12.320 1.780 ;
       RECT 15.025 0.430 15.185 1.030 ;
       RECT 15.025 0.900 15.185 1.780 ;
     END
@@ -148,8 +143,8 @@ MACRO knot_rdff_1
       RECT 2.475 0.420 2.805 0.700 ;
       RECT 2.475 8.070 2.805 8.350 ;
       RECT 2.475 8.070 2.805 8.350 ;
-      RECT 2.495 4.475 2.785 4.685 ;
-      RECT 2.495 4.475 5.185 4.685 ;
+      RECT 2.495 6.135 2.785 6.345 ;
+      RECT 2.495 6.135 5.185 6.345 ;
       RECT 2.535 0.415 2.745 0.705 ;
       RECT 2.535 8.065 2.745 8.355 ;
       RECT 2.975 4.865 6.145 5.075 ;
@@ -165,14 +160,14 @@ MACRO knot_rdff_1
       RECT 5.855 4.475 7.585 4.685 ;
       RECT 5.920 2.720 6.080 3.150 ;
       RECT 6.315 8.070 6.645 8.350 ;
-      RECT 6.335 1.240 6.625 1.450 ;
-      RECT 6.335 1.240 10.465 1.450 ;
-      RECT 6.335 2.615 6.625 2.825 ;
+      RECT 6.335 2.225 6.625 2.435 ;
+      RECT 6.335 2.225 10.465 2.435 ;
       RECT 6.335 6.525 6.625 6.735 ;
       RECT 6.335 6.525 10.465 6.735 ;
+      RECT 6.375 0.755 6.585 1.045 ;
       RECT 6.375 7.385 6.585 7.675 ;
       RECT 6.400 0.430 6.560 1.030 ;
-      RECT 6.400 0.900 6.560 1.345 ;
+      RECT 6.400 2.330 6.560 2.720 ;
       RECT 6.400 7.400 6.560 8.340 ;
       RECT 6.795 3.010 7.125 3.290 ;
       RECT 6.795 3.010 7.125 3.290 ;
@@ -194,13 +189,13 @@ MACRO knot_rdff_1
       RECT 8.255 6.915 8.545 7.125 ;
       RECT 9.675 3.010 10.005 3.290 ;
       RECT 9.675 3.010 10.005 3.290 ;
-      RECT 9.695 2.225 11.905 2.435 ;
+      RECT 9.695 1.240 11.905 1.450 ;
       RECT 9.695 6.915 11.905 7.125 ;
       RECT 9.735 3.005 9.945 3.295 ;
       RECT 9.735 5.305 9.945 5.595 ;
       RECT 9.760 2.720 9.920 3.150 ;
       RECT 9.760 5.320 9.920 5.920 ;
-      RECT 10.175 1.240 11.425 1.450 ;
+      RECT 10.175 2.225 11.425 2.435 ;
       RECT 10.175 6.525 11.425 6.735 ;
       RECT 10.635 0.420 10.965 0.700 ;
       RECT 10.635 0.420 10.965 0.700 ;
@@ -212,15 +207,15 @@ MACRO knot_rdff_1
       RECT 10.720 3.150 10.880 4.580 ;
       RECT 10.720 7.740 10.880 8.340 ;
       RECT 10.720 7.740 10.880 8.340 ;
-      RECT 11.135 1.240 13.345 1.450 ;
+      RECT 11.135 2.225 13.345 2.435 ;
       RECT 11.135 6.525 13.345 6.735 ;
       RECT 11.615 2.615 12.865 2.825 ;
       RECT 11.615 6.915 12.865 7.125 ;
-      RECT 12.575 2.225 14.785 2.435 ;
+      RECT 12.575 1.240 14.785 1.450 ;
       RECT 12.575 6.915 13.345 7.125 ;
       RECT 13.035 3.010 13.365 3.290 ;
       RECT 13.035 5.650 13.365 5.930 ;
-      RECT 13.055 1.240 14.305 1.450 ;
+      RECT 13.055 2.225 14.305 2.435 ;
       RECT 13.055 6.525 14.305 6.735 ;
       RECT 13.055 6.915 13.345 7.125 ;
       RECT 13.055 6.915 14.785 7.125 ;
@@ -232,22 +227,19 @@ MACRO knot_rdff_1
       RECT 15.025 2.330 15.185 3.150 ;
       RECT 15.025 3.150 15.185 5.790 ;
       LAYER Metal2 ;
-      RECT 0.620 4.045 0.820 7.165 ;
+      RECT 0.620 2.575 0.820 7.165 ;
       RECT 2.540 0.415 2.740 8.355 ;
       RECT 3.500 0.415 3.700 8.355 ;
       RECT 5.420 0.755 5.620 7.675 ;
-      RECT 5.900 2.185 6.100 4.335 ;
-      RECT 6.380 1.200 6.580 7.675 ;
+      RECT 6.380 0.755 6.580 7.675 ;
       RECT 6.860 3.005 7.060 5.935 ;
       RECT 7.820 3.005 8.020 5.935 ;
       RECT 8.300 4.435 8.500 7.165 ;
       RECT 8.780 0.220 8.980 3.295 ;
       RECT 8.780 5.645 8.980 8.600 ;
-      RECT 9.260 0.415 9.460 1.925 ;
       RECT 9.740 3.005 9.940 5.595 ;
       RECT 10.700 0.415 10.900 3.295 ;
       RECT 10.700 4.435 10.900 8.015 ;
-      RECT 12.140 0.415 12.340 1.925 ;
       RECT 13.100 3.005 13.300 7.165 ;
       RECT 13.580 0.755 13.780 7.675 ;
       RECT 14.060 0.220 14.260 3.295 ;

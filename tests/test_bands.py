@@ -151,3 +151,25 @@ def test_notch_fails_the_spacing_check():
     shapes.add("GatPoly", 0.0, 0.4, 0.3, 0.7, "a")
     with pytest.raises(RoutingError, match="notch of a"):
         router.check_spacing("cell", shapes)
+
+
+def test_close_stations_share_one_via():
+    route, _ = planner_for("four_band_chain", CASES)
+    shapes = Shapes()
+    shapes.add("Metal1", 0.0, 0.9, 2.0, 1.0, "other")
+    drawing = bands.Drawing(route, shapes)
+    drawing.run(1.0, {0.5: "pad", 1.4: "trunk", 1.79: "trunk"}, [(0.5, 1.79)], "n", "channel")
+    vias = [box for box, net in shapes.on("Via1") if net == "n"]
+    assert len(vias) == 2
+    assert shapes.on("Metal2")
+    assert any(box[1] <= 1.4 and box[3] >= 1.79 for box, net in shapes.on("Metal1") if net == "n")
+
+
+def test_close_stations_blocked_in_metal1_fail():
+    route, _ = planner_for("four_band_chain", CASES)
+    shapes = Shapes()
+    shapes.add("Metal1", 0.0, 0.9, 2.0, 1.0, "other")
+    shapes.add("Metal1", 0.0, 1.55, 2.0, 1.65, "other")
+    drawing = bands.Drawing(route, shapes)
+    with pytest.raises(RoutingError, match="net n has stations too close"):
+        drawing.run(1.0, {0.5: "pad", 1.4: "trunk", 1.79: "trunk"}, [(0.5, 1.79)], "n", "channel")

@@ -19,8 +19,11 @@ VSS vss 0 0
 VSLEEP sleep 0 {vdd}
 
 * first pulse writes the old value, the second pulse of the given width writes the new one
+* A pulse narrower than its edges is a triangle that keeps the width at half the supply.
+.param rise_end={min(edge, (edge+width)/2)}
+.param fall_start={max(width, rise_end+1p)}
 VCLK clk 0 pwl(0 0 {first_at} 0 {first_at+edge} {vdd} {first_at+15n} {vdd} {first_at+15n+edge} 0
-+ {test_at} 0 {test_at+edge} {vdd} {test_at+width} {vdd} {test_at+width+edge} 0)
++ {test_at} 0 {test_at+rise_end} {vdd*rise_end/edge} {test_at+fall_start} {vdd*rise_end/edge} {test_at+width+edge} 0)
 VD d 0 pwl(0 {(1-data)*vdd} {data_at} {(1-data)*vdd} {data_at+100p} {data*vdd})
 
 XDUT d clk sleep q vdd vss vgnd knot_rdff_1
@@ -55,8 +58,9 @@ foreach edge 100p 4.18n
       let rail = v(vdd)[0]
       let band = rail/10
       let final = $value*rail
-      meas tran m2_end find v(xdut.memorynode2) at=$&stop
-      meas tran q_end find v(q) at=$&stop
+      let last = length(time) - 1
+      let m2_end = v(xdut.memorynode2)[last]
+      let q_end = v(q)[last]
       let ok = (abs(m2_end - final) lt band) * (abs(q_end - final) lt band)
       if tries = 0
         if ok = 0

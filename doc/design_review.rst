@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's review found twelve faults (R1 to R12) and a second reading of the plan added five cases (C1 to C5). The tables give, for each, the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
+The plan's review found twelve faults (R1 to R12), a second reading of the plan added five cases (C1 to C5), and the review of the first revision six more (D1 to D6). The tables give, for each, the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - With a stored 1, Is's pull-up keeps Q driven in sleep, so Q is neither floating nor at a rail.
      - blocker
      - A series thin P device on SLEEP_B in Is's pull-up and in the TMR output stage.
-     - Not built yet: knot_rdff_1 and knot_tmrdff_1.
+     - knot_rdff_1 draws the series devices in Is and Io, and signoff's logic check agrees with its Verilog model, in which Q is undriven while SLEEP is low, over 72 steps at each of tt, ss and ff. knot_tmrdff_1 is not built yet.
    * - R2
      - signoff held VGND at 0 V beside the fixture footer, so re-simulated arcs saw no footer drop and sleep was no sleep.
      - blocker
@@ -39,7 +39,7 @@ Findings of the first review
      - Node3 held a 1 only through thick N1, so Is drew 0.4 to 6.7 uA with CLK resting low.
      - major
      - A weak thin P keeper on Node3, and ff as a signoff corner.
-     - ff is a corner in signoff/knot.toml. The keeper is not built yet.
+     - ff is a corner in signoff/knot.toml. knot_rdff_1 draws the keeper, 0.30 by 2.0 um. The hold bench that measures the supply current is not built yet.
    * - R6
      - A thin N1 moved the leakage rows too little to be caught.
      - major
@@ -54,7 +54,7 @@ Findings of the first review
      - A recipe edit could neither draw N1 thin nor cut a voter node, and a rejected edit is a crash.
      - major
      - Fault patches change the generator in the copy.
-     - The voter cut is tests/faults/voter_inner_node_cut.patch, which edits knot/router.py and is caught by lvs. The thin N1 fault is not built yet.
+     - Both patches edit knot/bands.py and are caught by lvs: tests/faults/voter_inner_node_cut.patch and tests/faults/thick_pass_device_thin.patch. The thin N1 fault's isolation entry waits for the isolation bench.
    * - R9
      - The paper's 5% push-out needs about 40 um of footer per flip-flop, too long for LU.b in narrow fingers.
      - major
@@ -111,5 +111,48 @@ Cases of the second reading
    * - C5
      - In sleep, a Q net held low by another driver turns on the Node3 keeper and Is's pull-down, which joins Q to VGND and holds the domain's VGND near VSS.
      - major
-     - An N device gated by SLEEP in series with the pull-down of Is and of the TMR output stage, and a domain standby-current row with Q held at 0 in sleep.
-     - Not built yet, listed in signoff/pending.
+     - An N device in series with the pull-down of Is, Io and the TMR output stage, gated by SLEEP_D, and a domain standby-current row with Q held at 0 in sleep.
+     - knot_rdff_1 draws the series devices, and Q no longer reaches Is or the keeper (D1). The standby_domain bench is not built yet, listed in signoff/pending.
+
+Findings of the review of the first revision
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - With a stored 1 and Q held low at the wake, the keeper raised Node3 and Q's load drained MemoryNode2 through N2, so the cell restored a 0.
+     - blocker
+     - Is drives an inner SlaveOut that N2 and the keeper take, and a separate three-state stage Io drives Q.
+     - knot_rdff_1 is drawn so and passes lvs. The sleep bench's start with Q at the complement and the largest load is not built yet.
+   * - D2
+     - A Liberty minimum pulse taken at the largest load fails the arcs check, which tries it at the lightest load.
+     - major
+     - MemoryNode2 is written from SlaveOut, so the width no longer depends on Q's load.
+     - The circuit change is drawn. Liberty and the min_pulse bench are not built yet.
+   * - D3
+     - The standby_domain rows failed a correct domain and passed the C5 fault.
+     - major
+     - The rows judge the settled DC state with SLEEP low, sum the parts' own sleep leakage with VGND open, and put an ammeter on the outside driver.
+     - Not built yet: the standby_domain bench.
+   * - D4
+     - At 18 tracks a four-band cell has no trunk track in channel A, so the flip-flops do not route.
+     - blocker
+     - The row grows, chosen by routing knot_rdff_1 and a trial of one copy of knot_tmrdff_1.
+     - Neither routes at 18, 19 or 20 tracks and both route at 21, which the template takes (doc/template.rst, doc/studies/row_height.rst). knot_rdff_1 passes drc, abutment, lvs, pex, lef, original and rebuilt at 21 tracks.
+   * - D5
+     - The first CI estimate leaves no room for three corners and the sleep set within 60 minutes on 2 cores.
+     - major
+     - Every bench states its simulation count, CI prints each stage's time and count, and a measured budget cuts counts where it overflows.
+     - CI prints each stage's time. The budget is not written yet, listed in signoff/pending.
+   * - D6
+     - With Is's series N device on SLEEP, a slow SLEEP edge flipped a stored 1 at thin ff with thick ss, 1.08 V and -40 C.
+     - blocker
+     - The series N devices take SLEEP_D from a second always-on thick inverter.
+     - knot_rdff_1 draws both sleep inverters and the SLEEP_D devices. The sleep bench over the corner set is not built yet.

@@ -649,8 +649,13 @@ def assign_tracks(route, found, separation):
             elif t.kind == "gate":
                 routed.append(Terminal(t.column, t.side, f"{t.net}@{t.column}", t.kind))
         route.tracks[channel] = tracks
-        route.segments[channel] = router.assign(route.channel_name(channel), routed, route.column_x, len(tracks),
-                                                separation, gate_fits(route, channel, tracks), route.pins)
+        try:
+            route.segments[channel] = router.assign(route.channel_name(channel), routed, route.column_x,
+                                                    len(tracks), separation, gate_fits(route, channel, tracks),
+                                                    route.pins)
+        except RoutingError as error:
+            # a gate contacted off its net's trunk is named by its column
+            raise RoutingError(str(error).replace("@", " at column "), error.channel, error.nets) from error
 
 
 class Drawing:
@@ -918,7 +923,7 @@ def route_cell(schematic, bands, count, shapes, width):
                         if column in trunk_columns(route, nets, channel, net)}
             crossing = sorted(crossing | {real(net) for c, spot, net in route.contacts if (c, spot) == (channel, column)})
             last_error = RoutingError(f"channel {route.channel_name(channel)}: nets {', '.join(crossing)} need "
-                                      f"more than the {route.capacity[channel]} tracks of the channel in "
+                                      f"more than the {router.tracks(route.capacity[channel])} of the channel in "
                                       f"column {column}", route.channel_name(channel), crossing)
             last_error.route = route
             continue

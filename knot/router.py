@@ -199,9 +199,13 @@ def assign(channel, terminals, column_x, track_count, separation=1, fits=None, k
             raise RoutingError(f"channel {channel}: vertical constraint cycle among nets {', '.join(cycle)}",
                                channel, cycle)
         names = ", ".join(sorted({s.net for s in left}))
-        raise RoutingError(f"channel {channel}: nets {names} need more than the {track_count} tracks of the channel",
+        raise RoutingError(f"channel {channel}: nets {names} need more than the {tracks(track_count)} of the channel",
                            channel, sorted({s.net for s in left}))
     return segments
+
+
+def tracks(count):
+    return f"{count} track" if count == 1 else f"{count} tracks"
 
 
 def rect_gap(a, b):

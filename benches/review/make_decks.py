@@ -60,8 +60,15 @@ if __name__ == "__main__":
     if "keeper" in which:
         for folder in ("keeper", "keeper_plan", "keeper_pullup1p5", "keeper_pullup1p5_plan"):
             write("wake.sp.in", folder, every_corner, EDGES="100p 4.18n", STARTS="3")
+    if "keeper_trace" in which:
+        for folder in ("keeper_trace", "keeper_trace_pullup1p5_plan"):
+            write("keeper_trace.sp.in", folder, [("ff", "ss", 1.08, -40), ("ff", "ss", 1.08, 125), ("tt", "tt", 1.08, -40)], EDGES="100p 4.18n")
+    if "long_sleep" in which:
+        write("long_sleep.sp.in", "long_sleep", every_corner, WAKE_AT="1m")
     if "keeper_fight" in which:
         write("keeper_fight.sp.in", "keeper_fight", every_corner)
+    if "min_pulse_scan" in which:
+        write("min_pulse_scan.sp.in", "min_pulse_scan", [("ff", "ss", 1.32, 125), ("ss", "ff", 1.08, -40)])
     if "min_pulse" in which:
         for folder in ("min_pulse", "min_pulse_pullup1p5"):
             write("min_pulse.sp.in", folder, write_corners)

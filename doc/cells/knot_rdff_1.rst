@@ -1,0 +1,91 @@
+knot_rdff_1
+===========
+
+Design
+------
+
+knot_rdff_1 is a positive-edge D flip-flop that keeps its state through a power-gated sleep. It follows MEMORY-FF of Low-Leakage and Compact Registers with Easy-Sleep Mode (Section 2.2, Fig. 5). A thin-oxide master latch and slave run from the gated ground VGND. A small thick-oxide retention cell on VDD and VSS holds the state while VGND floats, and two thick pass devices, N1 and N2, join it to the slave while SLEEP is high. SLEEP is the only control. The cell makes the two delayed copies that it needs, SLEEP_B and SLEEP_D, in two always-on thick inverters.
+
+The cell takes the plan's four changes to the circuit source. Is and Io have series thin devices on SLEEP_B in their pull-ups and on SLEEP_D in their pull-downs, so both are cut in sleep and Q is undriven. A weak thin P keeper holds Node3 at VDD when SlaveOut is low. TGcell's P gate takes the CLK pin and its N gate the clock inverter's output. N2 and the keeper take the inner node SlaveOut, driven by Is, and a separate three-state stage Io drives Q, so nothing outside the cell reaches the retention cell.
+
+Ports
+-----
+
+=========  =========  ===================================================================
+Port       Direction  Function
+=========  =========  ===================================================================
+D          input      data, sampled at the rising edge of CLK while SLEEP is high
+CLK        input      clock; held low by an always-on driver through the whole sleep
+SLEEP      input      high when active, low in sleep
+Q          output     three-state, driven while SLEEP is high, undriven while it is low
+VDD        inout      supply of every P device and of the thick devices
+VSS        inout      ground of the retention cell and the sleep inverters
+VGND       inout      gated ground of the master, the slave, Is and Io; USE SIGNAL in LEF
+=========  =========  ===================================================================
+
+Operation
+---------
+
+While SLEEP is high the footer holds VGND at VSS and the cell is an ordinary master-slave flip-flop. The master is transparent while CLK is low. At the rising edge TGs passes the master's output to Node3, Is drives SlaveOut and Io drives Q, and N1 and N2 write the retention cell from Node3 and SlaveOut. While CLK is low TGcell closes the retention cell's loop, which then holds Node3 and SlaveOut through N1 and N2, as the slave latch's feedback.
+
+=============  =====  =====================  ===========  ==============================================
+Phase          SLEEP  CLK                    N1 and N2    Q
+=============  =====  =====================  ===========  ==============================================
+active         1      toggling               on           D at each rising edge
+enter sleep    falls  held at 0 before        turn off     goes undriven
+sleep          0      0                      off          undriven, the state kept in the retention cell
+wake           rises  0                      turn on      driven by Io once SLEEP_D rises
+active         1      enabled after the wake on           as before the sleep
+=============  =====  =====================  ===========  ==============================================
+
+In sleep VGND floats toward VDD and every gated node with it. The retention cell stays on VDD and VSS with TGcell closed. At the wake N1 and N2 restore Node3 and SlaveOut from MemoryNode1 and MemoryNode2 before SLEEP_D turns the pull-downs of Is and Io on.
+
+The Verilog model (verilog/knot_rdff_1.v) keeps its state while SLEEP is low and drives Q to z. signoff judges the cell with VGND left open and joined to VSS through an ideal switch on the SLEEP voltage (1 ohm on, 1 Tohm off), and with inputs restricted to ``SLEEP | !CLK``.
+
+Devices
+-------
+
+Widths are in um. Thin devices have L = 0.13 um unless the table says otherwise, thick N devices L = 0.45 um and thick P devices L = 0.40 um. Is and Io are each two parallel stacks, so the table gives the width of each device in one stack.
+
+=====================  ======================================  ====================  =====  =====
+Part                   Devices                                 Kind                  N      P
+=====================  ======================================  ====================  =====  =====
+clock inverter         XCLKN, XCLKP                            thin, VGND            0.74   1.12
+master input gate      XTGMN, XTGMP                            thin                  0.42   0.42
+master inverter        XIMN, XIMP                              thin, VGND            0.74   1.12
+master feedback        XFMN1, XFMN2, XFMP1, XFMP2              thin, VGND            0.42   0.42
+TGs                    XTGSN, XTGSP                            thin                  0.74   1.00
+Is, per stack          XISN1A/B, XISN2A/B, XISP1A/B, XISP2A/B  thin, VGND            0.50   0.75
+Io, per stack          XION1A/B, XION2A/B, XIOP1A/B, XIOP2A/B  thin, VGND            0.74   1.12
+Node3 keeper           XKEEP, L = 2.0 um                       thin                         0.30
+N1, N2                 XN1, XN2                                thick                 0.30
+Ifr, Ifb               XIFRN, XIFRP, XIFBN, XIFBP              thick, VSS            0.60   0.75
+TGcell                 XTGCN, XTGCP                            thick                 0.60   0.60
+sleep inverters        XSBN, XSBP, XSDN, XSDP                  thick, VSS            0.30   0.60
+=====================  ======================================  ====================  =====  =====
+
+The keeper's 0.30 by 2.0 um has the W/L of the plan's 0.15 by 1.0 um, because a contacted diffusion is at least 0.30 um wide. Ifr and Ifb take 0.75 um pull-ups, inside the window of 0.6 to 3.0 um that the plan's probe found, as one finger each, which lets the thick P band line up with the thick N band's drains and gates. Is's two stacks of 0.50 and 0.75 um give the plan's 1.0 and 1.5 um per series device.
+
+Layout
+------
+
+The cell is 15.36 um (32 sites) by 8.82 um. The master and the clock inverter take the left 14 columns, where the thick bands are empty, so the master's shared gates run in poly straight from the thin N band to the thin P band. The retention cell, N1 and N2 lie in the thick bands above TGs, the keeper and Is. N2's SlaveOut contact lies over Is's, and N1's Node3 contact one column from TGs's. The sleep inverters lie above Io. The recipe is cells/knot_rdff_1.py.
+
+MemoryNode1, MemoryNode2, Node3, SlaveOut, SLEEP_B and SLEEP_D carry Metal1 text labels, as every inner net with Metal1 does, so benches reach them in the netlist that ``signoff extract`` writes.
+
+Results
+-------
+
+``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault (tests/faults/thick_pass_device_thin.patch) draws N1 thin and is caught by lvs.
+
+A first look at the wake ran benches/wake_first_look.sp at tt (1.2 V, 25 C, 10 fF on Q) on the netlist from ``signoff extract``, with the retention cell started at the complement of the value to be stored:
+
+.. code-block:: sh
+
+   make gds
+   signoff extract signoff/knot.toml knot_rdff_1
+   benches/run_deck.sh benches/wake_first_look.sp build/extracted/knot_rdff_1.spice
+
+WAKE_TABLE
+
+No corner other than tt, no mismatch sample, no slow SLEEP edge and neither start state of review D1 was run. The sleep bench over the plan's corner set, the wake and removal times, Liberty, and the hold, min_pulse, leakage and isolation benches are not built yet, and signoff/pending lists them.

@@ -53,11 +53,11 @@ The channel router (knot/bands.py with the left-edge assignment of knot/router.p
 * The plan runs up to 150 times. Each run raises the cost of the columns where a channel had more trunks than tracks, or where track assignment failed, so that the nets that can move elsewhere do (negotiated congestion). Every 25 runs the nets are planned in another order, drawn from a fixed seed.
 * In each channel the left-edge algorithm with doglegs at every terminal column assigns the tracks. A net whose terminals in a channel all lie in one column and include no gate passes straight through with no trunk, unless it is a pin. Where two gates of different nets meet in one column, their trunks are two tracks apart, for their poly pads. A gate contact takes no track where its poly pad would come nearer than Gat.b to another net's gate or end cap.
 * Trunks are Metal1, 0.21 um wide, packed at 0.39 um from the top of each channel, with one more below the VGND track in channel A. A gate reaches its trunk in poly and is contacted there. Between two stations of a net in one column (a contact row, a trunk, a rail stub) the wire is Metal1 where it meets no other net's Metal1 and Metal2 with a Via1 on each station where it does. Two stations closer than the Via1 pitch share one via.
-* Every Metal2 shape is an obstruction in the cell's LEF.
+* Every Metal2 shape of an inner net is an obstruction in the cell's LEF. A pin net's Metal2 is part of its pin.
 
 Before a cell is written the generator checks that shapes of different nets on Metal1, Metal2, GatPoly and Via1 keep the layer's spacing, and that no net leaves a gap or notch under it. A plan that fails is retried, and after the last run the router fails with the channel's and the nets' names. It never leaves a net open.
 
-Signal pins are Metal1. Each pin net takes a trunk, and each pin covers a Metal2 track with room for a Via1, which the LEF writer checks.
+Signal pins are Metal1, with the pin net's own Metal2 where it has some. Each pin net takes a trunk. The LEF writer refuses a signal pin that has no Metal2 of its own and no Metal2 track where a Via1 fits on its Metal1 with the via's Metal2 landing Mn.b clear of every obstruction, since the block's router could not reach it. A pin's direction is the one that the cell's Verilog model declares, and an output that the model drives to z is OUTPUT TRISTATE.
 
 Ground policy
 -------------

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,23 +21,43 @@ class Cell:
     shapes: Shapes
 
 
-def port_directions(schematic):
+def model_directions(path):
+    """Directions that a Verilog model declares for its ports."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    text = re.sub(r"//.*", "", path.read_text())
+    found = {}
+    for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
+        for name in re.split(r"[\s,]+", names.strip()):
+            if name:
+                found[name] = kind.upper()
+    for name in re.findall(r"assign\s+(\w+)\s*=[^;]*'bz", text):
+        if found.get(name) == "OUTPUT":
+            found[name] = "OUTPUT TRISTATE"
+    return found
+
+
+def port_directions(schematic, model=None):
+    """Each port's LEF direction: the model's declaration where the cell has a
+    Verilog model, else an output where the port reaches a device's diffusion."""
+    declared = model_directions(model) if model is not None else {}
     gates, diffusion = set(), set()
     for instance in schematic.instances.values():
         gates.add(instance.gate)
         diffusion.update((instance.drain, instance.source))
     directions = {}
     for port in schematic.ports:
-        if port in RAILS:
+        if port in RAILS or port == GATED_GROUND:
             directions[port] = "INOUT"
-        elif port == GATED_GROUND:
-            directions[port] = "INOUT"
+        elif port not in gates and port not in diffusion:
+            raise ValueError(f"{schematic.name}: port {port} connects to no device")
+        elif port in declared:
+            directions[port] = declared[port]
         elif port in diffusion:
             directions[port] = "OUTPUT"
-        elif port in gates:
-            directions[port] = "INPUT"
         else:
-            raise ValueError(f"{schematic.name}: port {port} connects to no device")
+            directions[port] = "INPUT"
     return directions
 
 
@@ -193,7 +214,8 @@ def build(name, cells_dir="cells"):
             raise ValueError(f"{name}: the recipe places none of the schematic's devices")
         width, shapes = build_ties(schematic, recipe)
     label(shapes, schematic)
-    return Cell(name, width, schematic.ports, port_directions(schematic), shapes)
+    model = cells_dir.parent / "verilog" / f"{name}.v"
+    return Cell(name, width, schematic.ports, port_directions(schematic, model), shapes)
 
 
 def label(shapes, schematic):
@@ -215,6 +237,8 @@ def label(shapes, schematic):
         if net in schematic.ports:
             for pin in boxes:
                 shapes.add("Metal1.pin", *pin, net)
+            for pin in [box for box, owner in shapes.on("Metal2") if owner == net]:
+                shapes.add("Metal2.pin", *pin, net)
         if net in RAILS:
             x = (box[0] + box[2]) / 2
             shapes.text("Metal1.text", x, 0.0 if net == "VSS" else template.HEIGHT, net)

@@ -10,7 +10,7 @@ MACRO knot_rdff_1
   SYMMETRY X Y ;
   SITE KnotSite ;
   PIN D
-    DIRECTION OUTPUT ;
+    DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
@@ -20,6 +20,8 @@ MACRO knot_rdff_1
       RECT 3.455 4.475 3.745 4.685 ;
       RECT 3.495 0.415 3.705 0.705 ;
       RECT 3.495 8.065 3.705 8.355 ;
+      LAYER Metal2 ;
+      RECT 3.500 0.415 3.700 8.355 ;
     END
   END D
   PIN CLK
@@ -33,6 +35,8 @@ MACRO knot_rdff_1
       RECT 0.575 6.915 3.265 7.125 ;
       RECT 2.015 2.225 6.145 2.435 ;
       RECT 2.975 6.915 7.585 7.125 ;
+      LAYER Metal2 ;
+      RECT 0.620 2.575 0.820 7.165 ;
     END
   END CLK
   PIN SLEEP
@@ -45,7 +49,7 @@ MACRO knot_rdff_1
     END
   END SLEEP
   PIN Q
-    DIRECTION OUTPUT ;
+    DIRECTION OUTPUT TRISTATE ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
@@ -57,6 +61,8 @@ MACRO knot_rdff_1
       RECT 13.600 0.430 13.760 1.030 ;
       RECT 13.600 7.400 13.760 8.340 ;
       RECT 13.600 7.400 13.760 8.340 ;
+      LAYER Metal2 ;
+      RECT 13.580 0.755 13.780 7.675 ;
     END
   END Q
   PIN VDD
@@ -89,6 +95,9 @@ MACRO knot_rdff_1
       RECT 14.080 8.310 14.240 8.820 ;
       RECT 15.025 7.400 15.185 8.340 ;
       RECT 15.025 8.210 15.185 8.820 ;
+      LAYER Metal2 ;
+      RECT 8.780 5.645 8.980 8.600 ;
+      RECT 14.060 5.645 14.260 8.600 ;
     END
   END VDD
   PIN VSS
@@ -108,6 +117,9 @@ MACRO knot_rdff_1
       RECT 14.055 0.220 14.265 0.510 ;
       RECT 14.055 3.005 14.265 3.295 ;
       RECT 14.080 0.000 14.240 0.510 ;
+      LAYER Metal2 ;
+      RECT 8.780 0.220 8.980 3.295 ;
+      RECT 14.060 0.220 14.260 3.295 ;
     END
   END VSS
   PIN VGND
@@ -227,23 +239,16 @@ MACRO knot_rdff_1
       RECT 15.025 2.330 15.185 3.150 ;
       RECT 15.025 3.150 15.185 5.790 ;
       LAYER Metal2 ;
-      RECT 0.620 2.575 0.820 7.165 ;
       RECT 2.540 0.415 2.740 8.355 ;
-      RECT 3.500 0.415 3.700 8.355 ;
       RECT 5.420 0.755 5.620 7.675 ;
       RECT 6.380 0.755 6.580 7.675 ;
       RECT 6.860 3.005 7.060 5.935 ;
       RECT 7.820 3.005 8.020 5.935 ;
       RECT 8.300 4.435 8.500 7.165 ;
-      RECT 8.780 0.220 8.980 3.295 ;
-      RECT 8.780 5.645 8.980 8.600 ;
       RECT 9.740 3.005 9.940 5.595 ;
       RECT 10.700 0.415 10.900 3.295 ;
       RECT 10.700 4.435 10.900 8.015 ;
       RECT 13.100 3.005 13.300 7.165 ;
-      RECT 13.580 0.755 13.780 7.675 ;
-      RECT 14.060 0.220 14.260 3.295 ;
-      RECT 14.060 5.645 14.260 8.600 ;
   END
 END knot_rdff_1
 

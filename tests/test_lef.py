@@ -65,3 +65,50 @@ def test_pin_off_track():
 ])
 def test_pin_track_limits(box, fits):
     assert lef.on_track([box]) is fits
+
+
+def test_access_point_needs_clear_metal2():
+    trunk = [(0.0, 1.0, 2.0, 1.21)]
+    points = lef.access_points(trunk)
+    assert (0.24, 1.105) in points and (0.72, 1.105) in points
+    blocking = [(0.14, 0.0, 0.34, 3.0)]
+    assert (0.24, 1.105) not in lef.access_points(trunk, blocking)
+    assert (0.72, 1.105) in lef.access_points(trunk, blocking)
+
+
+@pytest.mark.parametrize("gap, clear", [(0.205, False), (0.21, True)])
+def test_access_point_just_past_spacing(gap, clear):
+    trunk = [(0.09, 1.0, 0.39, 1.21)]
+    edge = 0.24 + 0.1 + gap
+    blocking = [(edge, 0.0, edge + 0.2, 3.0)]
+    assert bool(lef.access_points(trunk, blocking)) == clear
+
+
+def test_pin_under_obstruction_is_refused():
+    shapes = Shapes()
+    shapes.add("Metal1", 0.09, 1.0, 0.39, 1.21, "A")
+    shapes.add("Metal2", 0.14, 0.0, 0.34, 3.0, "inner")
+    cell = Cell("blocked_pin", 0.48, ["A"], {"A": "INPUT"}, shapes)
+    with pytest.raises(ValueError, match="pin A has no Metal2 of its own"):
+        lef.cell_lef(cell)
+    shapes.rects = [r for r in shapes.rects if r[2] != "inner"]
+    shapes.add("Metal2", 0.14, 0.0, 0.34, 3.0, "A")
+    text = lef.cell_lef(cell)
+    assert "LAYER Metal2 ;\n      RECT 0.140 0.000 0.340 3.000 ;\n    END\n  END A" in text
+    assert "OBS" not in text
+
+
+def test_directions_follow_the_model(tmp_path):
+    model = tmp_path / "cell.v"
+    model.write_text("module cell (D, E, Q, Y);\n  input D, E; // data\n  output Q, Y;\n"
+                     "  assign Q = E ? D : 1'bz;\n  assign Y = D;\nendmodule\n")
+    from knot.cell import model_directions
+    assert model_directions(model) == {"D": "INPUT", "E": "INPUT", "Q": "OUTPUT TRISTATE", "Y": "OUTPUT"}
+    assert model_directions(tmp_path / "absent.v") == {}
+
+
+def test_transmission_gate_input_is_an_input(at_root):
+    cell = build("knot_rdff_1", "cells")
+    assert cell.directions["D"] == "INPUT"
+    assert cell.directions["Q"] == "OUTPUT TRISTATE"
+    assert cell.directions["VGND"] == "INOUT"

@@ -5,6 +5,11 @@ knot_rdff_1 long sleep without forced nodes, thin ff, thick ff, 1.08 V, -40 C
 .include dut.spice
 .temp -40
 
+* Trapezoidal integration flips the idle retention cell within a few
+* microseconds of sleep at steps of 100 ns and more. Gear agrees with
+* trapezoidal at 20 ns steps and stays stable at 1 us.
+.option method=gear
+
 .param vdd=1.08
 .param stored=1
 .param edge=100p
@@ -37,8 +42,6 @@ foreach edge 100p 4.18n
     reset
     let wake = 1m
     let stop = wake + 60e-9
-    * A step of 1 us flips the retention cell numerically within the first
-    * microsecond at thin ff, thick ss, 1.08 V, 125 C, and 200 ns and 20 ns agree.
     let largest = 100e-9
     tran 10p $&stop 0 $&largest
     let rail = v(vdd)[0]

@@ -1,0 +1,1 @@
+../../netlists/keeper_plan.spice

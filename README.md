@@ -13,11 +13,11 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 
 | Path | Contents |
 |---|---|
-| knot/ | rule table, primitives, template, placer, channel router, GDS and LEF writers |
+| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS and LEF writers |
 | cells/ | schematics (CELL.spice) and recipes (CELL.py) |
 | verilog/ | behavioural models |
 | lef/ | committed LEF, equal to the rebuilt views |
-| benches/ | ngspice decks and studies |
+| benches/ | ngspice decks, their runner (run_deck.sh) and studies |
 | signoff/ | knot.toml and the pending list |
 | tests/ | unit tests, cases written here, planted faults |
 | doc/ | reference manual |

@@ -26,6 +26,7 @@ RAIL_PAD = snap(template.RAIL_WIDTH / 2 + RULES["V1.a"] / 2 + RULES["V1.c1"])
 # a column that needs Metal2 costs this much more
 METAL2_COST = 6
 CROWDED_COST = 2
+CYCLE_COST = 40
 
 # Planner runs before a cell is given up. Each run raises the cost of the
 # columns that overflowed or failed in the run before, as negotiated
@@ -233,7 +234,7 @@ def plan(route, history=None, pressure=1, shuffle=None):
             port.channel = [c for c in candidates(port, route.channels) if low <= c <= high][0]
             planner.register(port.channel, port.column, net, side_of(port), port.kind)
         for band in range(low, high):
-            column = link_column(route, net, band, members, planner.taken, planner.links, planner)
+            column = rail_link_column(route, net, band, members, planner)
             planner.add_link(Link(net, band, column))
             for channel in (band, band + 1):
                 if channel in planner.density:
@@ -279,7 +280,6 @@ class Option:
     cost: float
     channels: list          # channel of each port
     links: list
-    terminals: list         # (channel, column, side, kind)
     spans: dict             # channel -> (first, last) column of its trunk
     contacts: list          # (channel, column) of each gate contacted on a segment of its own
     columns: list           # column of each port, where a long gate rises away from its middle
@@ -430,8 +430,7 @@ class Planner:
         if conflict is None:
             return None
         cost += conflict
-        return Option(net, cost, channels, links, terminals, spans, contacts,
-                      [moved.get(id(p), p.column) for p in members])
+        return Option(net, cost, channels, links, spans, contacts, [moved.get(id(p), p.column) for p in members])
 
     def riser_column(self, net, port, crossed, passed, links):
         """The column where a port rises through bands to a trunk elsewhere: its
@@ -490,7 +489,7 @@ class Planner:
                 others = [e for e in self.present.get((channel, column), []) if e[0] != net]
                 if not others:
                     continue
-                if passing or any(kind in ("pass",) for _, _, kind in others):
+                if passing:
                     return None
                 sides = {side for side, _ in entries}
                 for _, side, kind in others:
@@ -511,13 +510,7 @@ class Planner:
                             if side == "bottom" and their_side == "top":
                                 below = True
                 if above and below:
-                    cost += 40
-        for channel, by_column in mine.items():
-            if channel in spans:
-                continue
-            for column in by_column:
-                for _, _, kind in self.present.get((channel, column), []):
-                    pass
+                    cost += CYCLE_COST
         return cost
 
     def nets_in(self, channel, net):
@@ -533,35 +526,22 @@ def spread(members):
     return max(columns) - min(columns)
 
 
-def link_column(route, net, band, members, taken, links, planner=None):
-    """The column where a net crosses a band on its way to the next channel."""
-    count = len(route.column_x)
-    rail = band == 0 or band == route.channels - 2
-    into_rail = (band == 0 and real(net) == "VSS") or (band == route.channels - 2 and real(net) == "VDD")
-    near = [p.column for p in members if p.channel in (band, band + 1)]
-    near += [link.column for link in links if link.net == net and link.band in (band - 1, band + 1)]
-    low, high = (min(near), max(near)) if near else (0, count - 1)
+def rail_link_column(route, net, band, members, planner):
+    """The column where a port of a rail net crosses the band between it and
+    its rail: one with no other net's contact, near the port, over few trunks."""
+    low, high = min(p.column for p in members), max(p.column for p in members)
     best = None
-    for column in range(count):
-        if (band, column) in taken:
-            continue
-        owner = route.blocked.get((band, column))
-        free = owner is None or owner == real(net)
-        if into_rail and not free:
-            continue
-        if rail and not into_rail and not free:
+    for column in range(len(route.column_x)):
+        if (band, column) in planner.taken or route.blocked.get((band, column)) not in (None, real(net)):
             continue
         cost = max(0, low - column) + max(0, column - high)
-        if not free:
-            cost += METAL2_COST
-        elif owner is None and route.active.get((band, column)):
+        if route.blocked.get((band, column)) is None and route.active.get((band, column)):
             cost += CROWDED_COST
-        if planner is not None:
-            for channel in (band, band + 1):
-                if channel in planner.density:
-                    for spot in range(min(low, column), max(high, column) + 1):
-                        if spot != column or low != high:
-                            cost += planner.cell_cost(channel, spot) if spot != low or column != low else 0
+        for channel in (band, band + 1):
+            if channel in planner.density:
+                for spot in range(min(low, column), max(high, column) + 1):
+                    if not low <= spot <= high:
+                        cost += planner.cell_cost(channel, spot)
         for other in route.ports:
             if other.column == column and other.channel in (band, band + 1) and real(other.net) != real(net):
                 cost += CROWDED_COST
@@ -570,7 +550,7 @@ def link_column(route, net, band, members, taken, links, planner=None):
             best = (key, column)
     if best is None:
         raise RoutingError(f"channel {route.channel_name(band)}: net {real(net)} finds no column to cross "
-                           f"band {route.used[band]}")
+                           f"band {route.used[band]}", route.channel_name(band), (real(net),))
     return best[1]
 
 

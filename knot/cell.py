@@ -4,7 +4,7 @@ from pathlib import Path
 
 from knot import placer, router, template
 from knot.bands import route_cell
-from knot.primitives import (CONTACT, POLY_PAD, Shapes, contact_rows, device, substrate_tie,
+from knot.primitives import (CONTACT, POLY_PAD, Shapes, device, substrate_tie,
                              well_tie)
 from knot.tech import RULES, snap
 

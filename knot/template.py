@@ -39,7 +39,7 @@ def set_tracks(tracks, growth=GROWTH):
     grow = {name: 0.0 for name in ("A", "middle", "B")}
     for index in range(tracks - BASE_TRACKS):
         grow[growth[index % len(growth)]] += TRACK_PITCH
-    a, middle, b = grow["A"], grow["middle"], grow["B"]
+    a, middle = grow["A"], grow["middle"]
     TRACKS = tracks
     CHANNEL_GROWTH = grow
     HEIGHT = snap(tracks * TRACK_PITCH)

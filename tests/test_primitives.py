@@ -78,3 +78,35 @@ def test_empty_shape():
 
 def test_band_rules():
     template.check_band_rules()
+
+
+@pytest.fixture
+def restore_row():
+    yield
+    template.set_tracks(template.TRACKS_CHOSEN)
+
+
+@pytest.mark.parametrize("tracks", [18, 19, 20, 21, 22])
+def test_band_rules_at_every_height(restore_row, tracks):
+    template.set_tracks(tracks)
+    template.check_band_rules()
+    assert template.HEIGHT == pytest.approx(0.42 * tracks)
+    assert sum(template.CHANNEL_GROWTH.values()) == pytest.approx(0.42 * (tracks - 18))
+
+
+def test_growth_order(restore_row):
+    template.set_tracks(21)
+    assert template.CHANNEL_GROWTH == {"A": pytest.approx(0.84), "middle": 0.0, "B": pytest.approx(0.42)}
+    assert template.BANDS["thick_n"]["bottom"] == pytest.approx(3.00)
+    assert template.BANDS["thin_p"]["top"] == pytest.approx(8.36)
+
+
+def test_row_below_the_least_height_fails(restore_row):
+    with pytest.raises(ValueError, match="at least 18 tracks"):
+        template.set_tracks(17)
+
+
+def test_band_rule_just_broken(restore_row, monkeypatch):
+    monkeypatch.setattr(template, "NWELL_BOTTOM", template.NWELL_BOTTOM - 0.005)
+    with pytest.raises(ValueError, match="NW.d1"):
+        template.check_band_rules()

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's review found twelve faults (R1 to R12), a second reading of the plan added five cases (C1 to C5), and the review of the first revision six more (D1 to D6). The tables give, for each, the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
+The plan's review found twelve faults (R1 to R12), a second reading of the plan added five cases (C1 to C5), the review of the first revision six more (D1 to D6), and a review of the 21-track row and the sizes drawn in knot_rdff_1 seven (E1 to E7). The tables give, for each, the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -156,3 +156,53 @@ Findings of the review of the first revision
      - blocker
      - The series N devices take SLEEP_D from a second always-on thick inverter.
      - knot_rdff_1 draws both sleep inverters and the SLEEP_D devices. The sleep bench over the corner set is not built yet.
+
+Review of the 21-track row and the drawn sizes
+----------------------------------------------
+
+Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 tracks, and some devices left the plan's starting sizes (doc/cells/knot_rdff_1.rst gives them). Before the change was kept, a review that had only the plan and the change worked cases against it on the schematic with the kit's models, at the 35 corners of the sleep set and at SLEEP and CLK edges of 0.1 and 4.18 ns. Its decks, their generator and the commands are in benches/review/ (README.md there). Start 3 below is a start state that the plan does not name: every gated node held at VDD, and SlaveOut held at VSS until the wake, with a stored 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - State
+   * - E1
+     - The wake restore with 0.75 um pull-ups in Ifr and Ifb, from the plan's two start states, both stored values and both edges.
+     - holds
+     - None. All 280 runs restore. At review D6's worst corner a stored 1 keeps MemoryNode2 above 1.077 V. The longest wake is 6.84 ns (ss, 1.08 V, 125 C, 4.18 ns edge). Since SLEEP_D, these starts hardly load the pull-ups, so they no longer test the low end of the plan's window.
+     - Schematic only. The sleep bench on the extracted netlist is not built yet.
+   * - E2
+     - Start 3. Is holds SlaveOut low while Node3 is still at 0.74 to 0.87 V when SLEEP_D rises, and N2 drains MemoryNode2. The stored 1 is lost at 17 of 70 corner and edge points with the drawn sizes, and at 2 of 70 with the plan's pull-ups or keeper. A 1 ms sleep does not drift into this state (SlaveOut stays above 0.965 V in all 140 long-sleep runs), so it needs an upset of SlaveOut in sleep.
+     - major
+     - Pull-ups of 1.5 um and a weaker SLEEP_D pull-up (XSDP 0.3 by 1.2 um), which pass start 3 at 70 of 70 and the plan's starts at 280 of 280, and lengthen the longest wake to 12.40 ns. Start 3 joins the sleep bench.
+     - Not fixed. The sleep bench of the next issue takes start 3 and sizes the cell on the extracted netlist; listed in signoff/pending.
+   * - E3
+     - Writing the retention cell within a CLK-high pulse with 0.75 um pull-ups, at ss and the crossed corners, both data values, 0.3 pF on Q.
+     - holds
+     - None. The 0.75 um cell is never slower than 1.5 um in 44 cases (0.562 against 0.723 ns at ss with 0.1 ns edges), so the plan's remark that the pulse favours 1.5 um no longer holds. With 4.18 ns edges a triangular pulse only 5 ps wide writes the cell at thin ff with thick ss, 1.32 V, 125 C, so the min_pulse bench states how it treats pulses narrower than their edges.
+     - The min_pulse bench is not built yet.
+   * - E4
+     - 21 tracks lie beyond the plan's 20. Every cell grows 16.7 % against 18 tracks and 5.0 % against 20, and knot_rdff_1 becomes 2.57 times sg13g2_dfrbp_1 (52.62 um2). At 20 tracks with both added tracks in channel A, channel A has the same three tracks as at 21 and still fails, so the 21st track, in channel B, relieves channel A by taking nets that would otherwise stay there.
+     - major
+     - Take 21 tracks as a change to the plan, and record the router's result at each height and channel order with the area it costs.
+     - Taken. doc/template.rst and doc/studies/row_height.rst record it.
+   * - E5
+     - The footer keeps its band of 0.78 to 2.58 um and fingers of at most 1.80 um, so it pays the taller row without using it. Fingers of about 3.1 um would fit, which by arithmetic alone takes a 40 um footer from 215.9 to 131.2 um2.
+     - minor
+     - Let the footer study try taller fingers.
+     - Not drawn or checked. The footer widths wait for the footer study, listed in signoff/pending.
+   * - E6
+     - A shorter row. With the drawn recipe, of 13 combinations of height and channel order from 18 to 21 tracks only 21 tracks with two added to channel A and one to channel B routes, and four other recipes for knot_rdff_1 route at no height. The plan's fallback of thin N terminals rising in Metal2 to the middle channel exists in the router only as a riser chosen by cost. The plan's 0.15 um keeper cannot be drawn with a contact.
+     - case
+     - None now. knot_tmrdff_1 is drawn at 21 tracks with a floorplan of its own, and a row that routes on one recipe is a risk for it.
+     - The trial of one copy of knot_tmrdff_1 routes at 21 tracks (doc/studies/row_height.rst).
+   * - E7
+     - With ngspice's trapezoidal integration and a largest step of 100 ns, the idle retention cell loses a stored 1 within a few microseconds of sleep in all four such runs at tt and at thin ff with thick ss. With a 20 ns step, or with gear integration, it keeps it.
+     - major
+     - Benches with long sleeps use method=gear or a largest step of 20 ns, and doc/benches.rst says so.
+     - benches/wake_first_look.sp runs 1 us sleeps with a largest step of 200 ps. The sleep, leakage and standby_domain benches are not built yet; their pending rows carry the rule.

@@ -11,7 +11,7 @@ Row height
 
 The plan asks for 18 tracks and allows 19 or 20 with a recorded reason from the densest cell. The template takes 21, because neither knot_rdff_1 nor the trial of one copy of knot_tmrdff_1 beside its voting output stage routes at 18, 19 or 20 tracks, and both route at 21. The study that shows this, its results and the way to run it are in doc/studies/row_height.rst.
 
-The shortage lies in the channels, not in the bands. Channel A carries the VGND track, every thin N gate contact of the slave stage and the nets that join the slave to the retention cell. A gate contact next to a thick gate needs its poly pad Gat.b from that gate's end cap, so the track nearest each thick band takes no gate contact beside a thick gate. The three tracks above 18 therefore go two to channel A and one to channel B, in that order (``template.GROWTH``). Every cell is generated on this height.
+The shortage lies in the channels, not in the bands. Channel A carries the VGND track, every thin N gate contact of the slave stage and the nets that join the slave to the retention cell. A gate contact next to a thick gate needs its poly pad Gat.b from that gate's end cap, so the track nearest each thick band takes no gate contact beside a thick gate. The three tracks above 18 go two to channel A and one to channel B, in that order (``template.GROWTH``). With only the two in channel A the flip-flop still fails there, and the third, in channel B, relieves channel A by taking nets that would otherwise stay in it. Every cell is generated on this height, at 16.7 % more area than on 18 tracks (review E4 in doc/design_review.rst).
 
 Bands
 -----

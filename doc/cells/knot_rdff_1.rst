@@ -64,7 +64,7 @@ TGcell                 XTGCN, XTGCP                            thick            
 sleep inverters        XSBN, XSBP, XSDN, XSDP                  thick, VSS            0.30   0.60
 =====================  ======================================  ====================  =====  =====
 
-The keeper's 0.30 by 2.0 um has the W/L of the plan's 0.15 by 1.0 um, because a contacted diffusion is at least 0.30 um wide. Ifr and Ifb take 0.75 um pull-ups, inside the window of 0.6 to 3.0 um that the plan's probe found, as one finger each, which lets the thick P band line up with the thick N band's drains and gates. Is's two stacks of 0.50 and 0.75 um give the plan's 1.0 and 1.5 um per series device.
+The keeper's 0.30 by 2.0 um has the W/L of the plan's 0.15 by 1.0 um, because a contacted diffusion is at least 0.30 um wide. Ifr and Ifb take 0.75 um pull-ups, inside the window of 0.6 to 3.0 um that the plan's probe found, as one finger each, which lets the thick P band line up with the thick N band's drains and gates. Is's two stacks of 0.50 and 0.75 um give the plan's 1.0 and 1.5 um per series device. The review of these sizes (E1 to E3 in doc/design_review.rst) found the restore and the write sound on the schematic, and one start state, SlaveOut upset low in sleep with a stored 1, that the drawn sizes lose more often than the plan's. The sleep bench decides the sizes on the extracted netlist.
 
 Layout
 ------

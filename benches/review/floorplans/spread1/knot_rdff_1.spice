@@ -1,0 +1,1 @@
+../../../../cells/knot_rdff_1.spice

@@ -76,7 +76,7 @@ MemoryNode1, MemoryNode2, Node3, SlaveOut, SLEEP_B and SLEEP_D carry Metal1 text
 Results
 -------
 
-``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault (tests/faults/thick_pass_device_thin.patch) draws N1 thin and is caught by lvs.
+``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its area is 135.5 um2, 2.57 times that of sg13g2_dfrbp_1 (52.6 um2) on the taller row. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault (tests/faults/thick_pass_device_thin.patch) draws N1 thin and is caught by lvs.
 
 A first look at the wake ran benches/wake_first_look.sp at tt (1.2 V, 25 C, 10 fF on Q) on the netlist from ``signoff extract``, with the retention cell started at the complement of the value to be stored:
 
@@ -86,6 +86,17 @@ A first look at the wake ran benches/wake_first_look.sp at tt (1.2 V, 25 C, 10 f
    signoff extract signoff/knot.toml knot_rdff_1
    benches/run_deck.sh benches/wake_first_look.sp build/extracted/knot_rdff_1.spice
 
-WAKE_TABLE
+==========================================================  ==========  ==========
+Figure                                                      Stored 1    Stored 0
+==========================================================  ==========  ==========
+MemoryNode2, 200 ps before SLEEP falls                      1.200 V     0.000 V
+Q, 20 ns after SLEEP rises                                  1.200 V     0.000 V
+Node3, 20 ns after SLEEP rises                              0.000 V     1.200 V
+SlaveOut, 20 ns after SLEEP rises                           1.200 V     0.000 V
+CLK to Q at the capture edge, 50 % to 50 %                  193 ps      210 ps
+SLEEP rising to SLEEP_D rising, 50 % to 50 %                1.10 ns     1.10 ns
+==========================================================  ==========  ==========
+
+Both stored values are restored. Q stays within 10 % of its rail through this plain 1 us sleep, so the deck's wake time, measured from SLEEP rising to Q's last entry into that band, is zero in both runs and is not a wake figure. The time to SLEEP_D rising bounds when Io drives Q again.
 
 No corner other than tt, no mismatch sample, no slow SLEEP edge and neither start state of review D1 was run. The sleep bench over the plan's corner set, the wake and removal times, Liberty, and the hold, min_pulse, leakage and isolation benches are not built yet, and signoff/pending lists them.

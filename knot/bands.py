@@ -869,11 +869,11 @@ def merge_spans(spans):
     return merged
 
 
-def route_cell(schematic, bands, count, shapes, width):
+def route_cell(schematic, bands, count, shapes):
     """Draw the bands of a cell and route every net between them.
 
-    When a channel cannot take its nets, the planner is run again with a cost
-    on those nets in that channel, a fixed number of times.
+    When a channel cannot take its nets, the planner runs again with a higher
+    cost on the columns where it failed, a fixed number of times.
     """
     column_x = [template.contact_x(i, count) for i in range(count)]
     used, ports, blocked, active, edges, poly = draw_bands(schematic, bands, count, shapes)

@@ -44,7 +44,7 @@ def routed(name, folder):
     width = snap(count * template.SITE_WIDTH)
     shapes = Shapes()
     draw_frame(shapes, width)
-    return bands.route_cell(schematic, placed, count, shapes, width)
+    return bands.route_cell(schematic, placed, count, shapes)
 
 
 @pytest.fixture

@@ -1,1 +1,0 @@
-../../netlists/keeper_plan.spice

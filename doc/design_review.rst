@@ -49,7 +49,7 @@ Findings of the first review
      - With the pass gates on SLEEP_B the retention cell was never written, which the start state could hide.
      - major
      - The sleep bench starts the cell at the complement and checks MemoryNode2 before SLEEP falls.
-     - Not built yet.
+     - The sleep bench (doc/benches.rst) sets MemoryNode1 and MemoryNode2 to the complement of the value to be stored and judges MemoryNode2 before SLEEP falls in its capture rows, for both values at every point. tests/faults/pass_gate_control_inverted.patch drives N1 and N2 from SLEEP_B, and the faults check finds it caught by the rows restore_stored0 and restore_stored1.
    * - R8
      - A recipe edit could neither draw N1 thin nor cut a voter node, and a rejected edit is a crash.
      - major
@@ -74,7 +74,7 @@ Findings of the first review
      - signoff leaves wake and removal times unsimulated for sequences that start in sleep.
      - minor
      - The sleep bench measures both and compares each with a second method.
-     - Not built yet.
+     - The sleep bench measures both at every point of the sleep set and at 30 mismatch samples. benches/sleep_second_method.sp measures both again at tt with ngspice's own measures and agrees (doc/benches.rst).
 
 Cases of the second reading
 ---------------------------
@@ -102,7 +102,7 @@ Cases of the second reading
      - The retention cell's ratios are only checked with N and P, and thick and thin, moving together, and at 1.08 V only at 125 C.
      - major
      - The sleep, hold and minimum-pulse benches also run on skewed N and P corners, with thick and thin crossed, and at both supply bounds at -40 C and 125 C, and the cell is sized for all of them.
-     - Not built yet, listed in signoff/pending.
+     - The sleep bench runs at all 35 corners (doc/benches.rst), loading the crossed sections itself, and its capture, restore, wake and removal rows pass at each with the drawn sizes. The hold and min_pulse benches are not built yet, listed in signoff/pending.
    * - C4
      - A gated output that holds 0 when sleep starts rises with VGND and biases an always-on receiver in its high-current region.
      - major
@@ -130,7 +130,7 @@ Findings of the review of the first revision
      - With a stored 1 and Q held low at the wake, the keeper raised Node3 and Q's load drained MemoryNode2 through N2, so the cell restored a 0.
      - blocker
      - Is drives an inner SlaveOut that N2 and the keeper take, and a separate three-state stage Io drives Q.
-     - knot_rdff_1 is drawn so and passes lvs. The sleep bench's start with Q at the complement and the largest load is not built yet.
+     - knot_rdff_1 is drawn so and passes lvs. The sleep bench's start q_complement, with Q held at the complement of the stored value and 0.3 pF on Q, restores both values at every point of the sleep set and at every mismatch sample.
    * - D2
      - A Liberty minimum pulse taken at the largest load fails the arcs check, which tries it at the lightest load.
      - major
@@ -150,12 +150,12 @@ Findings of the review of the first revision
      - The first CI estimate leaves no room for three corners and the sleep set within 60 minutes on 2 cores.
      - major
      - Every bench states its simulation count, CI prints each stage's time and count, and a measured budget cuts counts where it overflows.
-     - CI prints each stage's time. The budget is not written yet, listed in signoff/pending.
+     - CI prints each stage's time and, after signoff, the count of ngspice runs and calls of each bench. doc/benches.rst gives the measured budget on 2 and 8 cores.
    * - D6
      - With Is's series N device on SLEEP, a slow SLEEP edge flipped a stored 1 at thin ff with thick ss, 1.08 V and -40 C.
      - blocker
      - The series N devices take SLEEP_D from a second always-on thick inverter.
-     - knot_rdff_1 draws both sleep inverters and the SLEEP_D devices. The sleep bench over the corner set is not built yet.
+     - knot_rdff_1 draws both sleep inverters and the SLEEP_D devices. The sleep bench restores both values at SLEEP edges of 31 ps and 4.18 ns at all 35 corners, thin ff with thick ss at 1.08 V and -40 C included.
 
 Review of the 21-track row and the drawn sizes
 ----------------------------------------------
@@ -175,12 +175,12 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
      - The wake restore with 0.75 um pull-ups in Ifr and Ifb, from the plan's two start states, both stored values and both edges.
      - holds
      - None. All 280 runs restore. At review D6's worst corner a stored 1 keeps MemoryNode2 above 1.077 V. The longest wake is 6.84 ns (ss, 1.08 V, 125 C, 4.18 ns edge). Since SLEEP_D, these starts hardly load the pull-ups, so they no longer test the low end of the plan's window.
-     - Schematic only. The sleep bench on the extracted netlist is not built yet.
+     - The sleep bench on the extracted netlist confirms it at all 35 corners and 30 mismatch samples (doc/benches.rst).
    * - E2
      - Start 3. Is holds SlaveOut low while Node3 is still at 0.74 to 0.87 V when SLEEP_D rises, and N2 drains MemoryNode2. The stored 1 is lost at 17 of 70 corner and edge points with the drawn sizes, and at 2 of 70 with the plan's pull-ups or keeper. A 1 ms sleep does not drift into this state (SlaveOut stays above 0.965 V in all 140 long-sleep runs), so it needs an upset of SlaveOut in sleep.
      - major
      - Pull-ups of 1.5 um and a weaker SLEEP_D pull-up (XSDP 0.3 by 1.2 um), which pass start 3 at 70 of 70 and the plan's starts at 280 of 280, and lengthen the longest wake to 12.40 ns. Start 3 joins the sleep bench.
-     - Not fixed. The sleep bench of the next issue takes start 3 and sizes the cell on the extracted netlist; listed in signoff/pending.
+     - Not fixed. Start 3 is the sleep bench's start slaveout_low, with rows of its own (upset_stored1). On the extracted drawn cell it loses the stored 1 at 63 of 65 points, more than the schematic's 17 of 70. On that netlist with the sizes changed by benches/study_sleep_sizes.py, 1.5 um pull-ups with XSDP 0.3 by 0.8 um restore all 350 runs of the 35 corners with a longest wake of 11.6 ns, the review's XSDP of 0.3 by 1.2 um also all 350 with 15.1 ns, and either change alone leaves 8 or 12 failures. The resized cell does not route in the present floorplan. The rows are listed in signoff/pending.
    * - E3
      - Writing the retention cell within a CLK-high pulse with 0.75 um pull-ups, at ss and the crossed corners, both data values, 0.3 pF on Q.
      - holds
@@ -205,4 +205,4 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
      - With ngspice's trapezoidal integration and a largest step of 100 ns, the idle retention cell loses a stored 1 within a few microseconds of sleep in all four such runs at tt and at thin ff with thick ss. With a 20 ns step, or with gear integration, it keeps it.
      - major
      - Benches with long sleeps use method=gear or a largest step of 20 ns, and doc/benches.rst says so.
-     - benches/wake_first_look.sp runs 1 us sleeps with a largest step of 200 ps. The sleep, leakage and standby_domain benches are not built yet; their pending rows carry the rule.
+     - benches/wake_first_look.sp runs 1 us sleeps with a largest step of 200 ps, and the sleep bench 180 ns sleeps with its nets forced and a largest step of 100 ps. The leakage and standby_domain benches are not built yet; their pending rows carry the rule.

@@ -78,25 +78,48 @@ Results
 
 ``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its area is 135.5 um2, 2.57 times that of sg13g2_dfrbp_1 (52.6 um2) on the taller row. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault (tests/faults/thick_pass_device_thin.patch) draws N1 thin and is caught by lvs.
 
-A first look at the wake ran benches/wake_first_look.sp at tt (1.2 V, 25 C, 10 fF on Q) on the netlist from ``signoff extract``, with the retention cell started at the complement of the value to be stored:
+Sleep and wake
+~~~~~~~~~~~~~~
 
-.. code-block:: sh
+The sleep bench (doc/benches.rst) takes the cell through the sleep sequence from the retention cell's complement, for both stored values, from the two start states of the specification, at SLEEP edges of 31 ps and 4.18 ns and with 0.3 pF on Q. The figures below come from ``signoff run signoff/knot.toml`` on this revision, which ran it at the 35 corners of the sleep set and at 30 mismatch samples at tt. Levels are distances from the rail as a share of VDD.
 
-   make gds
-   signoff extract signoff/knot.toml knot_rdff_1
-   benches/run_deck.sh benches/wake_first_look.sp build/extracted/knot_rdff_1.spice
+================================================  ===============  ==========================================
+Figure                                            Worst            Where
+================================================  ===============  ==========================================
+MemoryNode2 before SLEEP falls, stored 0          1.28 %           tt, mismatch sample 28
+MemoryNode2 before SLEEP falls, stored 1          0.90 %           thin ss, thick ff, 1.08 V, 125 C
+Q, Node3, SlaveOut, MemoryNode2 after the wake,   0.149 %          thin ff, thick ss, 1.08 V, 125 C
+stored 0
+Same, stored 1                                    0.0031 %         thin ff, thick ss, 1.08 V, 125 C
+Wake time, SLEEP rising to Q valid                7.36 ns          ss, 1.08 V, 125 C
+Removal time, CLK falling to SLEEP falling        -0.63 ns         mos_sf, 1.08 V, 125 C
+================================================  ===============  ==========================================
 
-==========================================================  ==========  ==========
-Figure                                                      Stored 1    Stored 0
-==========================================================  ==========  ==========
-MemoryNode2, 200 ps before SLEEP falls                      1.200 V     0.000 V
-Q, 20 ns after SLEEP rises                                  1.200 V     0.000 V
-Node3, 20 ns after SLEEP rises                              0.000 V     1.200 V
-SlaveOut, 20 ns after SLEEP rises                           1.200 V     0.000 V
-CLK to Q at the capture edge, 50 % to 50 %                  193 ps      210 ps
-SLEEP rising to SLEEP_D rising, 50 % to 50 %                1.10 ns     1.10 ns
-==========================================================  ==========  ==========
+Every row passes at every point, so both stored values are restored at every corner of the sleep set and at every mismatch sample. The wake time is at most 4.9 ns over the mismatch samples. A negative removal time means that SLEEP may fall that long before CLK and still keep the state, after a 5 ns CLK-high pulse. The faults check finds the inverted pass-gate control (tests/faults/pass_gate_control_inverted.patch) caught by both restore rows.
 
-Both stored values are restored. Q stays within 10 % of its rail through this plain 1 us sleep, so the deck's wake time, measured from SLEEP rising to Q's last entry into that band, is zero in both runs and is not a wake figure. The time to SLEEP_D rising bounds when Io drives Q again.
+The plot shows one wake at tt, 1.2 V and 25 C, a stored 0 from the start with every gated node at VDD and a 4.18 ns SLEEP edge. The footer switch pulls VGND down once SLEEP passes 0.6 V. N2 pulls SlaveOut down from MemoryNode2, which rises by 75 mV, and SLEEP_D then turns on the pull-downs of Is and Io, so Q falls. It was drawn by ``python3 benches/sleep.py plot build/signoff/knot/spec/sleep/tt/stored0_gated_high_slow doc/cells/knot_rdff_1_wake.png`` from that run's waveforms.
 
-No corner other than tt, no mismatch sample, no slow SLEEP edge and neither start state of review D1 was run. The sleep bench over the plan's corner set, the wake and removal times, Liberty, and the hold, min_pulse, leakage and isolation benches are not built yet, and signoff/pending lists them.
+.. image:: knot_rdff_1_wake.png
+   :alt: SLEEP, Q, Node3, SlaveOut, MemoryNode2 and VGND during one wake
+
+Known weakness
+~~~~~~~~~~~~~~
+
+With SlaveOut upset low in sleep and a stored 1 (review E2, the bench's start slaveout_low), the stored 1 is lost at 63 of the 65 points. At the wake SlaveOut's capacitance shares charge with MemoryNode2 through N2, the keeper has raised Node3, and Is then pulls SlaveOut low before N1 has brought Node3 down. The rows upset_stored1 stay in signoff/pending. benches/study_sleep_sizes.py changes the sizes of named devices in the extracted netlist, scales their drain and source areas with the width, and reruns the bench's restore runs at the 35 corners.
+
+====================================  ======================  ==============
+Sizes                                 slaveout_low restored   Longest wake
+====================================  ======================  ==============
+as drawn                              20 of 70                7.36 ns
+Ifr and Ifb pull-ups 1.5 um           62 of 70                7.36 ns
+XSDP 0.3 by 1.2 um                    58 of 70                15.13 ns
+pull-ups 1.5 um, XSDP 0.3 by 0.8 um   70 of 70                11.61 ns
+pull-ups 1.5 um, XSDP 0.3 by 1.2 um   70 of 70                15.13 ns
+====================================  ======================  ==============
+
+The run is ``build/venv/bin/python benches/study_sleep_sizes.py`` on the netlist from ``signoff extract``, at the 35 corners with both SLEEP edges, so each row counts 70 runs of the upset start. The longest wake is that of the specification's starts, which restore in every row. With the larger pull-ups the thick P band needs two devices for each pull-up, and the cell does not yet route in its present floorplan with them.
+
+Not run
+~~~~~~~
+
+Liberty, the hold, min_pulse, leakage and isolation benches, and a sleep longer than 180 ns on the extracted netlist are not built yet, and signoff/pending lists them.

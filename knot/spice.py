@@ -1,0 +1,114 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# The kit's own .spiceinit builds its paths from PDK, which names another kit
+# on these machines. This one names ihp-sg13g2 under PDK_ROOT and leaves the
+# variable for ngspice to expand.
+SPICEINIT = """set num_threads=1
+setcs sourcepath = ( $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
+"""
+
+ERRORS = re.compile(r"error|failed!|IC on non-existent node|timestep too small|singular matrix", re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"not a finite number: {text!r}")
+    return value
+
+
+def run(folder, deck_name, deck_text):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / deck_name).write_text(deck_text)
+    environment = {key: value for key, value in os.environ.items() if key != "PDK"}
+    environment["OMP_NUM_THREADS"] = "1"
+    log = folder / (Path(deck_name).stem + ".log")
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                                stdout=out, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace").replace("\r", "\n")
+    if status != 0:
+        raise SpiceError(f"ngspice exited with {status}, log in {log}")
+
+    # an .ic on a missing net is only a warning in ngspice, and the run would start from the wrong state
+    for line in text.splitlines():
+        if ERRORS.search(line) and "Reference value" not in line:
+            raise SpiceError(f"ngspice reported '{line.strip()}', log in {log}")
+    return text
+
+
+def read_figures(text, names):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in figures:
+                raise SpiceError(f"{match.group(1)} printed twice")
+            figures[match.group(1)] = number(match.group(2))
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceError(f"no value printed for {', '.join(missing)}")
+    return figures
+
+
+def read_table(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    header = lines[0].split()
+    if header != ["time"] + list(names):
+        raise SpiceError(f"{path} has columns {header}, expected {['time'] + list(names)}")
+    columns = [[] for _ in header]
+    for number_of_line, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(header):
+            raise SpiceError(f"{path} line {number_of_line} has {len(words)} columns, expected {len(header)}")
+        for column, word in zip(columns, words):
+            column.append(number(word))
+    if len(columns[0]) < 2:
+        raise SpiceError(f"{path} holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise SpiceError(f"{path} has times that do not increase")
+    return {name: column for name, column in zip(header, columns)}
+
+
+def lib_sections(header, thin, thick):
+    out = []
+    found = {"cornerMOSlv.lib": False, "cornerMOShv.lib": False}
+    for line in header.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib":
+            library = Path(words[1]).name
+            if library in found:
+                if found[library]:
+                    raise SpiceError(f"the header loads {library} twice")
+                found[library] = True
+                suffix = "_mismatch" if words[2].endswith("_mismatch") else ""
+                section = thin if library == "cornerMOSlv.lib" else thick
+                line = f"{words[0]} {words[1]} mos_{section}{suffix}"
+        out.append(line)
+    missing = [library for library, seen in found.items() if not seen]
+    if missing:
+        raise SpiceError(f"the header does not load {', '.join(missing)}")
+    return "\n".join(out) + "\n"

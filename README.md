@@ -13,11 +13,11 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 
 | Path | Contents |
 |---|---|
-| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS and LEF writers |
+| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS and LEF writers, and the benches' ngspice runner, waveform reader and plotter with the sleep bench (sleep.py) |
 | cells/ | schematics (CELL.spice) and recipes (CELL.py) |
 | verilog/ | behavioural models |
 | lef/ | committed LEF, equal to the rebuilt views |
-| benches/ | ngspice decks, their runner (run_deck.sh) and studies |
+| benches/ | the sleep bench's entry (sleep.py), ngspice decks, their runner (run_deck.sh) and studies; doc/benches.rst describes them |
 | signoff/ | knot.toml and the pending list |
 | tests/ | unit tests, cases written here, planted faults |
 | doc/ | reference manual |

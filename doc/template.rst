@@ -49,7 +49,7 @@ Routing
 The channel router (knot/bands.py with the left-edge assignment of knot/router.py) first plans every net, then gives each channel's trunks their tracks, then draws.
 
 * Each port of VSS or VDD that does not face its rail reaches the rail on its own, through a column of the band between that holds no other net's contact.
-* Every other net chooses the channels that carry its trunks. A port that faces none of them rises to the nearest in its own column. A gate rises in poly where the bands on the way have no diffusion in that column or a gate of the same net. Any other port rises in metal, and a gate that rises in metal is first contacted on a short segment of its own in the channel it faces. A long gate may rise from any column under it. Two trunk channels of one net are joined by one straight link at a column chosen for its cost.
+* Every other net chooses the channels that carry its trunks. A port that faces none of them rises to the nearest in its own column. A gate rises in poly where the bands on the way have no diffusion in that column or a gate of the same net. Any other port rises in metal, and a gate that rises in metal is first contacted on a short segment of its own in the channel it faces. A long gate may rise from any column under it, that is any column where the routing's poly neck lies wholly on the gate. The margin columns of a gate only a little too long for one column, such as 0.8 um, lie beside it and do not count. Two trunk channels of one net are joined by one straight link at a column chosen for its cost.
 * The plan runs up to 150 times. Each run raises the cost of the columns where a channel had more trunks than tracks, or where track assignment failed, so that the nets that can move elsewhere do (negotiated congestion). Every 25 runs the nets are planned in another order, drawn from a fixed seed.
 * In each channel the left-edge algorithm with doglegs at every terminal column assigns the tracks. A net whose terminals in a channel all lie in one column and include no gate passes straight through with no trunk, unless it is a pin. Where two gates of different nets meet in one column, their trunks are two tracks apart, for their poly pads. A gate contact takes no track where its poly pad would come nearer than Gat.b to another net's gate or end cap.
 * Trunks are Metal1, 0.21 um wide, packed at 0.39 um from the top of each channel, with one more below the VGND track in channel A. A gate reaches its trunk in poly and is contacted there. Between two stations of a net in one column (a contact row, a trunk, a rail stub) the wire is Metal1 where it meets no other net's Metal1 and Metal2 with a Via1 on each station where it does. Two stations closer than the Via1 pitch share one via.

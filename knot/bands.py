@@ -127,8 +127,8 @@ def draw_bands(schematic, bands, count, shapes):
                 ports.append(Port(index, spot, net, "diffusion", rows[0], rows[-1]))
             for x in column.gates:
                 spot = column_index(x)
-                margin = placer.gate_margin(column.l)
-                reach = tuple(c for c in range(spot - margin, spot + margin + 1) if c != spot)
+                side = placer.gate_reach(column.l)
+                reach = tuple(c for c in range(spot - side, spot + side + 1) if c != spot)
                 ports.append(Port(index, spot, column.gate_net, "gate", bottom, top, column.l, entry["thick"],
                                   reach=reach))
                 half = column.l / 2

@@ -155,6 +155,16 @@ def gate_margin(length):
     return margin
 
 
+def gate_reach(length):
+    """Columns on each side of a long gate's own where a poly neck of the
+    routing lies wholly on the gate. The margin columns of a gate that is only
+    a little too long for one column lie beside it, not under it."""
+    reach = 0
+    while (1 + reach) * template.COLUMN_PITCH + RULES["Gat.a"] / 2 <= length / 2 + 1e-9:
+        reach += 1
+    return reach
+
+
 def series_column(before, before_x, instance, column):
     """The first column at which a gate keeps its poly spacing from the gate
     before it, across diffusion that the two share without a contact."""

@@ -17,6 +17,14 @@ def test_gate_margin_keeps_contact_spacing(length, margin):
     assert pitch - length / 2 - RULES["Cnt.a"] / 2 >= RULES["Cnt.f"] - 1e-9
 
 
+@pytest.mark.parametrize("length, reach", [(0.45, 0), (0.80, 0), (2.0, 1)])
+def test_long_gate_rises_only_over_itself(length, reach):
+    neck = RULES["Gat.a"] / 2
+    assert placer.gate_reach(length) == reach
+    assert reach * template.COLUMN_PITCH + neck <= length / 2 + 1e-9
+    assert (reach + 1) * template.COLUMN_PITCH + neck > length / 2
+
+
 def instance(kind, length):
     return placer.Instance("X", "d", "g", "s", "b", kind, 1.0, length, 1)
 

@@ -30,20 +30,11 @@ if [ -n "$netlist" ]; then
     cp "$netlist" "$run/dut.spice"
 fi
 
-# The kit's own .spiceinit builds its paths from PDK, which names another kit
-# on these machines. This one names ihp-sg13g2 under PDK_ROOT and leaves the
-# variable for ngspice to expand, and ngspice runs without PDK so that a path
-# still built from it fails instead of loading the other kit.
-cat > "$run/.spiceinit" <<'EOF'
-set num_threads=1
-setcs sourcepath = ( $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
-osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
-EOF
+# the kit's paths through PDK_ROOT, as the benches of knot/spice.py have them
+python3 -c 'import sys; sys.path.insert(0, sys.argv[1]); from knot.spice import SPICEINIT; print(SPICEINIT, end="")' \
+    "$root" > "$run/.spiceinit"
 
-# simulate
+# simulate without PDK, so that a path still built from it fails instead of loading the other kit
 cd "$run"
 status=0
 env -u PDK OMP_NUM_THREADS=1 ngspice -b "$file" > run.log 2>&1 || status=$?

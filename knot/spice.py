@@ -16,7 +16,6 @@ osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
 """
 
 ERRORS = re.compile(r"error|failed!|IC on non-existent node|timestep too small|singular matrix", re.I)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class SpiceError(Exception):
@@ -53,20 +52,6 @@ def run(folder, deck_name, deck_text):
         if ERRORS.search(line) and "Reference value" not in line:
             raise SpiceError(f"ngspice reported '{line.strip()}', log in {log}")
     return text
-
-
-def read_figures(text, names):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in figures:
-                raise SpiceError(f"{match.group(1)} printed twice")
-            figures[match.group(1)] = number(match.group(2))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise SpiceError(f"no value printed for {', '.join(missing)}")
-    return figures
 
 
 def read_table(path, names):

@@ -130,24 +130,23 @@ def test_wake_time_counts_from_sleep_rising():
 
 # picking the worst
 
+GOOD = {"memorynode2_before_sleep_error_pct": 1.0, "q_error_pct": 0.5, "node3_error_pct": 0.1,
+        "slaveout_error_pct": 0.2, "memorynode2_error_pct": 0.1, "removal_ns": 10, "wake_time_ns": 3.0}
+
 def test_figures_pick_worst_in_both_orders():
-    good = {"memorynode2_before_sleep_error_pct": 1.0, "q_error_pct": 0.5, "node3_error_pct": 0.1,
-            "slaveout_error_pct": 0.2, "memorynode2_error_pct": 0.1, "removal_ns": 10, "wake_time_ns": 3.0}
-    bad = dict(good, q_error_pct=40.0, wake_time_ns=7.0)
+    bad = dict(GOOD, q_error_pct=40.0, wake_time_ns=7.0)
     one, other = sleep.Case(1, "gated_high", "fast"), sleep.Case(1, "q_complement", "slow")
     zero = sleep.Case(0, "gated_high", "fast")
-    for order in ([(one, good), (other, bad)], [(other, bad), (one, good)]):
-        out = sleep.figures(order + [(zero, good)])
+    for order in ([(one, GOOD), (other, bad)], [(other, bad), (one, GOOD)]):
+        out = sleep.figures(order + [(zero, GOOD)])
         assert out["restore_error_pct_stored1"] == 40.0
         assert out["restore_error_pct_stored0"] == 0.5
         assert out["wake_time_ns"] == 7.0
 
 
 def test_upset_start_has_its_own_figure():
-    good = {"memorynode2_before_sleep_error_pct": 1.0, "q_error_pct": 0.5, "node3_error_pct": 0.1,
-            "slaveout_error_pct": 0.2, "memorynode2_error_pct": 0.1, "removal_ns": 10, "wake_time_ns": 3.0}
-    lost = dict(good, slaveout_error_pct=100.0, wake_time_ns=None)
-    out = sleep.figures([(sleep.Case(0, "gated_high", "fast"), good), (sleep.Case(1, "gated_high", "fast"), good),
+    lost = dict(GOOD, slaveout_error_pct=100.0, wake_time_ns=None)
+    out = sleep.figures([(sleep.Case(0, "gated_high", "fast"), GOOD), (sleep.Case(1, "gated_high", "fast"), GOOD),
                          (sleep.Case(1, "slaveout_low", "fast"), lost)])
     assert out["upset_restore_error_pct_stored1"] == 100.0
     assert out["restore_error_pct_stored1"] == 0.5
@@ -155,10 +154,8 @@ def test_upset_start_has_its_own_figure():
 
 
 def test_figures_leave_out_wake_time_when_a_run_never_settles():
-    good = {"memorynode2_before_sleep_error_pct": 1.0, "q_error_pct": 0.5, "node3_error_pct": 0.1,
-            "slaveout_error_pct": 0.2, "memorynode2_error_pct": 0.1, "removal_ns": 10, "wake_time_ns": 3.0}
-    lost = dict(good, q_error_pct=100.0, wake_time_ns=None)
-    out = sleep.figures([(sleep.Case(0, "gated_high", "fast"), good), (sleep.Case(1, "gated_high", "fast"), lost)])
+    lost = dict(GOOD, q_error_pct=100.0, wake_time_ns=None)
+    out = sleep.figures([(sleep.Case(0, "gated_high", "fast"), GOOD), (sleep.Case(1, "gated_high", "fast"), lost)])
     assert "wake_time_ns" not in out
     assert out["restore_error_pct_stored1"] == 100.0
 
@@ -229,13 +226,6 @@ def test_read_table_garbled_fails(tmp_path, text):
 def test_read_table_missing_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.read_table(tmp_path / "waves.txt", ["v(q)"])
-
-
-def test_read_figures():
-    assert spice.read_figures("x = 1.5\nnoise\ny = -2e-9\n", ["x", "y"]) == {"x": 1.5, "y": -2e-9}
-    for text in ("x = 1.5\n", "x = 1.5\ny = inf\n", "x = 1.5\ny = 3V\n", "x = 1\nx = 2\ny = 1\n"):
-        with pytest.raises(spice.SpiceError):
-            spice.read_figures(text, ["x", "y"])
 
 
 def fake_ngspice(folder, script):

@@ -59,7 +59,7 @@ removal_time_ns                      worst removal time of the four searches    
 upset_restore_error_pct_stored1      as restore_error_pct_stored1, start slaveout_low         10 %
 ===================================  ======================================================  =========
 
-The wake limit of 20 ns is the specification's allowance for a block that waits before its first CLK edge. The removal limit of 0 ns lets SLEEP fall at once after CLK. The removal time is negative where SLEEP could fall even before CLK, so the bench lists it in as_printed.
+The plan names the wake time as a figure but gives it no number. The limit of 20 ns is set here, about twice the 10.3 ns that the plan's schematic probe found at ss, 1.08 V and -40 C, and a block must wait that long after SLEEP rises before its first CLK edge. The removal limit of 0 ns follows from legal = "SLEEP | !CLK", under which SLEEP falls only once CLK is low. The removal time is negative where SLEEP could fall even before CLK, so the bench lists it in as_printed.
 
 Each figure has five rows, which together cover the 35 corners of the sleep set (review C3) and the mismatch samples.
 
@@ -111,6 +111,26 @@ CI budget
 
 signoff runs the calls of its checks and benches in parallel over the machine's cores. The budget multiplies each stage's simulation count by the time of one simulation measured on one core and divides by the cores.
 
-The sleep bench's 65 calls with 2,364 runs and the fault entries' 6 calls with about 220 runs take 2,584 runs of 0.9 s, 38.8 minutes of one core. That is 19.4 minutes on 2 cores and 4.9 minutes on 8. The drawn checks, logic and the two lvs faults took 12 s (drc), 14 s (abutment), 21 s (logic) and at most 99 s (faults, with the sleep bench's fault calls) on 8 cores in the signoff run of this revision, which took 7 min 58 s in all.
+The sleep bench's 65 calls with 2,364 runs and the fault entries' 6 calls with about 220 runs take 2,584 runs of 0.9 s, 38.8 minutes of one core. That is 19.4 minutes on 2 cores and 4.9 minutes on 8.
+
+A CI run on a fresh clone of commit 97321fa, held to two cores with ``taskset -c 0,1``, measured the estimate. The later commits of this revision fix the drawing of long gates and tidy code, and leave the cells and the bench's runs as they were.
+
+======================  ============  ===============================
+Stage or check          2 cores       Count
+======================  ============  ===============================
+install                 2 s
+make                    14 s          six cells
+make check              1,245 s       132 unit tests, then signoff
+drc                     22 s          six cells
+abutment                28 s          78 junctions
+logic                   89 s          72 or 96 steps at three corners
+spec (sleep bench)      1,166 s       2,364 runs in 65 calls
+faults                  63 s          four entries
+whole run               21 min 1 s
+======================  ============  ===============================
+
+signoff's checks overlap, so the check times add up to more than make check. On 8 cores the whole signoff run took 7 min 58 s while other work shared the machine.
+
+This leaves 39 minutes on 2 cores for the characterisation of the next issue, about 5,000 simulations of the sleep bench's length. Where a later bench overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
 
 The CI run prints each stage's time, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff.

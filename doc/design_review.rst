@@ -180,7 +180,7 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
      - Start 3. Is holds SlaveOut low while Node3 is still at 0.74 to 0.87 V when SLEEP_D rises, and N2 drains MemoryNode2. The stored 1 is lost at 17 of 70 corner and edge points with the drawn sizes, and at 2 of 70 with the plan's pull-ups or keeper. A 1 ms sleep does not drift into this state (SlaveOut stays above 0.965 V in all 140 long-sleep runs), so it needs an upset of SlaveOut in sleep.
      - major
      - Pull-ups of 1.5 um and a weaker SLEEP_D pull-up (XSDP 0.3 by 1.2 um), which pass start 3 at 70 of 70 and the plan's starts at 280 of 280, and lengthen the longest wake to 12.40 ns. Start 3 joins the sleep bench.
-     - Not fixed. Start 3 is the sleep bench's start slaveout_low, with rows of its own (upset_stored1). On the extracted drawn cell it loses the stored 1 at 63 of 65 points, more than the schematic's 17 of 70. On that netlist with the sizes changed by benches/study_sleep_sizes.py, 1.5 um pull-ups with XSDP 0.3 by 0.8 um restore all 350 runs of the 35 corners with a longest wake of 11.6 ns, the review's XSDP of 0.3 by 1.2 um also all 350 with 15.1 ns, and either change alone leaves 8 or 12 failures. The resized cell does not route in the present floorplan. The rows are listed in signoff/pending.
+     - Not fixed. Start 3 is the sleep bench's start slaveout_low, with rows of its own (upset_stored1). On the extracted drawn cell it loses the stored 1 at 63 of 65 points, more than the schematic's 17 of 70. On that netlist with the sizes changed by benches/study_sleep_sizes.py, 1.5 um pull-ups with XSDP 0.3 by 0.8 um restore all 350 runs of the 35 corners with a longest wake of 11.6 ns, the review's XSDP of 0.3 by 1.2 um also all 350 with 15.1 ns, and either change alone leaves 8 or 12 failures. With the pull-ups drawn as two 0.75 um devices each and XSDP 0.3 by 0.8 um, no recipe tried at 32 to 34 columns routed, most of them short of tracks in channel A beside the slave, so the sizes are not drawn. The rows are listed in signoff/pending.
    * - E3
      - Writing the retention cell within a CLK-high pulse with 0.75 um pull-ups, at ss and the crossed corners, both data values, 0.3 pF on Q.
      - holds

@@ -117,7 +117,7 @@ pull-ups 1.5 um, XSDP 0.3 by 0.8 um   70 of 70                11.61 ns
 pull-ups 1.5 um, XSDP 0.3 by 1.2 um   70 of 70                15.13 ns
 ====================================  ======================  ==============
 
-The run is ``build/venv/bin/python benches/study_sleep_sizes.py`` on the netlist from ``signoff extract``, at the 35 corners with both SLEEP edges, so each row counts 70 runs of the upset start. The longest wake is that of the specification's starts, which restore in every row. With the larger pull-ups the thick P band needs two devices for each pull-up, and the cell does not yet route in its present floorplan with them.
+The run is ``build/venv/bin/python benches/study_sleep_sizes.py`` on the netlist from ``signoff extract``, at the 35 corners with both SLEEP edges, so each row counts 70 runs of the upset start. The longest wake is that of the specification's starts, which restore in every row. With the larger pull-ups the thick P band needs two 0.75 um devices for each pull-up. No recipe tried with them and XSDP 0.3 by 0.8 um at 32 to 34 columns routed. Most failed for want of tracks in channel A, where Node3 and SLEEP_D take two of the three tracks beside the slave, so the fix waits for another floorplan.
 
 Not run
 ~~~~~~~

@@ -129,7 +129,7 @@ faults                  63 s          four entries
 whole run               21 min 1 s
 ======================  ============  ===============================
 
-signoff's checks overlap, so the check times add up to more than make check. On 8 cores the whole signoff run took 7 min 58 s while other work shared the machine.
+signoff's checks overlap, so the check times add up to more than make check. On all 8 cores, a CI run on a fresh clone of commit e7c5971 took 2 s to install, 11 s to make and 357 s for make check, of which the sleep bench's rows took 306 s.
 
 This leaves 39 minutes on 2 cores for the characterisation of the next issue, about 5,000 simulations of the sleep bench's length. Where a later bench overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
 

@@ -202,30 +202,23 @@ def simulate(case, vdd, fixture, nets, folder, header, netlist, times=TIMES):
     return judge(table, case, vdd)
 
 
-def worst(values):
-    values = list(values)
-    if not values:
-        raise ValueError("no values to pick from")
-    return max(values)
-
-
 def figures(results):
     out = {}
     normal = [(case, result) for case, result in results if case.start in NORMAL_STARTS]
     for stored in (0, 1):
         mine = [result for case, result in normal if case.stored == stored]
-        out[f"capture_error_pct_stored{stored}"] = worst(
+        out[f"capture_error_pct_stored{stored}"] = max(
             result["memorynode2_before_sleep_error_pct"] for result in mine)
-        out[f"restore_error_pct_stored{stored}"] = worst(
+        out[f"restore_error_pct_stored{stored}"] = max(
             result[key] for result in mine for key in RESTORED)
         for key in RESTORED:
-            out[f"{key}_stored{stored}"] = worst(result[key] for result in mine)
+            out[f"{key}_stored{stored}"] = max(result[key] for result in mine)
     upset = [result for case, result in results if case.start == "slaveout_low"]
     if upset:
-        out["upset_restore_error_pct_stored1"] = worst(result[key] for result in upset for key in RESTORED)
+        out["upset_restore_error_pct_stored1"] = max(result[key] for result in upset for key in RESTORED)
     waits = [result["wake_time_ns"] for _, result in normal]
     if all(wait is not None for wait in waits):
-        out["wake_time_ns"] = worst(waits)
+        out["wake_time_ns"] = max(waits)
     return out
 
 
@@ -233,7 +226,7 @@ def removal_search(stored, edge, run_trial, lowest=REMOVAL["lowest"], highest=RE
                    steps=REMOVAL["steps"]):
     """Least SLEEP-fall offset after CLK falls that keeps the state, by bisection with a fixed count of steps.
 
-    run_trial(case) returns the judged result of one run. The answer is the upper end of the last bracket,
+    run_trial(case) tells whether one run kept the state. The answer is the upper end of the last bracket,
     so it never claims less than was seen to pass. None means even the highest offset lost the state."""
     if not run_trial(Case(stored, "gated_high", edge, highest)):
         return None
@@ -247,6 +240,12 @@ def removal_search(stored, edge, run_trial, lowest=REMOVAL["lowest"], highest=RE
         else:
             failing = middle
     return passing
+
+
+def removal_time(searches):
+    if None in searches:
+        return None
+    return max(searches)
 
 
 def corner_header(header, models):
@@ -315,12 +314,9 @@ def main():
     def trial(case):
         return restored(simulate(case, vdd, fixture, nets, folder, header, netlist, REMOVAL_TIMES))
 
-    removals = []
-    for stored in (0, 1):
-        for edge in EDGES:
-            removals.append(removal_search(stored, edge, trial))
-    if all(removal is not None for removal in removals):
-        print(f"removal_time_ns = {worst(removals) * 1e9:.6g}")
+    removal = removal_time([removal_search(stored, edge, trial) for stored in (0, 1) for edge in EDGES])
+    if removal is not None:
+        print(f"removal_time_ns = {removal * 1e9:.6g}")
     else:
         print("# removal: the state was lost even with SLEEP falling "
               f"{REMOVAL['highest'] * 1e9:g} ns after CLK")

@@ -195,8 +195,9 @@ def test_removal_search_just_past_each_end():
 
 
 def test_worst_removal_in_both_orders():
-    assert sleep.worst([-2e-9, 0.5e-9]) == 0.5e-9
-    assert sleep.worst([0.5e-9, -2e-9]) == 0.5e-9
+    assert sleep.removal_time([-2e-9, 0.5e-9]) == 0.5e-9
+    assert sleep.removal_time([0.5e-9, -2e-9]) == 0.5e-9
+    assert sleep.removal_time([0.5e-9, None]) is None
 
 
 # reading ngspice's output

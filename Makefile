@@ -2,10 +2,11 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CELLS := knot_maj3_1 knot_rdff_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
+CHARACTERISED := knot_maj3_1 knot_rdff_1 knot_footer_w8
 
-.PHONY: all gds lef check test signoff clean
+.PHONY: all gds lef specify verilog extract characterise lib check test signoff clean
 
-all: gds
+all: gds characterise specify
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +19,23 @@ gds: $(PY)
 lef: gds
 	cp build/lef/*.lef lef/
 
+specify: $(PY)
+	$(PY) -m knot.specify lib/knot_tt.lib verilog build/verilog
+
+verilog: specify
+	cp build/verilog/*.v verilog/
+
+# the kit's flip-flop is extracted too, for the leakage bench's comparison
+extract: gds
+	signoff extract signoff/knot.toml $(CHARACTERISED) sg13g2_dfrbp_1
+
+characterise: extract $(PY)
+	rm -rf build/characterise
+	$(PY) -m knot.characterise
+
+lib: characterise
+	cp build/lib/*.lib lib/
+
 test: $(PY)
 	$(PY) -m pytest -q tests
 
@@ -27,4 +45,4 @@ signoff: gds
 check: test signoff
 
 clean:
-	rm -rf build/gds build/lef build/signoff
+	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/characterise build/signoff

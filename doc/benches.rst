@@ -106,12 +106,301 @@ Results
 
 ``signoff run signoff/knot.toml`` on this revision passed the capture, restore, wake and removal rows at every point, and the faults check found the inverted pass-gate control caught by restore_stored0 and restore_stored1. doc/cells/knot_rdff_1.rst gives the worst figures and where they occur. The upset rows fail at 63 of 65 points and are listed in signoff/pending.
 
+Isolation bench
+---------------
+
+Design
+~~~~~~
+
+The isolation bench (benches/isolation.py, with knot/isolation.py) measures the current that the thick pass devices N1 and N2 of knot_rdff_1 let through in sleep when the gated side of each has fallen to the wrong rail. signoff calls it once for each corner and temperature that its rows name. Each call edits its own copy of the extracted netlist and runs three DC operating points, each a separate ngspice run with one thread in a folder of its own.
+
+The bench finds each pass device by its nets, never by its name or model. N1 is the one device of the cell with its gate on SLEEP and its other two terminals on Node3 and MemoryNode1, and N2 the one between SlaveOut and MemoryNode2. If no device or more than one matches, the bench stops and prints no figure. It moves the device's terminal on the retention node to a new net and joins that net to the retention node through a 0 V source, so the source reads the current that the retention cell delivers to the pass device.
+
+SLEEP, CLK and D are at 0 V, and VGND is joined to VSS through the switch of the fixture in signoff/knot.toml, which is open in sleep. Sources hold Node3 and SlaveOut at the rail opposite the retention node that each faces.
+
+============  ============  ==============  ============  =================
+Stored value  MemoryNode1   Node3 held at   MemoryNode2   SlaveOut held at
+============  ============  ==============  ============  =================
+0             VDD           0 V             0 V           VDD
+1             0 V           VDD             VDD           0 V
+============  ============  ==============  ============  =================
+
+Each pass device therefore has the full supply across it, with its gate and one terminal at 0 V. The retention cell is bistable, so the operating point starts from a nodeset of the stored value on MemoryNode1 and MemoryNode2. The bench fails unless both end within 10 % of VDD of the rails they should hold. VGND and Q float in sleep, so they start at half of VDD, and ngspice may take up to 1000 Newton steps. With ngspice's defaults some points fell back to gmin stepping, which drops the nodeset, and at ss and 25 C the cell settled in the other state.
+
+The third run is the reference. It holds one plain sg13_hv_nmos of N1's drawn size, 0.3 um wide and 0.45 um long, with gate, source and bulk at 0 V and the drain at VDD, under the same models, supply and temperature as the cell.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+==================================  ====================================================================
+Figure                              Meaning
+==================================  ====================================================================
+n1_stored0_pa and n1_stored1_pa     current through N1 for each stored value
+n2_stored0_pa and n2_stored1_pa     current through N2 for each stored value
+off_reference_pa                    drain current of the reference device
+n1_ratio and n2_ratio               the larger of the device's two currents over the reference current
+==================================  ====================================================================
+
+The rows isolation_n1 and isolation_n2 bound n1_ratio and n2_ratio by 2 at tt, ss and ff, each at 25 C and 110 C, so each row holds six points. The reference is measured at the same point as the cell, so one limit serves both temperatures and each device needs only one row.
+
+N1 and N2 are the reference device placed in the cell and biased the same way, so an ideal layout gives a ratio of 1. The extracted drain area is larger than the one that the kit's model gives a plain device, and the extraction adds its own small differences. The measured ratios lie between 0.995 and 1.000. The limit of 2 leaves room for such changes, and still fails a pass device drawn twice as wide. A thin device drawn in N1's place leaks 410 to 3,800 times as much (see the planted fault below).
+
+At 25 C the currents are femtoamperes, and about 1.1 to 1.3 fA of each is the fixed conductance of 1e-15 S that the kit's PSP103 model places between drain and source. It appears in both the pass device and the reference, so the ratio does not change, but at ss and 25 C it is about 40 % of the reference current.
+
+Results
+~~~~~~~
+
+``signoff sim`` on a copy of signoff/knot.toml, and ``signoff run --only spec`` on a copy trimmed to these two rows, gave the figures below on the netlist extracted from the present layout and met both rows at all six points. The whole ``signoff run signoff/knot.toml`` has not been run with these rows. Currents are in pA.
+
+=======  ======  =============  =============  =============  =============  ==========  =====
+Corner   Temp    N1, stored 0   N1, stored 1   N2, stored 0   N2, stored 1   Reference   Ratio
+=======  ======  =============  =============  =============  =============  ==========  =====
+tt       25 C    0.013985       0.013829       0.013829       0.013985       0.013998    0.999
+tt       110 C   4.8069         4.8001         4.8001         4.8069         4.8070      1.000
+ss       25 C    0.0025170      0.0023679      0.0023679      0.0025170      0.0025305   0.995
+ss       110 C   0.80895        0.80249        0.80249        0.80895        0.80903     1.000
+ff       25 C    0.12678        0.12662        0.12662        0.12678        0.12680     1.000
+ff       110 C   28.981         28.973         28.973         28.981         28.981      1.000
+=======  ======  =============  =============  =============  =============  ==========  =====
+
+The ratio column holds n1_ratio and n2_ratio, which agree to the digits shown.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault thick pass device drawn thin has two entries in signoff/knot.toml. In both, the generator draws N1 as sg13_lv_nmos and clears ThickGateOx across its gate. The first (tests/faults/thick_pass_device_thin.patch) leaves the schematic as it is, and lvs fails. The second, thick_pass_device_thin_isolation (tests/faults/thick_pass_device_thin_in_schematic.patch), names the thin device in the schematic too, so that lvs passes and the extracted cell reaches the bench, and the row isolation_n1 fails. A layout that lvs refuses yields no extracted netlist, so the first patch alone could not reach the bench.
+
+Both patches clear ThickGateOx across N1 once every device is drawn, so that no neighbour's strip crosses N1's gate and N1 extracts as one sg13_lv_nmos of 0.3 by 0.45 um between MemoryNode1 and Node3. The second patch also lets the thin N1 into the thick N band, where the placer would refuse it.
+
+The second entry was checked by hand on a copy of the project with its patch applied. ``signoff extract`` matched the patched layout to the patched schematic, and ``signoff sim signoff/knot.toml isolation --corner tt`` on the copy gave n1_ratio = 3,829 at 25 C and 456 at 110 C, with n2_ratio at 0.999 and 1.000, so isolation_n1 fails and isolation_n2 still passes. The first patch was tried the same way on Magic's flat extraction of its layout, since ``signoff extract`` writes no netlist where lvs fails.
+
+=======  ======  =========  =========
+Corner   Temp    n1_ratio   n2_ratio
+=======  ======  =========  =========
+tt       25 C    3,837      0.999
+tt       110 C   456        1.000
+ss       25 C    1,854      0.995
+ss       110 C   412        1.000
+ff       25 C    3,761      1.000
+ff       110 C   415        1.000
+=======  ======  =========  =========
+
+The table is that trial on the first patch's layout. A thin N1 leaks 410 to 3,800 times as much as the thick device at every corner and temperature.
+
+Second method
+~~~~~~~~~~~~~
+
+benches/isolation_second_method.sp reaches the same state by a transient at tt, on the netlist with the bench's ammeters. CLK captures the value at 5 ns, SLEEP falls at 20 ns, and from 30 ns switches force Node3 and SlaveOut to the rails of the table above. The current is the mean of each ammeter from 200 to 300 ns. The deck needs neither the nodeset nor the DC solution. ngspice's default absolute tolerance of 1 pA left the transient four times high at 25 C, so the deck tightens it to 1e-16 A with a relative tolerance of 1e-5.
+
+.. code-block:: sh
+
+   make gds
+   signoff extract signoff/knot.toml knot_rdff_1
+   python3 benches/isolation.py ammeters build/extracted/knot_rdff_1.spice build/runs/knot_rdff_1_ammeters.spice
+   benches/run_deck.sh benches/isolation_second_method.sp build/runs/knot_rdff_1_ammeters.spice
+
+===============  ==============  ==============  ==============  ==============
+Point at tt      N1, bench       N1, transient   N2, bench       N2, transient
+===============  ==============  ==============  ==============  ==============
+25 C, stored 0   0.0139851 pA    0.0139726 pA    0.0138285 pA    0.0138431 pA
+25 C, stored 1   0.0138285 pA    0.0137837 pA    0.0139851 pA    0.0139916 pA
+110 C, stored 0  4.80691 pA      4.80689 pA      4.80013 pA      4.80015 pA
+110 C, stored 1  4.80012 pA      4.80015 pA      4.80691 pA      4.80690 pA
+===============  ==============  ==============  ==============  ==============
+
+The two methods agree within 0.4 %. As a hand check on what the ammeter reads, the drain current that ngspice reports from N1's own model at tt, 25 C and stored 0 is 12.785 fA, and the model's fixed conductance adds 1e-15 S times 1.2 V, which gives 13.985 fA, the bench's figure.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call runs three DC operating points, 0.27 to 0.32 s for each cell run and 0.19 s for the reference, about 0.75 s a call on one core. The two rows make 6 calls with 18 runs, about 4.5 s of one core. The fault entry adds as many in signoff's copy of the project, after its ``make gds`` and extraction. The second method's four transients take 2.0 s and are run by hand only.
+
+Footer bench
+------------
+
+Design
+~~~~~~
+
+The footer bench (benches/footer.py, with knot/footer.py) measures the on-resistance and the off leakage of each footer width that the library builds. Today that is knot_footer_w8 alone. The widths are a list in knot/footer.py, each with the number of knot_rdff_1 stages that it carries, one for knot_footer_w8. signoff calls the bench with cell = "knot_footer_w8" once for each corner and temperature that its rows name, and passes that cell's extracted netlist. A width that is not the bench's cell is read from build/extracted. A call makes one ngspice run for each width and one for the stage, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/footer when the bench is run by hand.
+
+The width's run is one operating point with two copies of the footer and one plain thick device.
+
+==================  ======================================================  ========================================
+Instance            Bias                                                    Figure
+==================  ======================================================  ========================================
+footer, on          SLEEP at VDD, 10 uA forced into VGND                    on-resistance, V(VGND) over 10 uA
+footer, off         SLEEP at 0 V, VGND held at VDD by a source              off leakage, the current of that source
+plain thick device  sg13_hv_nmos 1 um by 0.45 um, gate, source and bulk     drain current per um of width
+                    at 0 V, drain at VDD
+==================  ======================================================  ========================================
+
+At 10 uA VGND sits near 5 mV, deep in the linear region. The plain device is the one of the plan's off-current table, simulated at the call's corner, supply and temperature.
+
+The stage run is a transient of one awake knot_rdff_1 on build/extracted/knot_rdff_1.spice, which ``signoff extract signoff/knot.toml knot_rdff_1`` writes. The bench fails if that file is missing. VGND is held at VSS through a 0 V source that serves as the ammeter, and Q drives 0.3 pF, the largest load of the kit's index, as in the sleep bench. CLK rises at 2, 12 and 22 ns and stays high for 5 ns each time, D rises at 9 ns and falls at 19 ns, and all edges take 100 ps, so Q falls, rises and falls. The bench fails unless Q lies within 10 % of VDD of 0 V at 9 ns, of VDD at 19 ns and of 0 V at the end. The peak ground current is the largest current from VGND into VSS after 9 ns, which covers one rising and one falling Q. The run uses ngspice's trapezoidal integration with a largest step of 10 ps.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+==========================  ====================================================================================
+Figure                      Meaning
+==========================  ====================================================================================
+on_resistance_ohm_w8        V(VGND) over the forced 10 uA, SLEEP at VDD
+off_leakage_pa_w8           current of VGND's source with VGND at VDD and SLEEP at 0 V
+stage_peak_ground_ua        peak current from VGND into VSS of one knot_rdff_1 stage
+vgnd_rise_pct_w8            on-resistance times the peak current of the stages that the footer carries, over VDD
+on_resistance_limit_ohm_w8  the on-resistance at which vgnd_rise_pct_w8 reaches the limit of its row
+thick_off_pa_per_um         drain current of the plain thick device per um of width
+==========================  ====================================================================================
+
+The plan takes the circuit source's criterion that a footer may cost at most 5 % of delay. The bench turns it into a limit on the on-resistance. At the peak ground current of the stages that a footer carries, the VGND rise must stay under 5 % of VDD, so with n stages the on-resistance must stay under 0.05 VDD / (n I_peak). The row footer_vgnd_rise_w8 holds vgnd_rise_pct_w8 to at most 5 % at tt, ss and ff, each at its own supply and temperature. The limit is static and errs on the safe side, because the peak lasts tens of picoseconds and a real footer drop lowers the current that causes it. Push-out itself is the footer study's measure, and its rows are not built yet.
+
+The off-leakage limit of each row is twice the footer's width times the thick device's off current per um at the row's corner and temperature. At tt the per-um figures are those of the plan's table. The plan gives none at ss and ff, so there they are thick_off_pa_per_um from the run under Results. The factor of 2 leaves room for the drain junctions of the extracted layout, and it still fails a footer drawn twice as wide or in thin devices. The limits differ by corner and temperature, so each point is a row of its own.
+
+=====================  ======  ======  ==========================  ==========
+Row                    Corner  Temp    Thick off current (pA/um)   Limit (pA)
+=====================  ======  ======  ==========================  ==========
+footer_off_w8_tt_25c   tt      25 C    0.036                       0.576
+footer_off_w8_tt_110c  tt      110 C   8.7                         139
+footer_off_w8_ss_25c   ss      25 C    0.00642                     0.103
+footer_off_w8_ss_110c  ss      110 C   1.86                        29.8
+footer_off_w8_ff_25c   ff      25 C    0.281                       4.50
+footer_off_w8_ff_110c  ff      110 C   42.1                        674
+=====================  ======  ======  ==========================  ==========
+
+Results
+~~~~~~~
+
+``signoff run --only logic,spec -j 3`` on a copy of signoff/knot.toml of this revision gave the figures below, on the netlists extracted from the present layout. The points at 125 C and -40 C are the own temperatures of ss and ff, where only the VGND rise is judged.
+
+=======  ======  ==============  ===============  ===========  ============  ==================
+Corner   Temp    On-resistance   Peak current     VGND rise    Off leakage   Thick off current
+=======  ======  ==============  ===============  ===========  ============  ==================
+tt       25 C    551.5 ohm       335.4 uA         15.4 %       0.3123 pA     0.03815 pA/um
+tt       110 C   759.2 ohm       310.8 uA         19.7 %       66.68 pA      8.727 pA/um
+ss       25 C    853.2 ohm       221.3 uA         17.5 %       0.05040 pA    0.006416 pA/um
+ss       110 C   1140.9 ohm      212.0 uA         22.4 %       14.59 pA      1.860 pA/um
+ss       125 C   1187.9 ohm      210.1 uA         23.1 %       33.55 pA      4.316 pA/um
+ff       -40 C   297.7 ohm       491.7 uA         11.1 %       0.01671 pA    0.002473 pA/um
+ff       25 C    407.6 ohm       467.5 uA         14.4 %       2.256 pA      0.2815 pA/um
+ff       110 C   564.0 ohm       421.5 uA         18.0 %       313.3 pA      42.12 pA/um
+=======  ======  ==============  ===============  ===========  ============  ==================
+
+The six off-leakage rows pass. The footer leaks 0.93 to 1.02 times as much as 8 um of the plain device, so the limits hold with a margin of about 2.
+
+footer_vgnd_rise_w8 misses at all three corners, with 15.4 % at tt, 23.1 % at ss and 11.1 % at ff. One knot_rdff_1 stage would need an on-resistance of at most 179, 257 and 134 ohm. If the resistance falls in proportion to width, that is about 37 um at ss, which agrees with finding R9 of the design review (about 40 um of footer per flip-flop for 5 % push-out). The row, and the logic item knot_footer_w8/bench that follows from it, stay in signoff/pending until the footer study sets the width per stage.
+
+Second methods
+~~~~~~~~~~~~~~
+
+benches/footer_second_method.sp measures the footer at tt and 25 C on its schematic, one sg13_hv_nmos of 8 um in five fingers, with no extracted diffusion. It sweeps VGND from 0 to 20 mV with SLEEP at VDD and takes the on-resistance from the slope between 2 and 10 mV, where the bench forces one current. It then reads the off leakage as the bench does.
+
+.. code-block:: sh
+
+   benches/run_deck.sh benches/footer_second_method.sp cells/knot_footer_w8.spice
+
+================================  ===============================  ==============================
+Figure at tt and 25 C             Footer bench, extracted netlist  Second method, schematic
+================================  ===============================  ==============================
+on-resistance                     551.5 ohm                        555.4 ohm
+off leakage                       0.3123 pA                        0.3075 pA
+================================  ===============================  ==============================
+
+The two on-resistances agree within 1 %. A hand calculation from the plan's figures agrees within a factor of 1.4. With the threshold of 0.54 V and the saturation current of 53 uA/um at 1.2 V in the square law, the linear-region resistance is (VDD - Vt) / (2 Idsat) = 0.66 V / 106 uA = 6.2 kohm um, or 780 ohm for 8 um. The square law reads high here because velocity saturation lowers the saturation current more than the linear-region current. The estimate alone could not tell a factor of 2, and the schematic deck can.
+
+The peak ground current was checked by hand only. In the tt run above, the two largest peaks are 335.4 uA at 12.1 ns, on the CLK edge that raises Q, and 303.6 uA at 22.5 ns, as Q falls. At a rising CLK edge the clock inverter's 0.74 um thin N device discharges CLKB at about its saturation current, 0.74 um times the plan's 400 uA/um, or 296 uA. The extracted wiring adds to it.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes two runs, the operating point of knot_footer_w8 in about 0.2 s and the stage transient in the rest, 1.8 to 2.1 s a call on one core at tt, ss and ff. The rows make 9 calls (tt, ss and ff at their own temperature for the VGND rise, and each at 25 C and 110 C for the off leakage), so 18 runs in about 18 s of one core. Each further width adds one operating point to every call. The second method runs by hand only, in 0.2 s.
+
+Leakage bench
+-------------
+
+Design
+~~~~~~
+
+The leakage bench (benches/leakage.py, with knot/leakage.py) compares the standby power of knot_rdff_1 in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. signoff calls it with cell = "knot_rdff_1" once for each corner and temperature, and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench is run by hand.
+
+==============  =====================================  =======  ====================================
+Cell            Inputs                                 Open     Storage nets, value and complement
+==============  =====================================  =======  ====================================
+knot_rdff_1     SLEEP at 0 V, CLK at 0 V, D at VDD     Q, VGND  MemoryNode2, MemoryNode1
+sg13g2_dfrbp_1  CLK at 0 V, D at VDD, RESET_B at VDD   Q, Q_N   net5, net2
+==============  =====================================  =======  ====================================
+
+VGND has neither the fixture switch nor anything else on it. The operating point therefore settles VGND where the current that the gated devices let in equals the current that leaves through junctions and off devices, as at the end of a long sleep. In the kit cell, net5 is the node of the slave latch, which holds Q while CLK is low, and net2 is its complement. These are the names of the kit's schematic, which the extraction keeps.
+
+Both storage loops are bistable, so each run starts from a nodeset of the intended value on the two storage nets. The bench finds them by name in each netlist and fails if one is missing. The deck allows ngspice 1000 Newton steps, because its fallback after the default 100, gmin stepping, drops the nodeset. After the run the bench fails unless each storage net lies within 10 % of VDD of its intended level.
+
+The standby power is the sum over every source of the deck of its voltage times the current that it delivers, so it counts VDD and the input sources as well. D's source matters because it feeds the master latch. In the tt run at 25 C below, it delivers 6.1 pW of the 30.5 pW of knot_rdff_1 with a stored 0.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+=====================================================  ======================================================
+Figure                                                 Meaning
+=====================================================  ======================================================
+knot_rdff_1_stored0_pw, knot_rdff_1_stored1_pw         standby power of knot_rdff_1 for each stored value
+sg13g2_dfrbp_1_stored0_pw, sg13g2_dfrbp_1_stored1_pw   standby power of sg13g2_dfrbp_1 for each stored value
+ratio_stored0, ratio_stored1                           knot_rdff_1 over sg13g2_dfrbp_1, for each stored value
+=====================================================  ======================================================
+
+The rows leakage_ratio_stored0 and leakage_ratio_stored1 hold each ratio below 1 at tt, ss and ff, each at 25 C and 110 C, so each row has six points. After its figures a call prints one line for each stored value whose ratio is 1 or more, such as ``miss: knot_rdff_1 stored1 at ss, 110 C: 1.3 times sg13g2_dfrbp_1``, or a single line saying that there is none.
+
+Results
+~~~~~~~
+
+The run named under the footer bench gave the figures below. Powers are in pW.
+
+=======  ======  ==================  ==================  ======================  ======================  =================  =================  =======
+Corner   Temp    knot_rdff_1, 0      knot_rdff_1, 1      sg13g2_dfrbp_1, 0       sg13g2_dfrbp_1, 1       Ratio, stored 0    Ratio, stored 1    VGND
+=======  ======  ==================  ==================  ======================  ======================  =================  =================  =======
+tt       25 C    30.48               30.48               573.3                   567.9                   0.0532             0.0537             1.088 V
+tt       110 C   113.7               115.1               13,761                  13,252                  0.00826            0.00869            1.162 V
+ss       25 C    5.490               5.489               45.60                   44.57                   0.120              0.123              0.947 V
+ss       110 C   25.86               26.97               1,483                   1,436                   0.0174             0.0188             1.018 V
+ff       25 C    157.5               157.5               5,597                   5,763                   0.0281             0.0273             1.208 V
+ff       110 C   568.1               569.9               91,323                  91,166                  0.00622            0.00625            1.279 V
+=======  ======  ==================  ==================  ======================  ======================  =================  =================  =======
+
+Both rows pass at all six points, and every call printed that there are no misses. The largest ratio is 0.123, at ss and 25 C with a stored 1. VGND settles 0.04 to 0.13 V below VDD.
+
+Second methods
+~~~~~~~~~~~~~~
+
+benches/leakage_second_method.sp takes knot_rdff_1 into sleep by a transient at tt, on the same extracted netlist. Two copies on separate supplies capture a 0 and a 1 at 1 ns, CLK falls at 3 ns, D is high from 5 ns, and SLEEP falls at 10 ns. The run lasts 20 ms with gear integration, as finding E7 of the design review asks for long sleeps, and the power is averaged over the last 0.1 ms. It runs at 25 C and then at 110 C. The deck opens the footer switch to 1e18 ohm. The fixture's usual 1e12 ohm would carry about 1 pA from VGND, which at 25 C added 1.2 pW, 4 %, in a trial with that switch.
+
+.. code-block:: sh
+
+   benches/run_deck.sh benches/leakage_second_method.sp build/extracted/knot_rdff_1.spice
+
+=====================  ===============  ====================  =====================
+Point at tt            Leakage bench    Transient, at 1 ms    Transient, at 20 ms
+=====================  ===============  ====================  =====================
+25 C, stored 0         30.482 pW        30.422 pW             30.482 pW
+25 C, stored 1         30.481 pW        33.450 pW             30.481 pW
+110 C, stored 0        113.663 pW       113.663 pW            113.663 pW
+110 C, stored 1        115.093 pW       115.092 pW            115.092 pW
+=====================  ===============  ====================  =====================
+
+After 20 ms the transient agrees with the operating point within 0.001 %, and VGND has reached 1.0884 V at 25 C and 1.1622 V at 110 C, the operating point's values. At 25 C the sleep with a stored 1 still settles at 1 ms.
+
+For the kit side, the kit's typical Liberty file at 1.2 V and 25 C gives sg13g2_dfrbp_1 630.5 pW with CLK low, D and RESET_B high and Q high, and 637.2 pW with Q low. The bench's 567.9 and 573.3 pW on the extracted netlist are 10 % lower.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes four operating points of about 0.3 s, 1.0 to 1.2 s a call on one core at tt, ss and ff. The two rows share 6 calls, so 24 runs in about 7 s of one core. The second method's two 20 ms transients take 2.6 s and are run by hand only.
+
 CI budget
 ---------
 
 signoff runs the calls of its checks and benches in parallel over the machine's cores. The budget multiplies each stage's simulation count by the time of one simulation measured on one core and divides by the cores.
 
 The sleep bench's 65 calls with 2,364 runs and the fault entries' 6 calls with about 220 runs take 2,584 runs of 0.9 s, 38.8 minutes of one core. That is 19.4 minutes on 2 cores and 4.9 minutes on 8.
+
+The isolation bench's rows and its fault entry add 12 calls with 36 runs of about 0.25 s, 9 s of one core, which the budget above leaves out.
 
 A CI run on a fresh clone of commit 97321fa, held to two cores with ``taskset -c 0,1``, measured the estimate. The later commits of this revision fix the drawing of long gates and tidy code, and leave the cells and the bench's runs as they were.
 

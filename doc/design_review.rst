@@ -205,4 +205,4 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
      - With ngspice's trapezoidal integration and a largest step of 100 ns, the idle retention cell loses a stored 1 within a few microseconds of sleep in all four such runs at tt and at thin ff with thick ss. With a 20 ns step, or with gear integration, it keeps it.
      - major
      - Benches with long sleeps use method=gear or a largest step of 20 ns, and doc/benches.rst says so.
-     - benches/wake_first_look.sp runs 1 us sleeps with a largest step of 200 ps, and the sleep bench 180 ns sleeps with its nets forced and a largest step of 100 ps. The leakage and standby_domain benches are not built yet; their pending rows carry the rule.
+     - benches/wake_first_look.sp runs 1 us sleeps with a largest step of 200 ps, and the sleep bench 180 ns sleeps with its nets forced and a largest step of 100 ps. The leakage bench judges a DC operating point, and its second method sleeps for 20 ms with gear integration. The standby_domain bench is not built yet, and its pending row carries the rule.

@@ -73,3 +73,56 @@ Footer
 ------
 
 knot_footer_wN draws its fingers from y = 0.78 um upward, 1.15 to 1.80 um each, under a ThickGateOx that it widens inside itself. The widened oxide starts 0.44 um above the bottom edge and 0.76 um inside each side edge, so that two footers in any pair of rows keep TGO.e between their oxides. Sources are contacted below the VGND track and strapped to the VSS rail. Drains are contacted up through the track, which is their VGND pin. A GatPoly bus across the finger tops carries the SLEEP pin in Metal1. A substrate tie at each end keeps the diffusion within LU.b, which the generator checks against the cell's width.
+
+Liberty
+-------
+
+VGND is an ordinary pin in the Liberty files, ``pin (VGND) { direction : inout; }``, with no capacitance, function or arc, on knot_maj3_1, knot_rdff_1 and knot_footer_w8. VDD and VSS do not appear, as in the kit's own libraries. The choice keeps the three views of a domain's ground alike. LEF gives VGND as a USE SIGNAL pin that the block's router connects as a net of its own with its non-default rule, because the planning probe's router stopped with DRT-0307 when the pins were USE GROUND. The Verilog models carry VGND as a port in both of their builds, so a block netlist names each domain's VGND net as an ordinary connection. With VGND as an inout pin, signoff's liberty check finds the pins of Liberty, LEF and Verilog in agreement, and OpenSTA and Yosys read the files without a complaint. A pg_pin would have declared VGND a supply, which neither the LEF nor the models do.
+
+Verilog models
+--------------
+
+Each cell has a behavioural model named after it. A model has the schematic's signal ports and, wherever the schematic has one, VGND as an inout port in every build, so a block netlist that joins a domain's VGND pins reads with or without power pins. Defining USE_POWER_PINS adds VDD and VSS as inout ports. In both builds the ports follow the schematic's order. The LEF writer takes each pin's direction from the model, and VDD, VSS and VGND are always INOUT.
+
+======================================  ======================  ===================================
+Cell                                    Ports                   Ports with USE_POWER_PINS
+======================================  ======================  ===================================
+knot_maj3_1                             A, B, C, X, VGND        A, B, C, X, VDD, VSS, VGND
+knot_rdff_1                             D, CLK, SLEEP, Q, VGND  D, CLK, SLEEP, Q, VDD, VSS, VGND
+knot_footer_w8                          SLEEP, VGND             SLEEP, VGND, VDD, VSS
+knot_tap_1, knot_fill_1, knot_fill_4    none                    VDD, VSS
+======================================  ======================  ===================================
+
+knot_rdff_1 keeps its state while SLEEP is low, and its output stage, a bufif1 primitive, leaves Q at z. The primitive stands in for a conditional assignment of z because Yosys reads that only with a warning about its limited three-state support.
+
+Specify blocks
+~~~~~~~~~~~~~~
+
+The specify block of each model is generated from the typical corner's Liberty file by knot.specify and lies between two marker comments that say so. The rest of the model is written by hand. ``make verilog`` runs ``python -m knot.specify lib/knot_tt.lib verilog build/verilog`` and copies the result into verilog/. It has to be run whenever the Liberty file changes, and a unit test fails while the committed models differ from what the committed Liberty file gives. Values are in nanoseconds, and the generator refuses a model that does not start with ```timescale 1ns / 1ps``.
+
+Every delay and limit is the table entry at the index point nearest 0.174 ns input slew and 0.0234 pF load. Constraint tables, whose two axes are both slews, are read at the point nearest 0.174 ns on each. The point stands for a cell inside a block, driven by a like cell and driving a few inputs over a short wire. The first slew point is close to an ideal step and the first load nearly an open output, while the middle slew (0.6408 ns) belongs to a heavily loaded net. The generator takes an entry and never interpolates, so each Verilog figure can be found in the Liberty file and lies within its tables' range, as the sign-off liberty check requires.
+
+=========================================  ==========================================================
+Liberty timing_type                        Verilog
+=========================================  ==========================================================
+combinational                              ``(A => X) = (rise, fall)``
+rising_edge, falling_edge                  ``(posedge CLK => (Q +: D)) = (rise, fall)``, with the data source from the ff group's next_state
+three_state_enable, three_state_disable    ``(SLEEP => Q)`` with the six delays 01, 10, 0z, z1, 1z and z0
+setup_rising with hold_rising              ``$setuphold(posedge CLK, posedge D, setup, hold)``, one for each edge of D
+recovery_rising                            ``$recovery(posedge SLEEP, posedge CLK, limit)``
+removal_falling                            ``$removal(negedge SLEEP, negedge CLK, limit)``
+min_pulse_width                            ``$width(posedge CLK, high)`` and ``$width(negedge CLK, low)``
+=========================================  ==========================================================
+
+A three-state output takes its z1 and z0 delays from the enable arc and its 0z and 1z delays from the disable arc. The 01 and 10 delays repeat the enable's. An arc with a ``when`` condition becomes an ``if (COND)`` path, or a ``&&&`` condition on the clock event of a timing check. A setup or a hold without its partner on the same edges is written as ``$setup`` or ``$hold``, and a recovery and a removal on the same edges as one ``$recrem``.
+
+``$setuphold`` and ``$recrem`` accept negative limits, and they are written as the Liberty file gives them. ``$setup``, ``$hold``, ``$recovery``, ``$removal`` and ``$width`` do not, so a negative value there is written as 0 under a comment that gives the Liberty value.
+
+The generator stops, and writes no file, when
+
+* the Liberty file has a group that it does not know or a line that it cannot parse,
+* a table's values do not fit its index, or a table has no index of its own or from its template,
+* a timing type has no Verilog form in the table above, or a condition names a net that the model does not declare,
+* a cell of the Liberty file has no model, or a model has no single pair of markers.
+
+A model whose cell is not in the Liberty file, such as the tap and fill cells while the Liberty file leaves them out, gets a block holding only a comment that says so.

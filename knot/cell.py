@@ -32,7 +32,9 @@ def model_directions(path):
         for name in re.split(r"[\s,]+", names.strip()):
             if name:
                 found[name] = kind.upper()
-    for name in re.findall(r"assign\s+(\w+)\s*=[^;]*'bz", text):
+    driven_to_z = re.findall(r"assign\s+(\w+)\s*=[^;]*'bz", text)
+    driven_to_z += re.findall(r"\b(?:bufif|notif)[01]\s*(?:\w+\s*)?\(\s*(\w+)", text)
+    for name in driven_to_z:
         if found.get(name) == "OUTPUT":
             found[name] = "OUTPUT TRISTATE"
     return found

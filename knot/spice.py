@@ -32,7 +32,7 @@ def number(text):
     return value
 
 
-def run(folder, deck_name, deck_text):
+def run(folder, deck_name, deck_text, recovered=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -50,6 +50,8 @@ def run(folder, deck_name, deck_text):
     # an .ic on a missing net is only a warning in ngspice, and the run would start from the wrong state
     for line in text.splitlines():
         if ERRORS.search(line) and "Reference value" not in line:
+            if any(line.strip().startswith(warning) for warning in recovered) and "stepping completed" in text:
+                continue
             raise SpiceError(f"ngspice reported '{line.strip()}', log in {log}")
     return text
 
@@ -73,8 +75,9 @@ def read_table(path, names):
             column.append(number(word))
     if len(columns[0]) < 2:
         raise SpiceError(f"{path} holds fewer than two time points")
-    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise SpiceError(f"{path} has times that do not increase")
+    # ngspice writes a time twice where two breakpoints meet, so only a step back is refused
+    if any(later < earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise SpiceError(f"{path} has times that go back")
     return {name: column for name, column in zip(header, columns)}
 
 
@@ -97,3 +100,47 @@ def lib_sections(header, thin, thick):
     if missing:
         raise SpiceError(f"the header does not load {', '.join(missing)}")
     return "\n".join(out) + "\n"
+
+
+def read_values(path, names):
+    """The 'name = number' lines that ngspice's print writes for an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    values = {}
+    for number_of_line, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise SpiceError(f"{path} line {number_of_line} is not 'name = number': {line.strip()!r}")
+        if words[0] in values:
+            raise SpiceError(f"{path} gives {words[0]} twice")
+        values[words[0]] = number(words[2])
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SpiceError(f"{path} lacks {', '.join(missing)}")
+    return values
+
+
+def subcircuit(netlist, cell):
+    """The ports of a subcircuit in order, and every net that its devices and parasitics touch, lower case."""
+    ports, nets = None, set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            continue
+        if ports is None:
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0][0] in "XxMm":
+            nets.update(word.lower() for word in words[1:5])
+        elif words[0][0] in "CcRr":
+            nets.update(word.lower() for word in words[1:3])
+    if ports is None:
+        raise SpiceError(f"the netlist holds no subcircuit {cell}")
+    return ports, nets | {port.lower() for port in ports}

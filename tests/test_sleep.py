@@ -214,7 +214,7 @@ def test_read_table(tmp_path):
     "time v(q)\n0 0.1\n1e-9\n",
     "time v(q)\n0 0.1\n1e-9 abc\n",
     "time v(q)\n0 0.1\n1e-9 nan\n",
-    "time v(q)\n0 0.1\n0 1.2\n",
+    "time v(q)\n1e-9 0.1\n0 1.2\n",
     "time v(q)\n0 0.1\n",
 ])
 def test_read_table_garbled_fails(tmp_path, text):

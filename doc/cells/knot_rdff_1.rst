@@ -119,7 +119,43 @@ pull-ups 1.5 um, XSDP 0.3 by 1.2 um   70 of 70                15.13 ns
 
 The run is ``build/venv/bin/python benches/study_sleep_sizes.py`` on the netlist from ``signoff extract``, at the 35 corners with both SLEEP edges, so each row counts 70 runs of the upset start. The longest wake is that of the specification's starts, which restore in every row. With the larger pull-ups the thick P band needs two 0.75 um devices for each pull-up. No recipe tried with them and XSDP 0.3 by 0.8 um at 32 to 34 columns routed. Most failed for want of tracks in channel A, where Node3 and SLEEP_D take two of the three tracks beside the slave, so the fix waits for another floorplan.
 
+Liberty
+~~~~~~~
+
+The characteriser (doc/characterisation.rst) wrote lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib on this revision, and ``signoff run signoff/knot.toml`` found them in agreement with its own ngspice runs at every item of the liberty and arcs checks. The table gives the entries at an input slew of 0.174 ns and a load of 23.4 fF, constraints at 18.6 ps on both slews, beside the same entries of sg13g2_dfrbp_1 in the kit's libraries of the same supply and temperature. Times are in ps.
+
+======================================  ======================  ======================  ======================
+Entry                                   tt                      ss                      ff
+======================================  ======================  ======================  ======================
+CLK to Q rising                         284 (312)               417 (464)               206 (215)
+CLK to Q falling                        307 (287)               451 (432)               214 (202)
+Q rising and falling transition         137, 125 (103, 79)      211, 198 (160, 130)     92, 85 (67, 54)
+setup of D rising, falling              96, 48 (112, 115)       144, 72 (188, 183)      72, 24 (73, 68)
+hold of D rising, falling               -48, 0 (-56, -32)       -72, 0 (-93, -46)       -24, 0 (-39, -22)
+CLK pulse high, low                     238, 111 (112, 131)     428, 159 (176, 214)     159, 79 (77, 86)
+SLEEP to Q enable, Q rising, falling    689, 1401               1309, 2567              400, 797
+SLEEP to Q disable, from Q low, high    1323, 646               2431, 1003              762, 409
+recovery and removal of SLEEP           0, 0                    0, 0                    0, 0
+======================================  ======================  ======================  ======================
+
+Kit figures are in parentheses. The kit's flip-flop has a reset and is 2.57 times smaller. knot_rdff_1 is within 11 % of it in clock-to-Q at every corner, faster on the rising edge and slower on the falling one, and needs a shorter setup. Its CLK-high pulse is more than twice as long, because the high phase must also write the retention cell through N1 and N2.
+
+========================================  ==============  ==============  ==============
+Pin capacitance and leakage               tt              ss              ff
+========================================  ==============  ==============  ==============
+CLK (fF)                                  9.79 (2.80)     9.60 (2.61)     10.0 (3.02)
+D (fF)                                    5.52 (1.55)     5.55 (1.46)     5.53 (1.65)
+SLEEP (fF)                                4.88            4.80            5.01
+Q with the driver off (fF)                6.91            7.04            6.88
+leakage awake, mean of 8 states (pW)      532 (567)       2104 (2634)     1342 (1161)
+leakage in sleep, mean of 4 states (pW)   46.9            150             141
+========================================  ==============  ==============  ==============
+
+CLK carries 3.5 times the kit's capacitance. Besides the clock inverter it drives TGcell's thick P gate, 0.6 um wide and 0.4 um long, and the slave's transmission gates. In sleep the cell leaks 12 times less than the kit's flip-flop awake at tt and 18 times less at ss. The leakage bench compares the two at 25 C and 110 C (doc/benches.rst).
+
+Recovery and removal are searched from 0 (doc/characterisation.rst), and the cell works at 0 at every corner, so Liberty gives 0 for both. benches/recovery_second_method.sp scans the CLK edge from 0.5 ns before the wake to 0.25 ns after it at tt on the extracted netlist, and both stored values take the new D at every offset. The sleep bench finds the removal time negative at every corner (above).
+
 Not run
 ~~~~~~~
 
-Liberty, the hold, min_pulse, leakage and isolation benches, and a sleep longer than 180 ns on the extracted netlist are not built yet, and signoff/pending lists them.
+The hold and min_pulse benches and a sleep longer than 180 ns on the extracted netlist are not built yet, and signoff/pending lists them.

@@ -1,0 +1,68 @@
+Characterisation
+================
+
+Design
+------
+
+The characteriser (knot/characterise) writes lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib from the netlists that ``signoff extract`` leaves in build/extracted. It runs ngspice in batch, one process with one thread for each simulation, on a pool of threads as wide as the cores that the process may use. Each simulation has a folder of its own under build/characterise/CORNER/CELL. The corners, the cells' fixtures and their biases are read from signoff/knot.toml, so the characteriser and signoff's arcs check simulate the same circuit. ``make`` runs it after the layouts and the extraction, and ``make lib`` copies the result into lib/. A [[rebuilt]] entry holds the committed files within 1 % of the rebuilt ones.
+
+Every simulation takes the kit's corner sections under PDK_ROOT, the corner's temperature and supply, and signoff's transient options (Gear integration, reltol 1e-3, trtol 0.15). An input edge is a straight ramp whose 20 to 80 % time is the Liberty slew, so it takes the slew divided by 0.6 from rail to rail. Delays run between 50 % points and slews between 20 and 80 %, as in the kit's libraries. The load is a capacitor on the output. Edges that only set up a state take 0.1632 ns.
+
+A figure leaves the simulation only through a small measurement layer (knot/characterise/measure.py). It fails on a waveform file with an unparsed or missing line, a crossing that never happens, a window outside the run, a printed value that is missing, repeated or not finite, and an ngspice error or non-zero exit. One failed measurement stops the whole run and no file is written.
+
+Index
+-----
+
+=====================================  ================================================  =========================
+Table                                  Index                                             Points
+=====================================  ================================================  =========================
+delay, slew and internal energy        input slew 0.0186, 0.174, 0.6408, 1.263, 2.5074 ns  5 by 5
+                                       by load 0.001, 0.0234, 0.0648, 0.18, 0.3 pF
+input energy (no output change)        the same five slews                                5
+setup and hold                         D slew by CLK slew, 0.0186, 0.6408, 2.5074 ns      3 by 3
+minimum pulse width                    CLK slew 0.0186, 0.6408, 2.5074 ns                 3
+recovery and removal                   worst of SLEEP slews 0.0186 and 2.5074 ns          scalar
+=====================================  ================================================  =========================
+
+The slews and loads are points of the kit's own index, from its least slew to its largest transition and load. The constraint tables have three points on each axis to keep the count of simulations within CI's budget (doc/benches.rst). Signoff's arcs check found every entry within 5 % or 2 ps of its own simulations at the grid points it drew, so no points were added between them.
+
+Measurements
+------------
+
+=======================  =====================================================================================
+Figure                   Method
+=======================  =====================================================================================
+CLK to Q                 D set, CLK rises with the slew under test, then the other value; one run gives both edges
+SLEEP to Q (enable)      a value stored, SLEEP falls, Q held at the other rail through 1 kohm for 20 ns of sleep and released 0.5 ns before SLEEP rises with the slew under test; the slower of D low and D high
+SLEEP to Q (disable)     from SLEEP falling to the cut of the output stage's half that held Q (SLEEP_D falling for a low Q, SLEEP_B rising for a high one), with that node's transition
+setup, hold              bisection of the D edge against the CLK edge, 7 steps after a check of the far end; a trial passes when Q and MemoryNode2 hold the intended value after CLK falls
+minimum pulse width      bisection of the CLK pulse between 50 % points, both data values, 7 steps; a pulse narrower than its ramp is a triangle with the ramp's slope
+recovery_rising          SLEEP rising to CLK rising, D the complement of the stored value, searched from 0 to 10 ns
+removal_falling          CLK falling to SLEEP falling after a 5 ns CLK pulse, searched from 0 to 4 ns
+pin capacitance          charge from the input's source over each edge divided by VDD, mean of both edges, both states and all slews
+Q capacitance            in sleep, charge from a source that drives Q up and down
+internal energy          energy from VDD over the event, less the leakage before it and, for a rising output, the load's C times VDD squared
+leakage                  DC operating point in each state, with nodesets on the storage nodes, power from every source
+=======================  =====================================================================================
+
+Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
+
+The bisections have a fixed count of steps and never a time limit. The far end must pass, or the measurement fails. The result is the passing end of the last interval, so each constraint lies no more than one step above the edge that was found.
+
+Liberty
+-------
+
+The cells' Liberty groups follow the kit's libraries in their units (ns, pF, pJ, pW) and thresholds. knot_rdff_1 has an ff group (IQ, IQN) clocked on CLK with next state D, and Q is three-state with ``three_state : "!SLEEP"``. Its leakage is given for each of the eight awake states of CLK, D and IQ and for the four sleep states of D and IQ, with VGND left open by the fixture's switch. cell_leakage_power is the mean of a cell's states. knot_footer_w8 has its area, its SLEEP capacitance with VGND at VDD, and its leakage with SLEEP low.
+
+VGND is an inout pin in Liberty, for the reasons given in doc/template.rst.
+
+Running
+-------
+
+``python -m knot.characterise`` takes ``--corners`` and ``--cells`` to run a part while working. It prints the count of ngspice runs and measurements and the time taken.
+
+Known limits
+------------
+
+* Recovery and removal are not re-simulated by signoff, which finds no legal input sequence that shows them. The sleep bench's removal search, which starts 4.5 ns before CLK falls, is their second method (doc/benches.rst).
+* The enable arc is measured after a sleep of 20 ns, and the sleep bench gives the wake after a sleep of 180 ns. A longer sleep lets VGND and the gated nodes drift further before the wake.

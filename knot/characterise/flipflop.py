@@ -1,0 +1,249 @@
+from pathlib import Path
+
+from knot.characterise import measure
+from knot.characterise.deck import SETUP_RAMP, Wave, ramp_of
+from knot.characterise.measure import MeasureError
+
+SETTLE = 8e-9
+SLEEP_LENGTH = 20e-9
+SEARCH_STEPS = 7
+CONSTRAINT_MARGIN = 0.5e-9
+PULSE_REACH = 2e-9
+RECOVERY_REACH = 10e-9
+REMOVAL_REACH = 4e-9
+SAVED = ("xdut.memorynode2", "xdut.sleep_b", "xdut.sleep_d")
+
+
+class FlipFlop:
+    def __init__(self, bench, folder):
+        self.bench = bench
+        self.folder = Path(folder)
+        self.vdd = bench.corner.vdd
+        self.runs = 0
+
+    def simulate(self, name, sources, stop, **options):
+        self.runs += 1
+        options.setdefault("saves", SAVED)
+        return self.bench.run(self.folder / name, sources, stop, **options)
+
+    def level(self, value):
+        return self.vdd if value else 0.0
+
+    def stored(self, table, value, when=None):
+        when = table["time"][-1] if when is None else when
+        target = self.level(value)
+        return (measure.level("Q", table, "v(q)", when, target, self.vdd)
+                and measure.level("MemoryNode2", table, "v(xdut.memorynode2)", when, target, self.vdd))
+
+    def written(self, value):
+        """Sources that store value by one clock pulse at 2 ns, D then held."""
+        clock = Wave(0.0).edge(2e-9, self.vdd).edge(5e-9, 0.0)
+        data = Wave(self.level(value))
+        return clock, data
+
+    def leakage_of(self, table, start, end):
+        return measure.supply_energy(table, self.vdd, start, end) / (end - start)
+
+    # clock to Q, both edges in one run
+    def clock_to_q(self, slew, load):
+        ramp = ramp_of(slew)
+        clock, data = self.written(0)
+        data.edge(6e-9, self.vdd)
+        rise_at = 8e-9 + ramp / 2
+        clock.edge(rise_at, self.vdd, ramp)
+        back = rise_at + ramp / 2 + SETTLE
+        clock.edge(back, 0.0)
+        data.edge(back + 1e-9, 0.0)
+        fall_at = back + 3e-9 + ramp / 2
+        clock.edge(fall_at, self.vdd, ramp)
+        stop = fall_at + ramp / 2 + SETTLE
+        table = self.simulate(f"clock_to_q_{slew:g}_{load:g}", {"CLK": clock, "D": data, "SLEEP": self.vdd},
+                              stop, loads={"Q": load})
+        result = {}
+        for direction, at, end in (("rise", rise_at, back), ("fall", fall_at, stop - 0.1e-9)):
+            start, delay = measure.delay(table, "v(clk)", "v(q)", self.vdd, "rise", direction, at - ramp / 2)
+            transition = measure.slew(table, "v(q)", self.vdd, direction, start)
+            quiet = self.leakage_of(table, at - ramp / 2 - 1e-9, at - ramp / 2 - 0.1e-9)
+            window = (at - ramp / 2 - 0.05e-9, end - 0.2e-9)
+            energy = measure.supply_energy(table, self.vdd, *window) - quiet * (window[1] - window[0])
+            if direction == "rise":
+                energy -= load * self.vdd ** 2
+            result[direction] = (delay, transition, energy)
+        return result
+
+    # SLEEP to Q after a sleep with Q held at the other rail, and the driver's cut on the way in
+    def enable(self, slew, load, stored, side):
+        ramp = ramp_of(slew)
+        clock, data = self.written(stored)
+        if side != stored:
+            data.edge(6e-9, self.level(side))
+        falls_at = 8e-9 + ramp / 2
+        rises_at = falls_at + ramp + SLEEP_LENGTH
+        sleep = Wave(self.vdd).edge(falls_at, 0.0, ramp).edge(rises_at, self.vdd, ramp)
+        hold = Wave(0.0).edge(falls_at + ramp / 2 + 2e-9, 1.0).edge(rises_at - ramp / 2 - 0.5e-9, 0.0)
+        stop = rises_at + ramp / 2 + 2 * SETTLE
+        table = self.simulate(f"enable_{slew:g}_{load:g}_stored{stored}_d{side}",
+                              {"CLK": clock, "D": data, "SLEEP": sleep}, stop, loads={"Q": load},
+                              holds={"Q": (self.level(1 - stored), hold)})
+        direction = "rise" if stored else "fall"
+        start, delay = measure.delay(table, "v(sleep)", "v(q)", self.vdd, "rise", direction, rises_at - ramp / 2)
+        transition = measure.slew(table, "v(q)", self.vdd, direction, start)
+        if not measure.level("Q", table, "v(q)", table["time"][-1], self.level(stored), self.vdd):
+            raise MeasureError(f"Q does not settle at the stored {stored} after the wake")
+
+        # a low Q is cut from VGND when SLEEP_D falls, a high one from VDD when SLEEP_B rises
+        entered = measure.crossing("SLEEP fall", table["time"], table["v(sleep)"], 0.5 * self.vdd, "fall",
+                                   falls_at - ramp / 2)
+        node, edge = ("v(xdut.sleep_b)", "rise") if stored else ("v(xdut.sleep_d)", "fall")
+        cut = measure.crossing(f"{node} {edge}", table["time"], table[node], 0.5 * self.vdd, edge, entered)
+        cut_slew = measure.slew(table, node, self.vdd, edge, entered)
+        return delay, transition, cut - entered, cut_slew
+
+    def setup_trial(self, direction, data_slew, clock_slew, offset, reach):
+        old = 0 if direction == "rise" else 1
+        clock, data = self.written(old)
+        data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
+        edge_at = 7e-9 + reach + data_ramp
+        data.edge(edge_at - offset, self.level(1 - old), data_ramp)
+        clock.edge(edge_at, self.vdd, clock_ramp)
+        clock.edge(edge_at + clock_ramp / 2 + SETTLE, 0.0)
+        stop = edge_at + clock_ramp / 2 + SETTLE + 4e-9
+        name = f"setup_{direction}_{data_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop)
+        return self.stored(table, 1 - old)
+
+    def hold_trial(self, direction, data_slew, clock_slew, offset, reach):
+        captured = 0 if direction == "rise" else 1
+        clock, data = self.written(1 - captured)
+        data.edge(6e-9, self.level(captured))
+        data_ramp, clock_ramp = ramp_of(data_slew), ramp_of(clock_slew)
+        edge_at = 8e-9 + reach + clock_ramp
+        clock.edge(edge_at, self.vdd, clock_ramp)
+        data.edge(edge_at + offset, self.level(1 - captured), data_ramp)
+        clock.edge(edge_at + reach + clock_ramp + data_ramp + SETTLE, 0.0)
+        stop = edge_at + reach + clock_ramp + data_ramp + SETTLE + 4e-9
+        name = f"hold_{direction}_{data_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop)
+        return self.stored(table, captured)
+
+    def constraint(self, kind, direction, data_slew, clock_slew):
+        reach = CONSTRAINT_MARGIN + (ramp_of(data_slew) + ramp_of(clock_slew)) / 2 + 1e-9
+        trial = self.setup_trial if kind == "setup" else self.hold_trial
+        return measure.least_passing(
+            lambda offset: trial(direction, data_slew, clock_slew, offset, reach),
+            -reach, reach, SEARCH_STEPS)
+
+    # CLK pulse of one level, both data values
+    def pulse_trial(self, level, data_value, slew, width):
+        ramp = ramp_of(slew)
+        clock, data = self.written(1 - data_value)
+        if level == "high":
+            data.edge(6e-9, self.level(data_value))
+            at = 8e-9 + ramp / 2
+            clock.pulse(at, width, ramp, self.vdd)
+        else:
+            clock.edge(7e-9, self.vdd)
+            data.edge(9e-9, self.level(data_value))
+            at = 11e-9 + ramp / 2
+            clock.pulse(at, width, ramp, 0.0)
+        stop = at + width + ramp + SETTLE
+        name = f"pulse_{level}_d{data_value}_{slew:g}_{width * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop)
+        return self.stored(table, data_value)
+
+    def pulse_width(self, level, data_value, slew):
+        return measure.least_passing(lambda width: self.pulse_trial(level, data_value, slew, width),
+                                     0.0, PULSE_REACH + ramp_of(slew), SEARCH_STEPS)
+
+    # first CLK rise after the wake
+    def recovery_trial(self, stored, slew, offset):
+        ramp = ramp_of(slew)
+        clock, data = self.written(stored)
+        data.edge(6e-9, self.level(1 - stored))
+        rises_at = 8e-9 + SLEEP_LENGTH + ramp / 2
+        sleep = Wave(self.vdd).edge(8e-9, 0.0).edge(rises_at, self.vdd, ramp)
+        clock_at = rises_at + offset
+        clock.edge(clock_at, self.vdd).edge(clock_at + SETTLE, 0.0)
+        stop = clock_at + SETTLE + 4e-9
+        name = f"recovery_stored{stored}_{slew:g}_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, loads={"Q": 0.3e-12})
+        return self.stored(table, 1 - stored)
+
+    def recovery(self, stored, slew):
+        return measure.least_passing(lambda offset: self.recovery_trial(stored, slew, offset),
+                                     0.0, RECOVERY_REACH, SEARCH_STEPS, floor=True)
+
+    # SLEEP falling after the last CLK fall
+    def removal_trial(self, stored, slew, offset):
+        ramp = ramp_of(slew)
+        clock, data = self.written(1 - stored)
+        data.edge(6e-9, self.level(stored))
+        clock.edge(8e-9, self.vdd).edge(13e-9, 0.0)
+        falls_at = 13e-9 + offset
+        sleep = Wave(self.vdd).edge(falls_at, 0.0, ramp).edge(falls_at + ramp + SLEEP_LENGTH, self.vdd)
+        stop = falls_at + ramp + SLEEP_LENGTH + 2 * SETTLE
+        name = f"removal_stored{stored}_{slew:g}_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, loads={"Q": 0.3e-12})
+        return self.stored(table, stored)
+
+    def removal(self, stored, slew):
+        return measure.least_passing(lambda offset: self.removal_trial(stored, slew, offset),
+                                     0.0, REMOVAL_REACH, SEARCH_STEPS, floor=True)
+
+    # charge over swing of one input, and the supplies' energy on its edges
+    def input_edges(self, pin, slew, state):
+        ramp = ramp_of(slew)
+        first = 10e-9 + ramp / 2
+        second = first + ramp + SETTLE
+        if pin == "CLK":
+            clock, data = self.written(state)
+            clock.edge(first, self.vdd, ramp).edge(second, 0.0, ramp)
+            sleep = self.vdd
+        elif pin == "D":
+            clock, data = self.written(0)
+            if state:
+                clock.edge(7e-9, self.vdd)
+            data.edge(first, self.vdd, ramp).edge(second, 0.0, ramp)
+            sleep = self.vdd
+        else:
+            clock, data = self.written(state)
+            sleep = Wave(self.vdd).edge(first, 0.0, ramp).edge(second, self.vdd, ramp)
+        stop = second + ramp / 2 + SETTLE
+        table = self.simulate(f"input_{pin}_{slew:g}_state{state}", {"CLK": clock, "D": data, "SLEEP": sleep}, stop)
+        quiet = self.leakage_of(table, first - ramp / 2 - 1e-9, first - ramp / 2 - 0.1e-9)
+        charges, energies = [], []
+        for at, end in ((first, second - ramp / 2 - 0.2e-9), (second, stop - 0.1e-9)):
+            window = (at - ramp / 2 - 0.05e-9, end)
+            charges.append(abs(measure.integral(table, f"i(v{pin.lower()})", *window)) / self.vdd)
+            energies.append(measure.supply_energy(table, self.vdd, *window) - quiet * (window[1] - window[0]))
+        return charges, energies
+
+    def output_capacitance(self):
+        clock, data = self.written(0)
+        sleep = Wave(self.vdd).edge(8e-9, 0.0)
+        drive = Wave(0.0).edge(14e-9, self.vdd).edge(20e-9, 0.0)
+        table = self.simulate("q_driver_off", {"CLK": clock, "D": data, "SLEEP": sleep, "Q": drive}, 26e-9)
+        charges = [abs(measure.integral(table, "i(vq)", start, end)) / self.vdd
+                   for start, end in ((13.5e-9, 19e-9), (19.5e-9, 25e-9))]
+        return sum(charges) / 2
+
+    # supply power in one state at DC; sleep leaves VGND to the fixture's open switch
+    def leakage(self, awake, clock, data, stored):
+        high, low = self.level(stored), self.level(1 - stored)
+        nodesets = {"xdut.memorynode2": high, "xdut.memorynode1": low, "xdut.memoryfeedback": low}
+        if awake:
+            master = stored if clock else data
+            nodesets.update({"xdut.slaveout": high, "xdut.node3": low, "q": high,
+                             "xdut.masterin": self.level(master), "xdut.masterout": self.level(1 - master)})
+        sources = {"CLK": self.level(clock), "D": self.level(data), "SLEEP": self.level(awake)}
+        prints = ["i(vvdd)", "i(vclk)", "i(vd)", "i(vsleep)", "v(xdut.memorynode2)", "v(q)"]
+        name = f"leakage_sleep{awake}_clk{clock}_d{data}_stored{stored}"
+        values = self.bench.operating_point(self.folder / name, sources, nodesets, prints)
+        if abs(values["v(xdut.memorynode2)"] - high) > 0.1 * self.vdd:
+            raise MeasureError(f"{name}: MemoryNode2 settles at {values['v(xdut.memorynode2)']:.3g} V")
+        if awake and abs(values["v(q)"] - high) > 0.1 * self.vdd:
+            raise MeasureError(f"{name}: Q settles at {values['v(q)']:.3g} V")
+        total = -self.vdd * values["i(vvdd)"]
+        for pin in ("CLK", "D", "SLEEP"):
+            total -= sources[pin] * values[f"i(v{pin.lower()})"]
+        return total

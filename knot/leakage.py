@@ -1,0 +1,174 @@
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from knot import spice
+
+KIT_NETLIST = Path("build/extracted/sg13g2_dfrbp_1.spice")
+
+BAND = 0.10
+STORED = (0, 1)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: dict
+    storage: tuple
+
+    @property
+    def driven(self):
+        return ("VDD", "VSS", *self.inputs)
+
+    def sources(self, vdd):
+        return {"VDD": vdd, "VSS": 0.0, **{port: level * vdd for port, level in self.inputs.items()}}
+
+
+# Inputs as shares of VDD. Ports not named here are left open. The storage
+# nets hold the stored value and its complement, by their names in the netlists.
+KNOT = Cell("knot_rdff_1", {"D": 1, "CLK": 0, "SLEEP": 0}, ("memorynode2", "memorynode1"))
+KIT = Cell("sg13g2_dfrbp_1", {"D": 1, "CLK": 0, "RESET_B": 1}, ("net5", "net2"))
+CELLS = (KNOT, KIT)
+
+
+def source_name(port):
+    return f"v{port.lower()}"
+
+
+def open_ports(cell, ports):
+    return [port for port in ports if port not in cell.driven]
+
+
+def measured(cell, ports):
+    return [f"i({source_name(port)})" for port in cell.driven] + \
+        [f"v(xdut.{node})" for node in cell.storage] + [f"v({port.lower()})" for port in open_ports(cell, ports)]
+
+
+def deck(cell, stored, vdd, netlist):
+    ports, nets = spice.subcircuit(netlist, cell.name)
+    missing = [node for node in cell.storage if node not in nets]
+    if missing:
+        raise spice.SpiceError(f"the netlist of {cell.name} has no net {', '.join(missing)}")
+    sources = cell.sources(vdd)
+    unknown = [port for port in sources if port not in ports]
+    if unknown:
+        raise spice.SpiceError(f"{cell.name} has no port {', '.join(unknown)}")
+    true, complement = cell.storage
+    lines = [
+        f"{cell.name} standby leakage, stored {stored}",
+        ".include header.spice",
+        ".include cells.spice",
+        "",
+        "* supplies and inputs",
+    ]
+    lines += [f"V{port} {port.lower()} 0 {volts:g}" for port, volts in sources.items()]
+    lines += [
+        "",
+        "* the other ports open",
+        f"XDUT {' '.join(port.lower() for port in ports)} {cell.name}",
+        "",
+        "* the storage is bistable, so the operating point starts from the stored value",
+        f".nodeset v(xdut.{true})={stored * vdd:g} v(xdut.{complement})={(1 - stored) * vdd:g}",
+        "",
+        "* Floating nets settle through leakage alone and may need more than the default 100 Newton steps.",
+        "* ngspice's fallback is gmin stepping, which drops the nodeset.",
+        ".option itl1=1000",
+        "",
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+        "op",
+        "print " + " ".join(measured(cell, ports)) + " > values.txt",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def power(cell, stored, vdd, values):
+    """Power from all sources, once the storage is seen to hold the stored value."""
+    true, complement = cell.storage
+    for node, level in ((true, stored * vdd), (complement, (1 - stored) * vdd)):
+        seen = values[f"v(xdut.{node})"]
+        if abs(seen - level) > BAND * vdd:
+            raise spice.SpiceError(f"{cell.name} {node} settled at {seen:.4g} V with stored {stored}, "
+                                   f"not within {BAND:.0%} of VDD of {level:.4g} V")
+
+    # ngspice's source current flows into the positive terminal
+    watts = -sum(volts * values[f"i({source_name(port)})"] for port, volts in cell.sources(vdd).items())
+    if watts <= 0:
+        raise spice.SpiceError(f"{cell.name} with stored {stored} takes {watts:.4g} W from its sources")
+    return watts
+
+
+def figures(watts):
+    """watts maps (cell name, stored) to the standby power."""
+    out = {}
+    for cell in CELLS:
+        for stored in STORED:
+            out[f"{cell.name}_stored{stored}_pw"] = watts[cell.name, stored] * 1e12
+    for stored in STORED:
+        out[f"ratio_stored{stored}"] = watts[KNOT.name, stored] / watts[KIT.name, stored]
+    return out
+
+
+def misses(out, where):
+    lines = [f"miss: {KNOT.name} stored{stored} at {where}: {out[f'ratio_stored{stored}']:.3g} times {KIT.name}"
+             for stored in STORED if out[f"ratio_stored{stored}"] >= 1]
+    return lines or [f"misses: none at {where}"]
+
+
+def simulate(cell, stored, vdd, folder, header, netlist):
+    run = Path(folder) / f"{cell.name}_stored{stored}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "header.spice").write_text(header)
+    (run / "cells.spice").write_text(netlist)
+    spice.run(run, "leakage.sp", deck(cell, stored, vdd, netlist))
+    ports, _ = spice.subcircuit(netlist, cell.name)
+    values = spice.read_values(run / "values.txt", measured(cell, ports))
+    floating = {port: values[f"v({port.lower()})"] for port in open_ports(cell, ports)}
+    return power(cell, stored, vdd, values), floating
+
+
+def main():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        print(f"leakage bench: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlists = {KNOT.name: Path(os.environ["SIGNOFF_NETLIST"]).read_text()}
+        if not KIT_NETLIST.is_file():
+            raise spice.SpiceError(f"{KIT_NETLIST} is missing; write it with "
+                                   f"'signoff extract signoff/knot.toml {KIT.name}'")
+        netlists[KIT.name] = KIT_NETLIST.read_text()
+        vdd = spice.number(os.environ["SIGNOFF_VDD"])
+        temp = spice.number(os.environ["SIGNOFF_TEMP"])
+        folder = Path(os.environ.get("SIGNOFF_DIR") or "build/runs/leakage")
+        where = f"{os.environ.get('SIGNOFF_CORNER', 'unset')}, {temp:g} C"
+        print(f"# corner {where}, {vdd:g} V")
+
+        watts = {}
+        for cell in CELLS:
+            for stored in STORED:
+                watts[cell.name, stored], floating = simulate(cell, stored, vdd, folder, header, netlists[cell.name])
+                print(f"# {cell.name} stored{stored}: " + ", ".join(
+                    f"{port} at {volts:.4g} V" for port, volts in floating.items()))
+    except (OSError, spice.SpiceError) as error:
+        print(f"leakage bench: {error}", file=sys.stderr)
+        return 1
+
+    out = figures(watts)
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    for line in misses(out, where):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

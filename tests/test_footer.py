@@ -1,0 +1,275 @@
+import os
+import re
+import stat
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from knot import footer, spice
+
+VDD = 1.2
+ROOT = Path(__file__).resolve().parents[1]
+
+FOOTER = """* extracted
+.subckt knot_footer_w8 SLEEP VGND VDD VSS
+X0 VGND SLEEP VSS VSS sg13_hv_nmos w=1.6u l=0.45u
+Cw0 SLEEP VGND 1f
+.ends knot_footer_w8
+"""
+
+STAGE = """* extracted
+.subckt knot_rdff_1 D CLK SLEEP Q VDD VSS VGND
+X0 Q node3 VGND VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends
+"""
+
+
+def stage_table(peaks, q_levels=(0.0, VDD, 0.0), step=0.5e-9):
+    """A made-up stage run: Q at the given levels at 9 ns, 19 ns and the end, current pulses at the given times."""
+    times = [index * step for index in range(round(footer.END / step) + 1)]
+    q = [q_levels[0] if time < 12e-9 else q_levels[1] if time < 22e-9 else q_levels[2] for time in times]
+    current = [peaks.get(round(time * 1e10), 1e-6) for time in times]
+    return {"time": times, "v(clk)": [0.0] * len(times), "v(q)": q, "i(vground)": current}
+
+
+# port order and netlists
+
+def test_width_name():
+    assert footer.width_name("knot_footer_w8") == "w8"
+    assert footer.width_name("knot_footer_w40") == "w40"
+    for cell in ("knot_rdff_1", "knot_footer_"):
+        with pytest.raises(spice.SpiceError):
+            footer.width_name(cell)
+
+
+def test_instance_follows_the_netlist_port_order():
+    line = footer.instance("XON", "knot_footer_w8", FOOTER, {"VSS": "vss", "VDD": "vdd", "SLEEP": "s", "VGND": "g"})
+    assert line == "XON s g vdd vss knot_footer_w8"
+
+
+def test_instance_with_a_port_left_out_or_unknown_fails():
+    with pytest.raises(spice.SpiceError):
+        footer.instance("XON", "knot_footer_w8", FOOTER, {"VSS": "vss", "VDD": "vdd", "SLEEP": "s"})
+    with pytest.raises(spice.SpiceError):
+        footer.instance("XON", "knot_footer_w8", FOOTER,
+                        {"VSS": "vss", "VDD": "vdd", "SLEEP": "s", "VGND": "g", "A": "a"})
+    with pytest.raises(spice.SpiceError):
+        footer.instance("XON", "knot_footer_w40", FOOTER, {"VSS": "vss"})
+
+
+def test_netlist_of_reads_other_cells_from_build(tmp_path, monkeypatch):
+    monkeypatch.setattr(footer, "EXTRACTED", tmp_path)
+    assert footer.netlist_of("knot_footer_w8", FOOTER) == FOOTER
+    with pytest.raises(spice.SpiceError, match="missing"):
+        footer.netlist_of("knot_rdff_1", FOOTER)
+    (tmp_path / "knot_rdff_1.spice").write_text(STAGE)
+    assert footer.netlist_of("knot_rdff_1", FOOTER) == STAGE
+
+
+# on-resistance and off leakage
+
+VALUES = {"v(vgnd_on)": 5.5e-3, "i(vvgnd_off)": -0.3e-12, "i(vdrain)": -0.038e-12}
+
+
+def test_footer_figures():
+    resistance, leakage, reference = footer.footer_figures(VALUES)
+    assert resistance == pytest.approx(550)
+    assert leakage == pytest.approx(0.3e-12)
+    assert reference == pytest.approx(0.038e-12)
+
+
+@pytest.mark.parametrize("name,value", [
+    ("v(vgnd_on)", 0.0), ("v(vgnd_on)", -1e-3), ("i(vvgnd_off)", 0.0), ("i(vvgnd_off)", 1e-12), ("i(vdrain)", 0.0),
+])
+def test_footer_figures_of_an_impossible_point_fail(name, value):
+    with pytest.raises(spice.SpiceError):
+        footer.footer_figures(dict(VALUES, **{name: value}))
+
+
+def test_footer_deck_connects_both_instances():
+    text = footer.footer_deck("knot_footer_w8", FOOTER, VDD)
+    assert "XON sleep_on vgnd_on vdd vss knot_footer_w8" in text
+    assert "XOFF sleep_off vgnd_off vdd vss knot_footer_w8" in text
+    assert "IFORCED 0 vgnd_on 1e-05" in text
+    assert "print v(vgnd_on) i(vvgnd_off) i(vdrain) > values.txt" in text
+
+
+# peak ground current of the stage
+
+def test_peak_current_picks_the_largest_in_both_orders():
+    early, late = 12e-9, 22.5e-9
+    first = stage_table({round(early * 1e10): 300e-6, round(late * 1e10): 200e-6})
+    second = stage_table({round(early * 1e10): 200e-6, round(late * 1e10): 300e-6})
+    assert footer.peak_current(first, VDD) == pytest.approx(300e-6)
+    assert footer.peak_current(second, VDD) == pytest.approx(300e-6)
+
+
+def test_peak_current_leaves_out_the_first_edge():
+    table = stage_table({20: 900e-6, round(12e-9 * 1e10): 300e-6})
+    assert footer.peak_current(table, VDD) == pytest.approx(300e-6)
+
+
+def test_peak_current_of_a_stage_that_does_not_switch_fails():
+    with pytest.raises(spice.SpiceError, match="Q is at"):
+        footer.peak_current(stage_table({}, q_levels=(0.0, 0.0, 0.0)), VDD)
+    just_outside = stage_table({}, q_levels=(0.0, 0.9 * VDD - 0.001, 0.0))
+    with pytest.raises(spice.SpiceError):
+        footer.peak_current(just_outside, VDD)
+    just_inside = stage_table({}, q_levels=(0.0, 0.9 * VDD + 0.001, 0.0))
+    assert footer.peak_current(just_inside, VDD) == pytest.approx(1e-6)
+
+
+def test_peak_current_without_ground_current_fails():
+    table = stage_table({})
+    table["i(vground)"] = [-1e-9] * len(table["time"])
+    with pytest.raises(spice.SpiceError):
+        footer.peak_current(table, VDD)
+
+
+# the 5 % criterion
+
+def test_vgnd_rise_just_past_the_criterion():
+    peak = 300e-6
+    limit = footer.CRITERION * VDD / peak
+    at = footer.figures({"knot_footer_w8": (limit, 0.3e-12)}, peak, 0.04e-12, VDD)
+    past = footer.figures({"knot_footer_w8": (limit * 1.0001, 0.3e-12)}, peak, 0.04e-12, VDD)
+    assert at["vgnd_rise_pct_w8"] == pytest.approx(5.0)
+    assert past["vgnd_rise_pct_w8"] > 5.0
+    assert at["on_resistance_limit_ohm_w8"] == pytest.approx(limit)
+    assert at["off_leakage_pa_w8"] == pytest.approx(0.3)
+    assert at["stage_peak_ground_ua"] == pytest.approx(300)
+    assert at["thick_off_pa_per_um"] == pytest.approx(0.04)
+
+
+def test_vgnd_rise_counts_the_stages_carried(monkeypatch):
+    monkeypatch.setitem(footer.FOOTERS, "knot_footer_w40", 3)
+    out = footer.figures({"knot_footer_w8": (500.0, 1e-13), "knot_footer_w40": (100.0, 5e-13)}, 200e-6, 1e-14, VDD)
+    assert out["vgnd_rise_pct_w8"] == pytest.approx(500 * 200e-6 / VDD * 100)
+    assert out["vgnd_rise_pct_w40"] == pytest.approx(3 * 100 * 200e-6 / VDD * 100)
+
+
+def test_off_limits_are_twice_the_width_times_the_quoted_off_current():
+    rows = tomllib.loads((ROOT / "signoff" / "knot.toml").read_text())["spec"]
+    rows = [row for row in rows if row["figure"] == "footer.off_leakage_pa_w8"]
+    assert {(row["corners"][0], row["at"]["temp"][0]) for row in rows} == {
+        (corner, temp) for corner in ("tt", "ss", "ff") for temp in (25, 110)}
+    for row in rows:
+        per_um = float(re.search(r"([0-9.]+) pA/um", row["about"]).group(1))
+        assert row["max"] == pytest.approx(2 * 8 * per_um, rel=0.005), row["name"]
+
+
+# ngspice runs
+
+def fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text(f"#!{sys.executable}\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+
+
+def use_fake(tmp_path, monkeypatch, script):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake_ngspice(bin_folder, script)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+
+
+GOOD_FOOTER = """
+from pathlib import Path
+Path("values.txt").write_text("v(vgnd_on) = 5.5e-03\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n")
+"""
+
+
+def test_simulate_footer(tmp_path, monkeypatch):
+    use_fake(tmp_path, monkeypatch, GOOD_FOOTER)
+    resistance, leakage, _ = footer.simulate_footer("knot_footer_w8", FOOTER, VDD, tmp_path / "runs", "* header\n")
+    assert resistance == pytest.approx(550)
+    assert leakage == pytest.approx(3.1e-13)
+    assert (tmp_path / "runs" / "knot_footer_w8" / "footer.sp").is_file()
+
+
+@pytest.mark.parametrize("script", [
+    "import sys\nsys.exit(1)\n",
+    "print('Error: unknown subckt: xon')\n",
+    "pass\n",
+    "open('values.txt', 'w').write('v(vgnd_on) = 5.5e-03\\ni(vdrain) = -3.8e-14\\n')\n",
+    "open('values.txt', 'w').write('v(vgnd_on) = nan\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n')\n",
+    "open('values.txt', 'w').write('v(vgnd_on) = 5.5e-03 V\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n')\n",
+    "open('values.txt', 'w').write('v(vgnd_on) = abc\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n')\n",
+])
+def test_simulate_footer_of_a_failed_or_garbled_run_fails(tmp_path, monkeypatch, script):
+    use_fake(tmp_path, monkeypatch, script)
+    with pytest.raises(spice.SpiceError):
+        footer.simulate_footer("knot_footer_w8", FOOTER, VDD, tmp_path / "runs", "* header\n")
+
+
+@pytest.mark.parametrize("text", ["", "time v(clk) v(q)\n0 0 0\n1e-9 0 0\n", "time v(clk) v(q) i(vground)\n0 0 0 x\n"])
+def test_simulate_stage_of_a_garbled_table_fails(tmp_path, monkeypatch, text):
+    use_fake(tmp_path, monkeypatch, f"open('ground.txt', 'w').write({text!r})\n")
+    with pytest.raises(spice.SpiceError):
+        footer.simulate_stage(STAGE, VDD, tmp_path / "runs", "* header\n")
+
+
+def test_main_without_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert footer.main() != 0
+
+
+def test_main_without_the_extracted_stage_fails(tmp_path, monkeypatch, capsys):
+    use_fake(tmp_path, monkeypatch, GOOD_FOOTER)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(FOOTER)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
+    assert footer.main() != 0
+    assert "knot_rdff_1.spice is missing" in capsys.readouterr().err
+
+
+FULL_RUN = """
+import sys
+from pathlib import Path
+if sys.argv[2] == "footer.sp":
+    Path("values.txt").write_text("v(vgnd_on) = 5.5e-03\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n")
+else:
+    lines = ["time v(clk) v(q) i(vground)"]
+    for index in range(321):
+        time = index * 1e-10
+        q = 1.2 if 12e-9 <= time < 22e-9 else 0.0
+        current = 4e-4 if index == 225 else 1e-6
+        lines.append(f"{time:.6e} 0 {q} {current}")
+    Path("ground.txt").write_text("\\n".join(lines) + "\\n")
+"""
+
+
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    use_fake(tmp_path, monkeypatch, FULL_RUN)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(FOOTER)
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    (tmp_path / "build" / "extracted" / "knot_rdff_1.spice").write_text(STAGE)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert footer.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["on_resistance_ohm_w8"]) == pytest.approx(550)
+    assert float(printed["stage_peak_ground_ua"]) == pytest.approx(400)
+    assert float(printed["vgnd_rise_pct_w8"]) == pytest.approx(550 * 400e-6 / 1.2 * 100, rel=1e-5)
+    assert (tmp_path / "build" / "runs" / "footer" / "stage" / "stage.sp").is_file()
+
+
+def test_off_leakage_just_past_each_row():
+    rows = tomllib.loads((ROOT / "signoff" / "knot.toml").read_text())["spec"]
+    for row in (row for row in rows if row["figure"] == "footer.off_leakage_pa_w8"):
+        for share, beyond in ((1.0001, True), (0.9999, False)):
+            values = dict(VALUES, **{"i(vvgnd_off)": -row["max"] * 1e-12 * share})
+            resistance, leakage, reference = footer.footer_figures(values)
+            out = footer.figures({"knot_footer_w8": (resistance, leakage)}, 300e-6, reference, VDD)
+            assert (out["off_leakage_pa_w8"] > row["max"]) == beyond, row["name"]

@@ -4,8 +4,10 @@ KNOT generates a small cell library for power-gated, state-keeping logic in IHP 
 
 ## Set-up
 
-    make          # builds every view into build/
+    make          # builds every view into build/: layouts, LEF, extracted netlists, Liberty, Verilog
     make check    # runs the unit tests, then signoff run signoff/knot.toml
+
+`make lef`, `make lib` and `make verilog` copy the rebuilt LEF, Liberty and Verilog models into the committed lef/, lib/ and verilog/, which signoff holds equal to the rebuilt ones.
 
 The project needs `signoff`, the sign-off command of this machine, on PATH, and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet is listed in signoff/pending.
 
@@ -13,11 +15,12 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 
 | Path | Contents |
 |---|---|
-| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS and LEF writers, and the benches' ngspice runner, waveform reader and plotter with the sleep bench (sleep.py) |
+| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS, LEF and Liberty writers, the specify writer (specify.py), the benches' ngspice runner, waveform reader and plotter, and the benches' logic (sleep.py, footer.py, leakage.py, isolation.py) |
+| knot/characterise/ | the characteriser (doc/characterisation.rst) |
 | cells/ | schematics (CELL.spice) and recipes (CELL.py) |
-| verilog/ | behavioural models |
-| lef/ | committed LEF, equal to the rebuilt views |
-| benches/ | the sleep bench's entry (sleep.py), ngspice decks, their runner (run_deck.sh) and studies; doc/benches.rst describes them |
+| verilog/ | behavioural models, with specify blocks that `make verilog` writes from lib/knot_tt.lib |
+| lef/, lib/ | committed LEF and Liberty, equal to the rebuilt views |
+| benches/ | the entries of the sleep, footer, leakage and isolation benches, second-method decks, their runner (run_deck.sh) and studies; doc/benches.rst describes them |
 | signoff/ | knot.toml and the pending list |
 | tests/ | unit tests, cases written here, planted faults |
 | doc/ | reference manual |

@@ -388,6 +388,8 @@ After 20 ms the transient agrees with the operating point within 0.001 %, and VG
 
 For the kit side, the kit's typical Liberty file at 1.2 V and 25 C gives sg13g2_dfrbp_1 630.5 pW with CLK low, D and RESET_B high and Q high, and 637.2 pW with Q low. The bench's 567.9 and 573.3 pW on the extracted netlist are 10 % lower.
 
+The project's own Liberty file at tt gives knot_rdff_1 31.65 pW in the same states (``!SLEEP&!CLK&D&IQ`` and ``!SLEEP&!CLK&D&!IQ``), 3.8 % above the bench's 30.48 pW. The characteriser keeps the fixture's switch, whose 1e12 ohm carries the 1.2 pW between them, as signoff's leakage check does.
+
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -135,7 +135,7 @@ Findings of the review of the first revision
      - A Liberty minimum pulse taken at the largest load fails the arcs check, which tries it at the lightest load.
      - major
      - MemoryNode2 is written from SlaveOut, so the width no longer depends on Q's load.
-     - The circuit change is drawn. Liberty and the min_pulse bench are not built yet.
+     - The circuit change is drawn. The Liberty min_pulse_width of knot_rdff_1 is characterised as signoff's arcs check re-simulates it, and the check passes at tt, ss and ff (doc/characterisation.rst). The min_pulse bench is not built yet.
    * - D3
      - The standby_domain rows failed a correct domain and passed the C5 fault.
      - major

@@ -138,26 +138,6 @@ def reference_deck(vdd):
     ])
 
 
-def read_values(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SpiceError(f"{path} was not written")
-    values = {}
-    for number_of_line, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 3 or words[1] != "=":
-            raise spice.SpiceError(f"{path} line {number_of_line} is not 'name = number': {line.strip()!r}")
-        if words[0] in values:
-            raise spice.SpiceError(f"{path} gives {words[0]} twice")
-        values[words[0]] = spice.number(words[2])
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise spice.SpiceError(f"{path} lacks {', '.join(missing)}")
-    return values
-
-
 def check_held(values, stored, vdd):
     for node, level in retention_levels(stored, vdd).items():
         voltage = values[f"v(xdut.{node})"]
@@ -172,7 +152,7 @@ def simulate(stored, vdd, fixture, folder, header, netlist):
     (run / "header.spice").write_text(header)
     (run / "cells.spice").write_text(netlist)
     spice.run(run, "isolation.sp", deck(stored, vdd, fixture))
-    values = read_values(run / "values.txt", MEASURED)
+    values = spice.read_values(run / "values.txt", MEASURED)
     check_held(values, stored, vdd)
     return {name: abs(values[f"i(v.xdut.vammeter_{name})"]) for name in PASS_DEVICES}
 
@@ -182,7 +162,7 @@ def simulate_reference(vdd, folder, header):
     run.mkdir(parents=True, exist_ok=True)
     (run / "header.spice").write_text(header)
     spice.run(run, "reference.sp", reference_deck(vdd))
-    current = abs(read_values(run / "values.txt", ["i(vdrain)"])["i(vdrain)"])
+    current = abs(spice.read_values(run / "values.txt", ["i(vdrain)"])["i(vdrain)"])
     if current <= 0:
         raise spice.SpiceError("the reference device drew no current")
     return current

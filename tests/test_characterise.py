@@ -7,7 +7,7 @@ import pytest
 
 from knot import liberty, spice
 from knot.characterise import cells, measure
-from knot.characterise.deck import Bench, Corner, Wave, ramp_of, read_prints
+from knot.characterise.deck import Bench, Corner, Wave, ramp_of
 from knot.characterise.logic import sensitive_sides
 from knot.characterise.measure import MeasureError
 
@@ -162,25 +162,6 @@ def test_pulse_width_between_mid_points():
     assert times == pytest.approx([1.5e-9, 2.5e-9, 4.5e-9, 5.5e-9])
 
 
-# ngspice's printed values
-
-def test_prints_are_read():
-    log = "Circuit: x\ni(vvdd) = -2.13e-11\nv(q) = 1.19e+00\n"
-    assert read_prints(log, ["i(vvdd)", "v(q)"]) == {"i(vvdd)": -2.13e-11, "v(q)": 1.19}
-
-
-@pytest.mark.parametrize("log", [
-    "i(vvdd) = -2.13e-11\n",
-    "i(vvdd) = -2.13e-11\nv(q) = nan\n",
-    "i(vvdd) = -2.13e-11\nv(q) = 1.2x\n",
-    "i(vvdd) = -2.13e-11\nv(q) = 1.2\nv(q) = 1.2\n",
-    "",
-])
-def test_missing_garbled_or_repeated_prints_fail(log):
-    with pytest.raises(MeasureError):
-        read_prints(log, ["i(vvdd)", "v(q)"])
-
-
 def fake_ngspice(folder, script):
     path = folder / "ngspice"
     path.write_text("#!/bin/sh\n" + script)
@@ -202,9 +183,7 @@ def tiny_bench(tmp_path):
     None,
 ])
 def test_garbled_or_missing_waveforms_fail(tmp_path, monkeypatch, waves):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/models").mkdir(parents=True)
-    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib").write_text("")
+    kit_folder(tmp_path, monkeypatch)
     script = "true\n" if waves is None else f"printf '%s' '{waves}' > waves.txt\n"
     fake_ngspice(tmp_path, script)
     monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
@@ -219,6 +198,36 @@ def test_a_time_written_twice_is_read(tmp_path):
     table = measure.read(path, ["v(a)"])
     assert measure.value_at("A", table["time"], table["v(a)"], 1.5e-9) == pytest.approx(0.9)
     assert measure.crossing("A", table["time"], table["v(a)"], 0.9, "rise") == pytest.approx(1.5e-9)
+
+
+def kit_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/models").mkdir(parents=True)
+    (tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib").write_text("")
+
+
+def test_operating_point_reads_its_values(tmp_path, monkeypatch):
+    kit_folder(tmp_path, monkeypatch)
+    fake_ngspice(tmp_path, "printf 'i(vvdd) = -2.13e-11\\nv(q) = 1.19e+00\\n' > values.txt\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    values = tiny_bench(tmp_path).operating_point(tmp_path / "op", {}, {}, ["i(vvdd)", "v(q)"])
+    assert values == {"i(vvdd)": -2.13e-11, "v(q)": 1.19}
+
+
+@pytest.mark.parametrize("written", [
+    "i(vvdd) = -2.13e-11\\n",
+    "i(vvdd) = -2.13e-11\\nv(q) = nan\\n",
+    "i(vvdd) = -2.13e-11\\nv(q) = 1.2x\\n",
+    "i(vvdd) = -2.13e-11\\nv(q) = 1.2\\nv(q) = 1.2\\n",
+    "i(vvdd) -2.13e-11\\nv(q) = 1.2\\n",
+    None,
+])
+def test_missing_garbled_or_repeated_values_fail(tmp_path, monkeypatch, written):
+    kit_folder(tmp_path, monkeypatch)
+    fake_ngspice(tmp_path, "true\n" if written is None else f"printf '{written}' > values.txt\n")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MeasureError):
+        tiny_bench(tmp_path).operating_point(tmp_path / "op", {}, {}, ["i(vvdd)", "v(q)"])
 
 
 def test_header_without_the_kit_fails(tmp_path, monkeypatch):

@@ -168,7 +168,7 @@ def test_thin_pass_device_is_far_past_the_limit():
 def test_read_values(tmp_path):
     path = tmp_path / "values.txt"
     path.write_text("v(xdut.memorynode1) = 1.2000000e+00\n\ni(v.xdut.vammeter_n1) = -1.382850e-14\n")
-    values = isolation.read_values(path, ["v(xdut.memorynode1)", "i(v.xdut.vammeter_n1)"])
+    values = spice.read_values(path, ["v(xdut.memorynode1)", "i(v.xdut.vammeter_n1)"])
     assert values["i(v.xdut.vammeter_n1)"] == -1.38285e-14
 
 
@@ -187,12 +187,12 @@ def test_garbled_values_fail(tmp_path, text):
     path = tmp_path / "values.txt"
     path.write_text(text)
     with pytest.raises(spice.SpiceError):
-        isolation.read_values(path, ["v(xdut.memorynode1)", "i(v.xdut.vammeter_n1)"])
+        spice.read_values(path, ["v(xdut.memorynode1)", "i(v.xdut.vammeter_n1)"])
 
 
 def test_missing_values_fail(tmp_path):
     with pytest.raises(spice.SpiceError):
-        isolation.read_values(tmp_path / "values.txt", ["i(vdrain)"])
+        spice.read_values(tmp_path / "values.txt", ["i(vdrain)"])
 
 
 # runs with a fake ngspice

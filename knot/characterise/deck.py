@@ -1,11 +1,10 @@
 import os
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from knot import spice
-from knot.characterise.measure import MeasureError, finite, read
+from knot.characterise.measure import MeasureError, read
 
 # signoff's own transient options, so that its re-simulation sees the same numerics
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.23e-10"
@@ -191,37 +190,11 @@ class Bench:
             out.append(self.fixture.strip())
         for net, value in nodesets.items():
             out.append(f".nodeset v({net})={value:g}")
-        out += [".option klu abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op"]
-        out += [f"print {item}" for item in prints]
-        out += ["quit", ".endc", ".end"]
+        out += [".option klu abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op",
+                f"print {' '.join(prints)} > values.txt", "quit", ".endc", ".end"]
         try:
             # a gated net floats in sleep, and ngspice reaches it by gmin stepping after a first warning
-            log = spice.run(folder, "op.sp", "\n".join(out) + "\n", recovered=("Warning: singular matrix",))
+            spice.run(folder, "op.sp", "\n".join(out) + "\n", recovered=("Warning: singular matrix",))
+            return spice.read_values(Path(folder) / "values.txt", prints)
         except spice.SpiceError as error:
             raise MeasureError(str(error)) from None
-        return read_prints(log, prints)
-
-
-PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-def read_prints(log, names):
-    """The values that ngspice's print wrote, each exactly once."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        if name not in names:
-            continue
-        if name in found:
-            raise MeasureError(f"{name} printed twice")
-        try:
-            found[name] = finite(name, float(text))
-        except ValueError:
-            raise MeasureError(f"{name} = {text!r} is not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"ngspice printed no {', '.join(missing)}")
-    return found

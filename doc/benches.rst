@@ -172,7 +172,7 @@ The fault thick pass device drawn thin has two entries in signoff/knot.toml. In 
 
 Both patches clear ThickGateOx across N1 once every device is drawn, so that no neighbour's strip crosses N1's gate and N1 extracts as one sg13_lv_nmos of 0.3 by 0.45 um between MemoryNode1 and Node3. The second patch also lets the thin N1 into the thick N band, where the placer would refuse it.
 
-The second entry was checked by hand on a copy of the project with its patch applied. ``signoff extract`` matched the patched layout to the patched schematic, and ``signoff sim signoff/knot.toml isolation --corner tt`` on the copy gave n1_ratio = 3,829 at 25 C and 456 at 110 C, with n2_ratio at 0.999 and 1.000, so isolation_n1 fails and isolation_n2 still passes. The first patch was tried the same way on Magic's flat extraction of its layout, since ``signoff extract`` writes no netlist where lvs fails.
+In ``signoff run signoff/knot.toml`` on this revision the faults check finds both entries caught. Before that, the second patch was tried by hand on a copy of the project. ``signoff extract`` matched the patched layout to the patched schematic, and ``signoff sim signoff/knot.toml isolation --corner tt`` on the copy gave n1_ratio = 3,829 at 25 C and 456 at 110 C, with n2_ratio at 0.999 and 1.000, so isolation_n1 fails and isolation_n2 still passes. The first patch was tried the same way on Magic's flat extraction of its layout, since ``signoff extract`` writes no netlist where lvs fails.
 
 =======  ======  =========  =========
 Corner   Temp    n1_ratio   n2_ratio
@@ -307,7 +307,7 @@ off leakage                       0.3123 pA                        0.3075 pA
 
 The two on-resistances agree within 1 %. A hand calculation from the plan's figures agrees within a factor of 1.4. With the threshold of 0.54 V and the saturation current of 53 uA/um at 1.2 V in the square law, the linear-region resistance is (VDD - Vt) / (2 Idsat) = 0.66 V / 106 uA = 6.2 kohm um, or 780 ohm for 8 um. The square law reads high here because velocity saturation lowers the saturation current more than the linear-region current. The estimate alone could not tell a factor of 2, and the schematic deck can.
 
-The peak ground current was checked by hand only. In the tt run above, the two largest peaks are 335.4 uA at 12.1 ns, on the CLK edge that raises Q, and 303.6 uA at 22.5 ns, as Q falls. At a rising CLK edge the clock inverter's 0.74 um thin N device discharges CLKB at about its saturation current, 0.74 um times the plan's 400 uA/um, or 296 uA. The extracted wiring adds to it.
+The peak ground current has only a hand estimate beside it. In the tt run above, the two largest peaks are 335.4 uA at 12.1 ns, on the CLK edge that raises Q, and 303.6 uA at 22.5 ns, as Q falls. At a rising CLK edge the clock inverter's 0.74 um thin N device discharges CLKB at about its saturation current, 0.74 um times the plan's 400 uA/um, or 296 uA. The extracted wiring adds to it.
 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -76,7 +76,7 @@ MemoryNode1, MemoryNode2, Node3, SlaveOut, SLEEP_B and SLEEP_D carry Metal1 text
 Results
 -------
 
-``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its area is 135.5 um2, 2.57 times that of sg13g2_dfrbp_1 (52.6 um2) on the taller row. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault (tests/faults/thick_pass_device_thin.patch) draws N1 thin and is caught by lvs.
+``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its area is 135.5 um2, 2.57 times that of sg13g2_dfrbp_1 (52.6 um2) on the taller row. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault draws N1 thin and is caught by lvs, and with the schematic naming the thin device too, by the isolation row (doc/benches.rst).
 
 Sleep and wake
 ~~~~~~~~~~~~~~
@@ -154,6 +154,22 @@ leakage in sleep, mean of 4 states (pW)   46.9            150             141
 CLK carries 3.5 times the kit's capacitance. Besides the clock inverter it drives TGcell's thick P gate, 0.6 um wide and 0.4 um long, and the slave's transmission gates. In sleep the cell leaks 12 times less than the kit's flip-flop awake at tt and 18 times less at ss. The leakage bench compares the two at 25 C and 110 C (doc/benches.rst).
 
 Recovery and removal are searched from 0 (doc/characterisation.rst), and the cell works at 0 at every corner, so Liberty gives 0 for both. benches/recovery_second_method.sp scans the CLK edge from 0.5 ns before the wake to 0.25 ns after it at tt on the extracted netlist, and both stored values take the new D at every offset. The sleep bench finds the removal time negative at every corner (above).
+
+Sleep leakage and isolation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The leakage bench (doc/benches.rst) compares the cell in sleep, with VGND open, CLK low and D high, against sg13g2_dfrbp_1 awake with CLK low and D high, both extracted by ``signoff extract``. The figures are from ``signoff run signoff/knot.toml`` on this revision, in pW, with the kit cell in parentheses.
+
+==========  ========================  ========================  ========================
+Temp        tt, stored 0 and 1        ss, stored 0 and 1        ff, stored 0 and 1
+==========  ========================  ========================  ========================
+25 C        30.5, 30.5 (573, 568)     5.49, 5.49 (45.6, 44.6)   158, 158 (5597, 5763)
+110 C       114, 115 (13761, 13252)   25.9, 27.0 (1483, 1436)   568, 570 (91323, 91166)
+==========  ========================  ========================  ========================
+
+Every ratio lies below 1, the largest being 0.123 at ss and 25 C, so the bench's list of misses is empty. In sleep the thick retention cell leaks almost nothing, and the power is that of the thin devices on the floating VGND and the input D.
+
+The isolation bench holds Node3 and SlaveOut at the rail opposite their retention nodes in sleep. The current through N1 and N2 is within 0.5 % of a plain thick device's off current at every corner and temperature.
 
 Not run
 ~~~~~~~

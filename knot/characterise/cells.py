@@ -1,6 +1,8 @@
 from itertools import product
 
 from knot import liberty
+from knot.characterise import measure
+from knot.characterise.deck import Wave
 from knot.characterise.flipflop import FlipFlop
 from knot.characterise.logic import Gate, sensitive_sides
 from knot.characterise.measure import MeasureError, worst
@@ -230,8 +232,6 @@ class FooterJobs:
         self.folder = folder
 
     def capacitance(self):
-        from knot.characterise import measure
-        from knot.characterise.deck import Wave
         vdd = self.bench.corner.vdd
         sleep = Wave(0.0).edge(2e-9, vdd).edge(8e-9, 0.0)
         table = self.bench.run(self.folder / "sleep_capacitance", {"SLEEP": sleep}, 14e-9)

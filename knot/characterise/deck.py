@@ -39,7 +39,7 @@ def cell_entry(config, cell):
     return {}
 
 
-def header(corner, temp=None):
+def header(corner):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise MeasureError("PDK_ROOT is not set")
@@ -54,7 +54,7 @@ def header(corner, temp=None):
         f".lib {models}/cornerHBT.lib hbt_typ",
         f".lib {models}/cornerDIO.lib dio_{corner.process}",
         f".include {models}/sg13g2_bondpad.lib",
-        f".temp {corner.temp if temp is None else temp:g}",
+        f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g}",
     ]
     return "\n".join(lines) + "\n"
@@ -124,10 +124,10 @@ class Bench:
         ports = ports_of(self.netlist, self.cell)
         return f"xdut {' '.join(port.lower() for port in ports)} {self.cell}", ports
 
-    def transient(self, sources, stop, loads=None, saves=(), holds=None, temp=None):
+    def circuit(self, sources):
         line, ports = self.instance()
         vdd = self.corner.vdd
-        out = [f"* {self.cell} at {self.corner.name}", header(self.corner, temp).rstrip(),
+        out = [f"* {self.cell} at {self.corner.name}", header(self.corner).rstrip(),
                f'.include "{Path(self.netlist).resolve()}"', line]
         for port in ports:
             name = port.lower()
@@ -143,6 +143,10 @@ class Bench:
                 out.append(f"v{name} {name} 0 {value}")
         if self.fixture:
             out.append(self.fixture.strip())
+        return out, ports
+
+    def transient(self, sources, stop, loads=None, saves=(), holds=None):
+        out, ports = self.circuit(sources)
         for pin, capacitance in (loads or {}).items():
             out.append(f"cload_{pin.lower()} {pin.lower()} 0 {capacitance:g}")
 
@@ -171,23 +175,8 @@ class Bench:
             raise MeasureError(str(error)) from None
         return read(Path(folder) / "waves.txt", vectors)
 
-    def operating_point(self, folder, sources, nodesets, prints, temp=None):
-        line, ports = self.instance()
-        vdd = self.corner.vdd
-        out = [f"* {self.cell} at {self.corner.name}", header(self.corner, temp).rstrip(),
-               f'.include "{Path(self.netlist).resolve()}"', line]
-        for port in ports:
-            name = port.lower()
-            if port in self.powered:
-                out.append(f"v{name} {name} 0 {vdd:g}")
-            elif port in self.grounded:
-                out.append(f"v{name} {name} 0 0")
-            elif self.tied and port in self.tied:
-                out.append(f"v{name} {name} 0 {self.tied[port]:g}")
-            elif port in sources:
-                out.append(f"v{name} {name} 0 {sources[port]:g}")
-        if self.fixture:
-            out.append(self.fixture.strip())
+    def operating_point(self, folder, sources, nodesets, prints):
+        out, _ = self.circuit(sources)
         for net, value in nodesets.items():
             out.append(f".nodeset v({net})={value:g}")
         out += [".option klu abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op",

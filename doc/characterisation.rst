@@ -61,8 +61,29 @@ Running
 
 ``python -m knot.characterise`` takes ``--corners`` and ``--cells`` to run a part while working. It prints the count of ngspice runs and measurements and the time taken.
 
+Second methods
+--------------
+
+signoff's arcs check simulates every delay, slew, constraint, capacitance, energy and leakage of the Liberty files again, except the three-state disable arc, the energy of SLEEP, and recovery and removal, which it finds no legal input sequence to show. Those figures have a second method of their own, at tt on the netlist from ``signoff extract``.
+
+==============================================  ===========  =============  ====================================
+Figure at tt, slew 0.174 ns                     Liberty      Second method  Method
+==============================================  ===========  =============  ====================================
+disable, Q low (SLEEP falling to SLEEP_D)       1.323 ns     1.319 ns       benches/characterise_second_method.sp
+disable, Q high (SLEEP falling to SLEEP_B)      0.646 ns     0.637 ns       the same deck
+SLEEP rise_power, mean of both stored values    13.24 fJ     12.99 fJ       the same deck, by ngspice's integ
+SLEEP fall_power, mean of both stored values    10.51 fJ     10.54 fJ       the same deck
+recovery_rising                                 0            works from     benches/recovery_second_method.sp,
+                                                             -0.5 ns        an offset scan
+removal_falling                                 0            -2.78 ns       the sleep bench's removal search
+==============================================  ===========  =============  ====================================
+
+The deck found the first characterisation's SLEEP energies swapped between rise_power and fall_power, because SLEEP's first edge in its run falls where the other inputs' rise. The characteriser now names each edge by its direction, and a unit test holds it so.
+
+Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``.
+
 Known limits
 ------------
 
-* Recovery and removal are not re-simulated by signoff, which finds no legal input sequence that shows them. The sleep bench's removal search, which starts 4.5 ns before CLK falls, is their second method (doc/benches.rst).
+* Recovery and removal are not re-simulated by signoff. A CLK edge before SLEEP's lies outside the cell's legal inputs, so Liberty never gives them below 0 even where the cell would work.
 * The enable arc is measured after a sleep of 20 ns, and the sleep bench gives the wake after a sleep of 180 ns. A longer sleep lets VGND and the gated nodes drift further before the wake.

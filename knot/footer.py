@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -89,14 +88,7 @@ def footer_deck(cell, netlist, vdd):
         f"VDRAIN drain 0 {vdd}",
         f"XREFERENCE drain 0 0 0 {REFERENCE}",
         "",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=7",
-        "op",
-        "print " + " ".join(FOOTER_MEASURED) + " > values.txt",
-        ".endc",
-        ".end",
-        "",
+        *spice.operating_point(FOOTER_MEASURED),
     ])
 
 
@@ -138,16 +130,7 @@ def stage_deck(netlist, vdd):
         f"CQ q 0 {LOAD}",
         "VGROUND vgnd vss 0",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran 5p {END} 0 10p",
-        "wrdata ground.txt " + " ".join(STAGE_SIGNALS),
-        ".endc",
-        ".end",
-        "",
+        *spice.transient("5p", END, "10p", "ground.txt", STAGE_SIGNALS),
     ])
 
 
@@ -200,31 +183,25 @@ def simulate_stage(netlist, vdd, folder, header):
 
 
 def main():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"footer bench: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        given = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd = spice.number(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ.get("SIGNOFF_DIR") or "build/runs/footer")
-        print(f"# corner {os.environ.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V, "
-              f"{os.environ.get('SIGNOFF_TEMP', 'unset')} C")
+        signoff = spice.signoff_environment("footer", optional=("SIGNOFF_DIR", "SIGNOFF_TEMP"))
+        vdd = signoff.vdd
+        print(f"# corner {signoff.corner}, {vdd:g} V, {signoff.temp} C")
 
         footers, reference = {}, None
         for cell in FOOTERS:
-            resistance, leakage, reference = simulate_footer(cell, netlist_of(cell, given), vdd, folder, header)
+            resistance, leakage, reference = simulate_footer(cell, netlist_of(cell, signoff.netlist), vdd,
+                                                             signoff.folder, signoff.header)
             footers[cell] = (resistance, leakage)
-        peak = simulate_stage(netlist_of(STAGE, given), vdd, folder, header)
+        peak = simulate_stage(netlist_of(STAGE, signoff.netlist), vdd, signoff.folder, signoff.header)
+    except spice.UnsetError as error:
+        print(f"footer bench: {error}", file=sys.stderr)
+        return 2
     except (OSError, spice.SpiceError, waveform.WaveformError) as error:
         print(f"footer bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures(footers, peak, reference, vdd).items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures(footers, peak, reference, vdd))
     return 0
 
 

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -107,14 +106,7 @@ def deck(stored, vdd, fixture):
         + f" v(vgnd)={vdd / 2} v(q)={vdd / 2}",
         ".option itl1=1000",
         "",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=7",
-        "op",
-        "print " + " ".join(MEASURED) + " > values.txt",
-        ".endc",
-        ".end",
-        "",
+        *spice.operating_point(MEASURED),
     ]
     return "\n".join(lines)
 
@@ -127,14 +119,7 @@ def reference_deck(vdd):
         f"VDRAIN drain 0 {vdd}",
         f"XREFERENCE drain 0 0 0 {REFERENCE}",
         "",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=7",
-        "op",
-        "print i(vdrain) > values.txt",
-        ".endc",
-        ".end",
-        "",
+        *spice.operating_point(["i(vdrain)"]),
     ])
 
 
@@ -186,33 +171,27 @@ def main():
         Path(sys.argv[3]).write_text(with_ammeters(Path(sys.argv[2]).read_text()))
         return 0
 
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"isolation bench: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-
     try:
-        header = sleep.corner_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                                     os.environ.get("SIGNOFF_MODELS", ""))
-        netlist = with_ammeters(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        vdd = spice.number(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        signoff = spice.signoff_environment("isolation", optional=("SIGNOFF_TEMP",))
+        header = sleep.corner_header(signoff.header, signoff.models)
+        netlist = with_ammeters(signoff.netlist)
+        vdd, folder = signoff.vdd, signoff.folder
         fixture = sleep.fixture_of("signoff/knot.toml")
-        print(f"# corner {os.environ.get('SIGNOFF_CORNER', 'unset')}, {vdd:g} V, "
-              f"{os.environ.get('SIGNOFF_TEMP', 'unset')} C")
+        print(f"# corner {signoff.corner}, {vdd:g} V, {signoff.temp} C")
 
         currents = {}
         for stored in STORED:
             for name, current in simulate(stored, vdd, fixture, folder, header, netlist).items():
                 currents[name, stored] = current
         reference = simulate_reference(vdd, folder, header)
+    except spice.UnsetError as error:
+        print(f"isolation bench: {error}", file=sys.stderr)
+        return 2
     except spice.SpiceError as error:
         print(f"isolation bench: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures(currents, reference).items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures(currents, reference))
     return 0
 
 

@@ -1,4 +1,3 @@
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,14 +74,7 @@ def deck(cell, stored, vdd, netlist):
         "* ngspice's fallback is gmin stepping, which drops the nodeset.",
         ".option itl1=1000",
         "",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=7",
-        "op",
-        "print " + " ".join(measured(cell, ports)) + " > values.txt",
-        ".endc",
-        ".end",
-        "",
+        *spice.operating_point(measured(cell, ports)),
     ]
     return "\n".join(lines)
 
@@ -133,38 +125,33 @@ def simulate(cell, stored, vdd, folder, header, netlist):
 
 
 def main():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"leakage bench: {', '.join(missing)} not set", file=sys.stderr)
-        return 2
-
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlists = {KNOT.name: Path(os.environ["SIGNOFF_NETLIST"]).read_text()}
+        signoff = spice.signoff_environment("leakage", optional=("SIGNOFF_DIR",))
+        netlists = {KNOT.name: signoff.netlist}
         if not KIT_NETLIST.is_file():
             raise spice.SpiceError(f"{KIT_NETLIST} is missing; write it with "
                                    f"'signoff extract signoff/knot.toml {KIT.name}'")
         netlists[KIT.name] = KIT_NETLIST.read_text()
-        vdd = spice.number(os.environ["SIGNOFF_VDD"])
-        temp = spice.number(os.environ["SIGNOFF_TEMP"])
-        folder = Path(os.environ.get("SIGNOFF_DIR") or "build/runs/leakage")
-        where = f"{os.environ.get('SIGNOFF_CORNER', 'unset')}, {temp:g} C"
+        vdd = signoff.vdd
+        where = f"{signoff.corner}, {spice.number(signoff.temp):g} C"
         print(f"# corner {where}, {vdd:g} V")
 
         watts = {}
         for cell in CELLS:
             for stored in STORED:
-                watts[cell.name, stored], floating = simulate(cell, stored, vdd, folder, header, netlists[cell.name])
+                watts[cell.name, stored], floating = simulate(cell, stored, vdd, signoff.folder, signoff.header,
+                                                              netlists[cell.name])
                 print(f"# {cell.name} stored{stored}: " + ", ".join(
                     f"{port} at {volts:.4g} V" for port, volts in floating.items()))
+    except spice.UnsetError as error:
+        print(f"leakage bench: {error}", file=sys.stderr)
+        return 2
     except (OSError, spice.SpiceError) as error:
         print(f"leakage bench: {error}", file=sys.stderr)
         return 1
 
     out = figures(watts)
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(out)
     for line in misses(out, where):
         print(line)
     return 0

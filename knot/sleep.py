@@ -1,4 +1,3 @@
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -69,25 +68,8 @@ def restore_cases():
 
 
 def gated_nets(netlist):
-    ports, nets = None, set()
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1] == CELL:
-            ports = {word.lower() for word in words[2:]}
-            continue
-        if ports is None or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".ends":
-            break
-        if words[0][0] in "XxMm":
-            nets.update(word.lower() for word in words[1:5])
-        elif words[0][0] in "CcRr":
-            nets.update(word.lower() for word in words[1:3])
-    if ports is None:
-        raise spice.SpiceError(f"the netlist holds no subcircuit {CELL}")
-    nets -= ports | KEPT | {"0"}
+    ports, nets = spice.subcircuit(netlist, CELL)
+    nets -= {port.lower() for port in ports} | KEPT | {"0"}
     for needed in ("node3", "slaveout"):
         if needed not in nets:
             raise spice.SpiceError(f"the netlist has no net {needed}")
@@ -144,16 +126,7 @@ def deck(case, vdd, fixture, nets, times=TIMES):
         "* retention cell at the complement of the value to be stored",
         f".ic v(xdut.memorynode1)={stored_level} v(xdut.memorynode2)={vdd - stored_level}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran 10p {end} 0 100p",
-        "wrdata waves.txt " + " ".join(f"v({signal})" for signal in SIGNALS),
-        ".endc",
-        ".end",
-        "",
+        *spice.transient("10p", end, "100p", "waves.txt", [f"v({signal})" for signal in SIGNALS]),
     ]
     return "\n".join(lines)
 
@@ -286,20 +259,18 @@ def main():
         plot_wake(sys.argv[2], sys.argv[3])
         return 0
 
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        print(f"sleep bench: {', '.join(missing)} not set", file=sys.stderr)
+    try:
+        signoff = spice.signoff_environment("sleep", optional=("SIGNOFF_TEMP",))
+    except spice.UnsetError as error:
+        print(f"sleep bench: {error}", file=sys.stderr)
         return 2
 
     try:
-        header = corner_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ.get("SIGNOFF_MODELS", ""))
+        header = corner_header(signoff.header, signoff.models)
     except spice.SpiceError as error:
         print(f"sleep bench: {error}", file=sys.stderr)
         return 2
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    vdd = spice.number(os.environ["SIGNOFF_VDD"])
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist, vdd, folder = signoff.netlist, signoff.vdd, signoff.folder
     fixture = fixture_of("signoff/knot.toml")
     nets = gated_nets(netlist)
 
@@ -308,15 +279,14 @@ def main():
         results.append((case, simulate(case, vdd, fixture, nets, folder, header, netlist)))
         print(f"# {case.name}: " + " ".join(
             f"{key}={value:.4g}" if value is not None else f"{key}=none" for key, value in results[-1][1].items()))
-    for name, value in figures(results).items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures(results))
 
     def trial(case):
         return restored(simulate(case, vdd, fixture, nets, folder, header, netlist, REMOVAL_TIMES))
 
     removal = removal_time([removal_search(stored, edge, trial) for stored in (0, 1) for edge in EDGES])
     if removal is not None:
-        print(f"removal_time_ns = {removal * 1e9:.6g}")
+        spice.print_figures({"removal_time_ns": removal * 1e9})
     else:
         print("# removal: the state was lost even with SLEEP falling "
               f"{REMOVAL['highest'] * 1e9:g} ns after CLK")

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 # The kit's own .spiceinit builds its paths from PDK, which names another kit
@@ -20,6 +21,24 @@ ERRORS = re.compile(r"error|failed!|IC on non-existent node|timestep too small|s
 
 class SpiceError(Exception):
     pass
+
+
+class UnsetError(SpiceError):
+    pass
+
+
+@dataclass(frozen=True)
+class Signoff:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    corner: str
+    temp: str
+    models: str
+
+
+SIGNOFF_SETTINGS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
 def number(text):
@@ -54,6 +73,36 @@ def run(folder, deck_name, deck_text, recovered=()):
                 continue
             raise SpiceError(f"ngspice reported '{line.strip()}', log in {log}")
     return text
+
+
+def operating_point(measured):
+    """The control block that runs an operating point and prints the measured values for read_values."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+        "op",
+        "print " + " ".join(measured) + " > values.txt",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def transient(step, end, largest_step, table, signals):
+    """The control block that runs a transient and writes the signals to a table for read_table."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {step} {end} 0 {largest_step}",
+        f"wrdata {table} " + " ".join(signals),
+        ".endc",
+        ".end",
+        "",
+    ]
 
 
 def read_table(path, names):
@@ -144,3 +193,28 @@ def subcircuit(netlist, cell):
     if ports is None:
         raise SpiceError(f"the netlist holds no subcircuit {cell}")
     return ports, nets | {port.lower() for port in ports}
+
+
+def signoff_environment(bench, optional=()):
+    """What signoff passes a command bench. Every one of SIGNOFF_SETTINGS must be set unless optional names it.
+
+    An unset SIGNOFF_DIR means a run by hand, in build/runs/BENCH. SIGNOFF_TEMP, SIGNOFF_CORNER and
+    SIGNOFF_MODELS stay text, as the benches print them."""
+    missing = [name for name in SIGNOFF_SETTINGS if name not in optional and not os.environ.get(name)]
+    if missing:
+        raise UnsetError(f"{', '.join(missing)} not set")
+
+    return Signoff(
+        header=Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+        folder=Path(os.environ.get("SIGNOFF_DIR") or f"build/runs/{bench}"),
+        vdd=number(os.environ["SIGNOFF_VDD"]),
+        corner=os.environ.get("SIGNOFF_CORNER", "unset"),
+        temp=os.environ.get("SIGNOFF_TEMP", "unset"),
+        models=os.environ.get("SIGNOFF_MODELS", ""),
+    )
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

@@ -561,13 +561,13 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.013438, 0.013226, 0.0131034, 0.0130102, 0.0129666"
+          "0.0164491, 0.0164135, 0.0163064, 0.0162014, 0.0163139"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0164491, 0.0164135, 0.0163064, 0.0162014, 0.0163139"
+          "0.013438, 0.013226, 0.0131034, 0.0130102, 0.0129666"
           );
         }
       }

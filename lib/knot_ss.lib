@@ -561,13 +561,13 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00853561, 0.00842723, 0.00839988, 0.00839106, 0.00837926"
+          "0.0104438, 0.0105123, 0.0105185, 0.0105289, 0.0105552"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0104438, 0.0105123, 0.0105185, 0.0105289, 0.0105552"
+          "0.00853561, 0.00842723, 0.00839988, 0.00839106, 0.00837926"
           );
         }
       }

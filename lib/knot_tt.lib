@@ -561,13 +561,13 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0106543, 0.0105097, 0.010448, 0.0104046, 0.0103374"
+          "0.0130766, 0.0132439, 0.013108, 0.0130927, 0.0130893"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0130766, 0.0132439, 0.013108, 0.0130927, 0.0130893"
+          "0.0106543, 0.0105097, 0.010448, 0.0104046, 0.0103374"
           );
         }
       }

@@ -1,34 +1,21 @@
 import math
-import os
-import stat
-from itertools import product
 
 import pytest
 
+from conftest import ramp
 from knot import liberty, spice
 from knot.characterise import cells, measure
 from knot.characterise.deck import Bench, Corner, Wave, ramp_of
+from knot.characterise.flipflop import FlipFlop
 from knot.characterise.logic import sensitive_sides
 from knot.characterise.measure import MeasureError
 
 VDD = 1.2
 
 
-def line(points, step=1e-12):
-    times, values = [], []
-    for (start, level), (end, next_level) in zip(points, points[1:]):
-        count = max(1, round((end - start) / step))
-        for index in range(count):
-            times.append(start + (end - start) * index / count)
-            values.append(level + (next_level - level) * index / count)
-    times.append(points[-1][0])
-    values.append(points[-1][1])
-    return times, values
-
-
-def edge_table(delay=50e-12, ramp=100e-12, top=VDD):
-    times, source = line([(0, 0), (1e-9, 0), (1e-9 + ramp, VDD), (3e-9, VDD)])
-    _, target = line([(0, 0), (1e-9 + delay, 0), (1e-9 + delay + ramp, top), (3e-9, top)])
+def edge_table(delay=50e-12, rise=100e-12, top=VDD):
+    times, source = ramp([(0, 0), (1e-9, 0), (1e-9 + rise, VDD), (3e-9, VDD)], step=1e-12)
+    _, target = ramp([(0, 0), (1e-9 + delay, 0), (1e-9 + delay + rise, top), (3e-9, top)], step=1e-12)
     return {"time": times, "v(a)": source, "v(x)": target}
 
 
@@ -42,7 +29,7 @@ def test_delay_between_mid_points():
 
 
 def test_slew_of_a_straight_ramp_is_six_tenths_of_it():
-    table = edge_table(ramp=200e-12)
+    table = edge_table(rise=200e-12)
     assert measure.slew(table, "v(x)", VDD, "rise", 0) == pytest.approx(120e-12, abs=2e-12)
 
 
@@ -69,10 +56,10 @@ def test_slew_needs_the_upper_threshold():
 
 
 def test_level_at_the_band_edge():
-    times, values = line([(0, 0), (1e-9, 0.1 * VDD - 1e-4)])
+    times, values = ramp([(0, 0), (1e-9, 0.1 * VDD - 1e-4)], step=1e-12)
     table = {"time": times, "v(q)": values}
     assert measure.level("Q", table, "v(q)", 1e-9, 0, VDD)
-    times, values = line([(0, 0), (1e-9, 0.1 * VDD + 1e-4)])
+    times, values = ramp([(0, 0), (1e-9, 0.1 * VDD + 1e-4)], step=1e-12)
     table = {"time": times, "v(q)": values}
     assert not measure.level("Q", table, "v(q)", 1e-9, 0, VDD)
 
@@ -80,13 +67,13 @@ def test_level_at_the_band_edge():
 # energy and charge
 
 def test_integral_of_a_constant_current():
-    times, values = line([(0, -1e-6), (1e-9, -1e-6)], step=1e-10)
+    times, values = ramp([(0, -1e-6), (1e-9, -1e-6)], step=1e-10)
     table = {"time": times, "i(vvdd)": values}
     assert measure.supply_energy(table, VDD, 0.2e-9, 0.7e-9) == pytest.approx(VDD * 1e-6 * 0.5e-9)
 
 
 def test_integral_outside_the_run_fails():
-    times, values = line([(0, 1.0), (1e-9, 1.0)], step=1e-10)
+    times, values = ramp([(0, 1.0), (1e-9, 1.0)], step=1e-10)
     with pytest.raises(MeasureError):
         measure.integral({"time": times, "i(vvdd)": values}, "i(vvdd)", 0.5e-9, 1.5e-9)
 
@@ -162,12 +149,6 @@ def test_pulse_width_between_mid_points():
     assert times == pytest.approx([1.5e-9, 2.5e-9, 4.5e-9, 5.5e-9])
 
 
-def fake_ngspice(folder, script):
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-
-
 def tiny_bench(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt cell A X VDD VSS VGND\n.ends\n")
@@ -182,11 +163,10 @@ def tiny_bench(tmp_path):
     "",
     None,
 ])
-def test_garbled_or_missing_waveforms_fail(tmp_path, monkeypatch, waves):
+def test_garbled_or_missing_waveforms_fail(tmp_path, monkeypatch, fake_ngspice, waves):
     kit_folder(tmp_path, monkeypatch)
     script = "true\n" if waves is None else f"printf '%s' '{waves}' > waves.txt\n"
-    fake_ngspice(tmp_path, script)
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice(script)
     bench = tiny_bench(tmp_path)
     with pytest.raises(MeasureError):
         bench.run(tmp_path / "run", {"A": Wave(0.0).edge(1e-9, VDD)}, 2e-9)
@@ -206,10 +186,9 @@ def kit_folder(tmp_path, monkeypatch):
     (tmp_path / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib").write_text("")
 
 
-def test_operating_point_reads_its_values(tmp_path, monkeypatch):
+def test_operating_point_reads_its_values(tmp_path, monkeypatch, fake_ngspice):
     kit_folder(tmp_path, monkeypatch)
-    fake_ngspice(tmp_path, "printf 'i(vvdd) = -2.13e-11\\nv(q) = 1.19e+00\\n' > values.txt\n")
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice("printf 'i(vvdd) = -2.13e-11\\nv(q) = 1.19e+00\\n' > values.txt\n")
     values = tiny_bench(tmp_path).operating_point(tmp_path / "op", {}, {}, ["i(vvdd)", "v(q)"])
     assert values == {"i(vvdd)": -2.13e-11, "v(q)": 1.19}
 
@@ -222,10 +201,9 @@ def test_operating_point_reads_its_values(tmp_path, monkeypatch):
     "i(vvdd) -2.13e-11\\nv(q) = 1.2\\n",
     None,
 ])
-def test_missing_garbled_or_repeated_values_fail(tmp_path, monkeypatch, written):
+def test_missing_garbled_or_repeated_values_fail(tmp_path, monkeypatch, fake_ngspice, written):
     kit_folder(tmp_path, monkeypatch)
-    fake_ngspice(tmp_path, "true\n" if written is None else f"printf '{written}' > values.txt\n")
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice("true\n" if written is None else f"printf '{written}' > values.txt\n")
     with pytest.raises(MeasureError):
         tiny_bench(tmp_path).operating_point(tmp_path / "op", {}, {}, ["i(vvdd)", "v(q)"])
 
@@ -236,14 +214,13 @@ def test_header_without_the_kit_fails(tmp_path, monkeypatch):
         tiny_bench(tmp_path).transient({}, 1e-9)
 
 
-def test_singular_matrix_passes_only_once_gmin_stepping_completes(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, "echo 'Warning: singular matrix:  check node xdut.clkb'\n"
-                           "echo 'Note: Dynamic gmin stepping completed'\n")
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+def test_singular_matrix_passes_only_once_gmin_stepping_completes(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'Warning: singular matrix:  check node xdut.clkb'\n"
+                 "echo 'Note: Dynamic gmin stepping completed'\n")
     spice.run(tmp_path / "one", "op.sp", "t\n.end\n", recovered=("Warning: singular matrix",))
     with pytest.raises(spice.SpiceError):
         spice.run(tmp_path / "two", "op.sp", "t\n.end\n")
-    fake_ngspice(tmp_path, "echo 'Warning: singular matrix:  check node xdut.clkb'\n")
+    fake_ngspice("echo 'Warning: singular matrix:  check node xdut.clkb'\n")
     with pytest.raises(spice.SpiceError):
         spice.run(tmp_path / "three", "op.sp", "t\n.end\n", recovered=("Warning: singular matrix",))
 
@@ -305,3 +282,81 @@ def test_flip_flop_leakage_states_split_by_sleep_and_stored_value(tmp_path):
     keys = [key for key in plan.jobs() if key[0] == "leakage"]
     assert len(keys) == 12
     assert {(key[1], key[4]) for key in keys} == {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def flip_flop_results(plan, slow_side=0, slow_data=0):
+    """Made-up flip-flop results: one side state of the enable and one data value of each
+    pulse 10 ps slower, and edges of every input told apart by their energy."""
+    results = {}
+    for key in plan.jobs():
+        kind = key[0]
+        if kind == "clock_to_q":
+            results[key] = {"rise": (300e-12, 100e-12, 20e-15), "fall": (310e-12, 90e-12, 25e-15)}
+        elif kind == "enable":
+            extra = 10e-12 if key[4] == slow_side else 0.0
+            results[key] = (700e-12 + extra, 150e-12 + extra, 1.3e-9 + extra, 0.5e-9)
+        elif kind == "pulse":
+            results[key] = 200e-12 + (10e-12 if key[2] == slow_data else 0.0)
+        elif kind in ("recovery", "removal"):
+            results[key] = 40e-12 if key[1] == 1 and key[2] == cells.WAKE_SLEWS[-1] else 0.0
+        elif kind == "input":
+            results[key] = ({"rise": 5e-15, "fall": 5e-15}, {"rise": 1e-15, "fall": 3e-15})
+        elif kind in ("setup", "hold", "q_capacitance"):
+            results[key] = 50e-12 if kind != "q_capacitance" else 7e-15
+        else:
+            results[key] = 100e-12
+    return results
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_flip_flop_tables_take_the_slowest_side_and_data_in_both_orders(order, tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    cell = plan.liberty(flip_flop_results(plan, slow_side=order, slow_data=order), 135.48)
+    pins = {pin.name: pin for pin in cell.pins}
+    enable = next(timing for timing in pins["Q"].timings if timing.timing_type == "three_state_enable")
+    assert enable.tables["cell_rise"].values[2][3] == pytest.approx(0.710)
+    assert enable.tables["fall_transition"].values[0][0] == pytest.approx(0.160)
+    pulse = pins["CLK"].timings[0].tables["rise_constraint"]
+    assert pulse.values == pytest.approx([0.210] * len(cells.PULSE_SLEWS))
+
+
+def test_flip_flop_recovery_is_the_worst_stored_value_and_slew(tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    cell = plan.liberty(flip_flop_results(plan), 135.48)
+    sleep = next(pin for pin in cell.pins if pin.name == "SLEEP")
+    recovery = next(timing for timing in sleep.timings if timing.timing_type == "recovery_rising")
+    assert recovery.tables["rise_constraint"].values == pytest.approx(0.040)
+
+
+@pytest.mark.parametrize("pin", ["CLK", "D", "SLEEP"])
+def test_input_energy_keeps_each_edge_in_its_own_table(pin, tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    cell = plan.liberty(flip_flop_results(plan), 135.48)
+    power = next(pin_ for pin_ in cell.pins if pin_.name == pin).powers[0]
+    assert power.tables["rise_power"].values[0] == pytest.approx(0.001)
+    assert power.tables["fall_power"].values[0] == pytest.approx(0.003)
+
+
+class SpikeBench:
+    """Stands in for ngspice: VDD delivers 1 uA only while the named pin's first edge ramps."""
+
+    corner = Corner("tt", "tt", VDD, 25)
+
+    def __init__(self, pin):
+        self.pin = pin
+
+    def run(self, folder, sources, stop, **options):
+        wave = sources[self.pin]
+        begin, end = wave.points[-4][0], wave.points[-3][0]
+        times = [index * 1e-11 for index in range(int(stop / 1e-11) + 1)]
+        supply = [-1e-6 if begin <= time <= end else 0.0 for time in times]
+        return {"time": times, "i(vvdd)": supply, f"i(v{self.pin.lower()})": [0.0] * len(times)}
+
+
+@pytest.mark.parametrize("pin, first", [("CLK", "rise"), ("D", "rise"), ("SLEEP", "fall")])
+def test_input_edges_name_each_edge_by_its_direction(pin, first, tmp_path):
+    cell = FlipFlop(SpikeBench(pin), tmp_path)
+    _, energies = cell.input_edges(pin, 0.174e-9, 0)
+    other = "fall" if first == "rise" else "rise"
+    assert energies[first] == pytest.approx(VDD * 1e-6 * ramp_of(0.174e-9), rel=0.05)
+    assert abs(energies[other]) < 1e-18

@@ -1,12 +1,11 @@
-import os
 import re
-import stat
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import signoff_environment
 from knot import footer, spice
 
 VDD = 1.2
@@ -162,27 +161,14 @@ def test_off_limits_are_twice_the_width_times_the_quoted_off_current():
 
 # ngspice runs
 
-def fake_ngspice(folder, script):
-    path = folder / "ngspice"
-    path.write_text(f"#!{sys.executable}\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-
-
-def use_fake(tmp_path, monkeypatch, script):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    fake_ngspice(bin_folder, script)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
-
-
 GOOD_FOOTER = """
 from pathlib import Path
 Path("values.txt").write_text("v(vgnd_on) = 5.5e-03\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n")
 """
 
 
-def test_simulate_footer(tmp_path, monkeypatch):
-    use_fake(tmp_path, monkeypatch, GOOD_FOOTER)
+def test_simulate_footer(tmp_path, fake_ngspice):
+    fake_ngspice(GOOD_FOOTER, sys.executable)
     resistance, leakage, _ = footer.simulate_footer("knot_footer_w8", FOOTER, VDD, tmp_path / "runs", "* header\n")
     assert resistance == pytest.approx(550)
     assert leakage == pytest.approx(3.1e-13)
@@ -198,15 +184,15 @@ def test_simulate_footer(tmp_path, monkeypatch):
     "open('values.txt', 'w').write('v(vgnd_on) = 5.5e-03 V\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n')\n",
     "open('values.txt', 'w').write('v(vgnd_on) = abc\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n')\n",
 ])
-def test_simulate_footer_of_a_failed_or_garbled_run_fails(tmp_path, monkeypatch, script):
-    use_fake(tmp_path, monkeypatch, script)
+def test_simulate_footer_of_a_failed_or_garbled_run_fails(tmp_path, fake_ngspice, script):
+    fake_ngspice(script, sys.executable)
     with pytest.raises(spice.SpiceError):
         footer.simulate_footer("knot_footer_w8", FOOTER, VDD, tmp_path / "runs", "* header\n")
 
 
 @pytest.mark.parametrize("text", ["", "time v(clk) v(q)\n0 0 0\n1e-9 0 0\n", "time v(clk) v(q) i(vground)\n0 0 0 x\n"])
-def test_simulate_stage_of_a_garbled_table_fails(tmp_path, monkeypatch, text):
-    use_fake(tmp_path, monkeypatch, f"open('ground.txt', 'w').write({text!r})\n")
+def test_simulate_stage_of_a_garbled_table_fails(tmp_path, fake_ngspice, text):
+    fake_ngspice(f"open('ground.txt', 'w').write({text!r})\n", sys.executable)
     with pytest.raises(spice.SpiceError):
         footer.simulate_stage(STAGE, VDD, tmp_path / "runs", "* header\n")
 
@@ -217,15 +203,10 @@ def test_main_without_signoff_fails(monkeypatch):
     assert footer.main() != 0
 
 
-def test_main_without_the_extracted_stage_fails(tmp_path, monkeypatch, capsys):
-    use_fake(tmp_path, monkeypatch, GOOD_FOOTER)
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(FOOTER)
+def test_main_without_the_extracted_stage_fails(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice(GOOD_FOOTER, sys.executable)
+    signoff_environment(monkeypatch, tmp_path, "* header\n", FOOTER, vdd=1.2, dir=tmp_path / "runs")
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
     assert footer.main() != 0
     assert "knot_rdff_1.spice is missing" in capsys.readouterr().err
 
@@ -246,17 +227,12 @@ else:
 """
 
 
-def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
-    use_fake(tmp_path, monkeypatch, FULL_RUN)
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(FOOTER)
+def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice(FULL_RUN, sys.executable)
+    signoff_environment(monkeypatch, tmp_path, "* header\n", FOOTER, vdd=1.2, dir=None)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     (tmp_path / "build" / "extracted" / "knot_rdff_1.spice").write_text(STAGE)
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert footer.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["on_resistance_ohm_w8"]) == pytest.approx(550)

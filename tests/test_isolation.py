@@ -1,10 +1,9 @@
-import os
-import stat
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import signoff_environment
 from knot import isolation, spice
 
 VDD = 1.2
@@ -197,12 +196,6 @@ def test_missing_values_fail(tmp_path):
 
 # runs with a fake ngspice
 
-def fake_ngspice(folder, script):
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-
-
 # The fake answers each deck as the cell would, the retention nodes at their levels and each pass device
 # drawing the given current, and the reference drawing 14 fA.
 GOOD = """case "$2" in
@@ -216,23 +209,15 @@ esac
 """
 
 
-def signoff_environment(monkeypatch, tmp_path):
-    (tmp_path / "header.spice").write_text("* tt\n.temp 25\n")
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_TEMP", "25")
-    monkeypatch.delenv("SIGNOFF_MODELS", raising=False)
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+def bench_environment(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "* tt\n.temp 25\n", NETLIST, dir=tmp_path / "runs", vdd=VDD,
+                        corner="tt", temp=25, models=None)
     monkeypatch.chdir(CONFIG.parents[1])
 
 
-def test_main_prints_each_figure(tmp_path, monkeypatch, capsys):
-    signoff_environment(monkeypatch, tmp_path)
-    fake_ngspice(tmp_path, GOOD.replace("{n1}", "2.8e-14"))
+def test_main_prints_each_figure(tmp_path, monkeypatch, capsys, fake_ngspice):
+    bench_environment(monkeypatch, tmp_path)
+    fake_ngspice(GOOD.replace("{n1}", "2.8e-14"))
     assert isolation.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["n1_stored0_pa"]) == pytest.approx(0.028)
@@ -254,16 +239,16 @@ def test_main_prints_each_figure(tmp_path, monkeypatch, capsys):
     GOOD.replace("{n1}", "1e-14").replace("i(vdrain) = -1.4e-14", "i(vdrain) = 0"),
     GOOD.replace("{n1}", "1e-14").replace("one=1.2; two=0", "one=0; two=1.2"),
 ])
-def test_main_fails_on_a_failed_or_garbled_run(tmp_path, monkeypatch, capsys, script):
-    signoff_environment(monkeypatch, tmp_path)
-    fake_ngspice(tmp_path, script)
+def test_main_fails_on_a_failed_or_garbled_run(tmp_path, monkeypatch, capsys, fake_ngspice, script):
+    bench_environment(monkeypatch, tmp_path)
+    fake_ngspice(script)
     assert isolation.main() != 0
     assert "_ratio" not in capsys.readouterr().out
 
 
-def test_main_fails_on_a_netlist_without_the_pass_devices(tmp_path, monkeypatch):
-    signoff_environment(monkeypatch, tmp_path)
-    fake_ngspice(tmp_path, GOOD.replace("{n1}", "1e-14"))
+def test_main_fails_on_a_netlist_without_the_pass_devices(tmp_path, monkeypatch, fake_ngspice):
+    bench_environment(monkeypatch, tmp_path)
+    fake_ngspice(GOOD.replace("{n1}", "1e-14"))
     (tmp_path / "cells.spice").write_text(NETLIST.replace("X7 slaveout SLEEP memorynode2", "X7 slaveout SLEEP net_1"))
     assert isolation.main() != 0
 

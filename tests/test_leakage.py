@@ -1,9 +1,8 @@
-import os
-import stat
 import sys
 
 import pytest
 
+from conftest import signoff_environment
 from knot import leakage, spice
 
 VDD = 1.2
@@ -121,19 +120,6 @@ def test_no_misses_says_so():
 
 # ngspice runs
 
-def fake_ngspice(folder, script):
-    path = folder / "ngspice"
-    path.write_text(f"#!{sys.executable}\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-
-
-def use_fake(tmp_path, monkeypatch, script):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    fake_ngspice(bin_folder, script)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
-
-
 # Answers each deck as a settled operating point that holds the stored value, the knot cell
 # drawing 30 pW and the kit cell 600 pW, or 780 pW from the knot cell with a 1 stored at 110 C.
 SETTLED = """
@@ -156,8 +142,8 @@ Path("values.txt").write_text("\\n".join(lines) + "\\n")
 """
 
 
-def test_simulate_reads_the_operating_point(tmp_path, monkeypatch):
-    use_fake(tmp_path, monkeypatch, SETTLED)
+def test_simulate_reads_the_operating_point(tmp_path, fake_ngspice):
+    fake_ngspice(SETTLED, sys.executable)
     watts, floating = leakage.simulate(leakage.KNOT, 1, VDD, tmp_path / "runs", "* tt\n", KNOT_NETLIST)
     assert watts == pytest.approx(30e-12)
     assert floating == {"Q": 1.19, "VGND": 1.09}
@@ -175,36 +161,30 @@ def test_simulate_reads_the_operating_point(tmp_path, monkeypatch):
     "open('values.txt', 'w').write('i(vvdd) = -2e-11\\n')\n",
     "open('values.txt', 'w').write('garbled output\\n')\n",
 ])
-def test_simulate_of_a_failed_or_garbled_run_fails(tmp_path, monkeypatch, script):
-    use_fake(tmp_path, monkeypatch, script)
+def test_simulate_of_a_failed_or_garbled_run_fails(tmp_path, fake_ngspice, script):
+    fake_ngspice(script, sys.executable)
     with pytest.raises(spice.SpiceError):
         leakage.simulate(leakage.KNOT, 1, VDD, tmp_path / "runs", "* tt\n", KNOT_NETLIST)
 
 
-def test_simulate_of_a_non_finite_value_fails(tmp_path, monkeypatch):
+def test_simulate_of_a_non_finite_value_fails(tmp_path, fake_ngspice):
     script = SETTLED.replace('"i(vvss) = 1e-12", "i(vd) = 0", "i(vclk) = 2e-11"',
                              '"i(vvss) = 1e-12", "i(vd) = inf", "i(vclk) = 2e-11"')
     assert script != SETTLED
-    use_fake(tmp_path, monkeypatch, script)
+    fake_ngspice(script, sys.executable)
     with pytest.raises(spice.SpiceError, match="finite"):
         leakage.simulate(leakage.KNOT, 1, VDD, tmp_path / "runs", "* tt\n", KNOT_NETLIST)
 
 
-def signoff_environment(tmp_path, monkeypatch, temp):
-    (tmp_path / "header.spice").write_text(f"* tt\n.temp {temp}\n")
-    (tmp_path / "cells.spice").write_text(KNOT_NETLIST)
+def bench_environment(tmp_path, monkeypatch, temp):
+    signoff_environment(monkeypatch, tmp_path, f"* tt\n.temp {temp}\n", KNOT_NETLIST, vdd=1.2, temp=temp,
+                        corner="tt", dir=tmp_path / "runs")
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "runs"))
 
 
-def test_main_prints_figures_and_misses(tmp_path, monkeypatch, capsys):
-    use_fake(tmp_path, monkeypatch, SETTLED)
-    signoff_environment(tmp_path, monkeypatch, 110)
+def test_main_prints_figures_and_misses(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice(SETTLED, sys.executable)
+    bench_environment(tmp_path, monkeypatch, 110)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     (tmp_path / "build" / "extracted" / "sg13g2_dfrbp_1.spice").write_text(KIT_NETLIST)
     assert leakage.main() == 0
@@ -216,9 +196,9 @@ def test_main_prints_figures_and_misses(tmp_path, monkeypatch, capsys):
     assert not any(line.startswith("misses: none") for line in out)
 
 
-def test_main_without_the_kit_netlist_fails(tmp_path, monkeypatch, capsys):
-    use_fake(tmp_path, monkeypatch, SETTLED)
-    signoff_environment(tmp_path, monkeypatch, 25)
+def test_main_without_the_kit_netlist_fails(tmp_path, monkeypatch, capsys, fake_ngspice):
+    fake_ngspice(SETTLED, sys.executable)
+    bench_environment(tmp_path, monkeypatch, 25)
     assert leakage.main() != 0
     assert "sg13g2_dfrbp_1.spice is missing" in capsys.readouterr().err
 

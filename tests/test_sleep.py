@@ -1,23 +1,9 @@
-import os
-import stat
-
 import pytest
 
+from conftest import ramp, signoff_environment
 from knot import sleep, spice, waveform
 
 VDD = 1.2
-
-
-def ramp(points, step=1e-10):
-    times, values = [], []
-    for (start, level), (end, next_level) in zip(points, points[1:]):
-        count = max(1, round((end - start) / step))
-        for index in range(count):
-            times.append(start + (end - start) * index / count)
-            values.append(level + (next_level - level) * index / count)
-    times.append(points[-1][0])
-    values.append(points[-1][1])
-    return times, values
 
 
 def run_table(stored, q_end=None, q_dip=None, node3_end=None, memorynode2_before=None):
@@ -229,28 +215,20 @@ def test_read_table_missing_fails(tmp_path):
         spice.read_table(tmp_path / "waves.txt", ["v(q)"])
 
 
-def fake_ngspice(folder, script):
-    path = folder / "ngspice"
-    path.write_text("#!/bin/sh\n" + script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-
-
 @pytest.mark.parametrize("script", [
     "exit 1\n",
     "echo 'Error: unknown subckt: xdut'\n",
     "echo 'Warning: IC on non-existent node xdut.memorynode9'\n",
     "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-9'\n",
 ])
-def test_run_fails_on_a_failed_simulation(tmp_path, monkeypatch, script):
-    fake_ngspice(tmp_path, script)
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+def test_run_fails_on_a_failed_simulation(tmp_path, fake_ngspice, script):
+    fake_ngspice(script)
     with pytest.raises(spice.SpiceError):
         spice.run(tmp_path / "run", "deck.sp", "title\n.end\n")
 
 
-def test_run_leaves_out_pdk(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, "echo \"pdk=${PDK:-unset} threads=$OMP_NUM_THREADS\"\n")
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+def test_run_leaves_out_pdk(tmp_path, monkeypatch, fake_ngspice):
+    fake_ngspice("echo \"pdk=${PDK:-unset} threads=$OMP_NUM_THREADS\"\n")
     monkeypatch.setenv("PDK", "nokit")
     text = spice.run(tmp_path / "run", "deck.sp", "title\n.end\n")
     assert "pdk=unset threads=1" in text
@@ -318,13 +296,7 @@ def test_main_without_signoff_fails(monkeypatch):
 
 
 def test_unknown_models_fail(monkeypatch, tmp_path):
-    (tmp_path / "header.spice").write_text(HEADER)
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    monkeypatch.setenv("SIGNOFF_MODELS", "nokit")
+    signoff_environment(monkeypatch, tmp_path, HEADER, NETLIST, dir=tmp_path, vdd=1.2, models="nokit")
     assert sleep.main() != 0
 
 

@@ -108,15 +108,15 @@ class FlipFlopJobs:
 
         def passive(pin):
             tables = {}
-            for name, part in (("rise_power", 0), ("fall_power", 1)):
-                values = [mean(results[("input", pin, slew, state)][1][part] for state in (0, 1)) * PJ
+            for edge in ("rise", "fall"):
+                values = [mean(results[("input", pin, slew, state)][1][edge] for state in (0, 1)) * PJ
                           for slew in SLEWS]
-                tables[name] = liberty.Table(values, tuple(slews_ns))
+                tables[f"{edge}_power"] = liberty.Table(values, tuple(slews_ns))
             return [liberty.Power(tables=tables)]
 
         def capacitance(pin):
             return mean(charge for slew in SLEWS for state in (0, 1)
-                        for charge in results[("input", pin, slew, state)][0]) * PF
+                        for charge in results[("input", pin, slew, state)][0].values()) * PF
 
         power = {
             "rise_power": table(lambda s, c: results[("clock_to_q", s, c)]["rise"][2] * PJ),

@@ -211,11 +211,14 @@ class FlipFlop:
         stop = second + ramp / 2 + SETTLE
         table = self.simulate(f"input_{pin}_{slew:g}_state{state}", {"CLK": clock, "D": data, "SLEEP": sleep}, stop)
         quiet = self.leakage_of(table, first - ramp / 2 - 1e-9, first - ramp / 2 - 0.1e-9)
-        charges, energies = [], []
-        for at, end in ((first, second - ramp / 2 - 0.2e-9), (second, stop - 0.1e-9)):
+
+        # SLEEP starts high, so its first edge falls
+        edges = ("fall", "rise") if pin == "SLEEP" else ("rise", "fall")
+        charges, energies = {}, {}
+        for edge, at, end in zip(edges, (first, second), (second - ramp / 2 - 0.2e-9, stop - 0.1e-9)):
             window = (at - ramp / 2 - 0.05e-9, end)
-            charges.append(abs(measure.integral(table, f"i(v{pin.lower()})", *window)) / self.vdd)
-            energies.append(measure.supply_energy(table, self.vdd, *window) - quiet * (window[1] - window[0]))
+            charges[edge] = abs(measure.integral(table, f"i(v{pin.lower()})", *window)) / self.vdd
+            energies[edge] = measure.supply_energy(table, self.vdd, *window) - quiet * (window[1] - window[0])
         return charges, energies
 
     def output_capacitance(self):

@@ -398,30 +398,37 @@ A call makes four operating points of about 0.3 s, 1.0 to 1.2 s a call on one co
 CI budget
 ---------
 
-signoff runs the calls of its checks and benches in parallel over the machine's cores. The budget multiplies each stage's simulation count by the time of one simulation measured on one core and divides by the cores.
+signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The budget multiplies each stage's simulation count by the time of one simulation on one core and divides by the cores.
 
-The sleep bench's 65 calls with 2,364 runs and the fault entries' 6 calls with about 220 runs take 2,584 runs of 0.9 s, 38.8 minutes of one core. That is 19.4 minutes on 2 cores and 4.9 minutes on 8.
+=========================================  ================================  ===============  ===============
+Stage                                      Count                             One core         2 cores
+=========================================  ================================  ===============  ===============
+characterisation (make)                    2,274 runs in 1,242 measurements  about 22 min     about 11 min
+sleep bench and its two fault entries      about 2,584 runs of 0.9 s         38.8 min         19.4 min
+arcs and logic (signoff's own runs)        182 arcs items, 37 or 29 steps    about 1.5 min    under 1 min
+footer, leakage and isolation benches      60 runs in 21 calls, and the      about 1 min      under 1 min
+                                           isolation fault's 18 runs
+=========================================  ================================  ===============  ===============
 
-The isolation bench's rows and its fault entry add 12 calls with 36 runs of about 0.25 s, 9 s of one core, which the budget above leaves out.
+The characterisation's count is 190 runs for knot_maj3_1 and knot_footer_w8 and 568 for knot_rdff_1 at each corner. Of knot_rdff_1's runs, 100 are the enable arc at two side states, 288 the setup and hold bisections and 96 the pulse-width bisections. A run of knot_rdff_1 takes about 1 s and one of knot_maj3_1 about 0.3 s on one core.
 
-A CI run on a fresh clone of commit 97321fa, held to two cores with ``taskset -c 0,1``, measured the estimate. The later commits of this revision fix the drawing of long gates and tidy code, and leave the cells and the bench's runs as they were.
+A CI run on a fresh clone of commit e18ccb7, held to two cores with ``taskset -c 0,1``, measured the budget. The later commits of this revision swap SLEEP's two energy tables into their right places, add tests and documents and tidy code, and leave every count as it was.
 
-======================  ============  ===============================
+======================  ============  ==================================================
 Stage or check          2 cores       Count
-======================  ============  ===============================
+======================  ============  ==================================================
 install                 2 s
-make                    14 s          six cells
-make check              1,245 s       132 unit tests, then signoff
-drc                     22 s          six cells
-abutment                28 s          78 junctions
-logic                   89 s          72 or 96 steps at three corners
-spec (sleep bench)      1,166 s       2,364 runs in 65 calls
-faults                  63 s          four entries
-whole run               21 min 1 s
-======================  ============  ===============================
+make                    692 s         six cells, and the characterisation in 678 s
+make check              1,294 s       304 unit tests, then signoff
+drc                     59 s          six cells
+abutment                69 s          78 junctions
+logic                   225 s         37 or 29 steps at three corners
+arcs                    294 s         182 items
+spec                    1,199 s       2,364 sleep runs in 65 calls, 60 runs of the others
+faults                  75 s          five entries
+whole run               33 min 8 s
+======================  ============  ==================================================
 
-signoff's checks overlap, so the check times add up to more than make check. On all 8 cores, a CI run on a fresh clone of commit e7c5971 took 2 s to install, 11 s to make and 357 s for make check, of which the sleep bench's rows took 306 s.
+signoff's checks overlap and share the two cores, so the check times add up to more than make check, and arcs and logic take longer there than their own simulations would alone. The run leaves about 27 minutes on 2 cores for the next issue's cell. Where a later cell overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
 
-This leaves 39 minutes on 2 cores for the characterisation of the next issue, about 5,000 simulations of the sleep bench's length. Where a later bench overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
-
-The CI run prints each stage's time, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff.
+The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage bench's list of misses and signoff/pending.

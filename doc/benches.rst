@@ -395,6 +395,241 @@ Simulation count and time
 
 A call makes four operating points of about 0.3 s, 1.0 to 1.2 s a call on one core at tt, ss and ff. The two rows share 6 calls, so 24 runs in about 7 s of one core. The second method's two 20 ms transients take 2.6 s and are run by hand only.
 
+SEU bench
+---------
+
+Design
+~~~~~~
+
+The seu bench (benches/seu.py, with knot/seu.py) strikes one storage node of copy A of knot_tmrdff_1 with a double-exponential current of 5 ps rise and 50 ps fall, drawn as a piecewise-linear source whose lines carry the charge exactly. The source pulls the node away from the level it holds. A master strike hits MasterInA while CLK is high and the master holds the captured value. A retention strike hits MemoryNode2A while CLK is low and the retention cell is the slave's feedback. Each runs for both stored values, with SLEEP high, D held at the stored value, 0.3 pF on Q and the fixture of signoff/knot.toml.
+
+=========  ============  =========================================
+Time (ns)  Strike        Event
+=========  ============  =========================================
+2          both          CLK rises and captures D
+4.5        master        strike on MasterInA, CLK high
+7          both          CLK falls
+9          retention     strike on MemoryNode2A, CLK low
+12         both          the next rising CLK edge
+=========  ============  =========================================
+
+First the bench finds the critical charge of the hit copy, the least charge that leaves SlaveOutA at the other value 0.2 ns before the next rising edge, by bisection of its logarithm between 1 and 1000 fC in seven steps (5.5 %). It then strikes with five times that charge and judges the run.
+
+Figures and rows
+~~~~~~~~~~~~~~~~
+
+===================================  ======================================================================
+Figure                               Meaning
+===================================  ======================================================================
+critical_charge_fc_NODE              the lesser critical charge of the two stored values
+q_upset_pct_NODE                     Q's largest distance from its rail between the strike and the next
+                                     rising CLK edge at five times the critical charge, as a share of VDD,
+                                     the worse stored value
+hit_copy_flipped_NODE                1 when the hit copy's SlaveOut holds the other value before that edge
+                                     for both stored values, else 0
+===================================  ======================================================================
+
+NODE is master or retention. The specification's rows bound q_upset_pct_NODE at 10 % and hold hit_copy_flipped_NODE at 1. They are not in signoff/knot.toml yet, because the bench's cell is not in the library (signoff/pending).
+
+Results
+~~~~~~~
+
+Run by hand at tt on the schematic netlist cells/knot_tmrdff_1.spice, not on an extracted one, the bench gave the figures below, in 32 runs of about 1.5 s.
+
+==========================  ===================  =====================  ================
+Strike                      Critical charge      Q at five times it     Hit copy
+==========================  ===================  =====================  ================
+master, stored 0            12.6 fC              0.46 % of VDD          flips
+master, stored 1            9.1 fC               0.010 % of VDD         flips
+retention, stored 0         221 fC               0.010 % of VDD         flips
+retention, stored 1         198 fC               0.083 % of VDD         flips
+==========================  ===================  =====================  ================
+
+A retention node needs about 20 times the charge of a master node. While CLK is low and SLEEP is high, Is drives SlaveOut and restores MemoryNode2 through N2, and the struck copy flips only when the whole loop through N1, Node3 and Is turns. For a hand estimate at the master node, an AC probe at 1 GHz on the schematic netlist at tt, with CLK high and a stored 0, gives MasterInA 4.71 fF, and a DC sweep of the node gives the restoring current of the master's feedback stack, 59 uA at 0.3 V and 45 uA at 0.6 V. Charging the node to half of VDD takes 2.8 fC, and the restoring current over the strike's 50 ps fall removes about 2.5 fC more, 5.3 fC in all. The bench's 12.6 fC is 2.4 times that. The estimate leaves out the time that the latch's own loop needs to turn while the restoring current still flows, so it does not bound the critical charge within a factor of 2, and a second method that does is still open (signoff/pending).
+
+Minimum pulse bench
+-------------------
+
+Design
+~~~~~~
+
+The minimum pulse bench (benches/min_pulse.py, with knot/min_pulse.py) finds the narrowest CLK-high pulse that writes a new value into the retention cell with 0.3 pF on Q and a CLK slew of 2.5074 ns, the largest load and the slowest slew of the Liberty index (review C2 and D2). It then compares that width with the Liberty min_pulse_width. The command names the cell, as in ``python3 benches/min_pulse.py knot_rdff_1``. The bench finds each copy's nets by name, memorynode2 in knot_rdff_1 and memorynode2a to memorynode2c in knot_tmrdff_1, so knot_tmrdff_1 joins with a second [[bench]] entry that names it and rows of its own, without new code.
+
+Each trial is one ngspice run with two instances of the cell on one CLK source, one writing a 0 and one writing a 1. Each has D at its new value, 0.3 pF on Q and SLEEP at VDD, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml. Initial conditions hold MemoryNode1, MemoryNode2, Node3, SlaveOut and Q of every copy at the complement of the new value during the operating point, and the run releases them. Nodesets were lost to gmin stepping at some points at -40 C, which is why the bench uses initial conditions.
+
+=======================  ==================================================================
+Item                     Value
+=======================  ==================================================================
+CLK ramp                 2.5074 ns from 20 to 80 %, a straight ramp of 4.179 ns rail to rail
+pulse width              between the 50 % points of the rising and the falling ramp
+rising ramp begins       0.5 ns
+load on Q                0.3 pF on each instance
+judged                   10 ns after the falling ramp ends
+=======================  ==================================================================
+
+A pulse narrower than its ramp is a triangle with the ramp's slope, as in the characteriser. Its peak is VDD times one half plus half the ratio of width to ramp, so the narrowest pulses never reach VDD (review E3).
+
+Before the pulse, Q and MemoryNode2 of every copy must lie within 10 % of VDD of the complement of the new value, or the bench stops with an error. A value counts as written when Q and MemoryNode2 of every copy end within 10 % of VDD of the new rail, and a trial passes when both values are written. Q alone would not do. At tt a pulse of 893 ps left Q at 1.154 V and MemoryNode2 at 0.097 V when it was judged, and the retention cell pulled Q back to 0 about 57 ns later. At ss, 1.08 V and -40 C a pulse of 2.10 ns left Q at 1.08 V and MemoryNode2 at 0.057 V for the whole of a 300 ns run. In that state N1 lifts Node3 only to between 0.35 and 0.38 V, and the keeper is off because SlaveOut is high.
+
+The search first tries the widest pulse, 3.09 ns, and then takes seven bisection steps, which resolve 24.1 ps. The width is the passing end of the last interval. If the widest pulse fails, the bench prints no width and the rows fail. The search spans the lower half of the characteriser's range of 0 to 6.18 ns with the characteriser's count of steps, so every width that the characteriser can find below 3.09 ns is also a point of this search, and a width equal to the Liberty one is found equal and not a step above it. The bench never tries a width of 0, so the least width it reports is 24.1 ps.
+
+The runs use signoff's transient options, as the characteriser does, with a largest step of 1 ns. At tt a search with a largest step of 20 ps found the same width.
+
+Liberty reference
+~~~~~~~~~~~~~~~~~
+
+The bench reads the committed lib/knot_CORNER.lib and takes the rise_constraint of the min_pulse_width timing of pin CLK at 2.5074 ns, a point of its index. Liberty files exist only at the three corners' own supply and temperature, so the reference depends on the point.
+
+============================================================  ==========================
+Point                                                         Liberty width from
+============================================================  ==========================
+tt, ss or ff at its own supply and temperature                that corner's file
+tt, ss or ff at a supply bound, and every skewed or crossed   lib/knot_ss.lib
+point
+============================================================  ==========================
+
+The ss width is the widest of the three files, so it is the most that a block timed with these files asks of its clock. A point away from the three corners therefore passes only if the cell works with the pulse that such a block guarantees.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+==================  ==============================================================================
+Figure              Meaning
+==================  ==============================================================================
+width_ns            least CLK-high pulse that writes both values
+liberty_width_ns    the Liberty width that judges the point
+margin_ns           liberty_width_ns less width_ns, rounded to 0.1 ps
+==================  ==============================================================================
+
+The Liberty file keeps six digits, so a width equal to the Liberty one could otherwise come out a few femtoseconds short of it. The rows hold margin_ns at 0 or more. They are min_pulse_margin, min_pulse_margin_bounds, min_pulse_margin_skewed and min_pulse_margin_skewed_bounds, and cover the 35 points of the sleep set with the row suffixes of the sleep bench. There are no mismatch rows, because the plan asks for none.
+
+Results
+~~~~~~~
+
+``signoff sim`` on a copy of signoff/knot.toml under build/trial_pulse gave the widths below in ns, on the netlist extracted from the present layout. The points of ss and ff at their own supply and temperature lie in the bound columns.
+
+=====================  ============  ==============  ==============  ==============  ==============
+Models                 1.2 V, 25 C   1.08 V, -40 C   1.08 V, 125 C   1.32 V, -40 C   1.32 V, 125 C
+=====================  ============  ==============  ==============  ==============  ==============
+tt                     0.917         1.641           0.990           0.772           0.386
+ss                     not run       2.124           1.472           1.134           0.700
+ff                     not run       1.134           0.531           0.410           0.314
+sf                     1.183         1.883           1.279           0.990           0.603
+fs                     0.676         1.376           0.676           0.555           0.169
+thin ff, thick ss      0.555         1.255           0.579           0.434           0.290
+thin ss, thick ff      1.279         2.003           1.424           1.062           0.676
+=====================  ============  ==============  ==============  ==============  ==============
+
+At the three corners' own points the Liberty widths are 0.965 ns at tt, 1.545 ns at ss and 0.483 ns at ff, and the margins 0.048, 0.072 and 0.072 ns, so min_pulse_margin passes. The write of a 1 sets the width at every point except five at 1.32 V and 125 C, where the write of a 0 does.
+
+Every model set writes most slowly at 1.08 V and -40 C. No Liberty file is characterised there, and at four of those points the width exceeds the ss width of 1.545 ns. min_pulse_margin_bounds misses at ss (-0.579 ns) and tt (-0.097 ns), and min_pulse_margin_skewed_bounds at thin ss with thick ff (-0.459 ns) and sf (-0.338 ns). min_pulse_margin_skewed passes. A block timed with the ss file can therefore give the cell too short a CLK-high pulse at 1.08 V and -40 C. The two rows are listed in signoff/pending. A Liberty corner at 1.08 V and -40 C, or a faster write, would close them, and neither is made here.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes 8 runs, the widest pulse and seven bisection steps, and 1 run when the widest pulse fails. On one core a call took 7.8 s at tt, 6.5 s at ss and 6.9 s at ff, about 0.9 s a run. The four rows make 35 calls with 280 runs, about 4 min of one core.
+
+Hold bench
+----------
+
+Design
+~~~~~~
+
+The hold bench (benches/hold.py, with knot/hold.py) measures the supply current of knot_rdff_1 while it is awake with CLK resting low, and over the first microsecond after a restore from sleep, for both stored values (review R5). The command names the cell, and the retention nodes and gated nets are found by name in each copy, so knot_tmrdff_1 joins as it does in the minimum pulse bench. Each call makes two runs, and each run holds two instances of the cell, one storing 0 and one storing 1, each on a VDD source of its own. D is at the stored value, CLK at 0 V, Q is open, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml.
+
+The resting current is a DC operating point with SLEEP at VDD. Sources hold MemoryNode1 and MemoryNode2 of every copy at the rails that the retention cell drives them to. Node3, SlaveOut, Is and the keeper settle freely, so a missing keeper shows as Is's current. The bench stops with an error if Q lies more than 10 % of VDD from its rail, or if a holding source carries more than the supply current, which would mean that the cell does not hold that state itself.
+
+The restore is a transient.
+
+=============  =====================================================================
+Time (ns)      Event
+=============  =====================================================================
+0              awake, the value stored by initial conditions on the retention nodes
+20             SLEEP falls
+40 to 180      every gated net held at VDD through 10 ohm switches, as in the sleep
+               bench's start gated_high, for the drift of a long sleep
+200            SLEEP rises
+1,212          the run ends, 10 ns after the microsecond from SLEEP's rising 50 % point
+=============  =====================================================================
+
+SLEEP's edges take 4.18 ns, the slowest slew of the index as a full swing. The run uses Gear integration with a largest step of 1 ns, as review E7 asks for long quiet stretches. The bench stops with an error unless Q and MemoryNode2 of every copy end within 10 % of VDD of the stored rail.
+
+The fixture's ideal switch closes VGND within one time step, and the current that this couples into VDD grows as the step shrinks. With a largest step of 50 ps at tt the largest single samples were 52.6 and 94.3 uA for stored 0 and 1, against 34.0 and 16.7 uA at 1 ns. The peak is therefore taken as the largest mean over any 1 ns of the window, which agreed within 4 % between the two steps (19.7 against 18.9 uA, and 13.3 against 13.7 uA). The means over the microsecond agreed within 3 % and 6.5 %.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+========================================  ======================================================================
+Figure                                    Meaning
+========================================  ======================================================================
+resting_na_q0 and resting_na_q1           VDD current awake with CLK resting low, for each value of Q
+wake_mean_na_stored0 and 1                mean VDD current over the microsecond after SLEEP's rising 50 % point
+wake_peak_ua_stored0 and 1                largest mean VDD current over 1 ns in that microsecond
+resting_na, wake_mean_na, wake_peak_ua    the worse of the two stored values
+wake_mean_ratio                           wake_mean_na_stored0 over wake_mean_na_stored1
+========================================  ======================================================================
+
+=======================  ================  ========
+Row                      Figure            Limit
+=======================  ================  ========
+hold_resting             resting_na        400 nA
+hold_wake_mean           wake_mean_na      400 nA
+hold_keeper              wake_mean_ratio   3
+=======================  ================  ========
+
+Each row has the four sets of the minimum pulse bench, (none), _bounds, _skewed and _skewed_bounds, which together cover the 35 points of the sleep set.
+
+The keeper exists so that Is does not draw 0.4 to 6.7 uA with CLK low and Q = 0 or after the restore of a 0 (review R5). The two current rows take the least of those currents, 0.4 uA, as their limit, so a cell that draws what the keeper should prevent fails them. They do not catch a missing keeper everywhere. Over a long rest at 125 C the leakage of N1 lifts Node3 close to the rail even without the keeper (1.076 V of 1.08 V at ss), and after a wake at ss, 1.08 V and -40 C the current without the keeper is only 79 nA, while the drawn cell at ff, 1.32 V and 125 C draws 166 nA on average.
+
+The ratio row catches it at every point. Only the restore of a 0 leaves Node3 at the level that N1 passes, so only it needs the keeper, and the restore of a 1 at the same point serves as the reference for the wake's own charge and leakage. Trials on the extracted netlist with the keeper removed, and with its length raised from 2 to 20 um, ran at all 35 points by hand, not as planted faults.
+
+==================================  ==================  =====================  ===================
+Point set                           Drawn cell          Keeper removed         Keeper 20 um long
+==================================  ==================  =====================  ===================
+wake_mean_ratio, least to largest   1.20 to 2.11        4.23 to 1,189          10.6 to 168
+resting_na, largest                 72.4 nA             39.4 uA                76.2 nA
+wake_mean_na, largest               166 nA              32.8 uA                9.82 uA
+==================================  ==================  =====================  ===================
+
+The limit of 3 lies between 2.11 and 4.23, close to their geometric mean. Without the keeper the restore of a 0 at ss, 1.08 V and -40 C leaves Node3 at 0.677 V, and the cell then draws 79 nA against a resting 0.03 nA. With a fast SLEEP edge of 31 ps at ff, 1.32 V and 125 C the ratio was 2.29 and the peaks 62.7 and 27.0 uA, against 2.11, 56.1 and 23.9 uA with the slow edge.
+
+The peak has no row. The plan gives it no bound, and it is printed for the design of a block's supply.
+
+Results
+~~~~~~~
+
+The run named under the minimum pulse bench met all twelve rows. At the three corners' own points the figures were these.
+
+=======  =============  =============  ==============  ==============  ============  ============  =====
+Corner   Resting, Q 0   Resting, Q 1   Wake mean, 0    Wake mean, 1    Peak, 0       Peak, 1       Ratio
+=======  =============  =============  ==============  ==============  ============  ============  =====
+tt       0.4636 nA      0.2968 nA      35.12 nA        25.65 nA        19.66 uA      13.35 uA      1.370
+ss       1.944 nA       1.240 nA       33.33 nA        25.19 nA        11.05 uA      7.28 uA       1.323
+ff       1.090 nA       0.6837 nA      48.27 nA        30.69 nA        32.52 uA      18.74 uA      1.573
+=======  =============  =============  ==============  ==============  ============  ============  =====
+
+Over the whole sleep set the resting current lies between 0.0316 and 72.4 nA, the wake mean between 27.4 and 166 nA and the peak between 7.6 and 56.1 uA, each largest at ff, 1.32 V and 125 C. The ratio is largest there too, 2.11.
+
+Second method
+~~~~~~~~~~~~~
+
+The resting current with Q = 0 is compared with the Liberty leakage of the same state, ``SLEEP&!CLK&!D&!IQ``, divided by VDD. The characteriser finds it with its own circuit, a nodeset on the storage nodes in place of the holding sources, and the power of every source. D and CLK are at 0 V in this state, so their sources deliver no power and the two figures should agree.
+
+=======  ====================  ==========================  ===========
+Corner   Hold bench            Liberty leakage over VDD    Difference
+=======  ====================  ==========================  ===========
+tt       463.56 pA             463.57 pA                   0.002 %
+ss       1,944.1 pA            1,945.4 pA                  0.07 %
+ff       1,090.18 pA           1,090.18 pA                 0.000 %
+=======  ====================  ==========================  ===========
+
+With Q = 1 and D at VDD the Liberty figure is higher by the power of D's source, which the bench leaves out. At tt D's source delivers 32.6 pW, and the bench's 356.1 pW from VDD with it make the Liberty file's 388.7 pW.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes two runs, the operating point in about 0.3 s and the transient in the rest. On one core a call took 2.1 s at tt, 1.9 s at ss and 2.2 s at ff. The twelve rows share 35 calls with 70 runs, about 74 s of one core.
+
 CI budget
 ---------
 
@@ -408,6 +643,7 @@ sleep bench and its two fault entries      about 2,584 runs of 0.9 s         38.
 arcs and logic (signoff's own runs)        182 arcs items, 37 or 29 steps    about 1.5 min    under 1 min
 footer, leakage and isolation benches      60 runs in 21 calls, and the      about 1 min      under 1 min
                                            isolation fault's 18 runs
+minimum pulse and hold benches             280 and 70 runs in 35 calls each  about 5.3 min    about 2.7 min
 =========================================  ================================  ===============  ===============
 
 The characterisation's count is 190 runs for knot_maj3_1 and knot_footer_w8 and 568 for knot_rdff_1 at each corner. Of knot_rdff_1's runs, 100 are the enable arc at two side states, 288 the setup and hold bisections and 96 the pulse-width bisections. A run of knot_rdff_1 takes about 1 s and one of knot_maj3_1 about 0.3 s on one core.
@@ -429,6 +665,6 @@ faults                  75 s          five entries
 whole run               33 min 8 s
 ======================  ============  ==================================================
 
-signoff's checks overlap and share the two cores, so the check times add up to more than make check, and arcs and logic take longer there than their own simulations would alone. The run leaves about 27 minutes on 2 cores for the next issue's cell. Where a later cell overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
+signoff's checks overlap and share the two cores, so the check times add up to more than make check, and arcs and logic take longer there than their own simulations would alone. The run leaves about 27 minutes on 2 cores for the next issue's cell. The minimum pulse and hold benches were added after that run. By their counts and their times on one core they take about 2.7 minutes more on 2 cores, which no CI run has measured yet. Where a later cell overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
 
 The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage bench's list of misses and signoff/pending.

@@ -39,7 +39,7 @@ Findings of the first review
      - Node3 held a 1 only through thick N1, so Is drew 0.4 to 6.7 uA with CLK resting low.
      - major
      - A weak thin P keeper on Node3, and ff as a signoff corner.
-     - ff is a corner in signoff/knot.toml. knot_rdff_1 draws the keeper, 0.30 by 2.0 um. The hold bench that measures the supply current is not built yet.
+     - ff is a corner in signoff/knot.toml. knot_rdff_1 draws the keeper, 0.30 by 2.0 um. The hold bench measures the supply current with CLK resting low and over the microsecond after a restore at all 35 points of the sleep set. In hand trials on the extracted netlist its row hold_keeper failed at every point with the keeper removed or drawn 20 um long, and the drawn cell passes it (Benches, section Hold bench).
    * - R6
      - A thin N1 moved the leakage rows too little to be caught.
      - major
@@ -97,12 +97,12 @@ Cases of the second reading
      - MemoryNode2 is written through N2 from Q, so under a heavy Q load a CLK-high pulse that passes at a light load ends before the new value is held.
      - major
      - The minimum CLK-high pulse of knot_rdff_1 is measured at the largest Q load and the slowest CLK slew, for both data values, and a width is accepted only if MemoryNode2 and Q keep the new value after CLK falls.
-     - Not built yet, listed in signoff/pending.
+     - The min_pulse bench does so at the 35 points of the sleep set (Benches, section Minimum pulse bench). The width is within the Liberty width at 31 of the 35 points, the three corners' own points among them, and exceeds the ss Liberty width at four points at 1.08 V and -40 C, which signoff/pending lists.
    * - C3
      - The retention cell's ratios are only checked with N and P, and thick and thin, moving together, and at 1.08 V only at 125 C.
      - major
      - The sleep, hold and minimum-pulse benches also run on skewed N and P corners, with thick and thin crossed, and at both supply bounds at -40 C and 125 C, and the cell is sized for all of them.
-     - The sleep bench runs at all 35 corners (doc/benches.rst), loading the crossed sections itself, and its capture, restore, wake and removal rows pass at each with the drawn sizes. The hold and min_pulse benches are not built yet, listed in signoff/pending.
+     - The sleep bench runs at all 35 corners (doc/benches.rst), loading the crossed sections itself, and its capture, restore, wake and removal rows pass at each with the drawn sizes. The hold and min_pulse benches run at the same 35 points. The hold rows pass at all of them, and the min_pulse rows miss at four points at 1.08 V and -40 C, listed in signoff/pending.
    * - C4
      - A gated output that holds 0 when sleep starts rises with VGND and biases an always-on receiver in its high-current region.
      - major
@@ -135,7 +135,7 @@ Findings of the review of the first revision
      - A Liberty minimum pulse taken at the largest load fails the arcs check, which tries it at the lightest load.
      - major
      - MemoryNode2 is written from SlaveOut, so the width no longer depends on Q's load.
-     - The circuit change is drawn. The Liberty min_pulse_width of knot_rdff_1 is characterised as signoff's arcs check re-simulates it, and the check passes at tt, ss and ff (doc/characterisation.rst). The min_pulse bench is not built yet.
+     - The circuit change is drawn. The Liberty min_pulse_width of knot_rdff_1 is characterised as signoff's arcs check re-simulates it, and the check passes at tt, ss and ff (doc/characterisation.rst). The min_pulse bench finds the width at 0.3 pF within the Liberty width at tt, ss and ff, by 0.048 to 0.072 ns.
    * - D3
      - The standby_domain rows failed a correct domain and passed the C5 fault.
      - major
@@ -185,7 +185,7 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
      - Writing the retention cell within a CLK-high pulse with 0.75 um pull-ups, at ss and the crossed corners, both data values, 0.3 pF on Q.
      - holds
      - None. The 0.75 um cell is never slower than 1.5 um in 44 cases (0.562 against 0.723 ns at ss with 0.1 ns edges), so the plan's remark that the pulse favours 1.5 um no longer holds. With 4.18 ns edges a triangular pulse only 5 ps wide writes the cell at thin ff with thick ss, 1.32 V, 125 C, so the min_pulse bench states how it treats pulses narrower than their edges.
-     - The min_pulse bench is not built yet.
+     - The min_pulse bench takes such a pulse as a triangle with the ramp's slope, as the characteriser does, and the narrowest width that it can try is 24.1 ps (Benches, section Minimum pulse bench).
    * - E4
      - 21 tracks lie beyond the plan's 20. Every cell grows 16.7 % against 18 tracks and 5.0 % against 20, and knot_rdff_1 becomes 2.57 times sg13g2_dfrbp_1 (52.62 um2). At 20 tracks with both added tracks in channel A, channel A has the same three tracks as at 21 and still fails, so the 21st track, in channel B, relieves channel A by taking nets that would otherwise stay there.
      - major
@@ -206,3 +206,43 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
      - major
      - Benches with long sleeps use method=gear or a largest step of 20 ns, and doc/benches.rst says so.
      - benches/wake_first_look.sp runs 1 us sleeps with a largest step of 200 ps, and the sleep bench 180 ns sleeps with its nets forced and a largest step of 100 ps. The leakage bench judges a DC operating point, and its second method sleeps for 20 ms with gear integration. The standby_domain bench is not built yet, and its pending row carries the rule.
+
+Review of the ties of knot_tmrdff_1
+-----------------------------------
+
+The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 columns (12.96 um) beside the voter and the shared sleep inverters, 100 columns or 48 um in all. That is wider than the 30 um between taps, so the cell cannot keep its middle diffusion within 20 um of the taps around it. The proposed change was that knot_tmrdff_1 carries ties of its own, drawn like knot_tap_1, at two places between its copies. A review that had only the plan, its earlier review, the kit's layout rules and OpenROAD's tapcell worked cases against it, with small placements of blank cells of the same widths on KnotSite rows in the installed OpenROAD. The change is not drawn yet, and its rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Case
+     - Severity
+     - Change
+     - Status
+   * - F1
+     - OpenROAD's tapcell with a distance of 15 um (taps about 28.8 um apart in a row) leaves no free run longer than 27.36 um, and the detailed placer fails with DPL-0036 for a cell of 44 to 47 um. tapcell does not know that a logic cell carries ties and places taps over placed cells.
+     - blocker
+     - The block flow places end caps at floorplan, places knot_tmrdff_1 and fixes it, and only then places the taps, which avoid fixed cells.
+     - Not built. The block is not built yet.
+   * - F2
+     - With ties only between copies A and B and between B and C, copy C with the voter makes an end of about 21.6 um beyond its nearest tie. A cell beside it, in a gap of up to 27.36 um from a tap, lies too far from a tie unless the cell's edge is itself a tie.
+     - major
+     - Three ties of three sites, one at each end of the cell and one inside, so that no stretch of diffusion between two ties exceeds 40 um less twice the tie's inset.
+     - Not drawn.
+   * - F3
+     - Ties meet ties. Taps land against fixed cells and end caps, and ties inside the cell face taps and other ties across the rails at any offset in flipped rows, against pSD.a, pSD.b, pSD.d, pSD.j and the NWell rules.
+     - major
+     - The ties are drawn by knot_tap_1's own code, each tie edge is treated as a cell edge with no shared diffusion, the pSD patch and hole stay 0.155 um inside the top and bottom edges, and the drc check covers tap against tie and tie against tie.
+     - Not drawn.
+   * - F4
+     - The kit's regular deck checks LU.b only by reach from the tie, and its maximal deck checks LU.a only, so neither proves that each diffusion has a tie of its own within 20 um. signoff's taps around a cell could hide a missing inner tie.
+     - major
+     - A project check of LU.a and LU.b point by point through the well, on knot_tmrdff_1 alone, on the footer (review R9) and on the routed block, with a planted fault that leaves out the middle tie.
+     - Not built.
+   * - F5
+     - Splitting knot_tmrdff_1 into narrower cells makes SlaveOut a routed net, which undoes the plan's change 4 to the retention flip-flop (D1, D2). A double-height cell does not fit between staggered taps either. A larger tap distance leaves other cells up to 23.8 um from a tap in their own row.
+     - case
+     - None. The ties of F2 are kept.
+     - Recorded here.

@@ -59,6 +59,23 @@ Before a cell is written the generator checks that shapes of different nets on M
 
 Signal pins are Metal1, with the pin net's own Metal2 where it has some. Each pin net takes a trunk. The LEF writer refuses a signal pin that has no Metal2 of its own and no Metal2 track where a Via1 fits on its Metal1 with the via's Metal2 landing Mn.b clear of every obstruction, since the block's router could not reach it. A pin's direction is the one that the cell's Verilog model declares, and an output that the model drives to z is OUTPUT TRISTATE.
 
+Band tracks
+~~~~~~~~~~~
+
+A recipe that sets ``band_tracks = True`` lets the router lay trunks inside the bands as well as in the channels. Each band lends heights on the pitch of the channel on its inner side, the side away from the nearer rail. The thin N band lends them to channel A, both thick bands to the middle channel and the thin P band to channel B. The heights stop one trunk pitch short of the next channel's own tracks and keep M1.b from the rails. The table gives them for knot_rdff_1 and knot_tmrdff_1.
+
+=======  ===================  ================================================================
+Channel  Own tracks (um)      Band heights (um)
+=======  ===================  ================================================================
+A        2.72, 2.33, 1.345    0.955 and 0.565 in the thin N band
+middle   4.97, 4.58, 4.19     3.80 and 3.41 in the thick N band, 5.36 and 5.75 in the thick P band
+B        7.02, 6.63, 6.24     7.41, 7.80 and 8.19 in the thin P band
+=======  ===================  ================================================================
+
+A trunk may lie at a band height over the columns where it keeps M1.b from the Metal1 of the contacts and the rails. That holds where the band has no device, and also beside a narrow device whose contacts lie far enough away, such as the height of 7.41 um below the keeper and below the 0.75 um P devices of Is. The planner counts a channel's tracks column by column with its band heights, and the left-edge assignment takes all of them in order of height. A gate contacted at a band height keeps Cnt.e from every diffusion and its poly pad keeps Gat.d. Rail straps and rail links are known before the tracks are assigned, and a band trunk keeps M1.b from them too.
+
+Band heights add tracks only where a band leaves room, so a recipe that uses them places its thin and thick devices in different columns where it can. knot_tmrdff_1 is the only cell that sets the flag. Every other cell routes on the channels alone, as before.
+
 Ground policy
 -------------
 
@@ -89,11 +106,12 @@ Cell                                    Ports                   Ports with USE_P
 ======================================  ======================  ===================================
 knot_maj3_1                             A, B, C, X, VGND        A, B, C, X, VDD, VSS, VGND
 knot_rdff_1                             D, CLK, SLEEP, Q, VGND  D, CLK, SLEEP, Q, VDD, VSS, VGND
+knot_tmrdff_1                           D, CLK, SLEEP, Q, VGND  D, CLK, SLEEP, Q, VDD, VSS, VGND
 knot_footer_w8                          SLEEP, VGND             SLEEP, VGND, VDD, VSS
 knot_tap_1, knot_fill_1, knot_fill_4    none                    VDD, VSS
 ======================================  ======================  ===================================
 
-knot_rdff_1 keeps its state while SLEEP is low, and its output stage, a bufif1 primitive, leaves Q at z. The primitive stands in for a conditional assignment of z because Yosys reads that only with a warning about its limited three-state support.
+knot_rdff_1 keeps its state while SLEEP is low, and its output stage, a bufif1 primitive, leaves Q at z. The primitive stands in for a conditional assignment of z because Yosys reads that only with a warning about its limited three-state support. The model of knot_tmrdff_1 is the same, since its three copies and the voter hold one value.
 
 Specify blocks
 ~~~~~~~~~~~~~~
@@ -125,4 +143,4 @@ The generator stops, and writes no file, when
 * a timing type has no Verilog form in the table above, or a condition names a net that the model does not declare,
 * a cell of the Liberty file has no model, or a model has no single pair of markers.
 
-A model whose cell is not in the Liberty file, such as the tap and fill cells while the Liberty file leaves them out, gets a block holding only a comment that says so.
+A model whose cell is not in the Liberty file, such as the tap and fill cells while the Liberty file leaves them out and knot_tmrdff_1 until it is characterised, gets a block holding only a comment that says so.

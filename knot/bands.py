@@ -75,7 +75,10 @@ class Route:
     links: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)     # channel -> nets that take a trunk there
     overflow: list = field(default_factory=list)   # (channel, column) with more trunks than tracks
-    capacity: dict = field(default_factory=dict)   # channel -> its number of tracks
+    capacity: dict = field(default_factory=dict)   # channel -> its number of tracks over each column
+    band_tracks: dict = field(default_factory=dict)  # channel -> {y: columns} of its tracks inside the bands
+    metal: list = field(default_factory=list)      # Metal1 of the bands and rails before routing
+    diffusion: list = field(default_factory=list)  # Activ of the bands
     contacts: list = field(default_factory=list)   # (channel, column, net) of gates contacted off their trunks
     tracks: dict = field(default_factory=dict)     # channel -> y of each track, highest first
     segments: dict = field(default_factory=dict)   # channel -> segments
@@ -297,8 +300,9 @@ class Planner:
         count = len(route.column_x)
         self.capacity, self.density = {}, {}
         for channel in range(1, route.channels - 1):
-            fixed = channel == 1 and any(p.net == GATED_GROUND for p in route.ports)
-            self.capacity[channel] = len(channel_tracks(route, channel, fixed))
+            own = len(own_tracks(route, channel))
+            inside = route.band_tracks.get(channel, {}).values()
+            self.capacity[channel] = [own + sum(column in columns for columns in inside) for column in range(count)]
             self.density[channel] = [0] * count
 
     def register(self, channel, column, net, side, kind):
@@ -332,7 +336,7 @@ class Planner:
         tracks, raised where earlier attempts overflowed, and a charge that
         grows with each attempt for going over the channel's tracks now."""
         used = self.density[channel][column] + 1
-        capacity = self.capacity[channel]
+        capacity = self.capacity[channel][column]
         cost = (1 + self.history.get((channel, column), 0)) * used / capacity
         if used > capacity:
             cost += self.pressure * (used - capacity) * OVERFLOW_COST
@@ -340,7 +344,7 @@ class Planner:
 
     def overflow(self):
         return [(channel, column) for channel, row in self.density.items()
-                for column, used in enumerate(row) if used > self.capacity[channel]]
+                for column, used in enumerate(row) if used > self.capacity[channel][column]]
 
     def free_band(self, band, column, net):
         owner = self.taken.get((band, column))
@@ -597,6 +601,113 @@ def channel_tracks(route, channel, fixed):
     return tracks
 
 
+def band_heights(route, channel):
+    """Heights on the channel's own pitch inside the bands beside it. Each band
+    lends its heights to the channel on its inner side, the side away from the
+    nearer rail. They stop a pitch short of the next channel's own tracks and
+    keep M1.b from the rails."""
+    own = own_tracks(route, channel)
+    if not own:
+        return []
+    middle = template.HEIGHT / 2
+    rail = template.RAIL_WIDTH / 2 + RULES["M1.b"] + HALF_TRUNK
+    heights = []
+
+    # up into the band above
+    if channel < len(route.used) and sum(route.edges[channel]) / 2 >= middle:
+        beyond = own_tracks(route, channel + 1) if channel + 1 < route.channels - 1 else []
+        limit = beyond[-1] - template.TRUNK_PITCH if beyond else template.HEIGHT - rail
+        y = snap(own[0] + template.TRUNK_PITCH)
+        while y <= limit + 1e-9:
+            heights.append(y)
+            y = snap(y + template.TRUNK_PITCH)
+
+    # down into the band below
+    if sum(route.edges[channel - 1]) / 2 < middle:
+        beyond = own_tracks(route, channel - 1) if channel > 1 else []
+        limit = beyond[0] + template.TRUNK_PITCH if beyond else rail
+        y = snap(own[-1] - template.TRUNK_PITCH)
+        while y >= limit - 1e-9:
+            heights.append(y)
+            y = snap(y - template.TRUNK_PITCH)
+    return heights
+
+
+def own_tracks(route, channel):
+    return channel_tracks(route, channel, channel == 1 and fixed_ground(route))
+
+
+def fixed_ground(route):
+    return any(p.net == GATED_GROUND for p in route.ports)
+
+
+def open_band_tracks(route):
+    """The band heights of every channel, each with the columns over which a
+    trunk at that height keeps M1.b from the Metal1 of the bands and rails."""
+    found = {}
+    reach = HALF_TRUNK + RULES["M1.b"]
+    half = template.COLUMN_PITCH / 2
+    for channel in range(1, route.channels - 1):
+        for y in band_heights(route, channel):
+            near = [box for box in route.metal if box[1] - reach < y < box[3] + reach]
+            columns = set()
+            for column, x in enumerate(route.column_x):
+                box = (x - half, y - HALF_TRUNK, x + half, y + HALF_TRUNK)
+                if all(rect_gap(box, other) >= RULES["M1.b"] - 1e-9 for other in near):
+                    columns.add(column)
+            if columns:
+                found.setdefault(channel, {})[y] = frozenset(columns)
+    return found
+
+
+def rail_metal(route):
+    """Metal1 that joins ports and links to the rails, known once the nets are planned."""
+    last = route.channels - 1
+    boxes = []
+    for port in route.ports:
+        if port.kind == "diffusion" and port.channel in (0, last):
+            x = route.column_x[port.column]
+            if port.channel == 0:
+                boxes.append((x - STRIP / 2, 0.0, x + STRIP / 2, port.below))
+            else:
+                boxes.append((x - STRIP / 2, port.above, x + STRIP / 2, template.HEIGHT))
+    for link in route.links:
+        x = route.column_x[link.column]
+        if link.band == 0:
+            boxes.append((x - STRIP / 2, 0.0, x + STRIP / 2, RAIL_PAD + VIA_REACH))
+        if link.band + 1 == last:
+            boxes.append((x - STRIP / 2, template.HEIGHT - RAIL_PAD - VIA_REACH, x + STRIP / 2, template.HEIGHT))
+    return boxes
+
+
+def band_fits(route, tracks, heights, metal, fits):
+    """fits, and where the track lies inside a band, a test that the trunk
+    keeps M1.b from the Metal1 there, each gate contact Cnt.e from every
+    diffusion and each poly pad Gat.d."""
+    reach = HALF_TRUNK + RULES["M1.b"]
+    near = {y: [box for box in metal if box[1] - reach < y < box[3] + reach] for y in heights}
+
+    def within(segment, track):
+        if not fits(segment, track):
+            return False
+        y = tracks[track]
+        if y not in heights:
+            return True
+        x0, x1 = router.trunk_extent(segment, route.column_x)
+        box = (x0, y - HALF_TRUNK, x1, y + HALF_TRUNK)
+        if any(rect_gap(box, other) < RULES["M1.b"] - 1e-9 for other in near[y]):
+            return False
+        for column in segment.gates:
+            x = route.column_x[column]
+            pad = (x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
+            cut = (x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+            for active in route.diffusion:
+                if rect_gap(pad, active) < RULES["Gat.d"] - 1e-9 or rect_gap(cut, active) < RULES["Cnt.e"] - 1e-9:
+                    return False
+        return True
+    return within
+
+
 def gate_fits(route, channel, tracks):
     """A test of whether a gate contact of a segment may sit on a track: its
     poly pad keeps Gat.b from every other net's gate and end caps."""
@@ -613,10 +724,17 @@ def gate_fits(route, channel, tracks):
 
 
 def assign_tracks(route, found, separation):
+    metal = route.metal + rail_metal(route) if route.band_tracks else []
     for channel in range(1, route.channels - 1):
         terminals = found[channel]
         fixed = channel == 1 and any(real(t.net) == GATED_GROUND for t in terminals)
         tracks = channel_tracks(route, channel, fixed)
+        heights = route.band_tracks.get(channel, {})
+        if heights:
+            tracks = sorted(set(tracks) | set(heights), reverse=True)
+        fits = gate_fits(route, channel, tracks)
+        if heights:
+            fits = band_fits(route, tracks, heights, metal, fits)
         # a net without a trunk here passes straight through, but a gate of
         # it is contacted on a short segment of its own
         trunks = route.trunks.get(channel, set())
@@ -631,8 +749,7 @@ def assign_tracks(route, found, separation):
         route.tracks[channel] = tracks
         try:
             route.segments[channel] = router.assign(route.channel_name(channel), routed, route.column_x,
-                                                    len(tracks), separation, gate_fits(route, channel, tracks),
-                                                    route.pins)
+                                                    len(tracks), separation, fits, route.pins)
         except RoutingError as error:
             # a gate contacted off its net's trunk is named by its column
             raise RoutingError(str(error).replace("@", " at column "), error.channel, error.nets) from error
@@ -869,11 +986,13 @@ def merge_spans(spans):
     return merged
 
 
-def route_cell(schematic, bands, count, shapes):
+def route_cell(schematic, bands, count, shapes, band_tracks=False):
     """Draw the bands of a cell and route every net between them.
 
     When a channel cannot take its nets, the planner runs again with a higher
-    cost on the columns where it failed, a fixed number of times.
+    cost on the columns where it failed, a fixed number of times. With
+    band_tracks, trunks may also lie inside the bands where their Metal1
+    leaves room.
     """
     column_x = [template.contact_x(i, count) for i in range(count)]
     used, ports, blocked, active, edges, poly = draw_bands(schematic, bands, count, shapes)
@@ -882,11 +1001,18 @@ def route_cell(schematic, bands, count, shapes):
             raise ValueError(f"{schematic.name}: a gate on {port.net} needs a tie cell, not a rail")
     gates = {(p.band, c): p.net for p in ports if p.kind == "gate" for c in (p.column,) + p.reach}
     pins = tuple(p for p in schematic.ports if p not in RAILS and p != GATED_GROUND)
+    opened = {}
+    if band_tracks:
+        metal = [box for box, _ in shapes.on("Metal1")]
+        diffusion = [box for box, _ in shapes.on("Activ")]
+        probe = Route(schematic.name, used, column_x, ports, blocked, active, edges, poly, metal=metal,
+                      diffusion=diffusion)
+        opened = {"band_tracks": open_band_tracks(probe), "metal": metal, "diffusion": diffusion}
     history = {}
     last_error = None
     for attempt in range(ATTEMPTS):
         route = Route(schematic.name, used, column_x, [replace(p) for p in ports], blocked, active, edges, poly,
-                      gates, pins)
+                      gates, pins, **opened)
         # a run that keeps meeting the same overflow plans its nets in another
         # order, drawn from a fixed seed
         try:
@@ -903,8 +1029,8 @@ def route_cell(schematic, bands, count, shapes):
                         if column in trunk_columns(route, nets, channel, net)}
             crossing = sorted(crossing | {real(net) for c, spot, net in route.contacts if (c, spot) == (channel, column)})
             last_error = RoutingError(f"channel {route.channel_name(channel)}: nets {', '.join(crossing)} need "
-                                      f"more than the {router.tracks(route.capacity[channel])} of the channel in "
-                                      f"column {column}", route.channel_name(channel), crossing)
+                                      f"more than the {router.tracks(route.capacity[channel][column])} of the "
+                                      f"channel in column {column}", route.channel_name(channel), crossing)
             last_error.route = route
             continue
         found = terminals_of(route, nets)

@@ -107,7 +107,7 @@ def build_logic(schematic, recipe):
     width = snap(count * template.SITE_WIDTH)
     shapes = Shapes()
     draw_frame(shapes, width)
-    routed, _ = route_cell(schematic, bands, count, shapes)
+    routed, _ = route_cell(schematic, bands, count, shapes, recipe.band_tracks)
     clip_implants(routed, width)
     return width, routed
 

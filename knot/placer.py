@@ -95,6 +95,7 @@ class Recipe:
     bands: dict
     sites: int = 0
     ties: tuple = ()
+    band_tracks: bool = False
 
 
 def read_recipe(path):
@@ -120,7 +121,10 @@ def read_recipe(path):
     for tie in ties:
         if tie not in ("substrate", "well"):
             raise ValueError(f"{path}: unknown tie '{tie}'")
-    return Recipe(bands, int(sites), ties)
+    band_tracks = getattr(module, "band_tracks", False)
+    if not isinstance(band_tracks, bool):
+        raise ValueError(f"{path}: band_tracks is True or False")
+    return Recipe(bands, int(sites), ties, band_tracks)
 
 
 @dataclass

@@ -233,11 +233,11 @@ def corner_header(header, models):
                    if line.split()[:2] != [".param", f"models={models}"])
 
 
-def fixture_of(config):
-    for cell in tomllib.loads(Path(config).read_text()).get("cell", []):
-        if cell.get("name") == CELL and "fixture" in cell:
-            return cell["fixture"]
-    raise spice.SpiceError(f"{config} gives {CELL} no fixture")
+def fixture_of(config, cell=CELL):
+    for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
+        if entry.get("name") == cell and "fixture" in entry:
+            return entry["fixture"]
+    raise spice.SpiceError(f"{config} gives {cell} no fixture")
 
 
 def plot_wake(run, out):

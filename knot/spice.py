@@ -195,6 +195,12 @@ def subcircuit(netlist, cell):
     return ports, nets | {port.lower() for port in ports}
 
 
+def copies(nets, name):
+    """The nets called name, or name and a copy's letter as in memorynode2a of knot_tmrdff_1, in order."""
+    return sorted(net for net in nets
+                  if net == name or len(net) == len(name) + 1 and net.startswith(name) and net[-1] in "abc")
+
+
 def signoff_environment(bench, optional=()):
     """What signoff passes a command bench. Every one of SIGNOFF_SETTINGS must be set unless optional names it.
 

@@ -47,3 +47,36 @@ def settled(times, values, target, band, after):
             last = max(after, times[index - 1] + share * (times[index] - times[index - 1]))
             break
     return last
+
+
+def window(times, values, start, end):
+    """The samples between start and end, with the two ends interpolated."""
+    if not times[0] <= start < end <= times[-1]:
+        raise WaveformError(f"{start:.4g} to {end:.4g} s lies outside the run, {times[0]:.4g} to {times[-1]:.4g} s")
+    inside = [(time, value) for time, value in zip(times, values) if start < time < end]
+    return [(start, value_at(times, values, start))] + inside + [(end, value_at(times, values, end))]
+
+
+def mean(times, values, start, end):
+    points = window(times, values, start, end)
+    area = sum((later - earlier) * (first + second) / 2
+               for (earlier, first), (later, second) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def largest_mean(times, values, start, end, width):
+    """The largest mean of values over any stretch of the given width between start and end."""
+    points = window(times, values, start, end)
+    if width > end - start:
+        raise WaveformError(f"a stretch of {width:.4g} s does not fit between {start:.4g} and {end:.4g} s")
+    moments = [time for time, _ in points]
+    area = [0.0]
+    for (earlier, first), (later, second) in zip(points, points[1:]):
+        area.append(area[-1] + (later - earlier) * (first + second) / 2)
+    best = None
+    for moment in moments:
+        for begin in (moment, moment - width):
+            if start <= begin and begin + width <= end:
+                mean_here = (value_at(moments, area, begin + width) - value_at(moments, area, begin)) / width
+                best = mean_here if best is None else max(best, mean_here)
+    return best

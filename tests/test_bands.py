@@ -37,14 +37,16 @@ def components(shapes, net):
     return len({root(i) for i in range(len(items))})
 
 
-def routed(name, folder):
+def routed(name, folder, band_tracks=None):
     schematic = placer.read_schematic(folder / f"{name}.spice", name)
     recipe = placer.read_recipe(folder / f"{name}.py")
     placed, count = placer.place(schematic, recipe)
     width = snap(count * template.SITE_WIDTH)
     shapes = Shapes()
     draw_frame(shapes, width)
-    return bands.route_cell(schematic, placed, count, shapes)
+    if band_tracks is None:
+        band_tracks = recipe.band_tracks
+    return bands.route_cell(schematic, placed, count, shapes, band_tracks)
 
 
 @pytest.fixture
@@ -81,7 +83,8 @@ def planner_for(name, folder):
     draw_frame(shapes, snap(count * template.SITE_WIDTH))
     column_x = [template.contact_x(i, count) for i in range(count)]
     used, ports, blocked, active, edges, poly = bands.draw_bands(schematic, placed, count, shapes)
-    route = bands.Route(name, used, column_x, ports, blocked, active, edges, poly)
+    route = bands.Route(name, used, column_x, ports, blocked, active, edges, poly,
+                        metal=[box for box, _ in shapes.on("Metal1")])
     return route, bands.Planner(route, {}, 1)
 
 
@@ -173,3 +176,51 @@ def test_close_stations_blocked_in_metal1_fail():
     drawing = bands.Drawing(route, shapes)
     with pytest.raises(RoutingError, match="net n has stations too close"):
         drawing.run(1.0, {0.5: "pad", 1.4: "trunk", 1.79: "trunk"}, [(0.5, 1.79)], "n", "channel")
+
+
+def test_band_tracks_carry_what_the_channel_cannot():
+    shapes, route = routed("band_crossing", CASES)
+    inside = route.band_tracks[1]
+    taken = {route.tracks[1][segment.track] for segment in route.segments[1]}
+    assert taken & set(inside)
+    for net in ("A", "n1", "n2", "n3", "n4", "Y"):
+        assert components(shapes, net) == 1, net
+
+
+def test_without_band_tracks_the_channel_overflows():
+    with pytest.raises(RoutingError) as error:
+        routed("band_crossing", CASES, band_tracks=False)
+    assert error.value.channel == "band_crossing:thick_n-thick_p"
+    assert {"n1", "n2", "n3"} <= set(error.value.nets)
+
+
+def test_band_heights_keep_the_pitch_from_every_track():
+    route, _ = planner_for("knot_rdff_1", CELLS)
+    heights = {channel: bands.band_heights(route, channel) for channel in range(1, route.channels - 1)}
+    assert all(heights.values())
+    own = [y for channel in heights for y in bands.own_tracks(route, channel)]
+    every = own + [y for found in heights.values() for y in found]
+    for index, y in enumerate(every):
+        for other in every[index + 1:]:
+            assert abs(y - other) >= template.TRUNK_PITCH - 1e-9, (y, other)
+
+
+def test_band_tracks_only_where_the_bands_leave_room():
+    route, _ = planner_for("knot_rdff_1", CELLS)
+    found = bands.open_band_tracks(route)
+
+    def columns(channel, y):
+        return next(listed for height, listed in found[channel].items() if abs(height - y) < 1e-6)
+
+    # the thin N band is empty under the retention cell, and the narrow keeper
+    # leaves room below it in the thin P band where the clock inverter does not
+    assert 16 in columns(1, 0.955)
+    assert 0 not in columns(1, 0.955)
+    assert 16 in columns(3, 7.41)
+    assert 0 not in columns(3, 7.41)
+
+
+def test_tmr_flip_flop_routes_on_band_tracks():
+    cell = build("knot_tmrdff_1", CELLS)
+    for net in ("D", "CLK", "SLEEP", "SLEEP_B", "SLEEP_D", "Q", "SlaveOutA", "SlaveOutB", "SlaveOutC"):
+        assert components(cell.shapes, net) == 1, net

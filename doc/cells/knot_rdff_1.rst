@@ -28,15 +28,15 @@ Operation
 
 While SLEEP is high the footer holds VGND at VSS and the cell is an ordinary master-slave flip-flop. The master is transparent while CLK is low. At the rising edge TGs passes the master's output to Node3, Is drives SlaveOut and Io drives Q, and N1 and N2 write the retention cell from Node3 and SlaveOut. While CLK is low TGcell closes the retention cell's loop, which then holds Node3 and SlaveOut through N1 and N2, as the slave latch's feedback.
 
-=============  =====  =====================  ===========  ==============================================
-Phase          SLEEP  CLK                    N1 and N2    Q
-=============  =====  =====================  ===========  ==============================================
-active         1      toggling               on           D at each rising edge
-enter sleep    falls  held at 0 before        turn off     goes undriven
-sleep          0      0                      off          undriven, the state kept in the retention cell
-wake           rises  0                      turn on      driven by Io once SLEEP_D rises
-active         1      enabled after the wake on           as before the sleep
-=============  =====  =====================  ===========  ==============================================
+=============  =====  =======================  ===========  ==============================================
+Phase          SLEEP  CLK                      N1 and N2    Q
+=============  =====  =======================  ===========  ==============================================
+active         1      toggling                 on           D at each rising edge
+enter sleep    falls  held at 0 before         turn off     goes undriven
+sleep          0      0                        off          undriven, the state kept in the retention cell
+wake           rises  0                        turn on      driven by Io once SLEEP_D rises
+active         1      enabled after the wake   on           as before the sleep
+=============  =====  =======================  ===========  ==============================================
 
 In sleep VGND floats toward VDD and every gated node with it. The retention cell stays on VDD and VSS with TGcell closed. At the wake N1 and N2 restore Node3 and SlaveOut from MemoryNode1 and MemoryNode2 before SLEEP_D turns the pull-downs of Is and Io on.
 
@@ -174,4 +174,4 @@ The isolation bench holds Node3 and SlaveOut at the rail opposite their retentio
 Not run
 ~~~~~~~
 
-The hold and min_pulse benches and a sleep longer than 180 ns on the extracted netlist are not built yet, and signoff/pending lists them.
+A sleep longer than 180 ns on the extracted netlist is not run yet, and signoff/pending lists it. Benches, sections Minimum pulse bench and Hold bench, gives the figures of those two benches.

@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := knot_maj3_1 knot_rdff_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
 CHARACTERISED := knot_maj3_1 knot_rdff_1 knot_footer_w8
 
-.PHONY: all gds lef specify verilog extract characterise lib check test signoff clean
+.PHONY: all gds lef specify verilog extract characterise lib check test signoff latchup clean
 
 all: gds characterise specify
 
@@ -42,7 +42,14 @@ test: $(PY)
 signoff: gds
 	signoff run signoff/knot.toml
 
-check: test signoff
+# cells with ties of their own, and knot_rdff_1 in rows between taps
+LATCHUP := knot_footer_w8 knot_tmrdff_1
+
+latchup: $(PY)
+	$(PY) -m knot $(LATCHUP) knot_rdff_1 knot_tap_1 knot_fill_1 knot_fill_4
+	$(PY) -m knot.latchup $(LATCHUP:%=build/gds/%.gds) --row build/gds/knot_rdff_1.gds
+
+check: test latchup signoff
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/characterise build/signoff

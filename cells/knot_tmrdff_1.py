@@ -30,6 +30,9 @@ first = {band: copy_of(band, "A") for band in COPY}
 first["thick_n"] = first["thick_n"][:-7] + ["|", "XSBN", "XSDN", "|"]
 first["thick_p"] = first["thick_p"][:-9] + ["|"] * 3 + ["XSBP", "XSDP", "|"]
 
-bands = {band: first[band] + copy_of(band, "B") + copy_of(band, "C") + OUTPUT[band] for band in COPY}
+# Ties at both ends and between copies B and C keep every diffusion within
+# LU.a and LU.b of a tie of the cell's own (review F2).
+bands = {band: ["tie"] + first[band] + copy_of(band, "B") + ["tie"] + copy_of(band, "C") + OUTPUT[band] + ["tie"]
+         for band in COPY}
 
 band_tracks = True

@@ -210,7 +210,7 @@ Drawing knot_rdff_1 changed two things that the plan fixes: the row grew to 21 t
 Review of the ties of knot_tmrdff_1
 -----------------------------------
 
-The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 columns (12.96 um) beside the voter and the shared sleep inverters, 100 columns or 48 um in all. That is wider than the 30 um between taps, so the cell cannot keep its middle diffusion within 20 um of the taps around it. The proposed change was that knot_tmrdff_1 carries ties of its own, drawn like knot_tap_1, at two places between its copies. A review that had only the plan, its earlier review, the kit's layout rules and OpenROAD's tapcell worked cases against it, with small placements of blank cells of the same widths on KnotSite rows in the installed OpenROAD. The change is not drawn yet, and its rows stand in signoff/pending.
+The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 columns (12.96 um) beside the voter and the shared sleep inverters, 100 columns or 48 um in all. That is wider than the 30 um between taps, so the cell cannot keep its middle diffusion within 20 um of the taps around it. The proposed change was that knot_tmrdff_1 carries ties of its own, drawn like knot_tap_1, at two places between its copies. A review that had only the plan, its earlier review, the kit's layout rules and OpenROAD's tapcell worked cases against it, with small placements of blank cells of the same widths on KnotSite rows in the installed OpenROAD. The ties of F2 and F3 are now drawn, and the other rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 colum
      - Change
      - Status
    * - F1
-     - OpenROAD's tapcell with a distance of 15 um (taps about 28.8 um apart in a row) leaves no free run longer than 27.36 um, and the detailed placer fails with DPL-0036 for a cell of 44 to 47 um. tapcell does not know that a logic cell carries ties and places taps over placed cells.
+     - OpenROAD's tapcell with a distance of 15 um (taps about 28.8 um apart in a row) leaves no free run longer than 27.36 um, and the detailed placer fails with DPL-0036 for a cell of 44 to 47 um, narrower than the 56.16 um that knot_tmrdff_1 now takes. tapcell does not know that a logic cell carries ties and places taps over placed cells.
      - blocker
      - The block flow places end caps at floorplan, places knot_tmrdff_1 and fixes it, and only then places the taps, which avoid fixed cells.
      - Not built. The block is not built yet.
@@ -230,17 +230,17 @@ The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 colum
      - With ties only between copies A and B and between B and C, copy C with the voter makes an end of about 21.6 um beyond its nearest tie. A cell beside it, in a gap of up to 27.36 um from a tap, lies too far from a tie unless the cell's edge is itself a tie.
      - major
      - Three ties of three sites, one at each end of the cell and one inside, so that no stretch of diffusion between two ties exceeds 40 um less twice the tie's inset.
-     - Not drawn.
+     - Drawn. knot_tmrdff_1 has a tie at each end and one between copies B and C, placed by ``tie`` items in its recipe (doc/template.rst, section Tap policy, gives the columns and stretches). The generator refuses a cell with ties that lacks one at either end, has too long a stretch, or leaves a diffusion beyond LU.a or LU.b from its own tie. On a scratch configuration with the cell's LEF from build/lef, signoff's drc passes on the cell between taps with no rule waived, LU.a and LU.b included.
    * - F3
      - Ties meet ties. Taps land against fixed cells and end caps, and ties inside the cell face taps and other ties across the rails at any offset in flipped rows, against pSD.a, pSD.b, pSD.d, pSD.j and the NWell rules.
      - major
      - The ties are drawn by knot_tap_1's own code, each tie edge is treated as a cell edge with no shared diffusion, the pSD patch and hole stay 0.155 um inside the top and bottom edges, and the drc check covers tap against tie and tie against tie.
-     - Not drawn.
+     - Drawn. Each tie is knot_tap_1's drawing (``cell.draw_tie``), and tests/test_ties.py compares each tie of tests/cases/tied_pair with knot_tap_1 and checks the pSD insets and the diffusion beside the tie edges. On a scratch configuration of all seven cells, drc passes on knot_tmrdff_1 between taps, which covers tap against tie, and abutment passes on all 105 side-by-side junctions in N and FS rows, which cover tie against tie and tie against the tap and the other cells in every flip.
    * - F4
      - The kit's regular deck checks LU.b only by reach from the tie, and its maximal deck checks LU.a only, so neither proves that each diffusion has a tie of its own within 20 um. signoff's taps around a cell could hide a missing inner tie.
      - major
      - A project check of LU.a and LU.b point by point through the well, on knot_tmrdff_1 alone, on the footer (review R9) and on the routed block, with a planted fault that leaves out the middle tie.
-     - Not built.
+     - knot/latchup.py runs in make check on knot_footer_w8, knot_tmrdff_1 and rows of knot_rdff_1 between taps 30 um apart (doc/template.rst). The fault inner_tie_left_out fails it. The routed block is not built yet.
    * - F5
      - Splitting knot_tmrdff_1 into narrower cells makes SlaveOut a routed net, which undoes the plan's change 4 to the retention flip-flop (D1, D2). A double-height cell does not fit between staggered taps either. A larger tap distance leaves other cells up to 23.8 um from a tap in their own row.
      - case

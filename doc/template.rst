@@ -39,7 +39,7 @@ Contacts in a band lie on rows at a pitch of 0.34 um from a line 0.20 um inside 
 Columns and channels
 --------------------
 
-Gates and contacted diffusion lie on columns at x = 0.24 + 0.48 k, the Metal2 tracks of the block. A contacted finger therefore takes two columns, and two thin gates in series without a contact between them take one column each. Two thick gates in series are a column further apart, for Gat.b1. A gate longer than a column allows (the Node3 keeper's 2.0 um) takes extra columns on each side, so that the contacts beside it keep Cnt.f. A contact in the first or last column moves 0.015 um inward, so that its diffusion keeps half of Act.b from the side edge. In a recipe each ``|`` leaves one empty column.
+Gates and contacted diffusion lie on columns at x = 0.24 + 0.48 k, the Metal2 tracks of the block. A contacted finger therefore takes two columns, and two thin gates in series without a contact between them take one column each. Two thick gates in series are a column further apart, for Gat.b1. A gate longer than a column allows (the Node3 keeper's 2.0 um) takes extra columns on each side, so that the contacts beside it keep Cnt.f. A contact in the first or last column moves 0.015 um inward, so that its diffusion keeps half of Act.b from the side edge. In a recipe each ``|`` leaves one empty column before the next device of its band, so bars at the end of a band's list or just before a tie leave none. Each ``tie`` places a tie across all bands (section Tap policy).
 
 A cell with all four bands has three channels: A between the thin and thick N bands, the middle channel between the thick bands, and B between the thick and thin P bands. A cell that uses two bands has one channel between them. The rails count as two more channels that only VSS and VDD use.
 
@@ -84,7 +84,55 @@ A gated cell's N sources sit on VGND. Its VGND pin is a local Metal1 segment on 
 Tap policy
 ----------
 
-Row cells carry no substrate or well ties. knot_tap_1, three sites wide, ties the substrate to VSS with P+ diffusion in the thin N band and NWell to VDD with N+ diffusion in the thin P band, where the pSD strip has a hole around the tie. Three sites are needed because the pSD on each side of that hole must keep the width pSD.a. The block places a tap at most every 30 um in each row, which keeps every diffusion within the 20 um of LU.a and LU.b.
+Row cells carry no substrate or well ties, except the footer and the cells below that are wider than the tap distance. knot_tap_1, three sites wide, ties the substrate to VSS with P+ diffusion in the thin N band and NWell to VDD with N+ diffusion in the thin P band, where the pSD strip has a hole around the tie. Three sites are needed because the pSD on each side of that hole must keep the width pSD.a. The block places a tap at most every 30 um in each row, which keeps every diffusion within the 20 um of LU.a and LU.b.
+
+A cell wider than that carries ties of its own (review F2 and F3). Each is knot_tap_1 drawn in place by the tap's own code (``cell.draw_tie``), with its substrate tie strapped only to the VSS rail, its NWell tie only to VDD, and its pSD patch and pSD hole at least 0.155 um, half of pSD.b, inside the bottom and top edges. A recipe places a tie with the item ``tie``, the same number of times in every band. The tie starts where the longest band's devices before it end and spans the full height. Its edges are cell edges for the devices beside it, which share no diffusion across them and move a contact next to them inward as at a side edge.
+
+A cell with ties has one at each end, so that a cell placed beside it lies between that tie and the next tap. The generator refuses more than 38.86 um between two ties, which is 40 um less twice the 0.57 um by which a tie's diffusion lies inside its edges. It also refuses any diffusion farther than LU.a or LU.b from the nearest tie of its own kind. The ties are drawn before routing, so band tracks keep M1.b from their Metal1 and gate contacts keep Cnt.e from their diffusion, and the planner treats a tie's contact column in a thin band as a contact of the rail.
+
+knot_tmrdff_1 is 117 columns (56.16 um) wide with three ties. The latch-up check below gives its largest distances.
+
+=====  ===========  =============  ==================================================
+Tie    Columns      Centre (um)    Diffusion to the next tie
+=====  ===========  =============  ==================================================
+left   0 to 2       0.72           copies A and B, 61 columns (29.28 um)
+inner  64 to 66     31.44          copy C and the voter, 47 columns (22.56 um)
+right  114 to 116   55.44          none, the cell's right edge
+=====  ===========  =============  ==================================================
+
+Latch-up check
+~~~~~~~~~~~~~~
+
+The kit's regular deck checks LU.b only by growing each tie and looking for N+ diffusion that the grown tie does not touch, and its maximal deck checks LU.a only. Neither shows that each diffusion has a tie of its own within reach, and the taps that signoff places around a cell could hide a missing tie inside it (review F4). knot.latchup measures both rules on the drawn layout instead.
+
+The check flattens each top cell of a GDS file and sorts its Activ by the NWell and pSD layers of knot/tech.py.
+
+==============================  ====================================  =====
+Shape                           Drawn as                              Rule
+==============================  ====================================  =====
+N+ diffusion in the substrate   Activ outside NWell and outside pSD   LU.b
+substrate tie                   Activ outside NWell under pSD         LU.b
+P+ diffusion in NWell           Activ inside NWell under pSD          LU.a
+NWell tie                       Activ inside NWell outside pSD        LU.a
+==============================  ====================================  =====
+
+A tie counts only where it holds a contact. Each piece of merged NWell is a well of its own, and its P+ diffusion counts only the ties inside that piece, so a tie in a neighbouring well never serves it. Wells that touch, such as those of two rows on a shared VDD rail, merge into one piece.
+
+For each diffusion the check finds the point farthest from its nearest tie and compares that distance with the limit of LU.a or LU.b. The distance is a straight line from the point to the nearest edge or corner of the tie's diffusion. The ties that the generator draws are at most 1.12 um long, so LU.d and LU.d1, which allow 6 um of tie diffusion beyond a contact, always hold and the whole tie counts. Where one tie serves a diffusion the farthest point is a corner, but between two ties it can lie inside an edge, as it does at the middle of the footer. The check therefore halves each diffusion's rectangles until no part of them can lie more than 0.001 um farther than the farthest point found. It refuses a diffusion edge that is neither horizontal nor vertical, which the generator never draws.
+
+The check fails with a non-zero exit status, and a message that names the rule, the cell and a position, when a file is missing or cannot be read, when a cell has diffusion and no tie for it, or when any diffusion lies beyond the limit. Otherwise it prints each rule's largest distance and the point where it occurs.
+
+``make latchup`` generates the cells it needs into build/gds and runs ``python -m knot.latchup`` on the cells that carry ties of their own, knot_footer_w8 and knot_tmrdff_1, and on two rows of knot_rdff_1 between taps. The rows are built from the GDS files. The first row is N and the second FS above it on a shared VDD rail. In each row two knot_tap_1 stand 29.76 um apart, the largest whole number of sites within the tap distance, with knot_rdff_1 centred between them and knot_fill_4 and knot_fill_1 on either side. A new cell with ties of its own joins the list LATCHUP in the Makefile. The table gives the largest distances of the present layouts.
+
+====================  ==========================  ==========================
+Layout                LU.a largest distance (um)  LU.b largest distance (um)
+====================  ==========================  ==========================
+knot_footer_w8        no P+ diffusion             3.331
+knot_tmrdff_1         15.001                      15.042
+knot_rdff_1 rows      14.872                      14.940
+====================  ==========================  ==========================
+
+The planted fault tests/faults/inner_tie_left_out.patch leaves out the middle tie of knot_tmrdff_1 and the generator's own reach check, and ``make latchup`` must then fail on both rules.
 
 Footer
 ------

@@ -9,6 +9,7 @@ from knot.tech import RULES, device as device_entry, snap
 
 RAILS = {"VSS": "bottom", "VDD": "top"}
 GATED_GROUND = "VGND"
+TIE_NETS = {"thin_n": "VSS", "thin_p": "VDD"}
 
 HALF_TRUNK = template.TRUNK_WIDTH / 2
 VIA_REACH = RULES["V1.a"] / 2 + RULES["V1.c1"]
@@ -103,14 +104,21 @@ def rail_channel(net, channels):
     return None
 
 
-def draw_bands(schematic, bands, count, shapes):
+def draw_bands(schematic, bands, count, shapes, ties=()):
     """Draw every device and collect the ports, contacts and gate poly per band."""
     used = [band for band in template.BAND_ORDER if band in bands and bands[band][1]]
     ports, blocked, active, edges, poly = [], {}, {}, {}, []
     for index, band in enumerate(used):
         slots, devices = bands[band]
         lowest, highest = [], []
-        for column in placer.columns_for(band, devices, count):
+
+        # a tie's contact column in a thin band stands in the way as a contact of its rail does
+        if band in TIE_NETS:
+            for first in ties:
+                blocked[(index, first + template.TIE_SITES // 2)] = TIE_NETS[band]
+                for column in range(first, first + template.TIE_SITES):
+                    active[(index, column)] = True
+        for column in placer.columns_for(band, devices, count, ties):
             device(column, shapes)
             entry = device_entry(column.kind)
             bottom, top = column.bottom, snap(column.bottom + column.w)
@@ -986,16 +994,17 @@ def merge_spans(spans):
     return merged
 
 
-def route_cell(schematic, bands, count, shapes, band_tracks=False):
+def route_cell(schematic, bands, count, shapes, band_tracks=False, ties=()):
     """Draw the bands of a cell and route every net between them.
 
     When a channel cannot take its nets, the planner runs again with a higher
     cost on the columns where it failed, a fixed number of times. With
     band_tracks, trunks may also lie inside the bands where their Metal1
-    leaves room.
+    leaves room. ties are the first columns of the ties already drawn in
+    shapes.
     """
-    column_x = [template.contact_x(i, count) for i in range(count)]
-    used, ports, blocked, active, edges, poly = draw_bands(schematic, bands, count, shapes)
+    column_x = [template.contact_x(i, count, ties) for i in range(count)]
+    used, ports, blocked, active, edges, poly = draw_bands(schematic, bands, count, shapes, ties)
     for port in ports:
         if port.kind == "gate" and port.net in RAILS:
             raise ValueError(f"{schematic.name}: a gate on {port.net} needs a tie cell, not a rail")

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,11 @@ from knot.tech import RULES, snap
 
 RAILS = {"VSS": "bottom", "VDD": "top"}
 GATED_GROUND = "VGND"
+
+TIE_WIDTH = 0.30
+
+# points along a diffusion at which its distance to the ties is measured, in um
+REACH_STEP = 0.01
 
 
 @dataclass
@@ -63,22 +69,46 @@ def port_directions(schematic, model=None):
     return directions
 
 
-def draw_frame(shapes, width, tie_hole=None):
-    """Rails, prBoundary and the full-width NWell, pSD and ThickGateOx strips."""
+def draw_frame(shapes, width, holes=()):
+    """Rails, prBoundary and the full-width NWell, pSD and ThickGateOx strips,
+    with a hole in the pSD strip around each well tie."""
     shapes.add("prBoundary", 0, 0, width, template.HEIGHT)
     half = template.RAIL_WIDTH / 2
     shapes.add("Metal1", 0, -half, width, half, "VSS")
     shapes.add("Metal1", 0, template.HEIGHT - half, width, template.HEIGHT + half, "VDD")
     shapes.add("NWell", 0, template.NWELL_BOTTOM, width, template.HEIGHT)
     shapes.add("ThickGateOx", 0, template.THICK_OXIDE_STRIP[0], width, template.THICK_OXIDE_STRIP[1])
-    if tie_hole is None:
+    if not holes:
         shapes.add("pSD", 0, template.PSD_BOTTOM, width, template.HEIGHT)
         return
-    x0, y0, x1, y1 = tie_hole
+    y0, y1 = holes[0][1], holes[0][3]
     shapes.add("pSD", 0, template.PSD_BOTTOM, width, y0)
     shapes.add("pSD", 0, y1, width, template.HEIGHT)
-    shapes.add("pSD", 0, y0, x0, y1)
-    shapes.add("pSD", x1, y0, width, y1)
+    left = 0
+    for x0, _, x1, _ in sorted(holes):
+        shapes.add("pSD", left, y0, x0, y1)
+        left = x1
+    shapes.add("pSD", left, y0, width, y1)
+
+
+def tie_hole(x):
+    """The hole in the pSD strip around a well tie centred at x."""
+    band = template.BANDS["thin_p"]
+    grow = RULES["pSD.d1"]
+    return (x - TIE_WIDTH / 2 - grow, band["bottom"] - grow, x + TIE_WIDTH / 2 + grow, band["top"] + grow)
+
+
+def draw_tie(shapes, x, kinds=("substrate", "well")):
+    """knot_tap_1's ties centred at x: P+ in the thin N band strapped to the
+    VSS rail, and N+ in the thin P band strapped to VDD."""
+    if "substrate" in kinds:
+        band = template.BANDS["thin_n"]
+        substrate_tie(shapes, x, band["bottom"], band["top"], TIE_WIDTH)
+        rail_strip(shapes, x, "VSS", "bottom")
+    if "well" in kinds:
+        band = template.BANDS["thin_p"]
+        well_tie(shapes, x, band["bottom"], band["top"], TIE_WIDTH)
+        rail_strip(shapes, x, "VDD", "top")
 
 
 def clip_implants(shapes, width):
@@ -103,13 +133,68 @@ def rail_strip(shapes, x, net, side, reach=0.6):
 
 
 def build_logic(schematic, recipe):
-    bands, count = placer.place(schematic, recipe)
+    bands, count, ties = placer.place(schematic, recipe)
     width = snap(count * template.SITE_WIDTH)
+    centres = [template.tie_x(column) for column in ties]
     shapes = Shapes()
-    draw_frame(shapes, width)
-    routed, _ = route_cell(schematic, bands, count, shapes, recipe.band_tracks)
+    draw_frame(shapes, width, [tie_hole(x) for x in centres])
+
+    # ties go in before routing, so that the router keeps clear of their metal and diffusion
+    for x in centres:
+        draw_tie(shapes, x)
+    if ties:
+        check_tie_stretches(schematic.name, ties, count)
+    routed, _ = route_cell(schematic, bands, count, shapes, recipe.band_tracks, ties)
     clip_implants(routed, width)
+    if ties:
+        for rule, distance in tie_reach(routed).items():
+            if distance > RULES[rule] + 1e-9:
+                raise ValueError(f"{schematic.name}: a diffusion lies {distance:.2f} um from its nearest tie, "
+                                 f"beyond {rule}")
     return width, routed
+
+
+def check_tie_stretches(name, ties, count):
+    """A cell with ties of its own has one at each end, and between two ties no
+    more diffusion than a point midway can keep within LU.a and LU.b of both."""
+    if ties[0] != 0 or ties[-1] + template.TIE_SITES != count:
+        raise ValueError(f"{name}: a cell with ties of its own needs one at each end")
+    inset = (template.TIE_SITES * template.SITE_WIDTH - TIE_WIDTH) / 2
+    longest = 2 * min(RULES["LU.a"], RULES["LU.b"]) - 2 * inset
+    for left, right in zip(ties, ties[1:]):
+        stretch = (right - left - template.TIE_SITES) * template.SITE_WIDTH
+        if stretch > longest + 1e-9:
+            raise ValueError(f"{name}: {stretch:.2f} um between the ties at columns {left} and {right} "
+                             f"exceeds {longest:.2f} um")
+
+
+def tie_reach(shapes):
+    """The largest distance from any point of a device's diffusion to the
+    diffusion of the nearest tie of its own kind: the substrate ties for N+ in
+    the PWell (LU.b), the well ties for P+ in the NWell (LU.a)."""
+    ties = {"VSS": [], "VDD": []}
+    devices = []
+    for box, net in shapes.on("Activ"):
+        if net in ties:
+            ties[net].append(box)
+        else:
+            devices.append(box)
+    far = {"LU.a": 0.0, "LU.b": 0.0}
+    for box in devices:
+        rule, own = ("LU.a", ties["VDD"]) if box[1] >= template.NWELL_BOTTOM else ("LU.b", ties["VSS"])
+        if not own:
+            far[rule] = math.inf
+            continue
+
+        # Every tie of a kind spans the same heights, so for each x the farthest
+        # point lies on the diffusion's upper or lower edge.
+        steps = max(1, math.ceil((box[2] - box[0]) / REACH_STEP))
+        for index in range(steps + 1):
+            x = box[0] + (box[2] - box[0]) * index / steps
+            for y in (box[1], box[3]):
+                nearest = min(router.rect_gap((x, y, x, y), tie) for tie in own)
+                far[rule] = max(far[rule], nearest)
+    return far
 
 
 FOOTER_FINGER = (1.15, 1.80)
@@ -185,20 +270,8 @@ def build_ties(schematic, recipe):
     width = snap(count * template.SITE_WIDTH)
     shapes = Shapes()
     x = snap(width / 2)
-    hole = None
-    if "well" in recipe.ties:
-        band = template.BANDS["thin_p"]
-        grow = RULES["pSD.d1"]
-        hole = (x - 0.15 - grow, band["bottom"] - grow, x + 0.15 + grow, band["top"] + grow)
-    draw_frame(shapes, width, hole)
-    if "substrate" in recipe.ties:
-        band = template.BANDS["thin_n"]
-        substrate_tie(shapes, x, band["bottom"], band["top"])
-        rail_strip(shapes, x, "VSS", "bottom")
-    if "well" in recipe.ties:
-        band = template.BANDS["thin_p"]
-        well_tie(shapes, x, band["bottom"], band["top"])
-        rail_strip(shapes, x, "VDD", "top")
+    draw_frame(shapes, width, [tie_hole(x)] if "well" in recipe.ties else [])
+    draw_tie(shapes, x, recipe.ties)
     clip_implants(shapes, width)
     return width, shapes
 

@@ -7,6 +7,9 @@ from knot import template
 from knot.primitives import Column
 from knot.tech import RULES, device as device_entry, snap
 
+# the recipe item that places a tie across every band
+TIE = "tie"
+
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -179,8 +182,9 @@ def series_column(before, before_x, instance, column):
     return column
 
 
-def place_band(band, order, schematic):
-    """Columns of one band, with gates and contacted diffusion on the column grid."""
+def place_band(band, order, schematic, start=0):
+    """Columns of one band from the column start, with gates and contacted
+    diffusion on the column grid."""
     spec = template.BANDS[band]
     uses = net_uses(schematic)
     # each "|" leaves one empty column, and ends a run of shared diffusion
@@ -201,7 +205,7 @@ def place_band(band, order, schematic):
     if current:
         groups.append((gap, current))
 
-    slots, devices, cursor = {}, [], 0
+    slots, devices, cursor = {}, [], start
     for gap, group in groups:
         cursor += gap
 
@@ -268,8 +272,9 @@ def place_band(band, order, schematic):
 
 
 def place(schematic, recipe):
-    """Place every band; returns the columns per band and the cell's column count."""
-    listed = [name for order in recipe.bands.values() for name in order if name != "|"]
+    """Place every band; returns the columns per band, the cell's column count
+    and the first column of each tie."""
+    listed = [name for order in recipe.bands.values() for name in order if name not in ("|", TIE)]
     missing = sorted(set(schematic.instances) - set(listed))
     if missing:
         raise ValueError(f"recipe of {schematic.name} leaves out {', '.join(missing)}")
@@ -277,17 +282,44 @@ def place(schematic, recipe):
     if repeated:
         raise ValueError(f"recipe of {schematic.name} places {', '.join(repeated)} twice")
 
-    bands, count = {}, 0
-    for band, order in recipe.bands.items():
-        slots, devices, used = place_band(band, order, schematic)
-        bands[band] = (slots, devices)
-        count = max(count, used)
-    count = max(count, recipe.sites)
-    return bands, count
+    # a tie ends every band's section at the column where the longest ends
+    sections = {band: split_at_ties(order) for band, order in recipe.bands.items()}
+    numbers = {band: len(parts) - 1 for band, parts in sections.items()}
+    if len(set(numbers.values())) > 1:
+        listing = ", ".join(f"{band} {number}" for band, number in numbers.items())
+        raise ValueError(f"recipe of {schematic.name} needs as many ties in every band ({listing})")
+
+    number = max(numbers.values(), default=0)
+    bands = {band: ({}, []) for band in recipe.bands}
+    cursor, ties = 0, []
+    for index in range(number + 1):
+        end = cursor
+        for band, parts in sections.items():
+            slots, devices, used = place_band(band, parts[index], schematic, cursor)
+            bands[band][0].update(slots)
+            bands[band][1].extend(devices)
+            end = max(end, used)
+        if index < number:
+            ties.append(end)
+            end += template.TIE_SITES
+        cursor = end
+    count = max(cursor, recipe.sites)
+    return bands, count, ties
 
 
-def columns_for(band, devices, count):
-    """Device columns ready to draw, with edge contacts moved inward."""
+def split_at_ties(order):
+    parts = [[]]
+    for item in order:
+        if item == TIE:
+            parts.append([])
+        else:
+            parts[-1].append(item)
+    return parts
+
+
+def columns_for(band, devices, count, ties=()):
+    """Device columns ready to draw, with contacts at the side edges and the
+    ties' edges moved inward."""
     spec = template.BANDS[band]
     result = []
     for instance, gates, diffusion in devices:
@@ -298,7 +330,7 @@ def columns_for(band, devices, count):
         placed = []
         for x, net, contacted, index in diffusion:
             if index is not None:
-                x = template.contact_x(index, count)
+                x = template.contact_x(index, count, ties)
             placed.append((x, net, contacted))
         if spec["align"] == "bottom":
             anchor = snap(spec["bottom"] + spec["row"])

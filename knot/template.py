@@ -13,8 +13,14 @@ COLUMN_OFFSET = 0.24
 # diffusion keeps half of Act.b from the side edge.
 EDGE_SHIFT = 0.015
 
+# A tie inside a logic cell is knot_tap_1 drawn in place, three sites wide.
+TIE_SITES = 3
+
 VGND_TRACK = (1.63, 1.93)
 VGND_EDGE_CLEARANCE = 0.09
+
+# the block places a knot_tap_1 at most this far from the last in each row
+TAP_DISTANCE = 30.0
 
 # Rows of the least height, 18 tracks, as the plan drew them. Each track above
 # 18 goes to a channel in the order of GROWTH.
@@ -82,14 +88,20 @@ def column_x(index, columns):
     return snap(x)
 
 
-def contact_x(index, columns):
-    """Centre of a contact column, moved inward at the cell's side edges."""
+def contact_x(index, columns, ties=()):
+    """Centre of a contact column, moved inward at the cell's side edges and
+    at the edges of the ties that start at the columns in ties."""
     x = column_x(index, columns)
-    if index == 0:
+    if index == 0 or index - TIE_SITES in ties:
         x += EDGE_SHIFT
-    elif index == columns - 1:
+    elif index == columns - 1 or index + 1 in ties:
         x -= EDGE_SHIFT
     return snap(x)
+
+
+def tie_x(column):
+    """Centre of a tie that starts at the given column."""
+    return snap((column + TIE_SITES / 2) * SITE_WIDTH)
 
 
 def trunk_tracks(low, high):

@@ -40,7 +40,7 @@ def components(shapes, net):
 def routed(name, folder, band_tracks=None):
     schematic = placer.read_schematic(folder / f"{name}.spice", name)
     recipe = placer.read_recipe(folder / f"{name}.py")
-    placed, count = placer.place(schematic, recipe)
+    placed, count, _ = placer.place(schematic, recipe)
     width = snap(count * template.SITE_WIDTH)
     shapes = Shapes()
     draw_frame(shapes, width)
@@ -78,7 +78,7 @@ def test_flip_flop_nets_each_in_one_piece():
 def planner_for(name, folder):
     schematic = placer.read_schematic(folder / f"{name}.spice", name)
     recipe = placer.read_recipe(folder / f"{name}.py")
-    placed, count = placer.place(schematic, recipe)
+    placed, count, _ = placer.place(schematic, recipe)
     shapes = Shapes()
     draw_frame(shapes, snap(count * template.SITE_WIDTH))
     column_x = [template.contact_x(i, count) for i in range(count)]

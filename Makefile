@@ -46,10 +46,10 @@ signoff: gds
 LATCHUP := knot_footer_w8 knot_tmrdff_1
 
 latchup: $(PY)
-	$(PY) -m knot $(LATCHUP) knot_rdff_1 knot_tap_1 knot_fill_1 knot_fill_4
-	$(PY) -m knot.latchup $(LATCHUP:%=build/gds/%.gds) --row build/gds/knot_rdff_1.gds
+	$(PY) -m knot --out build/latchup $(LATCHUP) knot_rdff_1 knot_tap_1 knot_fill_1 knot_fill_4
+	$(PY) -m knot.latchup $(LATCHUP:%=build/latchup/gds/%.gds) --row build/latchup/gds/knot_rdff_1.gds
 
 check: test latchup signoff
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/characterise build/signoff
+	rm -rf build/gds build/lef build/latchup build/verilog build/lib build/extracted build/characterise build/signoff

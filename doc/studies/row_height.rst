@@ -40,7 +40,7 @@ The trial fails at 22 tracks although it routes at 21. The channel router's plan
 Choice
 ------
 
-The template takes 21 tracks, with two of the three added tracks in channel A and one in channel B. A shorter row would need another floorplan of the slave or a router that uses the empty parts of the bands. A review worked cases against the change, and doc/design_review.rst records its findings (E1 to E7). Its own search (benches/review/row_growth.py) tried 13 combinations of height and channel order from 18 to 21 tracks with the same recipe, and four other recipes, and found no shorter row that routes.
+The template takes 21 tracks, with two of the three added tracks in channel A and one in channel B. A shorter row would need another floorplan of the slave or a router that uses the empty parts of the bands. The router's band tracks (doc/template.rst), added later for knot_tmrdff_1, do this where a recipe turns them on, and this study has not been run again with them. A review worked cases against the change, and doc/design_review.rst records its findings (E1 to E7). Its own search (benches/review/row_growth.py) tried 13 combinations of height and channel order from 18 to 21 tracks with the same recipe, and four other recipes, and found no shorter row that routes.
 
 Running the study
 -----------------

@@ -648,23 +648,23 @@ minimum pulse and hold benches             280 and 70 runs in 35 calls each  abo
 
 The characterisation's count is 190 runs for knot_maj3_1 and knot_footer_w8 and 568 for knot_rdff_1 at each corner. Of knot_rdff_1's runs, 100 are the enable arc at two side states, 288 the setup and hold bisections and 96 the pulse-width bisections. A run of knot_rdff_1 takes about 1 s and one of knot_maj3_1 about 0.3 s on one core.
 
-A CI run on a fresh clone of commit e18ccb7, held to two cores with ``taskset -c 0,1``, measured the budget. The later commits of this revision swap SLEEP's two energy tables into their right places, add tests and documents and tidy code, and leave every count as it was.
+A CI run on a fresh clone of commit e0eac76, held to two cores with ``taskset -c 0,1``, measured the budget with the minimum pulse, hold and latch-up checks in it. In that commit the two thick-pass fault patches no longer applied to the generator, so their entries stopped at the patch, and the next commit mended them. A run of that commit on six cores passed all six fault entries in 72 s, which puts about 40 s more on two cores than the table shows. Because signoff failed, .ci/run stopped before it printed the time of make check, so that time and the whole run's are taken from the clone's start and the times of the log and of report.json.
 
 ======================  ============  ==================================================
 Stage or check          2 cores       Count
 ======================  ============  ==================================================
-install                 2 s
-make                    692 s         six cells, and the characterisation in 678 s
-make check              1,294 s       304 unit tests, then signoff
-drc                     59 s          six cells
-abutment                69 s          78 junctions
-logic                   225 s         37 or 29 steps at three corners
-arcs                    294 s         182 items
-spec                    1,199 s       2,364 sleep runs in 65 calls, 60 runs of the others
-faults                  75 s          five entries
-whole run               33 min 8 s
+install                 3 s
+make                    715 s         six cells, and the characterisation
+make check              1,538 s       444 unit tests, the latch-up check, then signoff
+drc                     16 s          six cells
+abutment                60 s          78 junctions
+logic                   250 s         37 or 29 steps at three corners
+arcs                    278 s         182 items
+spec                    1,440 s       2,364 sleep runs in 65 calls, 410 runs of the others
+faults                  75 s          six entries, two of them stopped at their patches
+whole run               37 min 36 s
 ======================  ============  ==================================================
 
-signoff's checks overlap and share the two cores, so the check times add up to more than make check, and arcs and logic take longer there than their own simulations would alone. The run leaves about 27 minutes on 2 cores for the next issue's cell. The minimum pulse and hold benches were added after that run. By their counts and their times on one core they take about 2.7 minutes more on 2 cores, which no CI run has measured yet. Where a later cell overflows the budget, the counts are cut as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
+signoff's checks overlap and share the two cores, so the check times add up to more than make check, and arcs and logic take longer there than their own simulations would alone. The run leaves about 21 minutes on 2 cores. knot_tmrdff_1 is not in the library yet. Its characterisation at the counts of knot_rdff_1 would take about three times as long, over 30 minutes on 2 cores, so its counts have to be cut before it joins, as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
 
 The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage bench's list of misses and signoff/pending.

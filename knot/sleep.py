@@ -1,5 +1,4 @@
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -234,10 +233,10 @@ def corner_header(header, models):
 
 
 def fixture_of(config, cell=CELL):
-    for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
-        if entry.get("name") == cell and "fixture" in entry:
-            return entry["fixture"]
-    raise spice.SpiceError(f"{config} gives {cell} no fixture")
+    fixture = spice.cell_entry(config, cell).get("fixture")
+    if fixture is None:
+        raise spice.SpiceError(f"{config} gives {cell} no fixture")
+    return fixture
 
 
 def plot_wake(run, out):

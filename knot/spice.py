@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -224,3 +225,11 @@ def signoff_environment(bench, optional=()):
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def cell_entry(config, cell):
+    """The [[cell]] entry of a signoff configuration that names the cell, or an empty one."""
+    for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
+        if entry.get("name") == cell:
+            return entry
+    return {}

@@ -10,30 +10,9 @@ from knot import hold, spice, waveform
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
 
-NETLIST = """* extracted
-.subckt knot_rdff_1 D CLK SLEEP Q VDD VSS VGND
-X0 node3 clkb masterout VDD sg13_lv_pmos w=1u l=0.13u
-X1 slaveout SLEEP memorynode2 VSS sg13_hv_nmos w=0.3u l=0.45u
-X2 memorynode1 SLEEP node3 VSS sg13_hv_nmos w=0.3u l=0.45u
-X3 memorynode2 memorynode1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-X4 memoryfeedback memorynode2 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-X5 sleep_b SLEEP VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-X6 slaveout node3 net_9 VSS sg13_lv_nmos w=0.5u l=0.13u
-X7 net_9 sleep_d VGND VSS sg13_lv_nmos w=0.5u l=0.13u
-.ends
-"""
-
-TMR = "\n".join([
-    "* schematic",
-    ".subckt knot_tmrdff_1 D CLK SLEEP Q VDD VSS VGND",
-    *[f"X{copy}1 slaveout{copy} SLEEP memorynode2{copy} VSS sg13_hv_nmos w=0.3u l=0.45u\n"
-      f"X{copy}2 memorynode1{copy} SLEEP node3{copy} VSS sg13_hv_nmos w=0.3u l=0.45u\n"
-      f"X{copy}3 memoryfeedback{copy} memorynode2{copy} VSS VSS sg13_hv_nmos w=0.6u l=0.45u"
-      for copy in "abc"],
-    "XV Q slaveouta voten1 VSS sg13_lv_nmos w=0.5u l=0.13u",
-    ".ends",
-    "",
-])
+CASES = Path(__file__).parent / "cases"
+NETLIST = (CASES / "retention_one_copy.spice").read_text()
+TMR = (CASES / "retention_three_copies.spice").read_text()
 
 FIXTURE = "S1 VGND VSS SLEEP 0 knot_footer_switch\n.model knot_footer_switch sw vt=0.6 ron=1 roff=1e12\n"
 

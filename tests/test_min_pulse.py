@@ -10,23 +10,9 @@ VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
 RAMP = min_pulse.RAMP
 
-NETLIST = """* extracted
-.subckt knot_rdff_1 D CLK SLEEP Q VDD VSS VGND
-X0 node3 clkb masterout VDD sg13_lv_pmos w=1u l=0.13u
-X1 slaveout SLEEP memorynode2 VSS sg13_hv_nmos w=0.3u l=0.45u
-X2 memorynode1 SLEEP node3 VSS sg13_hv_nmos w=0.3u l=0.45u
-X3 memorynode2 memorynode1 VSS VSS sg13_hv_nmos w=0.6u l=0.45u
-.ends
-"""
-
-TMR = "\n".join([
-    "* schematic",
-    ".subckt knot_tmrdff_1 D CLK SLEEP Q VDD VSS VGND",
-    *[f"X{copy}1 slaveout{copy} SLEEP memorynode2{copy} VSS sg13_hv_nmos w=0.3u l=0.45u\n"
-      f"X{copy}2 memorynode1{copy} SLEEP node3{copy} VSS sg13_hv_nmos w=0.3u l=0.45u" for copy in "abc"],
-    ".ends",
-    "",
-])
+CASES = Path(__file__).parent / "cases"
+NETLIST = (CASES / "retention_one_copy.spice").read_text()
+TMR = (CASES / "retention_three_copies.spice").read_text()
 
 LIBERTY = """library (knot_tt) {
   cell (knot_rdff_1) {

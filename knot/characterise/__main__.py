@@ -6,9 +6,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from knot import liberty
+from knot import liberty, spice
 from knot.characterise.cells import FlipFlopJobs, FooterJobs, VoterJobs
-from knot.characterise.deck import Bench, cell_entry, corners
+from knot.characterise.deck import Bench, corners
 from knot.characterise.measure import MeasureError
 
 KINDS = {"knot_maj3_1": VoterJobs, "knot_rdff_1": FlipFlopJobs, "knot_footer_w8": FooterJobs}
@@ -22,7 +22,7 @@ def area_of(lef):
 
 
 def bench_for(config, cell, netlist, corner):
-    entry = cell_entry(config, cell)
+    entry = spice.cell_entry(config, cell)
     bias = entry.get("bias", {})
     tied = {port: corner.vdd for port, value in bias.items() if value == "vdd"}
     grounded = ("VSS",) if bias.get("VGND") in ("open", "vdd") else ("VSS", "VGND")

@@ -32,13 +32,6 @@ def corners(config):
     return found
 
 
-def cell_entry(config, cell):
-    for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
-        if entry.get("name") == cell:
-            return entry
-    return {}
-
-
 def header(corner):
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from knot.characterise import measure
-from knot.characterise.deck import SETUP_RAMP, Wave, ramp_of
+from knot.characterise.deck import Wave, ramp_of
 from knot.characterise.measure import MeasureError
 
 SETTLE = 8e-9

@@ -1,8 +1,8 @@
 PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
-CELLS := knot_maj3_1 knot_rdff_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
-CHARACTERISED := knot_maj3_1 knot_rdff_1 knot_footer_w8
+CELLS := knot_maj3_1 knot_rdff_1 knot_tmrdff_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
+CHARACTERISED := knot_maj3_1 knot_rdff_1 knot_tmrdff_1 knot_footer_w8
 
 .PHONY: all gds lef specify verilog extract characterise lib check test signoff latchup clean
 

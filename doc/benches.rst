@@ -39,7 +39,7 @@ slaveout_low    SlaveOut held at VSS until SLEEP rises, a SlaveOut upset in slee
 
 Each start runs at both SLEEP edges, so a call holds ten restore runs. The gated nets are read from the extracted netlist of each call, so they include the unlabelled nets between series devices. The first two starts are the specification's. The third is the upset of review E2 and has rows of its own.
 
-The removal time is found by bisection. SLEEP's 50 % point falls at an offset from CLK's falling 50 % point, after a 5 ns CLK-high pulse that captures the value against a retention cell at its complement. The gated nets are held at VDD from 30 to 60 ns, SLEEP rises at 70 ns, and the run passes when Q, Node3, SlaveOut and MemoryNode2 end within 10 % of their rails at 110 ns. The search first tries the offsets -4.5 ns and +1.0 ns, then takes six bisection steps, which resolve 86 ps, and reports the least offset that passed. It runs for both stored values at both SLEEP edges. A removal time of -4.5 ns means that the earliest offset tried already passed. If +1.0 ns fails, no removal time is printed and the row fails.
+The removal time is found by bisection. SLEEP's 50 % point falls at an offset from CLK's falling 50 % point, after a 5 ns CLK-high pulse that captures the value against a retention cell at its complement. The gated nets are held at VDD from 30 to 60 ns, SLEEP rises at 70 ns, and the run passes when Q, Node3, SlaveOut and MemoryNode2 end within 10 % of their rails at 110 ns. The search first tries the offsets -4.5 ns and +1.0 ns, then takes six bisection steps, which resolve 86 ps, and reports the least offset that passed. It runs for both stored values at both SLEEP edges, at tt, ss and ff and at their supply and temperature bounds only. The plan keeps the removal searches off the skewed and crossed models and the mismatch samples to fit CI's budget (Sign-off configuration, the table of allowances), so at those points the bench prints no removal time and says so in a comment line. A removal time of -4.5 ns means that the earliest offset tried already passed. If +1.0 ns fails, no removal time is printed and the row fails.
 
 The runs use ngspice's trapezoidal integration with a largest step of 100 ps. The sleep lasts 180 ns with its nets forced, so the long-sleep drift of review E7 does not arise here.
 
@@ -61,7 +61,7 @@ upset_restore_error_pct_stored1      as restore_error_pct_stored1, start slaveou
 
 The plan names the wake time as a figure but gives it no number. The limit of 20 ns is set here, about twice the 10.3 ns that the plan's schematic probe found at ss, 1.08 V and -40 C, and a block must wait that long after SLEEP rises before its first CLK edge. The removal limit of 0 ns follows from legal = "SLEEP | !CLK", under which SLEEP falls only once CLK is low. The removal time is negative where SLEEP could fall even before CLK, so the bench lists it in as_printed.
 
-Each figure has five rows, which together cover the 35 corners of the sleep set (review C3) and the mismatch samples.
+Each figure has five rows, which together cover the 35 corners of the sleep set (review C3) and the mismatch samples. The removal time has only the first two, 15 points in all.
 
 =================  =====================================================  =====
 Row suffix         Points                                                  Calls
@@ -99,7 +99,7 @@ The bisection's -2.781 ns lies inside the scan's last step from -3.00 to -2.75 n
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call runs 10 restore runs and four removal searches of two to eight runs each, so 18 to 42 runs. One call at tt ran 36 runs in 32.4 s on one core, 0.9 s a run. The signoff run below made 65 calls with 2,364 runs, 36.4 a call. The two fault entries of the inverted pass-gate control add 3 calls each in signoff's copies of the project, about 220 runs that the count printed by CI does not include.
+A call runs 10 restore runs, and at the 15 points with removal rows four removal searches of one to eight runs each, so 10 runs or 14 to 42 runs. One call at tt ran 36 runs in 32.4 s on one core, 0.9 s a run. Before the removal searches were cut, a signoff run made 65 calls with 2,364 runs, 36.4 a call. With the cut, the 50 calls without removal rows make 500 runs. The two fault entries of the inverted pass-gate control add 3 calls each in signoff's copies of the project, about 220 runs that the count printed by CI does not include.
 
 Results
 ~~~~~~~
@@ -320,12 +320,14 @@ Leakage bench
 Design
 ~~~~~~
 
-The leakage bench (benches/leakage.py, with knot/leakage.py) compares the standby power of knot_rdff_1 in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. signoff calls it with cell = "knot_rdff_1" once for each corner and temperature, and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench is run by hand.
+The leakage bench (benches/leakage.py, with knot/leakage.py) compares the standby power of a retention flip-flop in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. The command names the cell, knot_rdff_1 or knot_tmrdff_1, and each has a [[bench]] entry of its own, leakage and leakage_tmr. signoff calls each once for each corner and temperature and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench is run by hand.
 
 ==============  =====================================  =======  ====================================
 Cell            Inputs                                 Open     Storage nets, value and complement
 ==============  =====================================  =======  ====================================
 knot_rdff_1     SLEEP at 0 V, CLK at 0 V, D at VDD     Q, VGND  MemoryNode2, MemoryNode1
+knot_tmrdff_1   SLEEP at 0 V, CLK at 0 V, D at VDD     Q, VGND  MemoryNode2 and MemoryNode1 of copies
+                                                                A, B and C
 sg13g2_dfrbp_1  CLK at 0 V, D at VDD, RESET_B at VDD   Q, Q_N   net5, net2
 ==============  =====================================  =======  ====================================
 
@@ -341,12 +343,12 @@ Figures and spec rows
 =====================================================  ======================================================
 Figure                                                 Meaning
 =====================================================  ======================================================
-knot_rdff_1_stored0_pw, knot_rdff_1_stored1_pw         standby power of knot_rdff_1 for each stored value
+CELL_stored0_pw, CELL_stored1_pw                       standby power of the named cell for each stored value
 sg13g2_dfrbp_1_stored0_pw, sg13g2_dfrbp_1_stored1_pw   standby power of sg13g2_dfrbp_1 for each stored value
-ratio_stored0, ratio_stored1                           knot_rdff_1 over sg13g2_dfrbp_1, for each stored value
+ratio_stored0, ratio_stored1                           the named cell over sg13g2_dfrbp_1, for each stored value
 =====================================================  ======================================================
 
-The rows leakage_ratio_stored0 and leakage_ratio_stored1 hold each ratio below 1 at tt, ss and ff, each at 25 C and 110 C, so each row has six points. After its figures a call prints one line for each stored value whose ratio is 1 or more, such as ``miss: knot_rdff_1 stored1 at ss, 110 C: 1.3 times sg13g2_dfrbp_1``, or a single line saying that there is none.
+The rows leakage_ratio_stored0 and leakage_ratio_stored1 of knot_rdff_1, and leakage_tmr_ratio_stored0 and leakage_tmr_ratio_stored1 of knot_tmrdff_1, hold each ratio below 1 at tt, ss and ff, each at 25 C and 110 C, so each row has six points. After its figures a call prints one line for each stored value whose ratio is 1 or more, such as ``miss: knot_rdff_1 stored1 at ss, 110 C: 1.3 times sg13g2_dfrbp_1``, or a single line saying that there is none for the cell at that point. CI prints these lines for both cells.
 
 Results
 ~~~~~~~

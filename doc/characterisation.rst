@@ -4,9 +4,11 @@ Characterisation
 Design
 ------
 
-The characteriser (knot/characterise) writes lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib from the netlists that ``signoff extract`` leaves in build/extracted. It runs ngspice in batch, one process with one thread for each simulation, on a pool of threads as wide as the cores that the process may use. Each simulation has a folder of its own under build/characterise/CORNER/CELL. The corners, the cells' fixtures and their biases are read from signoff/knot.toml, so the characteriser and signoff's arcs check simulate the same circuit. ``make`` runs it after the layouts and the extraction, and ``make lib`` copies the result into lib/. A [[rebuilt]] entry holds the committed files within 1 % of the rebuilt ones.
+The characteriser (knot/characterise) writes lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib from the netlists that ``signoff extract`` leaves in build/extracted. It characterises knot_maj3_1, knot_footer_w8 and the two retention flip-flops, knot_rdff_1 and knot_tmrdff_1. It runs ngspice in batch, one process with one thread for each simulation, on a pool of threads as wide as the cores that the process may use. Each simulation has a folder of its own under build/characterise/CORNER/CELL. The corners, the cells' fixtures and their biases are read from signoff/knot.toml, so the characteriser and signoff's arcs check simulate the same circuit. ``make`` runs it after the layouts and the extraction, and ``make lib`` copies the result into lib/. A [[rebuilt]] entry holds the committed files within 1 % of the rebuilt ones.
 
 Every simulation takes the kit's corner sections under PDK_ROOT, the corner's temperature and supply, and signoff's transient options (Gear integration, reltol 1e-3, trtol 0.15). An input edge is a straight ramp whose 20 to 80 % time is the Liberty slew, so it takes the slew divided by 0.6 from rail to rail. Delays run between 50 % points and slews between 20 and 80 %, as in the kit's libraries. The load is a capacitor on the output. Edges that only set up a state take 0.1632 ns.
+
+A flip-flop trial starts from the state it needs, set by initial conditions on Q and on each copy's MasterIn, MasterOut, Node3, SlaveOut, MemoryNode1, MemoryNode2 and MemoryFeedback, with CLK low and D at the stored value. The operating point holds these nets and the run releases them. Each run checks at 1 ns, before the first edge of any trial, that Q and every copy's MemoryNode2 are within 10 % of VDD of the stored rail, and fails otherwise. A clock pulse that wrote the state at 2 ns took about two fifths of a trial's time steps, which the initial conditions save.
 
 A figure leaves the simulation only through a small measurement layer (knot/characterise/measure.py). It fails on a waveform file with an unparsed or missing line, a crossing that never happens, a window outside the run, a printed value that is missing, repeated or not finite, and an ngspice error or non-zero exit. One failed measurement stops the whole run and no file is written.
 
@@ -45,6 +47,8 @@ internal energy          energy from VDD over the event, less the leakage before
 leakage                  DC operating point in each state, with nodesets on the storage nodes, power from every source
 =======================  =====================================================================================
 
+knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with two cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. A trial of both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, found D at the stored value the slower at 23 of the 24 points and 0.02 % faster at the last, so signoff, which times the slowest side state, sees the same arc. The trial ran on the extracted netlist before the initial conditions replaced the write pulse.
+
 Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
 
 The bisections have a fixed count of steps and never a time limit. The far end must pass, or the measurement fails. The result is the passing end of the last interval, so each constraint lies no more than one step above the edge that was found.
@@ -52,7 +56,7 @@ The bisections have a fixed count of steps and never a time limit. The far end m
 Liberty
 -------
 
-The cells' Liberty groups follow the kit's libraries in their units (ns, pF, pJ, pW) and thresholds. knot_rdff_1 has an ff group (IQ, IQN) clocked on CLK with next state D, and Q is three-state with ``three_state : "!SLEEP"``. Its leakage is given for each of the eight awake states of CLK, D and IQ and for the four sleep states of D and IQ, with VGND left open by the fixture's switch. cell_leakage_power is the mean of a cell's states. knot_footer_w8 has its area, its SLEEP capacitance with VGND at VDD, and its leakage with SLEEP low.
+The cells' Liberty groups follow the kit's libraries in their units (ns, pF, pJ, pW) and thresholds. knot_rdff_1 and knot_tmrdff_1 each have an ff group (IQ, IQN) clocked on CLK with next state D, and Q is three-state with ``three_state : "!SLEEP"``. knot_tmrdff_1's IQ stands for the value that its three copies agree on. Their leakage is given for each of the eight awake states of CLK, D and IQ and for the four sleep states of D and IQ, with VGND left open by the fixture's switch. cell_leakage_power is the mean of a cell's states. knot_footer_w8 has its area, its SLEEP capacitance with VGND at VDD, and its leakage with SLEEP low.
 
 VGND is an inout pin in Liberty, for the reasons given in doc/template.rst.
 

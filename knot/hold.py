@@ -62,6 +62,10 @@ def resting_deck(cell, vdd, fixture, retention):
         "",
         "* ngspice's gmin stepping can drop a nodeset, so sources hold the bistable retention cell's two nodes",
         "* at the rails that it drives itself. Their currents show that the cell agrees.",
+        "",
+        "* With the default 100 Newton steps, two knot_tmrdff_1 at ss, 1.08 V and -40 C went through every",
+        "* fallback to a failed source stepping.",
+        ".option itl1=1000",
     ]
     for stored in STORED:
         for name, level in retention_levels(stored, vdd).items():
@@ -135,7 +139,11 @@ def check_resting(values, retention, vdd):
 
 def resting(values, retention, vdd):
     check_resting(values, retention, vdd)
-    return {stored: -values[f"i(vdd{stored})"] for stored in STORED}
+    drawn = {stored: -values[f"i(vdd{stored})"] for stored in STORED}
+    for stored, current in drawn.items():
+        if not current > 0:
+            raise spice.SpiceError(f"the cell draws {current:.4g} A from VDD at rest with {stored} stored")
+    return drawn
 
 
 def judge_wake(table, retention, vdd, times=TIMES):
@@ -167,8 +175,9 @@ def figures(rest, wake):
     out["resting_na"] = max(rest[stored] for stored in STORED) * 1e9
     out["wake_mean_na"] = max(wake[stored][0] for stored in STORED) * 1e9
     out["wake_peak_ua"] = max(wake[stored][1] for stored in STORED) * 1e6
-    if wake[1][0] <= 0:
-        raise spice.SpiceError(f"the restore of a 1 drew {wake[1][0]:.4g} A on average from VDD")
+    for stored in STORED:
+        if not wake[stored][0] > 0:
+            raise spice.SpiceError(f"the restore of a {stored} drew {wake[stored][0]:.4g} A on average from VDD")
     out["wake_mean_ratio"] = wake[0][0] / wake[1][0]
     return out
 

@@ -22,8 +22,10 @@ MULTIPLE = 5
 BAND = 0.10
 LOAD = 0.3e-12
 
+# At ss a retention strike turns SlaveOutA about 5 ns after the retention cell flips, while N1
+# pulls Node3A against the keeper, so the next rising edge comes 11 ns after that strike.
 TIMES = {"capture": 2e-9, "clock_falls": 7e-9, "strike": {"retention": 9e-9, "master": 4.5e-9},
-         "next_edge": 12e-9, "end": 12.5e-9}
+         "next_edge": 20e-9, "end": 20.5e-9}
 
 # each struck node with the clock level that makes it hold a state, and the level it holds for a stored 1
 NODES = {"retention": ("memorynode2", 1), "master": ("masterin", 1)}
@@ -63,6 +65,22 @@ def strike_line(case, charge):
     return f"ISTRIKE {ends} pwl({text})"
 
 
+# every storage net of each copy, with the level it holds for a stored 1
+START = {"q": 1, "memorynode2": 1, "memorynode1": 0, "memoryfeedback": 0, "slaveout": 1, "node3": 0, "masterin": 1,
+         "masterout": 0}
+
+
+def start_state(stored, vdd):
+    """Initial conditions that hold the stored value in every copy, so that the capture at 2 ns
+    changes nothing and Q has settled before the strike, even with 0.3 pF on Q at ss."""
+    levels = []
+    for net, high in START.items():
+        level = vdd if high == stored else 0.0
+        names = ["q"] if net == "q" else [f"xdut.{net}{copy}" for copy in "abc"]
+        levels += [f"v({name})={level:g}" for name in names]
+    return ".ic " + " ".join(levels)
+
+
 def deck(case, charge, vdd, fixture):
     level = case.stored * vdd
     capture, falls, edge = TIMES["capture"], TIMES["clock_falls"], TIMES["next_edge"]
@@ -81,6 +99,7 @@ def deck(case, charge, vdd, fixture):
         f"XDUT d clk sleep q vdd vss vgnd {CELL}",
         f"CQ q 0 {LOAD}",
         fixture.strip(),
+        start_state(case.stored, vdd),
         "",
         strike_line(case, charge),
         "",

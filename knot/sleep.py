@@ -253,6 +253,12 @@ def plot_wake(run, out):
                 [start + step * 2e-9 for step in range(7)], [0, 0.3, 0.6, 0.9, 1.2])
 
 
+def removal_searched(models, seed):
+    """The removal searches run at tt, ss and ff and at their supply and temperature bounds, and not
+    on the skewed and crossed models or a mismatch sample, which the CI budget cannot hold."""
+    return not models and not seed
+
+
 def main():
     if len(sys.argv) == 4 and sys.argv[1] == "plot":
         plot_wake(sys.argv[2], sys.argv[3])
@@ -279,6 +285,10 @@ def main():
         print(f"# {case.name}: " + " ".join(
             f"{key}={value:.4g}" if value is not None else f"{key}=none" for key, value in results[-1][1].items()))
     spice.print_figures(figures(results))
+
+    if not removal_searched(signoff.models, signoff.seed):
+        print("# removal: not searched on these models or this mismatch sample")
+        return 0
 
     def trial(case):
         return restored(simulate(case, vdd, fixture, nets, folder, header, netlist, REMOVAL_TIMES))

@@ -17,7 +17,10 @@ osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
 osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
 """
 
-ERRORS = re.compile(r"error|failed!|IC on non-existent node|timestep too small|singular matrix", re.I)
+# source stepping is ngspice's last fallback for an operating point, and after it fails ngspice
+# still prints the values of its last iterate
+ERRORS = re.compile(r"error|failed!|IC on non-existent node|timestep too small|singular matrix|"
+                    r"source stepping failed", re.I)
 
 
 class SpiceError(Exception):
@@ -37,6 +40,7 @@ class Signoff:
     corner: str
     temp: str
     models: str
+    seed: str = ""
 
 
 SIGNOFF_SETTINGS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
@@ -219,6 +223,7 @@ def signoff_environment(bench, optional=()):
         corner=os.environ.get("SIGNOFF_CORNER", "unset"),
         temp=os.environ.get("SIGNOFF_TEMP", "unset"),
         models=os.environ.get("SIGNOFF_MODELS", ""),
+        seed=os.environ.get("SIGNOFF_SEED", ""),
     )
 
 

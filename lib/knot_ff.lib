@@ -44,6 +44,10 @@ library (knot_ff) {
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.6408, 2.5074");
+  }
   power_lut_template (passive_power_5) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
@@ -418,7 +422,7 @@ library (knot_ff) {
     }
     leakage_power () {
       when : "!SLEEP&!CLK&!D&!IQ";
-      value : 189.419;
+      value : 189.417;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&!D&IQ";
@@ -426,11 +430,11 @@ library (knot_ff) {
     }
     leakage_power () {
       when : "!SLEEP&!CLK&D&!IQ";
-      value : 91.9874;
+      value : 91.9876;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&D&IQ";
-      value : 91.985;
+      value : 91.9851;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -439,7 +443,7 @@ library (knot_ff) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0100049;
+      capacitance : 0.00998704;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -461,20 +465,20 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00130765, -0.000723068, 0.00379742, 0.0109749, 0.0263208"
+          "-0.00109204, -0.000526269, 0.0039854, 0.0111502, 0.0264822"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0162494, 0.0170267, 0.0219111, 0.0292973, 0.0448086"
+          "0.0162148, 0.0169886, 0.0218692, 0.0292522, 0.0447578"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00552896;
+      capacitance : 0.0055288;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -524,20 +528,20 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.0010531, -0.000501177, 0.0024605, 0.00643692, 0.0142613"
+          "-0.00113088, -0.000584564, 0.002376, 0.00635138, 0.0141667"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00810579, 0.00855528, 0.0112684, 0.0151843, 0.0230982"
+          "0.00806208, 0.00850925, 0.0112167, 0.0151246, 0.0230292"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00500746;
+      capacitance : 0.0050051;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -561,13 +565,13 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0164491, 0.0164135, 0.0163064, 0.0162014, 0.0163139"
+          "0.0163538, 0.0164103, 0.0162051, 0.0161564, 0.016308"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.013438, 0.013226, 0.0131034, 0.0130102, 0.0129666"
+          "0.0133651, 0.013187, 0.0130556, 0.0129654, 0.0129104"
           );
         }
       }
@@ -579,7 +583,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00688093;
+      capacitance : 0.00688358;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -589,44 +593,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0906872, 0.147964, 0.231608, 0.444331, 0.660863", \
-          "0.149132, 0.20581, 0.28931, 0.502164, 0.718769", \
-          "0.237641, 0.30822, 0.395869, 0.609494, 0.825874", \
-          "0.281789, 0.366491, 0.464179, 0.679176, 0.895545", \
-          "0.277802, 0.379204, 0.497003, 0.719465, 0.934764"
+          "0.0905485, 0.147817, 0.231457, 0.444176, 0.660706", \
+          "0.149009, 0.205693, 0.289185, 0.502035, 0.718642", \
+          "0.237476, 0.308065, 0.395719, 0.609339, 0.825722", \
+          "0.281591, 0.366318, 0.464009, 0.678998, 0.89537", \
+          "0.277625, 0.379083, 0.49688, 0.719359, 0.934658"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0316449, 0.0912415, 0.194531, 0.483125, 0.788829", \
-          "0.0333139, 0.0917192, 0.194643, 0.483103, 0.78865", \
-          "0.0518948, 0.110433, 0.203721, 0.485129, 0.789812", \
-          "0.0700259, 0.136258, 0.221933, 0.490093, 0.791258", \
-          "0.0994532, 0.176469, 0.261482, 0.503904, 0.797219"
+          "0.0316478, 0.0912416, 0.194535, 0.483216, 0.788844", \
+          "0.0333276, 0.091728, 0.194655, 0.483136, 0.788567", \
+          "0.0519262, 0.110461, 0.203736, 0.485244, 0.788878", \
+          "0.0700061, 0.136323, 0.221928, 0.490105, 0.791456", \
+          "0.0992849, 0.176503, 0.261511, 0.503935, 0.797204"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.101664, 0.158367, 0.232311, 0.39877, 0.566365", \
-          "0.158065, 0.214173, 0.287965, 0.454413, 0.622032", \
-          "0.230128, 0.285619, 0.358816, 0.524148, 0.691439", \
-          "0.284425, 0.340224, 0.413709, 0.579555, 0.74664", \
-          "0.357247, 0.414351, 0.488382, 0.654501, 0.821814"
+          "0.101664, 0.158371, 0.232312, 0.398771, 0.566365", \
+          "0.158065, 0.214176, 0.287964, 0.454415, 0.622029", \
+          "0.230127, 0.285626, 0.358811, 0.524153, 0.691448", \
+          "0.284424, 0.340224, 0.413716, 0.579553, 0.746638", \
+          "0.357245, 0.41434, 0.488382, 0.654509, 0.821831"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0332502, 0.0853406, 0.157977, 0.362713, 0.587502", \
-          "0.032299, 0.084904, 0.157763, 0.36245, 0.587786", \
-          "0.0326455, 0.0844654, 0.156855, 0.361014, 0.586706", \
-          "0.0336338, 0.0853354, 0.157667, 0.361513, 0.585503", \
-          "0.0368451, 0.0876722, 0.159065, 0.362139, 0.587322"
+          "0.0332502, 0.0853194, 0.157977, 0.362714, 0.58749", \
+          "0.0323, 0.0848557, 0.157763, 0.362447, 0.587849", \
+          "0.0326456, 0.0844559, 0.156873, 0.361012, 0.587342", \
+          "0.0336368, 0.0853354, 0.157655, 0.361394, 0.585519", \
+          "0.0368838, 0.0876716, 0.159065, 0.362144, 0.587421"
           );
         }
       }
@@ -638,44 +642,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.249078, 0.327872, 0.418896, 0.636144, 0.858509", \
-          "0.321048, 0.400201, 0.491612, 0.709378, 0.932139", \
-          "0.538615, 0.620899, 0.713951, 0.934321, 1.15823", \
-          "0.762249, 0.868313, 0.972178, 1.1978, 1.42259", \
-          "1.07522, 1.22035, 1.34817, 1.59139, 1.81864"
+          "0.249075, 0.327869, 0.418873, 0.636143, 0.858511", \
+          "0.321043, 0.400218, 0.491623, 0.709378, 0.932137", \
+          "0.538614, 0.620911, 0.713935, 0.934307, 1.15825", \
+          "0.762246, 0.868313, 0.972178, 1.1978, 1.42258", \
+          "1.07522, 1.22035, 1.34825, 1.59143, 1.81863"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.06418, 0.118098, 0.214396, 0.504524, 0.815888", \
-          "0.0639514, 0.118377, 0.214944, 0.505777, 0.816963", \
-          "0.0696074, 0.121004, 0.217722, 0.50927, 0.819638", \
-          "0.0998381, 0.147921, 0.236261, 0.516471, 0.823833", \
-          "0.14928, 0.197808, 0.281333, 0.540641, 0.837684"
+          "0.0641969, 0.118098, 0.214389, 0.504524, 0.815888", \
+          "0.0639936, 0.118376, 0.214944, 0.505777, 0.816963", \
+          "0.0695696, 0.121004, 0.217721, 0.509268, 0.82004", \
+          "0.0999645, 0.14792, 0.236261, 0.516471, 0.823775", \
+          "0.149209, 0.197899, 0.281332, 0.5406, 0.837707"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.627314, 0.7233, 0.816963, 1.01193, 1.19542", \
-          "0.700921, 0.79672, 0.890323, 1.08547, 1.26928", \
-          "0.919603, 1.01559, 1.10936, 1.30488, 1.48909", \
-          "1.19019, 1.28742, 1.38137, 1.577, 1.76123", \
-          "1.60366, 1.7055, 1.80069, 1.99657, 2.18029"
+          "0.62731, 0.723334, 0.81699, 1.01192, 1.19549", \
+          "0.700935, 0.796735, 0.890325, 1.08549, 1.26929", \
+          "0.919597, 1.01558, 1.10935, 1.30493, 1.48913", \
+          "1.19018, 1.28744, 1.38138, 1.57695, 1.76116", \
+          "1.60366, 1.70552, 1.80066, 1.99659, 2.1803"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0729022, 0.115515, 0.193144, 0.413425, 0.64872", \
-          "0.0728815, 0.115656, 0.193459, 0.414552, 0.650447", \
-          "0.0730558, 0.115848, 0.193906, 0.415527, 0.651821", \
-          "0.0738729, 0.116213, 0.194182, 0.415459, 0.651548", \
-          "0.0778161, 0.118461, 0.19519, 0.414252, 0.650208"
+          "0.0729085, 0.115555, 0.193097, 0.413232, 0.649508", \
+          "0.0728859, 0.115615, 0.193579, 0.414565, 0.650571", \
+          "0.0730637, 0.115867, 0.193927, 0.415302, 0.651791", \
+          "0.0739091, 0.116188, 0.194168, 0.41538, 0.651722", \
+          "0.077759, 0.118435, 0.195245, 0.414659, 0.65023"
           );
         }
       }
@@ -687,44 +691,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.682282, 0.686715, 0.688975, 0.690348, 0.690705", \
-          "0.757319, 0.761884, 0.764298, 0.76582, 0.766222", \
-          "0.990698, 0.995428, 0.998104, 0.999742, 1.0002", \
-          "1.30422, 1.30931, 1.3121, 1.31389, 1.31442", \
-          "1.86163, 1.86765, 1.87054, 1.87261, 1.87324"
+          "0.682195, 0.686662, 0.688912, 0.690307, 0.690654", \
+          "0.757259, 0.761816, 0.764275, 0.765749, 0.766155", \
+          "0.990625, 0.995356, 0.998002, 0.999677, 1.00011", \
+          "1.30422, 1.30925, 1.31208, 1.31384, 1.31436", \
+          "1.86158, 1.86746, 1.87055, 1.87253, 1.87326"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.22518, 0.227828, 0.228938, 0.229497, 0.229575", \
-          "0.224802, 0.227333, 0.228539, 0.229185, 0.229502", \
-          "0.225551, 0.22769, 0.22879, 0.229597, 0.229696", \
-          "0.227072, 0.229255, 0.23021, 0.230623, 0.230889", \
-          "0.254628, 0.255542, 0.255804, 0.255754, 0.255781"
+          "0.225119, 0.227816, 0.228945, 0.229496, 0.229551", \
+          "0.224862, 0.227198, 0.228487, 0.229194, 0.229482", \
+          "0.225405, 0.227802, 0.228884, 0.229584, 0.229761", \
+          "0.227025, 0.229235, 0.230104, 0.230603, 0.230794", \
+          "0.254552, 0.255514, 0.255751, 0.255785, 0.255538"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.33296, 0.333172, 0.333335, 0.333585, 0.333701", \
-          "0.40843, 0.408587, 0.408772, 0.409021, 0.409145", \
-          "0.642427, 0.642597, 0.642753, 0.642991, 0.643102", \
-          "0.949281, 0.9495, 0.949659, 0.949862, 0.949955", \
-          "1.42605, 1.42623, 1.42637, 1.42656, 1.42666"
+          "0.332961, 0.333167, 0.333329, 0.333585, 0.333701", \
+          "0.40843, 0.408605, 0.408764, 0.409025, 0.409149", \
+          "0.642428, 0.642576, 0.642765, 0.642984, 0.64309", \
+          "0.949319, 0.949507, 0.949668, 0.94986, 0.949953", \
+          "1.42611, 1.42627, 1.42639, 1.42657, 1.42667"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.372747, 0.375862, 0.37671, 0.377166, 0.377442", \
-          "0.37297, 0.37585, 0.376534, 0.377338, 0.377515", \
-          "0.385763, 0.389209, 0.389995, 0.390538, 0.390624", \
-          "0.486862, 0.491181, 0.492228, 0.49229, 0.492493", \
-          "0.762654, 0.766443, 0.767655, 0.766817, 0.767154"
+          "0.37296, 0.37587, 0.376712, 0.377173, 0.377401", \
+          "0.372863, 0.375785, 0.376657, 0.377044, 0.377298", \
+          "0.385624, 0.388967, 0.389788, 0.390549, 0.390687", \
+          "0.488373, 0.491304, 0.49212, 0.492865, 0.493024", \
+          "0.763262, 0.766699, 0.767821, 0.768207, 0.768276"
           );
         }
       }
@@ -734,22 +738,396 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0383355, 0.0384659, 0.0387306, 0.0382702, 0.038024", \
-          "0.0393165, 0.0390089, 0.0391858, 0.0387994, 0.0385953", \
-          "0.0485106, 0.046688, 0.0461654, 0.0454138, 0.0451477", \
-          "0.0626119, 0.0592234, 0.0578247, 0.0564986, 0.0557323", \
-          "0.0909193, 0.0853819, 0.0823513, 0.0796302, 0.0786725"
+          "0.0376497, 0.0377796, 0.0380445, 0.0375705, 0.0373351", \
+          "0.0386254, 0.0383157, 0.0384916, 0.0380954, 0.0378916", \
+          "0.047776, 0.0459508, 0.0454285, 0.0446704, 0.0444119", \
+          "0.0618009, 0.0584131, 0.057013, 0.0556798, 0.0549191", \
+          "0.0899412, 0.0843992, 0.0813705, 0.0786375, 0.0776828"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0517652, 0.0517008, 0.0520063, 0.0522123, 0.0522713", \
-          "0.0522777, 0.0521685, 0.0524387, 0.0526953, 0.0527752", \
-          "0.0576949, 0.057455, 0.0576514, 0.057894, 0.0579947", \
-          "0.0662813, 0.0658696, 0.0659917, 0.0661949, 0.0662928", \
-          "0.0847598, 0.0839896, 0.0839787, 0.0840948, 0.084163"
+          "0.0517654, 0.0517075, 0.0520052, 0.0522162, 0.0522716", \
+          "0.0522773, 0.0521691, 0.0524397, 0.0526934, 0.0527742", \
+          "0.0576951, 0.0574553, 0.0576521, 0.057894, 0.0579938", \
+          "0.0662802, 0.0658696, 0.0659923, 0.066197, 0.0662921", \
+          "0.0847599, 0.0839869, 0.0839787, 0.0840933, 0.0841635"
+          );
+        }
+      }
+    }
+  }
+  cell (knot_tmrdff_1) {
+    area : 495.331;
+    cell_leakage_power : 2364.93;
+    leakage_power () {
+      when : "SLEEP&!CLK&!D&!IQ";
+      value : 3296.67;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&!D&IQ";
+      value : 2829.3;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&D&!IQ";
+      value : 3433.27;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&D&IQ";
+      value : 2775.48;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&!D&!IQ";
+      value : 3731.05;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&!D&IQ";
+      value : 3450;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&D&!IQ";
+      value : 3791.95;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&D&IQ";
+      value : 3391.34;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&!D&!IQ";
+      value : 570.11;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&!D&IQ";
+      value : 570.105;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&D&!IQ";
+      value : 269.928;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&D&IQ";
+      value : 269.922;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0373168;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.238008, 0.407469, 0.434461"
+          );
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0793359, 0.287625, 0.482734"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.00395701, 0.0181603, 0.0840516"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0530135, 0.0691235, 0.136603"
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0286877;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0717656, 0.160117, 0.281641", \
+          "0.224164, 0.40125, 0.644297", \
+          "0.450625, 0.644297, 1.06481"
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0239219, 0, -0.0563281", \
+          "0.160117, 0.1605, 0.257719", \
+          "0.281641, 0.257719, 0.443672"
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "-0.0239219, -0.0960703, -0.168984", \
+          "-0.0960703, -0.321, -0.515438", \
+          "-0.112656, -0.386578, -0.798609"
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0, 0.0640469, 0.168984", \
+          "0.0320234, -0.08025, -0.128859", \
+          "0.225313, 0, -0.266203"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "-0.00665094, 0.0037387, 0.0387697"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0265589, 0.0361459, 0.071217"
+          );
+        }
+      }
+    }
+    pin (SLEEP) {
+      direction : input;
+      capacitance : 0.026267;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ( \
+          "0"
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_falling;
+        fall_constraint (scalar) {
+          values ( \
+          "0"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0381889, 0.037033, 0.0353726"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.053198, 0.051264, 0.0498897"
+          );
+        }
+      }
+    }
+    pin (VGND) {
+      direction : inout;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      three_state : "!SLEEP";
+      capacitance : 0.00547773;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.219481, 0.265842, 0.344548, 0.557719, 0.776278", \
+          "0.270325, 0.316588, 0.395212, 0.608232, 0.826697", \
+          "0.344564, 0.390672, 0.469156, 0.682515, 0.901113", \
+          "0.379449, 0.425382, 0.503386, 0.716034, 0.934764", \
+          "0.36629, 0.412207, 0.489716, 0.701619, 0.91976"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0187078, 0.075198, 0.183207, 0.478774, 0.786021", \
+          "0.0187207, 0.0750934, 0.18303, 0.478433, 0.786123", \
+          "0.0188238, 0.074956, 0.183116, 0.479031, 0.785932", \
+          "0.0191824, 0.0746117, 0.182148, 0.478509, 0.78501", \
+          "0.0201004, 0.0744974, 0.181353, 0.477094, 0.785276"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.211814, 0.251017, 0.313436, 0.483365, 0.655936", \
+          "0.269503, 0.308532, 0.370709, 0.540162, 0.712491", \
+          "0.346873, 0.385642, 0.447436, 0.616076, 0.788026", \
+          "0.405739, 0.444407, 0.506075, 0.674481, 0.846189", \
+          "0.483185, 0.521704, 0.583177, 0.751375, 0.923102"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0166949, 0.058983, 0.140557, 0.36525, 0.59437", \
+          "0.0166148, 0.0587544, 0.140092, 0.364542, 0.593491", \
+          "0.0164984, 0.0584169, 0.139446, 0.36338, 0.591796", \
+          "0.0164554, 0.0582726, 0.139261, 0.362844, 0.590988", \
+          "0.0164319, 0.0580919, 0.138825, 0.362691, 0.592285"
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_type : three_state_enable;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.681563, 0.838318, 0.98311, 1.25211, 1.48786", \
+          "0.744743, 0.90157, 1.04635, 1.31537, 1.55112", \
+          "0.946473, 1.10339, 1.24822, 1.51707, 1.75298", \
+          "1.23016, 1.38723, 1.53208, 1.80094, 2.0369", \
+          "1.72321, 1.92112, 2.08514, 2.36423, 2.60225"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.101976, 0.179259, 0.280788, 0.54572, 0.828548", \
+          "0.102052, 0.179491, 0.280876, 0.545685, 0.827823", \
+          "0.102205, 0.179284, 0.280877, 0.545746, 0.828585", \
+          "0.102524, 0.179269, 0.280889, 0.545688, 0.828896", \
+          "0.141295, 0.21465, 0.306685, 0.556376, 0.834428"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "1.81763, 2.00062, 2.15368, 2.40684, 2.6097", \
+          "1.88471, 2.06755, 2.22055, 2.47364, 2.67629", \
+          "2.09455, 2.27701, 2.42987, 2.68245, 2.88471", \
+          "2.38007, 2.56208, 2.71462, 2.96659, 3.16846", \
+          "2.95908, 3.14127, 3.29362, 3.54563, 3.74772"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.123675, 0.194849, 0.275999, 0.469055, 0.670052", \
+          "0.123493, 0.194804, 0.275746, 0.468814, 0.669402", \
+          "0.123256, 0.194895, 0.275663, 0.468986, 0.669844", \
+          "0.123135, 0.19478, 0.275643, 0.469602, 0.670119", \
+          "0.123368, 0.195075, 0.275777, 0.468433, 0.669334"
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_type : three_state_disable;
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "2.32152, 2.3215, 2.32158, 2.31962, 2.31617", \
+          "2.36969, 2.37067, 2.37133, 2.3692, 2.36371", \
+          "2.50448, 2.50705, 2.50993, 2.51281, 2.51391", \
+          "2.79642, 2.79891, 2.80167, 2.80454, 2.80558", \
+          "3.40868, 3.41115, 3.41397, 3.41678, 3.41778"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.719037, 0.718226, 0.718353, 0.718519, 0.718285", \
+          "0.71615, 0.715971, 0.716029, 0.716713, 0.716293", \
+          "0.71119, 0.710649, 0.710935, 0.711252, 0.710699", \
+          "0.711295, 0.71144, 0.710795, 0.700228, 0.694359", \
+          "0.681154, 0.682353, 0.683137, 0.684367, 0.684771"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "1.20408, 1.2041, 1.20412, 1.20414, 1.20415", \
+          "1.26314, 1.26312, 1.26313, 1.26315, 1.26316", \
+          "1.46291, 1.46293, 1.46294, 1.46296, 1.46297", \
+          "1.75463, 1.7546, 1.75461, 1.75463, 1.75464", \
+          "2.36829, 2.36829, 2.3683, 2.36833, 2.36834"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "1.12298, 1.12348, 1.12367, 1.12378, 1.12381", \
+          "1.12295, 1.1235, 1.12368, 1.12377, 1.1237", \
+          "1.12281, 1.12345, 1.12362, 1.12372, 1.12375", \
+          "1.12281, 1.12298, 1.12316, 1.12327, 1.1233", \
+          "1.18583, 1.18639, 1.18657, 1.18668, 1.18671"
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.14272, 0.143447, 0.143798, 0.143223, 0.142794", \
+          "0.142719, 0.143447, 0.143782, 0.143204, 0.142844", \
+          "0.160387, 0.16108, 0.161443, 0.160881, 0.160496", \
+          "0.190652, 0.191282, 0.191693, 0.19127, 0.190523", \
+          "0.254855, 0.255379, 0.255793, 0.255421, 0.255001"
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.173455, 0.174206, 0.174605, 0.174794, 0.174845", \
+          "0.175873, 0.176642, 0.17701, 0.177226, 0.177272", \
+          "0.19209, 0.192867, 0.193241, 0.193437, 0.193487", \
+          "0.217256, 0.218028, 0.218385, 0.21859, 0.218643", \
+          "0.271101, 0.271864, 0.272227, 0.27239, 0.272442"
           );
         }
       }

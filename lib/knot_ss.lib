@@ -44,6 +44,10 @@ library (knot_ss) {
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.6408, 2.5074");
+  }
   power_lut_template (passive_power_5) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
@@ -418,19 +422,19 @@ library (knot_ss) {
     }
     leakage_power () {
       when : "!SLEEP&!CLK&!D&!IQ";
-      value : 245.959;
+      value : 245.96;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&!D&IQ";
-      value : 249.45;
+      value : 249.449;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&D&!IQ";
-      value : 50.9573;
+      value : 50.9574;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&D&IQ";
-      value : 54.4427;
+      value : 54.4428;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -439,7 +443,7 @@ library (knot_ss) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00959541;
+      capacitance : 0.00957651;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -461,20 +465,20 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000432256, -0.000651327, -0.000256338, 0.000538075, 0.00242489"
+          "-0.000378167, -0.000612442, -0.00023388, 0.000543213, 0.0023861"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0109017, 0.0106848, 0.0110455, 0.0118054, 0.0136318"
+          "0.010743, 0.0105299, 0.0108754, 0.0116155, 0.0134041"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00555421;
+      capacitance : 0.00555262;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -483,7 +487,7 @@ library (knot_ss) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.143531, 0.320234, 0.563281", \
+          "0.119609, 0.320234, 0.563281", \
           "0.384281, 0.601875, 0.837586", \
           "0.844922, 1.0953, 1.77469"
           );
@@ -492,7 +496,7 @@ library (knot_ss) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0717656, 0, -0.0563281", \
+          "0.0478438, 0, -0.0563281", \
           "0.320234, 0.24075, 0.257719", \
           "0.675938, 0.644297, 0.709875"
           );
@@ -524,20 +528,20 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000527585, -0.000594498, -0.000273613, 0.000292753, 0.0015053"
+          "-0.000669125, -0.000744594, -0.000439148, 0.000107841, 0.00128281"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00560716, 0.0055435, 0.00577083, 0.00622885, 0.00728315"
+          "0.00545308, 0.00538843, 0.00560071, 0.00603876, 0.00705458"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00479979;
+      capacitance : 0.00480037;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -561,13 +565,13 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0104438, 0.0105123, 0.0105185, 0.0105289, 0.0105552"
+          "0.0103479, 0.0103773, 0.0103957, 0.0103761, 0.0104124"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00853561, 0.00842723, 0.00839988, 0.00839106, 0.00837926"
+          "0.00837744, 0.00827382, 0.00824074, 0.00820915, 0.00816918"
           );
         }
       }
@@ -579,7 +583,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00704231;
+      capacitance : 0.00704424;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -589,44 +593,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.215288, 0.348748, 0.545974, 1.07409, 1.61848", \
-          "0.283902, 0.417209, 0.614504, 1.14286, 1.68736", \
-          "0.466596, 0.603521, 0.800577, 1.32961, 1.87449", \
-          "0.62605, 0.785287, 0.98699, 1.51591, 2.06098", \
-          "0.823966, 1.02574, 1.24262, 1.77328, 2.31926"
+          "0.213452, 0.346903, 0.544076, 1.07221, 1.617", \
+          "0.282235, 0.415515, 0.612823, 1.14115, 1.68599", \
+          "0.465036, 0.6021, 0.799163, 1.32817, 1.87328", \
+          "0.624217, 0.78377, 0.985517, 1.51443, 2.05972", \
+          "0.822244, 1.02422, 1.24119, 1.77188, 2.31803"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0746472, 0.211089, 0.460791, 1.17761, 1.9274", \
-          "0.0749198, 0.211392, 0.460834, 1.17754, 1.92709", \
-          "0.0875021, 0.215808, 0.462071, 1.17804, 1.92484", \
-          "0.116126, 0.239994, 0.470987, 1.17955, 1.92711", \
-          "0.160833, 0.294893, 0.498143, 1.18682, 1.93167"
+          "0.074653, 0.21122, 0.460971, 1.1777, 1.92481", \
+          "0.0749331, 0.211469, 0.460667, 1.17767, 1.92494", \
+          "0.0878402, 0.216014, 0.461891, 1.17809, 1.92589", \
+          "0.116269, 0.240163, 0.47078, 1.17965, 1.92702", \
+          "0.161234, 0.295315, 0.498491, 1.18688, 1.93266"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.244354, 0.376745, 0.548813, 0.944306, 1.35058", \
-          "0.318626, 0.450777, 0.622806, 1.01838, 1.42469", \
-          "0.47364, 0.603334, 0.774925, 1.17056, 1.57681", \
-          "0.592453, 0.722554, 0.892951, 1.28662, 1.69285", \
-          "0.748189, 0.878905, 1.05007, 1.44419, 1.84875"
+          "0.244358, 0.376752, 0.548802, 0.944301, 1.35058", \
+          "0.318618, 0.450779, 0.622806, 1.01838, 1.42468", \
+          "0.473624, 0.603345, 0.774914, 1.17056, 1.57682", \
+          "0.592458, 0.722547, 0.892951, 1.28663, 1.69286", \
+          "0.748167, 0.878905, 1.05006, 1.44417, 1.84875"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0802807, 0.198363, 0.365671, 0.849524, 1.3809", \
-          "0.0801704, 0.19834, 0.365896, 0.849458, 1.38073", \
-          "0.0782321, 0.196524, 0.365065, 0.848926, 1.38009", \
-          "0.0790629, 0.196486, 0.362459, 0.84683, 1.37961", \
-          "0.0808322, 0.197926, 0.364951, 0.845532, 1.37651"
+          "0.0802974, 0.19834, 0.365884, 0.849506, 1.38089", \
+          "0.0801727, 0.198323, 0.365896, 0.849457, 1.38073", \
+          "0.0783071, 0.196525, 0.365085, 0.848926, 1.3801", \
+          "0.0790568, 0.196489, 0.362454, 0.846697, 1.37949", \
+          "0.0808143, 0.19794, 0.364844, 0.845733, 1.37602"
           );
         }
       }
@@ -638,44 +642,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.969982, 1.22516, 1.49163, 2.06504, 2.62898", \
-          "1.05326, 1.3088, 1.57529, 2.14883, 2.71299", \
-          "1.3073, 1.56356, 1.83054, 2.40556, 2.97095", \
-          "1.65247, 1.90911, 2.17697, 2.75426, 3.32161", \
-          "2.34985, 2.6081, 2.87755, 3.45906, 4.02946"
+          "0.969845, 1.22501, 1.4915, 2.06498, 2.62902", \
+          "1.05311, 1.30863, 1.57517, 2.1488, 2.71301", \
+          "1.30721, 1.56343, 1.83045, 2.40552, 2.97094", \
+          "1.65236, 1.90892, 2.17681, 2.75432, 3.32155", \
+          "2.34981, 2.60799, 2.87746, 3.45903, 4.02939"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.227496, 0.372342, 0.602335, 1.28858, 2.04493", \
-          "0.227565, 0.372327, 0.602426, 1.28886, 2.04571", \
-          "0.227047, 0.372323, 0.603516, 1.29081, 2.04814", \
-          "0.225988, 0.371648, 0.604966, 1.29377, 2.05246", \
-          "0.226613, 0.372903, 0.607552, 1.3006, 2.05974"
+          "0.227515, 0.372332, 0.60203, 1.28902, 2.04521", \
+          "0.227634, 0.372334, 0.602898, 1.28901, 2.04584", \
+          "0.226897, 0.372317, 0.602901, 1.29073, 2.04791", \
+          "0.225944, 0.37156, 0.604691, 1.29377, 2.05215", \
+          "0.226454, 0.372982, 0.60707, 1.30059, 2.05949"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.22473, 2.48728, 2.7321, 3.22026, 3.66814", \
-          "2.30532, 2.56746, 2.81166, 3.29895, 3.74607", \
-          "2.55353, 2.81509, 3.05845, 3.54332, 3.98964", \
-          "2.89451, 3.15643, 3.39973, 3.88458, 4.33139", \
-          "3.58711, 3.85029, 4.09393, 4.57921, 5.02636"
+          "2.22477, 2.48734, 2.73198, 3.22036, 3.66818", \
+          "2.30554, 2.56749, 2.81175, 3.29878, 3.74597", \
+          "2.55351, 2.81502, 3.05828, 3.54331, 3.98976", \
+          "2.89454, 3.15658, 3.39973, 3.88458, 4.33135", \
+          "3.58727, 3.85028, 4.09395, 4.5791, 5.02635"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.206647, 0.308793, 0.493698, 1.0113, 1.55966", \
-          "0.20634, 0.308518, 0.491917, 1.00707, 1.55487", \
-          "0.20586, 0.307013, 0.487737, 1.00041, 1.54642", \
-          "0.206263, 0.307079, 0.487252, 0.998818, 1.54586", \
-          "0.207707, 0.307235, 0.487355, 0.999517, 1.54606"
+          "0.206647, 0.309078, 0.493856, 1.01155, 1.55962", \
+          "0.206255, 0.308176, 0.491809, 1.00724, 1.55482", \
+          "0.205878, 0.306667, 0.488525, 1.00037, 1.54657", \
+          "0.206032, 0.306928, 0.487239, 0.998792, 1.54583", \
+          "0.20769, 0.307246, 0.487336, 0.998823, 1.54604"
           );
         }
       }
@@ -687,44 +691,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.35282, 2.35447, 2.35979, 2.36802, 2.36506", \
-          "2.4255, 2.43082, 2.43889, 2.44552, 2.43749", \
-          "2.5275, 2.54018, 2.54715, 2.6515, 2.57763", \
-          "2.85259, 2.86551, 2.87294, 2.87794, 2.87927", \
-          "3.50689, 3.52082, 3.52846, 3.53413, 3.53567"
+          "2.35294, 2.35478, 2.36038, 2.36851, 2.36543", \
+          "2.4253, 2.4308, 2.43929, 2.44605, 2.43808", \
+          "2.52782, 2.54049, 2.54752, 2.65202, 2.57736", \
+          "2.85298, 2.86572, 2.87315, 2.87816, 2.87965", \
+          "3.50719, 3.52128, 3.52882, 3.53436, 3.53593"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.872746, 0.870192, 0.869606, 0.877593, 0.885233", \
-          "0.863563, 0.861969, 0.863915, 0.87501, 0.882897", \
-          "0.857325, 0.858158, 0.862823, 0.877499, 0.885229", \
-          "0.878113, 0.880202, 0.889804, 0.902189, 0.902027", \
-          "0.800834, 0.809972, 0.813415, 0.816054, 0.816702"
+          "0.873228, 0.870597, 0.869694, 0.877779, 0.885242", \
+          "0.863638, 0.862679, 0.8646, 0.875124, 0.883029", \
+          "0.857117, 0.857645, 0.863, 0.87752, 0.885321", \
+          "0.878086, 0.880271, 0.88979, 0.902348, 0.902105", \
+          "0.801531, 0.809977, 0.813497, 0.816095, 0.816752"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.922237, 0.922935, 0.923494, 0.924188, 0.924512", \
-          "1.00194, 1.00268, 1.00323, 1.00396, 1.00429", \
-          "1.24435, 1.24507, 1.24561, 1.24629, 1.24663", \
-          "1.57055, 1.57122, 1.57175, 1.57243, 1.57274", \
-          "2.22796, 2.22877, 2.22931, 2.22991, 2.23018"
+          "0.922265, 0.923041, 0.923575, 0.924296, 0.924621", \
+          "1.00198, 1.00276, 1.0033, 1.00405, 1.00439", \
+          "1.24444, 1.2451, 1.24564, 1.24639, 1.24671", \
+          "1.57057, 1.57127, 1.57165, 1.57233, 1.57283", \
+          "2.22797, 2.22874, 2.22936, 2.22996, 2.23023"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.0188, 1.02856, 1.03161, 1.03326, 1.03387", \
-          "1.01882, 1.02895, 1.03148, 1.03324, 1.03381", \
-          "1.01911, 1.02902, 1.03167, 1.03332, 1.03394", \
-          "1.01826, 1.02801, 1.03126, 1.03316, 1.03369", \
-          "1.12089, 1.13093, 1.1343, 1.13597, 1.13663"
+          "1.01876, 1.02848, 1.03151, 1.03328, 1.03389", \
+          "1.01927, 1.02857, 1.03196, 1.03373, 1.03429", \
+          "1.01884, 1.0283, 1.03147, 1.03346, 1.0343", \
+          "1.01829, 1.02854, 1.03097, 1.03286, 1.03403", \
+          "1.1216, 1.12977, 1.13277, 1.13613, 1.13608"
           );
         }
       }
@@ -734,22 +738,396 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0244149, 0.0247125, 0.0249842, 0.0247063, 0.0242862", \
-          "0.0242085, 0.0244513, 0.024728, 0.0244756, 0.02408", \
-          "0.0247846, 0.0247552, 0.0249667, 0.0247716, 0.0244175", \
-          "0.0263532, 0.0260455, 0.0260916, 0.025882, 0.0255383", \
-          "0.030066, 0.0292591, 0.0290825, 0.0287308, 0.0283063"
+          "0.0238551, 0.0241474, 0.0243978, 0.0241185, 0.0238468", \
+          "0.0236401, 0.0238763, 0.0241426, 0.0238867, 0.0236263", \
+          "0.0242024, 0.0241677, 0.0243737, 0.0241728, 0.0239494", \
+          "0.0257377, 0.0254235, 0.0254607, 0.0252509, 0.0250574", \
+          "0.0293483, 0.0285377, 0.0283496, 0.0280014, 0.0277437"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0316526, 0.0319726, 0.0321885, 0.0324348, 0.0325523", \
-          "0.0313809, 0.0316695, 0.0318699, 0.0321331, 0.0322649", \
-          "0.0316855, 0.0319201, 0.0320924, 0.0323799, 0.0325428", \
-          "0.032586, 0.032778, 0.0329283, 0.033228, 0.0334142", \
-          "0.0347844, 0.0349127, 0.0350332, 0.0353413, 0.0355623"
+          "0.0316545, 0.0319742, 0.0321905, 0.0324344, 0.0325578", \
+          "0.0313813, 0.031669, 0.0318699, 0.0321335, 0.032266", \
+          "0.0316869, 0.0319196, 0.0320924, 0.0323801, 0.0325423", \
+          "0.0325858, 0.0327784, 0.0329286, 0.0332273, 0.0334143", \
+          "0.0347819, 0.0349129, 0.0350337, 0.03534, 0.0355642"
+          );
+        }
+      }
+    }
+  }
+  cell (knot_tmrdff_1) {
+    area : 495.331;
+    cell_leakage_power : 3735.62;
+    leakage_power () {
+      when : "SLEEP&!CLK&!D&!IQ";
+      value : 4448.39;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&!D&IQ";
+      value : 4496.96;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&D&!IQ";
+      value : 6643.83;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&D&IQ";
+      value : 4060.93;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&!D&!IQ";
+      value : 5895.24;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&!D&IQ";
+      value : 5882.95;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&D&!IQ";
+      value : 6306.99;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&D&IQ";
+      value : 5212.4;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&!D&!IQ";
+      value : 807.347;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&!D&IQ";
+      value : 817.85;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&D&!IQ";
+      value : 122.035;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&D&IQ";
+      value : 132.499;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0360901;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.90443, 1.1505, 1.54475"
+          );
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.174539, 0.551281, 1.01374"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.00363357, 0.00398387, 0.0114335"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0351594, 0.0354519, 0.0426368"
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0287599;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.143531, 0.320234, 0.563281", \
+          "0.384281, 0.601875, 0.837586", \
+          "0.844922, 1.0953, 1.77469"
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0478438, 0, -0.112656", \
+          "0.288211, 0.24075, 0.257719", \
+          "0.675938, 0.579867, 0.709875"
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "-0.0717656, -0.256188, -0.450625", \
+          "-0.256188, -0.4815, -0.708727", \
+          "-0.450625, -0.773156, -1.41975"
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0, 0.0960703, 0.225313", \
+          "-0.0640469, -0.1605, -0.0644297", \
+          "0.0563281, -0.193289, -0.443672"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "-0.00554827, -0.00482635, -0.000387746"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0164861, 0.0170239, 0.0207606"
+          );
+        }
+      }
+    }
+    pin (SLEEP) {
+      direction : input;
+      capacitance : 0.0258702;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ( \
+          "0.078125"
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_falling;
+        fall_constraint (scalar) {
+          values ( \
+          "0"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0239588, 0.0243482, 0.023789"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0299404, 0.0301581, 0.0314839"
+          );
+        }
+      }
+    }
+    pin (VGND) {
+      direction : inout;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      three_state : "!SLEEP";
+      capacitance : 0.01873;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.526032, 0.643379, 0.846567, 1.39436, 1.95152", \
+          "0.590923, 0.708013, 0.910905, 1.45807, 2.01494", \
+          "0.747933, 0.864804, 1.06736, 1.61392, 2.17043", \
+          "0.889103, 1.00568, 1.20827, 1.75488, 2.31143", \
+          "1.07329, 1.18875, 1.38935, 1.93459, 2.49231"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0449803, 0.189011, 0.459477, 1.18792, 1.93235", \
+          "0.0448788, 0.188667, 0.458985, 1.18705, 1.93426", \
+          "0.044823, 0.188382, 0.458511, 1.18619, 1.93307", \
+          "0.0447942, 0.188192, 0.458513, 1.18627, 1.93216", \
+          "0.0451497, 0.186426, 0.455559, 1.18632, 1.93378"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.52343, 0.618246, 0.772354, 1.18992, 1.61695", \
+          "0.596595, 0.691306, 0.845278, 1.26253, 1.68936", \
+          "0.758936, 0.853035, 1.00602, 1.42146, 1.84725", \
+          "0.888254, 0.981776, 1.13383, 1.54764, 1.9725", \
+          "1.05912, 1.15217, 1.30364, 1.7156, 2.13892"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0401631, 0.142088, 0.337839, 0.875524, 1.41611", \
+          "0.0400994, 0.141919, 0.337865, 0.87505, 1.41568", \
+          "0.0397492, 0.140908, 0.335884, 0.872261, 1.41302", \
+          "0.0394865, 0.139994, 0.334674, 0.869816, 1.41089", \
+          "0.0393108, 0.139594, 0.332972, 0.866541, 1.40744"
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_type : three_state_enable;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "2.80455, 3.35766, 3.83648, 4.64341, 5.29522", \
+          "2.8759, 3.42915, 3.90821, 4.71485, 5.36665", \
+          "3.09667, 3.65008, 4.12885, 4.93592, 5.58778", \
+          "3.40376, 3.95757, 4.43633, 5.24327, 5.89528", \
+          "4.04636, 4.60037, 5.07953, 5.88646, 6.53846"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.374263, 0.608848, 0.876945, 1.51658, 2.17926", \
+          "0.374452, 0.608814, 0.876304, 1.51753, 2.17887", \
+          "0.374988, 0.607335, 0.877477, 1.51648, 2.17879", \
+          "0.375228, 0.609027, 0.877509, 1.51733, 2.17905", \
+          "0.375454, 0.609379, 0.876341, 1.51689, 2.17874"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "6.6678, 7.19678, 7.62061, 8.28871, 8.80239", \
+          "6.7399, 7.26912, 7.69285, 8.36055, 8.87468", \
+          "6.9638, 7.49266, 7.91649, 8.58475, 9.09867", \
+          "7.27337, 7.80221, 8.22631, 8.89409, 9.40822", \
+          "7.91728, 8.44647, 8.8702, 9.53856, 10.0524"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.377606, 0.555069, 0.745215, 1.18835, 1.64879", \
+          "0.377721, 0.55563, 0.746709, 1.18769, 1.64835", \
+          "0.377575, 0.5553, 0.745974, 1.19001, 1.64986", \
+          "0.376524, 0.555474, 0.745316, 1.18899, 1.65139", \
+          "0.377079, 0.555449, 0.747325, 1.18764, 1.65055"
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_type : three_state_disable;
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "7.30726, 7.30863, 7.3108, 7.31801, 7.32641", \
+          "7.38605, 7.3875, 7.3904, 7.39816, 7.40664", \
+          "7.63093, 7.63296, 7.63673, 7.64519, 7.65351", \
+          "7.96581, 7.96766, 7.97178, 7.98011, 7.98844", \
+          "8.64642, 8.64805, 8.65214, 8.65969, 8.66673"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "2.21971, 2.21825, 2.21863, 2.21648, 2.21409", \
+          "2.21766, 2.21635, 2.21573, 2.2146, 2.21339", \
+          "2.21109, 2.2109, 2.21014, 2.20913, 2.20609", \
+          "2.20295, 2.2018, 2.20226, 2.19961, 2.19883", \
+          "2.19037, 2.18873, 2.18866, 2.18821, 2.18677"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "3.60718, 3.60716, 3.60714, 3.60716, 3.60715", \
+          "3.67684, 3.67676, 3.67676, 3.67684, 3.67676", \
+          "3.89055, 3.89051, 3.8906, 3.89061, 3.89036", \
+          "4.18452, 4.18455, 4.18454, 4.18458, 4.18406", \
+          "4.79412, 4.79414, 4.79423, 4.79397, 4.79179"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "3.28252, 3.28223, 3.28168, 3.28138, 3.28171", \
+          "3.28387, 3.2819, 3.28189, 3.28171, 3.28194", \
+          "3.28429, 3.28311, 3.28272, 3.28219, 3.28243", \
+          "3.28463, 3.28393, 3.28319, 3.28304, 3.28325", \
+          "3.28557, 3.28544, 3.28472, 3.28449, 3.285"
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0925913, 0.0930737, 0.0933574, 0.093088, 0.0926623", \
+          "0.0915912, 0.0920734, 0.0923596, 0.092086, 0.0917129", \
+          "0.0917199, 0.0922, 0.0924865, 0.0922149, 0.0918457", \
+          "0.0947119, 0.0951712, 0.0954637, 0.095204, 0.0948467", \
+          "0.102693, 0.103145, 0.10343, 0.103204, 0.102799"
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.110114, 0.110658, 0.110826, 0.110936, 0.110929", \
+          "0.109467, 0.110014, 0.11019, 0.110298, 0.110293", \
+          "0.111275, 0.11183, 0.112005, 0.112107, 0.112109", \
+          "0.114392, 0.114936, 0.115121, 0.115224, 0.115234", \
+          "0.121449, 0.122007, 0.12218, 0.122284, 0.122312"
           );
         }
       }

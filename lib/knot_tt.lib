@@ -44,6 +44,10 @@ library (knot_tt) {
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
+  power_lut_template (passive_power_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.6408, 2.5074");
+  }
   power_lut_template (passive_power_5) {
     variable_1 : input_transition_time;
     index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
@@ -418,19 +422,19 @@ library (knot_tt) {
     }
     leakage_power () {
       when : "!SLEEP&!CLK&!D&!IQ";
-      value : 62.1784;
+      value : 62.1781;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&!D&IQ";
-      value : 62.1785;
+      value : 62.1783;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&D&!IQ";
-      value : 31.6529;
+      value : 31.6532;
     }
     leakage_power () {
       when : "!SLEEP&!CLK&D&IQ";
-      value : 31.653;
+      value : 31.6521;
     }
     ff (IQ, IQN) {
       clocked_on : "CLK";
@@ -439,7 +443,7 @@ library (knot_tt) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00978763;
+      capacitance : 0.00977187;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -461,20 +465,20 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00082618, -0.000939318, 0.000283117, 0.00243727, 0.00734125"
+          "-0.00069686, -0.00082682, 0.000387625, 0.00252813, 0.00740605"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0133703, 0.0133062, 0.0146009, 0.0168288, 0.0218036"
+          "0.0132943, 0.0132195, 0.0145073, 0.0167223, 0.0216791"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00552389;
+      capacitance : 0.00552123;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -493,7 +497,7 @@ library (knot_tt) {
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
           "0.0478438, 0, -0.0563281", \
-          "0.256188, 0.200625, 0.257719", \
+          "0.224164, 0.200625, 0.257719", \
           "0.450625, 0.451008, 0.532406"
           );
         }
@@ -524,20 +528,20 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000768754, -0.000739637, 0.000188097, 0.00160626, 0.0044536"
+          "-0.00087735, -0.000855972, 6.22587e-05, 0.00147, 0.0042962"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00676387, 0.00676033, 0.00751653, 0.00877562, 0.011472"
+          "0.00666162, 0.00666308, 0.00741064, 0.0086569, 0.0113314"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00487553;
+      capacitance : 0.00487157;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -561,13 +565,13 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0130766, 0.0132439, 0.013108, 0.0130927, 0.0130893"
+          "0.0129986, 0.0131146, 0.0130047, 0.0129362, 0.0129859"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0106543, 0.0105097, 0.010448, 0.0104046, 0.0103374"
+          "0.0105609, 0.0104377, 0.0103639, 0.0103049, 0.0102192"
           );
         }
       }
@@ -579,7 +583,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00691133;
+      capacitance : 0.0069094;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -589,44 +593,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.133074, 0.218749, 0.346513, 0.68339, 1.02822", \
-          "0.198885, 0.283955, 0.411738, 0.74888, 1.09377", \
-          "0.338039, 0.434237, 0.563542, 0.900664, 1.24569", \
-          "0.439369, 0.55584, 0.691586, 1.02997, 1.37491", \
-          "0.543325, 0.68949, 0.844601, 1.18513, 1.5301"
+          "0.132558, 0.218231, 0.345982, 0.682857, 1.02768", \
+          "0.198459, 0.283526, 0.411294, 0.748432, 1.09335", \
+          "0.337571, 0.433805, 0.563118, 0.900219, 1.24524", \
+          "0.438789, 0.555366, 0.691141, 1.0295, 1.37446", \
+          "0.542856, 0.689058, 0.844217, 1.18473, 1.5297"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0466329, 0.136542, 0.298751, 0.757012, 1.23737", \
-          "0.0466511, 0.136668, 0.298892, 0.757409, 1.23963", \
-          "0.065813, 0.148829, 0.302978, 0.757847, 1.23893", \
-          "0.0877729, 0.174816, 0.315587, 0.76101, 1.24118", \
-          "0.121905, 0.224277, 0.348351, 0.768784, 1.24283"
+          "0.0466505, 0.13657, 0.29887, 0.757424, 1.2372", \
+          "0.0466552, 0.136745, 0.298878, 0.757431, 1.23707", \
+          "0.0659084, 0.148964, 0.303083, 0.757845, 1.23883", \
+          "0.087935, 0.174913, 0.315477, 0.761301, 1.24124", \
+          "0.121973, 0.224364, 0.348418, 0.768855, 1.24284"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.154683, 0.239354, 0.347303, 0.588925, 0.833394", \
-          "0.222597, 0.306933, 0.414789, 0.656424, 0.900902", \
-          "0.330775, 0.413645, 0.520216, 0.761047, 1.00554", \
-          "0.40968, 0.492828, 0.599932, 0.840267, 1.08349", \
-          "0.514548, 0.598453, 0.706011, 0.946996, 1.19076"
+          "0.154682, 0.239348, 0.347306, 0.588922, 0.833395", \
+          "0.2226, 0.306933, 0.414787, 0.656427, 0.9009", \
+          "0.330775, 0.413644, 0.520208, 0.761045, 1.00554", \
+          "0.40967, 0.492828, 0.599931, 0.840272, 1.08349", \
+          "0.514539, 0.598456, 0.70602, 0.946996, 1.19076"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0503695, 0.125394, 0.227369, 0.517949, 0.839321", \
-          "0.0500557, 0.1252, 0.227282, 0.517789, 0.838971", \
-          "0.049158, 0.123612, 0.22521, 0.516851, 0.839111", \
-          "0.0497233, 0.12444, 0.226156, 0.515167, 0.836613", \
-          "0.0518593, 0.125923, 0.227312, 0.516417, 0.83726"
+          "0.0503201, 0.125391, 0.227388, 0.517962, 0.839151", \
+          "0.0500714, 0.125203, 0.227311, 0.517813, 0.839297", \
+          "0.049158, 0.123612, 0.225165, 0.51685, 0.839111", \
+          "0.0497033, 0.12444, 0.226096, 0.515168, 0.836766", \
+          "0.0518818, 0.125924, 0.227238, 0.516417, 0.83726"
           );
         }
       }
@@ -638,44 +642,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.472672, 0.608815, 0.760658, 1.11093, 1.46642", \
-          "0.553059, 0.689484, 0.841548, 1.19233, 1.54791", \
-          "0.799693, 0.936598, 1.08971, 1.44278, 1.79991", \
-          "1.13084, 1.2694, 1.42374, 1.77951, 2.13819", \
-          "1.70453, 1.87886, 2.04873, 2.41163, 2.77187"
+          "0.472672, 0.608803, 0.760668, 1.11094, 1.4664", \
+          "0.553057, 0.68948, 0.841529, 1.19226, 1.54789", \
+          "0.799692, 0.9366, 1.08975, 1.44281, 1.79988", \
+          "1.13084, 1.26938, 1.42372, 1.7795, 2.13817", \
+          "1.70454, 1.87884, 2.04875, 2.41164, 2.77195"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.114119, 0.202148, 0.35186, 0.80372, 1.29417", \
-          "0.114029, 0.202078, 0.3523, 0.804341, 1.29429", \
-          "0.113248, 0.202497, 0.353817, 0.807561, 1.2983", \
-          "0.115684, 0.203895, 0.355894, 0.811659, 1.30197", \
-          "0.166092, 0.243893, 0.383131, 0.821922, 1.30803"
+          "0.114116, 0.20203, 0.351855, 0.803764, 1.29419", \
+          "0.114032, 0.202134, 0.352304, 0.804309, 1.29492", \
+          "0.113247, 0.202371, 0.353948, 0.807558, 1.2983", \
+          "0.115785, 0.203731, 0.355953, 0.811664, 1.30163", \
+          "0.166079, 0.243893, 0.383126, 0.821923, 1.30838"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.16125, 1.31699, 1.46291, 1.75496, 2.02429", \
-          "1.24541, 1.40064, 1.54631, 1.83844, 2.10788", \
-          "1.49117, 1.64648, 1.79219, 2.08485, 2.35476", \
-          "1.8207, 1.97614, 2.12198, 2.41488, 2.68503", \
-          "2.45952, 2.61636, 2.7623, 3.05501, 3.32494"
+          "1.16125, 1.317, 1.46291, 1.75496, 2.02428", \
+          "1.24537, 1.40064, 1.54632, 1.83844, 2.10772", \
+          "1.49116, 1.64649, 1.79219, 2.08485, 2.35476", \
+          "1.82066, 1.97622, 2.12203, 2.41488, 2.68505", \
+          "2.45952, 2.61637, 2.76232, 3.05499, 3.32492"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.12028, 0.182065, 0.29237, 0.602417, 0.935938", \
-          "0.120262, 0.182044, 0.29269, 0.603051, 0.93644", \
-          "0.120367, 0.182308, 0.293358, 0.605091, 0.937452", \
-          "0.120622, 0.182714, 0.293681, 0.605732, 0.93864", \
-          "0.121548, 0.182793, 0.293694, 0.6053, 0.937686"
+          "0.120314, 0.181856, 0.292048, 0.602408, 0.935922", \
+          "0.120262, 0.182032, 0.292523, 0.603022, 0.935939", \
+          "0.120372, 0.182397, 0.293304, 0.605071, 0.937447", \
+          "0.120657, 0.182701, 0.29364, 0.605739, 0.938358", \
+          "0.121512, 0.1828, 0.293763, 0.605255, 0.937603"
           );
         }
       }
@@ -687,44 +691,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.23685, 1.24344, 1.24703, 1.24926, 1.24996", \
-          "1.31587, 1.32277, 1.32672, 1.32919, 1.32987", \
-          "1.56027, 1.56738, 1.57145, 1.57399, 1.57479", \
-          "1.88996, 1.8973, 1.9018, 1.90453, 1.90533", \
-          "2.55188, 2.56003, 2.56457, 2.56763, 2.56845"
+          "1.23691, 1.24346, 1.24706, 1.24928, 1.25001", \
+          "1.3159, 1.32289, 1.3267, 1.32923, 1.32988", \
+          "1.56041, 1.56741, 1.57149, 1.57405, 1.5748", \
+          "1.88997, 1.89735, 1.90175, 1.90462, 1.90536", \
+          "2.55198, 2.56005, 2.56456, 2.56753, 2.56839"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.404965, 0.409255, 0.411015, 0.412012, 0.412121", \
-          "0.404684, 0.408643, 0.4104, 0.411718, 0.411922", \
-          "0.40493, 0.408962, 0.410693, 0.411819, 0.412286", \
-          "0.405524, 0.409393, 0.411036, 0.412257, 0.412444", \
-          "0.407815, 0.411286, 0.412637, 0.413647, 0.413808"
+          "0.405233, 0.409289, 0.411029, 0.412042, 0.412109", \
+          "0.404702, 0.408665, 0.410602, 0.411751, 0.411839", \
+          "0.404912, 0.408955, 0.410789, 0.411858, 0.412259", \
+          "0.405672, 0.40942, 0.411292, 0.412177, 0.412608", \
+          "0.407857, 0.411363, 0.412611, 0.413676, 0.413843"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.565575, 0.565987, 0.566296, 0.566732, 0.566927", \
-          "0.64559, 0.645983, 0.646298, 0.646725, 0.64693", \
-          "0.89058, 0.890907, 0.891194, 0.891634, 0.891844", \
-          "1.22138, 1.22175, 1.22208, 1.22247, 1.22264", \
-          "1.86304, 1.86337, 1.86381, 1.8641, 1.86426"
+          "0.565568, 0.565979, 0.56628, 0.56671, 0.566907", \
+          "0.645572, 0.645972, 0.646284, 0.646721, 0.646926", \
+          "0.890556, 0.890928, 0.891232, 0.891652, 0.891853", \
+          "1.22135, 1.22174, 1.22207, 1.22246, 1.22264", \
+          "1.86307, 1.86347, 1.86381, 1.86415, 1.8643"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.623446, 0.630048, 0.631821, 0.632307, 0.632751", \
-          "0.623745, 0.629575, 0.63138, 0.632449, 0.632776", \
-          "0.623575, 0.62987, 0.631163, 0.632674, 0.633107", \
-          "0.650859, 0.657365, 0.659016, 0.659291, 0.660765", \
-          "0.853403, 0.860077, 0.862037, 0.862856, 0.863243"
+          "0.623538, 0.630047, 0.631521, 0.632532, 0.63303", \
+          "0.623442, 0.629576, 0.631437, 0.632422, 0.632781", \
+          "0.623515, 0.629869, 0.631244, 0.632763, 0.633082", \
+          "0.651299, 0.657353, 0.659262, 0.66043, 0.660755", \
+          "0.853836, 0.860078, 0.862023, 0.862973, 0.863228"
           );
         }
       }
@@ -734,22 +738,396 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0304936, 0.0308205, 0.0311648, 0.0307461, 0.0305047", \
-          "0.0303735, 0.030548, 0.0308877, 0.0305291, 0.0303389", \
-          "0.032836, 0.0324202, 0.0325209, 0.0321577, 0.0319519", \
-          "0.0372221, 0.0361791, 0.0359883, 0.0354534, 0.0352342", \
-          "0.0469538, 0.0448535, 0.0440748, 0.0432475, 0.0427105"
+          "0.0296813, 0.0300096, 0.0303446, 0.0299099, 0.0296791", \
+          "0.0295446, 0.0297136, 0.0300489, 0.0296869, 0.029483", \
+          "0.0319594, 0.0315402, 0.0316363, 0.0312723, 0.0310675", \
+          "0.0362638, 0.0352209, 0.0350243, 0.0344879, 0.0342704", \
+          "0.0458062, 0.0437045, 0.042917, 0.0421014, 0.0415604"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0396564, 0.0399582, 0.0402281, 0.0404195, 0.0405328", \
-          "0.0394558, 0.0397071, 0.0399557, 0.0401662, 0.0403035", \
-          "0.0408102, 0.0409841, 0.0412005, 0.0414226, 0.0415843", \
-          "0.0433355, 0.043452, 0.0436331, 0.0438422, 0.0440192", \
-          "0.0491681, 0.0491553, 0.0492837, 0.0494595, 0.0496522"
+          "0.0396548, 0.0399528, 0.0402269, 0.0404153, 0.040537", \
+          "0.0394563, 0.0397062, 0.0399551, 0.040168, 0.0403038", \
+          "0.0408102, 0.0409839, 0.0412016, 0.0414223, 0.0415843", \
+          "0.0433348, 0.043452, 0.0436321, 0.0438425, 0.0440191", \
+          "0.0491695, 0.0491541, 0.0492843, 0.0494594, 0.0496522"
+          );
+        }
+      }
+    }
+  }
+  cell (knot_tmrdff_1) {
+    area : 495.331;
+    cell_leakage_power : 932.582;
+    leakage_power () {
+      when : "SLEEP&!CLK&!D&!IQ";
+      value : 1289.5;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&!D&IQ";
+      value : 1127.45;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&D&!IQ";
+      value : 1572.76;
+    }
+    leakage_power () {
+      when : "SLEEP&!CLK&D&IQ";
+      value : 1004.25;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&!D&!IQ";
+      value : 1499.14;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&!D&IQ";
+      value : 1310.64;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&D&!IQ";
+      value : 1596.54;
+    }
+    leakage_power () {
+      when : "SLEEP&CLK&D&IQ";
+      value : 1213.66;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&!D&!IQ";
+      value : 199.564;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&!D&IQ";
+      value : 199.546;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&D&!IQ";
+      value : 88.9686;
+    }
+    leakage_power () {
+      when : "!SLEEP&!CLK&D&IQ";
+      value : 88.9673;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      capacitance : 0.0366775;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.428414, 0.647156, 0.868922"
+          );
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.11107, 0.407469, 0.724102"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.00383844, 0.00677177, 0.0269401"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.043511, 0.0468232, 0.0675871"
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.0286687;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0956875, 0.224164, 0.394297", \
+          "0.288211, 0.521625, 0.708727", \
+          "0.619609, 0.902016, 1.41975"
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0478438, 0, -0.0563281", \
+          "0.224164, 0.200625, 0.257719", \
+          "0.450625, 0.451008, 0.532406"
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "-0.0478438, -0.160117, -0.281641", \
+          "-0.160117, -0.40125, -0.579867", \
+          "-0.225313, -0.579867, -1.06481"
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          index_2 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0, 0.0640469, 0.168984", \
+          "0, -0.120375, -0.128859", \
+          "0.168984, -0.128859, -0.354938"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "-0.00567897, -0.00273494, 0.00940487"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0215821, 0.0240854, 0.0354142"
+          );
+        }
+      }
+    }
+    pin (SLEEP) {
+      direction : input;
+      capacitance : 0.0260515;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ( \
+          "0"
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_falling;
+        fall_constraint (scalar) {
+          values ( \
+          "0"
+          );
+        }
+      }
+      internal_power () {
+        rise_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.0309101, 0.0304166, 0.0292501"
+          );
+        }
+        fall_power (passive_power_3) {
+          index_1 ("0.0186, 0.6408, 2.5074");
+          values ( \
+          "0.043529, 0.0425671, 0.041623"
+          );
+        }
+      }
+    }
+    pin (VGND) {
+      direction : inout;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      three_state : "!SLEEP";
+      capacitance : 0.00551728;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.331738, 0.40525, 0.532016, 0.87466, 1.22439", \
+          "0.391833, 0.465205, 0.591709, 0.934027, 1.28359", \
+          "0.509814, 0.583116, 0.709612, 1.05183, 1.40134", \
+          "0.60057, 0.673331, 0.799214, 1.14163, 1.49156", \
+          "0.693803, 0.766197, 0.891219, 1.23174, 1.5813"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0282859, 0.119146, 0.290489, 0.756043, 1.23634", \
+          "0.0282425, 0.118883, 0.29013, 0.755605, 1.23578", \
+          "0.0283143, 0.118897, 0.290076, 0.755278, 1.23694", \
+          "0.0284112, 0.118211, 0.289346, 0.755937, 1.23812", \
+          "0.0290781, 0.117541, 0.2877, 0.753924, 1.23528"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.323603, 0.381538, 0.473861, 0.725209, 0.980652", \
+          "0.39208, 0.44984, 0.541932, 0.792711, 1.04784", \
+          "0.506848, 0.564123, 0.655519, 0.904959, 1.15941", \
+          "0.593612, 0.650652, 0.741684, 0.990071, 1.24386", \
+          "0.708221, 0.765001, 0.855669, 1.1035, 1.35691"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.0246091, 0.0857669, 0.203899, 0.528708, 0.856467", \
+          "0.0244819, 0.0855522, 0.203388, 0.527882, 0.855748", \
+          "0.0242776, 0.0848852, 0.202109, 0.526043, 0.853933", \
+          "0.024178, 0.0846641, 0.201364, 0.524424, 0.852251", \
+          "0.0241095, 0.0843961, 0.200754, 0.523498, 0.850968"
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_type : three_state_enable;
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "1.33588, 1.61419, 1.86669, 2.31989, 2.70727", \
+          "1.40766, 1.68603, 1.93847, 2.39217, 2.77899", \
+          "1.63019, 1.90893, 2.16151, 2.61505, 3.00252", \
+          "1.94003, 2.21924, 2.47196, 2.92588, 3.31257", \
+          "2.58152, 2.86124, 3.11399, 3.56738, 3.95418"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.181189, 0.313108, 0.47811, 0.892356, 1.32947", \
+          "0.181215, 0.313702, 0.477602, 0.892832, 1.32922", \
+          "0.181503, 0.313985, 0.47748, 0.89218, 1.3295", \
+          "0.182189, 0.314219, 0.477799, 0.892002, 1.32895", \
+          "0.182594, 0.314535, 0.478456, 0.893024, 1.32982"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "3.43629, 3.74235, 3.9911, 4.3883, 4.69684", \
+          "3.50808, 3.81414, 4.06283, 4.46008, 4.76863", \
+          "3.73087, 4.03695, 4.28576, 4.68313, 4.99162", \
+          "4.03886, 4.34487, 4.59366, 4.99098, 5.29973", \
+          "4.67674, 4.98293, 5.23207, 5.63038, 5.93956"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.2116, 0.321112, 0.439959, 0.713643, 0.996545", \
+          "0.211359, 0.320855, 0.439722, 0.715245, 0.996476", \
+          "0.211529, 0.321519, 0.439836, 0.711783, 0.995491", \
+          "0.211434, 0.32129, 0.439987, 0.713535, 0.996437", \
+          "0.211127, 0.320984, 0.440129, 0.712378, 0.996759"
+          );
+        }
+      }
+      timing () {
+        related_pin : "SLEEP";
+        timing_type : three_state_disable;
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "4.16604, 4.16739, 4.16926, 4.17422, 4.17882", \
+          "4.23706, 4.23894, 4.24147, 4.24682, 4.25166", \
+          "4.46639, 4.46801, 4.47098, 4.4759, 4.47994", \
+          "4.78279, 4.78447, 4.78689, 4.79108, 4.79457", \
+          "5.43793, 5.44012, 5.44222, 5.44645, 5.4492"
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "1.06324, 1.06255, 1.06237, 1.06091, 1.06029", \
+          "1.06173, 1.06137, 1.06114, 1.05987, 1.05868", \
+          "1.0579, 1.05707, 1.05658, 1.05525, 1.05442", \
+          "1.05202, 1.05147, 1.05098, 1.04982, 1.0488", \
+          "1.0405, 1.04025, 1.03942, 1.03848, 1.03869"
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "2.1717, 2.17196, 2.17036, 2.16128, 2.14708", \
+          "2.24136, 2.24113, 2.23618, 2.20963, 2.1923", \
+          "2.38451, 2.38453, 2.38456, 2.3846, 2.38462", \
+          "2.68351, 2.68353, 2.68356, 2.68359, 2.68361", \
+          "3.3107, 3.31072, 3.31075, 3.31078, 3.3108"
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "1.99253, 1.99166, 1.99143, 1.99218, 1.99309", \
+          "1.9932, 1.99209, 1.99214, 1.99318, 1.99411", \
+          "1.99524, 1.99453, 1.99466, 1.99607, 1.9967", \
+          "2.00026, 1.99949, 1.99993, 2.00127, 2.00106", \
+          "2.01413, 2.01408, 2.01346, 2.0098, 2.00288"
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.114914, 0.115536, 0.115891, 0.115426, 0.115141", \
+          "0.113308, 0.113934, 0.11428, 0.113827, 0.113525", \
+          "0.117177, 0.117794, 0.118145, 0.117692, 0.117344", \
+          "0.126425, 0.127022, 0.127382, 0.12695, 0.126544", \
+          "0.147967, 0.148518, 0.148891, 0.148654, 0.147992"
+          );
+        }
+        fall_power (power_5x5) {
+          index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+          "0.136766, 0.137466, 0.137706, 0.137859, 0.137899", \
+          "0.136625, 0.13733, 0.137568, 0.137716, 0.137751", \
+          "0.14148, 0.142191, 0.142429, 0.142574, 0.142609", \
+          "0.149311, 0.150016, 0.150257, 0.150399, 0.150439", \
+          "0.166934, 0.167637, 0.167867, 0.167995, 0.168041"
           );
         }
       }

@@ -350,7 +350,9 @@ class SpikeBench:
         begin, end = wave.points[-4][0], wave.points[-3][0]
         times = [index * 1e-11 for index in range(int(stop / 1e-11) + 1)]
         supply = [-1e-6 if begin <= time <= end else 0.0 for time in times]
-        return {"time": times, "i(vvdd)": supply, f"i(v{self.pin.lower()})": [0.0] * len(times)}
+        # the cell sits at the stored 0 that every trial here starts from
+        held = {"v(q)": [0.0] * len(times), "v(xdut.memorynode2)": [0.0] * len(times)}
+        return {"time": times, "i(vvdd)": supply, f"i(v{self.pin.lower()})": [0.0] * len(times), **held}
 
 
 @pytest.mark.parametrize("pin, first", [("CLK", "rise"), ("D", "rise"), ("SLEEP", "fall")])
@@ -360,3 +362,107 @@ def test_input_edges_name_each_edge_by_its_direction(pin, first, tmp_path):
     other = "fall" if first == "rise" else "rise"
     assert energies[first] == pytest.approx(VDD * 1e-6 * ramp_of(0.174e-9), rel=0.05)
     assert abs(energies[other]) < 1e-18
+
+
+class StartBench:
+    """Stands in for ngspice: the cell's Q and MemoryNode2 nets sit at fixed levels."""
+
+    corner = Corner("tt", "tt", VDD, 25)
+
+    def __init__(self, levels):
+        self.levels = levels
+        self.initial = None
+
+    def run(self, folder, sources, stop, initial=None, **options):
+        self.initial = initial
+        times = [0.0, 0.5e-9, 1.0e-9, 1.5e-9, stop]
+        return {"time": times, **{net: [level] * len(times) for net, level in self.levels.items()}}
+
+
+def triple_levels(q, copies):
+    return {"v(q)": q, **{f"v(xdut.memorynode2{copy})": level for copy, level in copies.items()}}
+
+
+def test_triple_start_sets_every_copy_and_is_checked(tmp_path):
+    bench = StartBench(triple_levels(VDD, {"a": VDD, "b": VDD, "c": VDD}))
+    cell = FlipFlop(bench, tmp_path, ("a", "b", "c"))
+    cell.simulate("start", {}, 10e-9, 1)
+    assert bench.initial["q"] == VDD
+    for copy in "abc":
+        assert bench.initial[f"xdut.memorynode2{copy}"] == VDD
+        assert bench.initial[f"xdut.memorynode1{copy}"] == 0.0
+        assert bench.initial[f"xdut.node3{copy}"] == 0.0
+        assert bench.initial[f"xdut.slaveout{copy}"] == VDD
+
+
+@pytest.mark.parametrize("wrong", ["a", "c"])
+def test_a_copy_that_does_not_start_at_the_stored_value_fails(wrong, tmp_path):
+    copies = {copy: (0.5 * VDD if copy == wrong else VDD) for copy in "abc"}
+    cell = FlipFlop(StartBench(triple_levels(VDD, copies)), tmp_path, ("a", "b", "c"))
+    with pytest.raises(MeasureError, match="does not start at the stored 1"):
+        cell.simulate("start", {}, 10e-9, 1)
+
+
+def test_a_start_level_just_inside_and_just_past_the_band(tmp_path):
+    inside = FlipFlop(StartBench(triple_levels(0.91 * VDD, {"": VDD})), tmp_path)
+    inside.simulate("inside", {}, 10e-9, 1)
+    past = FlipFlop(StartBench(triple_levels(0.89 * VDD, {"": VDD})), tmp_path)
+    with pytest.raises(MeasureError):
+        past.simulate("past", {}, 10e-9, 1)
+
+
+def test_a_start_net_missing_from_the_run_fails(tmp_path):
+    cell = FlipFlop(StartBench({"v(q)": VDD}), tmp_path, ("a", "b", "c"))
+    with pytest.raises(MeasureError, match="wrote no v\\(xdut.memorynode2a\\)"):
+        cell.simulate("start", {}, 10e-9, 1)
+
+
+def test_triple_jobs_take_one_enable_side_and_three_input_slews(tmp_path):
+    single = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path).jobs()
+    triple = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path).jobs()
+    enables = [key for key in triple if key[0] == "enable"]
+    assert len(enables) == len(cells.SLEWS) * len(cells.LOADS) * 2
+    assert all(key[3] == key[4] for key in enables)
+    assert len([key for key in single if key[0] == "enable"]) == 2 * len(enables)
+    assert {key[2] for key in triple if key[0] == "input"} == set(cells.CONSTRAINT_SLEWS)
+    assert [key for key in triple if key[0] not in ("enable", "input")] == \
+        [key for key in single if key[0] not in ("enable", "input")]
+
+
+class HeldBench:
+    """Stands in for ngspice's operating point: VDD and each holding source carry fixed currents."""
+
+    corner = Corner("tt", "tt", VDD, 25)
+
+    def __init__(self, supply, holding):
+        self.supply = supply
+        self.holding = holding
+        self.held = None
+
+    def operating_point(self, folder, sources, nodesets, prints, held=None):
+        self.held = held
+        values = {column: 0.0 for column in prints}
+        values["i(vvdd)"] = self.supply
+        for index in range(len(held or {})):
+            values[f"i(vheld{index})"] = self.holding
+        return values
+
+
+def test_sleep_leakage_holds_every_retention_node_and_counts_its_power(tmp_path):
+    bench = HeldBench(-100e-12, -1e-12)
+    cell = FlipFlop(bench, tmp_path, ("a", "b", "c"))
+    watts = cell.leakage(0, 0, 1, 1)
+    assert bench.held == {f"xdut.memorynode{node}{copy}": (VDD if node == 2 else 0.0)
+                          for copy in "abc" for node in (2, 1)}
+    # VDD's 100 pA, and the three sources that hold a MemoryNode2 at VDD deliver 1 pA each
+    assert watts == pytest.approx(VDD * 103e-12)
+
+
+@pytest.mark.parametrize("holding, fails", [(-99e-12, False), (-101e-12, True), (101e-12, True)])
+def test_a_holding_source_just_past_the_supply_current_fails(holding, fails, tmp_path):
+    cell = FlipFlop(HeldBench(-100e-12, holding), tmp_path)
+    if fails:
+        with pytest.raises(MeasureError, match="does not hold the state itself"):
+            cell.leakage(0, 0, 0, 1)
+    else:
+        cell.leakage(0, 0, 0, 1)

@@ -273,3 +273,17 @@ def test_main_without_a_cell_or_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert hold.main() == 2
+
+
+@pytest.mark.parametrize("supply0, supply1, held", [(4e-10, -3e-10, 1e-13), (-4e-10, 0.0, 0.0), (-4e-10, 2e-6, 1e-13)])
+def test_resting_current_that_is_not_drawn_fails(supply0, supply1, held):
+    # the held currents stay within either supply, so only the sign is wrong
+    values = resting_values(supply0=supply0, supply1=supply1, held=held)
+    with pytest.raises(spice.SpiceError, match="draws"):
+        hold.resting(values, RETENTION, VDD)
+
+
+@pytest.mark.parametrize("wake0", [0.0, -20e-9])
+def test_a_stored_0_wake_mean_that_is_not_drawn_fails(wake0):
+    with pytest.raises(spice.SpiceError, match="restore of a 0"):
+        hold.figures({0: 1e-9, 1: 1e-9}, {0: (wake0, 1e-6), 1: (20e-9, 1e-6)})

@@ -23,8 +23,9 @@ X1 Q_N net5 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 """
 
 
-def knot_values(stored, vdd_current=-25e-12, d_current=-5e-12):
+def knot_values(stored, vdd_current=-25e-12, d_current=-5e-12, held=0.0):
     return {"i(vvdd)": vdd_current, "i(vvss)": 3e-12, "i(vd)": d_current, "i(vclk)": 22e-12, "i(vsleep)": 0.0,
+            "i(vhold_memorynode2)": held, "i(vhold_memorynode1)": held,
             "v(xdut.memorynode2)": stored * VDD, "v(xdut.memorynode1)": (1 - stored) * VDD,
             "v(q)": 1.19, "v(vgnd)": 1.09}
 
@@ -35,16 +36,17 @@ def test_knot_deck_sets_inputs_and_nodesets_by_net_name():
     text = leakage.deck(leakage.KNOT, 1, VDD, KNOT_NETLIST)
     assert "XDUT d clk sleep q vdd vss vgnd knot_rdff_1" in text
     assert "VD d 0 1.2" in text and "VCLK clk 0 0" in text and "VSLEEP sleep 0 0" in text
-    assert ".nodeset v(xdut.memorynode2)=1.2 v(xdut.memorynode1)=0" in text
+    assert "VHOLD_MEMORYNODE2 xdut.memorynode2 0 1.2" in text and "VHOLD_MEMORYNODE1 xdut.memorynode1 0 0" in text
     assert "vgnd 0" not in text.replace("XDUT", "")
-    assert "print i(vvdd) i(vvss) i(vd) i(vclk) i(vsleep) v(xdut.memorynode2) v(xdut.memorynode1) v(q) v(vgnd)" in text
+    assert ("print i(vvdd) i(vvss) i(vd) i(vclk) i(vsleep) i(vhold_memorynode2) i(vhold_memorynode1) "
+            "v(xdut.memorynode2) v(xdut.memorynode1) v(q) v(vgnd)") in text
 
 
 def test_kit_deck_follows_its_port_order():
     text = leakage.deck(leakage.KIT, 0, VDD, KIT_NETLIST)
     assert "XDUT q q_n clk d reset_b vdd vss sg13g2_dfrbp_1" in text
     assert "VRESET_B reset_b 0 1.2" in text
-    assert ".nodeset v(xdut.net5)=0 v(xdut.net2)=1.2" in text
+    assert "VHOLD_NET5 xdut.net5 0 0" in text and "VHOLD_NET2 xdut.net2 0 1.2" in text
 
 
 def test_deck_without_a_storage_net_or_port_fails():
@@ -74,6 +76,22 @@ def test_power_of_a_lost_state_fails_just_outside_the_band():
         leakage.power(leakage.KNOT, 0, VDD, complement)
     with pytest.raises(spice.SpiceError):
         leakage.power(leakage.KNOT, 0, VDD, knot_values(1))
+
+
+@pytest.mark.parametrize("held, fails", [(24e-12, False), (26e-12, True), (-26e-12, True)])
+def test_a_holding_current_just_past_the_supply_fails(held, fails):
+    values = knot_values(1, held=held)
+    if fails:
+        with pytest.raises(spice.SpiceError, match="does not hold that state itself"):
+            leakage.power(leakage.KNOT, 1, VDD, values)
+    else:
+        leakage.power(leakage.KNOT, 1, VDD, values)
+
+
+def test_power_counts_the_holding_sources():
+    # the source that holds MemoryNode2 at VDD delivers 1 pA, the one at 0 V delivers no power
+    watts = leakage.power(leakage.KNOT, 1, VDD, knot_values(1, held=-1e-12))
+    assert watts == pytest.approx(VDD * 25e-12 + VDD * 5e-12 + VDD * 1e-12)
 
 
 def test_power_that_is_not_drawn_fails():
@@ -115,7 +133,8 @@ def test_misses_in_both_orders():
 
 
 def test_no_misses_says_so():
-    assert leakage.misses(leakage.figures(watts(30e-12, 30e-12)), "tt, 25 C") == ["misses: none at tt, 25 C"]
+    assert leakage.misses(leakage.figures(watts(30e-12, 30e-12)), "tt, 25 C") == [
+        "misses: none for knot_rdff_1 at tt, 25 C"]
 
 
 # ngspice runs
@@ -132,10 +151,12 @@ hot = "110" in Path("header.spice").read_text()
 if "knot_rdff_1 standby" in deck:
     watts = 780e-12 if hot and stored else 30e-12
     lines = [f"i(vvdd) = {-watts / 1.2}", "i(vvss) = 1e-12", "i(vd) = 0", "i(vclk) = 2e-11", "i(vsleep) = 0",
+             "i(vhold_memorynode2) = 0", "i(vhold_memorynode1) = 0",
              f"v(xdut.memorynode2) = {1.2 * stored}", f"v(xdut.memorynode1) = {1.2 * (1 - stored)}",
              "v(q) = 1.19", "v(vgnd) = 1.09"]
 else:
     lines = [f"i(vvdd) = {-600e-12 / 1.2}", "i(vvss) = 1e-12", "i(vd) = 0", "i(vclk) = 0", "i(vreset_b) = 0",
+             "i(vhold_net5) = 0", "i(vhold_net2) = 0",
              f"v(xdut.net5) = {1.2 * stored}", f"v(xdut.net2) = {1.2 * (1 - stored)}",
              f"v(q) = {1.2 * stored}", f"v(q_n) = {1.2 * (1 - stored)}"]
 Path("values.txt").write_text("\\n".join(lines) + "\\n")
@@ -176,9 +197,10 @@ def test_simulate_of_a_non_finite_value_fails(tmp_path, fake_ngspice):
         leakage.simulate(leakage.KNOT, 1, VDD, tmp_path / "runs", "* tt\n", KNOT_NETLIST)
 
 
-def bench_environment(tmp_path, monkeypatch, temp):
+def bench_environment(tmp_path, monkeypatch, temp, cell="knot_rdff_1"):
     signoff_environment(monkeypatch, tmp_path, f"* tt\n.temp {temp}\n", KNOT_NETLIST, vdd=1.2, temp=temp,
                         corner="tt", dir=tmp_path / "runs")
+    monkeypatch.setattr(sys, "argv", ["benches/leakage.py", cell])
     monkeypatch.chdir(tmp_path)
 
 
@@ -203,7 +225,41 @@ def test_main_without_the_kit_netlist_fails(tmp_path, monkeypatch, capsys, fake_
     assert "sg13g2_dfrbp_1.spice is missing" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("argv", [[], ["knot_maj3_1"], ["knot_rdff_1", "knot_tmrdff_1"]])
+def test_main_without_one_retention_cell_fails(tmp_path, monkeypatch, capsys, fake_ngspice, argv):
+    fake_ngspice(SETTLED, sys.executable)
+    bench_environment(tmp_path, monkeypatch, 25)
+    monkeypatch.setattr(sys, "argv", ["benches/leakage.py", *argv])
+    assert leakage.main() == 2
+    assert "name the retention cell" in capsys.readouterr().err
+
+
+def test_triple_deck_holds_every_copy():
+    netlist = KNOT_NETLIST.replace("knot_rdff_1", "knot_tmrdff_1")
+    for copy in "abc":
+        netlist = netlist.replace(".ends", f"X{copy} memorynode2{copy} memorynode1{copy} VSS VSS sg13_hv_nmos\n.ends")
+    text = leakage.deck(leakage.TRIPLE, 0, VDD, netlist)
+    for copy in "abc":
+        assert f"VHOLD_MEMORYNODE2{copy.upper()} xdut.memorynode2{copy} 0 0" in text
+        assert f"VHOLD_MEMORYNODE1{copy.upper()} xdut.memorynode1{copy} 0 1.2" in text
+    with pytest.raises(spice.SpiceError, match="no net memorynode2c"):
+        leakage.deck(leakage.TRIPLE, 0, VDD, netlist.replace("memorynode2c", "net_9"))
+
+
+@pytest.mark.parametrize("lost", ["a", "c"])
+def test_triple_power_fails_when_any_copy_loses_its_state(lost):
+    values = knot_values(1)
+    for copy in "abc":
+        values[f"v(xdut.memorynode2{copy})"] = VDD
+        values[f"v(xdut.memorynode1{copy})"] = 0.0
+        values[f"i(vhold_memorynode2{copy})"] = -1e-9 if copy == lost else 0.0
+        values[f"i(vhold_memorynode1{copy})"] = 0.0
+    with pytest.raises(spice.SpiceError, match=f"holding memorynode2{lost} .* does not hold that state itself"):
+        leakage.power(leakage.TRIPLE, 1, VDD, values)
+
+
 def test_main_without_signoff_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["benches/leakage.py", "knot_rdff_1"])
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert leakage.main() != 0

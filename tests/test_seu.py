@@ -93,3 +93,15 @@ def test_garbled_run_fails(tmp_path, monkeypatch, fake_ngspice):
                         corner="tt", temp=25)
     with pytest.raises(spice.SpiceError):
         seu.simulate(seu.CASES[0], 10e-15, VDD, "* fixture", tmp_path / "runs", "* header\n", "* cells\n")
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_start_state_holds_every_copy_at_the_stored_value(stored):
+    line = seu.start_state(stored, VDD)
+    high, low = (f"{VDD:g}", "0") if stored else ("0", f"{VDD:g}")
+    assert line.startswith(".ic ")
+    assert f"v(q)={high}" in line
+    for copy in "abc":
+        assert f"v(xdut.memorynode2{copy})={high}" in line and f"v(xdut.slaveout{copy})={high}" in line
+        assert f"v(xdut.memorynode1{copy})={low}" in line and f"v(xdut.node3{copy})={low}" in line
+        assert f"v(xdut.masterin{copy})={high}" in line and f"v(xdut.masterout{copy})={low}" in line

@@ -316,3 +316,21 @@ def test_wake_plot_writes_a_png(tmp_path):
 def test_wake_plot_of_a_missing_run_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
         sleep.plot_wake(tmp_path, tmp_path / "wake.png")
+
+
+@pytest.mark.parametrize("models, seed, searched", [
+    ("", "", True), ("sf", "", False), ("lvff_hvss", "", False), ("", "1", False), ("", "30", False)])
+def test_removal_searches_only_on_the_corners_and_their_bounds(models, seed, searched):
+    assert sleep.removal_searched(models, seed) is searched
+
+
+def test_an_operating_point_whose_last_fallback_failed_fails(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'Warning: Dynamic gmin stepping failed'\necho 'Warning: source stepping failed'\n"
+                 "echo 'i(vdd0) = 1.4e-06' > values.txt\n")
+    with pytest.raises(spice.SpiceError, match="source stepping failed"):
+        spice.run(tmp_path, "op.sp", "* op\n.end\n")
+
+
+def test_an_operating_point_that_recovers_by_gmin_stepping_passes(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'Note: Starting dynamic gmin stepping'\necho 'Note: Dynamic gmin stepping completed'\n")
+    spice.run(tmp_path, "op.sp", "* op\n.end\n")

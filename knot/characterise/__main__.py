@@ -7,11 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from knot import liberty, spice
-from knot.characterise.cells import FlipFlopJobs, FooterJobs, VoterJobs
+from knot.characterise.cells import FlipFlopJobs, FooterJobs, TripleFlipFlopJobs, VoterJobs
 from knot.characterise.deck import Bench, corners
 from knot.characterise.measure import MeasureError
 
-KINDS = {"knot_maj3_1": VoterJobs, "knot_rdff_1": FlipFlopJobs, "knot_footer_w8": FooterJobs}
+KINDS = {"knot_maj3_1": VoterJobs, "knot_rdff_1": FlipFlopJobs, "knot_tmrdff_1": TripleFlipFlopJobs,
+         "knot_footer_w8": FooterJobs}
 
 
 def area_of(lef):

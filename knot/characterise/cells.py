@@ -34,17 +34,25 @@ def grid(function, rows, columns):
 class FlipFlopJobs:
     """knot_rdff_1 and its like: D, CLK, SLEEP, a three-state Q, VGND through the fixture."""
 
+    copies = ("",)
+    input_slews = SLEWS
+
     def __init__(self, name, bench, folder):
         self.name = name
-        self.cell = FlipFlop(bench, folder)
+        self.cell = FlipFlop(bench, folder, self.copies)
+
+    def enable_sides(self, stored):
+        """Levels of D during the sleep and wake of the enable arc."""
+        return (0, 1)
 
     def jobs(self):
         cell = self.cell
         jobs = {}
         for slew, load in product(SLEWS, LOADS):
             jobs[("clock_to_q", slew, load)] = (cell.clock_to_q, slew, load)
-            for stored, side in product((0, 1), (0, 1)):
-                jobs[("enable", slew, load, stored, side)] = (cell.enable, slew, load, stored, side)
+            for stored in (0, 1):
+                for side in self.enable_sides(stored):
+                    jobs[("enable", slew, load, stored, side)] = (cell.enable, slew, load, stored, side)
         for kind, direction in product(("setup", "hold"), ("rise", "fall")):
             for data_slew, clock_slew in product(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS):
                 jobs[(kind, direction, data_slew, clock_slew)] = (cell.constraint, kind, direction, data_slew, clock_slew)
@@ -53,7 +61,7 @@ class FlipFlopJobs:
         for stored, slew in product((0, 1), WAKE_SLEWS):
             jobs[("recovery", stored, slew)] = (cell.recovery, stored, slew)
             jobs[("removal", stored, slew)] = (cell.removal, stored, slew)
-        for pin, slew, state in product(("CLK", "D", "SLEEP"), SLEWS, (0, 1)):
+        for pin, slew, state in product(("CLK", "D", "SLEEP"), self.input_slews, (0, 1)):
             jobs[("input", pin, slew, state)] = (cell.input_edges, pin, slew, state)
         jobs[("q_capacitance",)] = (cell.output_capacitance,)
         for clock, data, stored in product((0, 1), (0, 1), (0, 1)):
@@ -75,7 +83,7 @@ class FlipFlopJobs:
             clock[f"{edge}_transition"] = table(lambda s, c: results[("clock_to_q", s, c)][edge][1] * NS)
 
         def enabled(slew, load, stored, part):
-            return worst(results[("enable", slew, load, stored, side)][part] for side in (0, 1))
+            return worst(results[("enable", slew, load, stored, side)][part] for side in self.enable_sides(stored))
 
         enable = {
             "cell_rise": table(lambda s, c: enabled(s, c, 1, 0) * NS),
@@ -110,12 +118,12 @@ class FlipFlopJobs:
             tables = {}
             for edge in ("rise", "fall"):
                 values = [mean(results[("input", pin, slew, state)][1][edge] for state in (0, 1)) * PJ
-                          for slew in SLEWS]
-                tables[f"{edge}_power"] = liberty.Table(values, tuple(slews_ns))
+                          for slew in self.input_slews]
+                tables[f"{edge}_power"] = liberty.Table(values, tuple(slew * NS for slew in self.input_slews))
             return [liberty.Power(tables=tables)]
 
         def capacitance(pin):
-            return mean(charge for slew in SLEWS for state in (0, 1)
+            return mean(charge for slew in self.input_slews for state in (0, 1)
                         for charge in results[("input", pin, slew, state)][0].values()) * PF
 
         power = {
@@ -156,6 +164,19 @@ class FlipFlopJobs:
             leakage.append((when, results[("leakage", 0, 0, data, stored)] * PW))
         return liberty.Cell(self.name, area, pins, leakage,
                             flip_flop={"state": "IQ", "inverse": "IQN", "clocked_on": "CLK", "next_state": "D"})
+
+
+class TripleFlipFlopJobs(FlipFlopJobs):
+    """knot_tmrdff_1, with fewer runs than knot_rdff_1 so that its three copies fit the CI budget.
+
+    The enable arc takes only D at the stored value, the slower side of the two or within 0.02 % of
+    it wherever both were tried (doc/characterisation.rst), and the input energies take three slews."""
+
+    copies = ("a", "b", "c")
+    input_slews = CONSTRAINT_SLEWS
+
+    def enable_sides(self, stored):
+        return (stored,)
 
 
 class VoterJobs:

@@ -138,8 +138,10 @@ class Bench:
             out.append(self.fixture.strip())
         return out, ports
 
-    def transient(self, sources, stop, loads=None, saves=(), holds=None):
+    def transient(self, sources, stop, loads=None, saves=(), holds=None, initial=None):
         out, ports = self.circuit(sources)
+        if initial:
+            out.append(".ic " + " ".join(f"v({net})={value:g}" for net, value in initial.items()))
         for pin, capacitance in (loads or {}).items():
             out.append(f"cload_{pin.lower()} {pin.lower()} 0 {capacitance:g}")
 
@@ -168,10 +170,13 @@ class Bench:
             raise MeasureError(str(error)) from None
         return read(Path(folder) / "waves.txt", vectors)
 
-    def operating_point(self, folder, sources, nodesets, prints):
+    def operating_point(self, folder, sources, nodesets, prints, held=None):
+        """held maps inner nets to the levels at which sources vheld0, vheld1 and so on hold them."""
         out, _ = self.circuit(sources)
         for net, value in nodesets.items():
             out.append(f".nodeset v({net})={value:g}")
+        for index, (net, value) in enumerate((held or {}).items()):
+            out.append(f"vheld{index} {net} 0 {value:g}")
         out += [".option klu abstol=1e-15 vntol=1e-7 itl1=1000", ".control", "op",
                 f"print {' '.join(prints)} > values.txt", "quit", ".endc", ".end"]
         try:

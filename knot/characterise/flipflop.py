@@ -11,20 +11,31 @@ CONSTRAINT_MARGIN = 0.5e-9
 PULSE_REACH = 2e-9
 RECOVERY_REACH = 10e-9
 REMOVAL_REACH = 4e-9
-SAVED = ("xdut.memorynode2", "xdut.sleep_b", "xdut.sleep_d")
+SLEEP_NETS = ("xdut.sleep_b", "xdut.sleep_d")
+
+# the start state is checked here, before the first edge of any trial at 6 ns
+STARTED = 1e-9
 
 
 class FlipFlop:
-    def __init__(self, bench, folder):
+    """One flip-flop cell on the bench; copies names the letters that end each copy's nets,
+    none in knot_rdff_1 and a, b and c in knot_tmrdff_1."""
+
+    def __init__(self, bench, folder, copies=("",)):
         self.bench = bench
         self.folder = Path(folder)
         self.vdd = bench.corner.vdd
+        self.copies = tuple(copies)
         self.runs = 0
+        self.saved = tuple(f"xdut.memorynode2{copy}" for copy in self.copies) + SLEEP_NETS
 
-    def simulate(self, name, sources, stop, **options):
+    def simulate(self, name, sources, stop, start, **options):
         self.runs += 1
-        options.setdefault("saves", SAVED)
-        return self.bench.run(self.folder / name, sources, stop, **options)
+        options.setdefault("saves", self.saved)
+        table = self.bench.run(self.folder / name, sources, stop, initial=self.initial(start), **options)
+        if not self.stored(table, start, STARTED):
+            raise MeasureError(f"{name}: the cell does not start at the stored {start}")
+        return table
 
     def level(self, value):
         return self.vdd if value else 0.0
@@ -33,13 +44,25 @@ class FlipFlop:
         when = table["time"][-1] if when is None else when
         target = self.level(value)
         return (measure.level("Q", table, "v(q)", when, target, self.vdd)
-                and measure.level("MemoryNode2", table, "v(xdut.memorynode2)", when, target, self.vdd))
+                and all(measure.level(f"MemoryNode2{copy.upper()}", table, f"v(xdut.memorynode2{copy})", when,
+                                      target, self.vdd) for copy in self.copies))
+
+    def initial(self, value):
+        """Initial conditions of a cell that holds value in its master, slave and retention cell."""
+        high, low = self.level(value), self.level(1 - value)
+        levels = {"q": high}
+        for copy in self.copies:
+            for net, level in (("memorynode2", high), ("memorynode1", low), ("memoryfeedback", low),
+                               ("slaveout", high), ("node3", low), ("masterin", high), ("masterout", low)):
+                levels[f"xdut.{net}{copy}"] = level
+        return levels
 
     def written(self, value):
-        """Sources that store value by one clock pulse at 2 ns, D then held."""
-        clock = Wave(0.0).edge(2e-9, self.vdd).edge(5e-9, 0.0)
-        data = Wave(self.level(value))
-        return clock, data
+        """Sources of a cell that starts storing value, with CLK low and D at value.
+
+        The state is set by initial conditions rather than by a clock pulse, which saves
+        about two fifths of a trial's time steps."""
+        return Wave(0.0), Wave(self.level(value))
 
     def leakage_of(self, table, start, end):
         return measure.supply_energy(table, self.vdd, start, end) / (end - start)
@@ -58,7 +81,7 @@ class FlipFlop:
         clock.edge(fall_at, self.vdd, ramp)
         stop = fall_at + ramp / 2 + SETTLE
         table = self.simulate(f"clock_to_q_{slew:g}_{load:g}", {"CLK": clock, "D": data, "SLEEP": self.vdd},
-                              stop, loads={"Q": load})
+                              stop, 0, loads={"Q": load})
         result = {}
         for direction, at, end in (("rise", rise_at, back), ("fall", fall_at, stop - 0.1e-9)):
             start, delay = measure.delay(table, "v(clk)", "v(q)", self.vdd, "rise", direction, at - ramp / 2)
@@ -83,7 +106,7 @@ class FlipFlop:
         hold = Wave(0.0).edge(falls_at + ramp / 2 + 2e-9, 1.0).edge(rises_at - ramp / 2 - 0.5e-9, 0.0)
         stop = rises_at + ramp / 2 + 2 * SETTLE
         table = self.simulate(f"enable_{slew:g}_{load:g}_stored{stored}_d{side}",
-                              {"CLK": clock, "D": data, "SLEEP": sleep}, stop, loads={"Q": load},
+                              {"CLK": clock, "D": data, "SLEEP": sleep}, stop, stored, loads={"Q": load},
                               holds={"Q": (self.level(1 - stored), hold)})
         direction = "rise" if stored else "fall"
         start, delay = measure.delay(table, "v(sleep)", "v(q)", self.vdd, "rise", direction, rises_at - ramp / 2)
@@ -109,7 +132,7 @@ class FlipFlop:
         clock.edge(edge_at + clock_ramp / 2 + SETTLE, 0.0)
         stop = edge_at + clock_ramp / 2 + SETTLE + 4e-9
         name = f"setup_{direction}_{data_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop)
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop, old)
         return self.stored(table, 1 - old)
 
     def hold_trial(self, direction, data_slew, clock_slew, offset, reach):
@@ -123,7 +146,7 @@ class FlipFlop:
         clock.edge(edge_at + reach + clock_ramp + data_ramp + SETTLE, 0.0)
         stop = edge_at + reach + clock_ramp + data_ramp + SETTLE + 4e-9
         name = f"hold_{direction}_{data_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop)
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop, 1 - captured)
         return self.stored(table, captured)
 
     def constraint(self, kind, direction, data_slew, clock_slew):
@@ -148,7 +171,7 @@ class FlipFlop:
             clock.pulse(at, width, ramp, 0.0)
         stop = at + width + ramp + SETTLE
         name = f"pulse_{level}_d{data_value}_{slew:g}_{width * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop)
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop, 1 - data_value)
         return self.stored(table, data_value)
 
     def pulse_width(self, level, data_value, slew):
@@ -166,7 +189,7 @@ class FlipFlop:
         clock.edge(clock_at, self.vdd).edge(clock_at + SETTLE, 0.0)
         stop = clock_at + SETTLE + 4e-9
         name = f"recovery_stored{stored}_{slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, loads={"Q": 0.3e-12})
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, stored, loads={"Q": 0.3e-12})
         return self.stored(table, 1 - stored)
 
     def recovery(self, stored, slew):
@@ -183,7 +206,7 @@ class FlipFlop:
         sleep = Wave(self.vdd).edge(falls_at, 0.0, ramp).edge(falls_at + ramp + SLEEP_LENGTH, self.vdd)
         stop = falls_at + ramp + SLEEP_LENGTH + 2 * SETTLE
         name = f"removal_stored{stored}_{slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, loads={"Q": 0.3e-12})
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, 1 - stored, loads={"Q": 0.3e-12})
         return self.stored(table, stored)
 
     def removal(self, stored, slew):
@@ -209,7 +232,8 @@ class FlipFlop:
             clock, data = self.written(state)
             sleep = Wave(self.vdd).edge(first, 0.0, ramp).edge(second, self.vdd, ramp)
         stop = second + ramp / 2 + SETTLE
-        table = self.simulate(f"input_{pin}_{slew:g}_state{state}", {"CLK": clock, "D": data, "SLEEP": sleep}, stop)
+        table = self.simulate(f"input_{pin}_{slew:g}_state{state}", {"CLK": clock, "D": data, "SLEEP": sleep}, stop,
+                              0 if pin == "D" else state)
         quiet = self.leakage_of(table, first - ramp / 2 - 1e-9, first - ramp / 2 - 0.1e-9)
 
         # SLEEP starts high, so its first edge falls
@@ -225,7 +249,7 @@ class FlipFlop:
         clock, data = self.written(0)
         sleep = Wave(self.vdd).edge(8e-9, 0.0)
         drive = Wave(0.0).edge(14e-9, self.vdd).edge(20e-9, 0.0)
-        table = self.simulate("q_driver_off", {"CLK": clock, "D": data, "SLEEP": sleep, "Q": drive}, 26e-9)
+        table = self.simulate("q_driver_off", {"CLK": clock, "D": data, "SLEEP": sleep, "Q": drive}, 26e-9, 0)
         charges = [abs(measure.integral(table, "i(vq)", start, end)) / self.vdd
                    for start, end in ((13.5e-9, 19e-9), (19.5e-9, 25e-9))]
         return sum(charges) / 2
@@ -233,20 +257,44 @@ class FlipFlop:
     # supply power in one state at DC; sleep leaves VGND to the fixture's open switch
     def leakage(self, awake, clock, data, stored):
         high, low = self.level(stored), self.level(1 - stored)
-        nodesets = {"xdut.memorynode2": high, "xdut.memorynode1": low, "xdut.memoryfeedback": low}
-        if awake:
-            master = stored if clock else data
-            nodesets.update({"xdut.slaveout": high, "xdut.node3": low, "q": high,
-                             "xdut.masterin": self.level(master), "xdut.masterout": self.level(1 - master)})
+        master = stored if clock else data
         sources = {"CLK": self.level(clock), "D": self.level(data), "SLEEP": self.level(awake)}
-        prints = ["i(vvdd)", "i(vclk)", "i(vd)", "i(vsleep)", "v(xdut.memorynode2)", "v(q)"]
         name = f"leakage_sleep{awake}_clk{clock}_d{data}_stored{stored}"
-        values = self.bench.operating_point(self.folder / name, sources, nodesets, prints)
-        if abs(values["v(xdut.memorynode2)"] - high) > 0.1 * self.vdd:
-            raise MeasureError(f"{name}: MemoryNode2 settles at {values['v(xdut.memorynode2)']:.3g} V")
+        prints = ["i(vvdd)", "i(vclk)", "i(vd)", "i(vsleep)", "v(q)"]
+
+        # In sleep VGND and the gated nets float, ngspice fell back to gmin stepping at some
+        # corners, which drops nodesets, and a retention cell settled in the other state. Sources
+        # therefore hold the retention nodes in sleep, and their own power is counted.
+        nodesets, held = {}, {}
+        for copy in self.copies:
+            retention = {f"xdut.memorynode2{copy}": high, f"xdut.memorynode1{copy}": low}
+            if awake:
+                nodesets.update(retention)
+                nodesets.update({f"xdut.memoryfeedback{copy}": low, f"xdut.slaveout{copy}": high,
+                                 f"xdut.node3{copy}": low, f"xdut.masterin{copy}": self.level(master),
+                                 f"xdut.masterout{copy}": self.level(1 - master)})
+            else:
+                held.update(retention)
+        if awake:
+            nodesets["q"] = high
+            prints += [f"v(xdut.memorynode2{copy})" for copy in self.copies]
+        holding = [f"i(vheld{index})" for index in range(len(held))]
+        values = self.bench.operating_point(self.folder / name, sources, nodesets, prints + holding, held)
+
+        for copy in self.copies if awake else ():
+            net = f"v(xdut.memorynode2{copy})"
+            if abs(values[net] - high) > 0.1 * self.vdd:
+                raise MeasureError(f"{name}: MemoryNode2{copy.upper()} settles at {values[net]:.3g} V")
         if awake and abs(values["v(q)"] - high) > 0.1 * self.vdd:
             raise MeasureError(f"{name}: Q settles at {values['v(q)']:.3g} V")
+        for column in holding:
+            if abs(values[column]) > abs(values["i(vvdd)"]):
+                raise MeasureError(f"{name}: {column} carries {values[column]:.3g} A, more than VDD's "
+                                   f"{values['i(vvdd)']:.3g} A, so the cell does not hold the state itself")
+
         total = -self.vdd * values["i(vvdd)"]
         for pin in ("CLK", "D", "SLEEP"):
             total -= sources[pin] * values[f"i(v{pin.lower()})"]
+        for column, level in zip(holding, held.values()):
+            total -= level * values[column]
         return total

@@ -66,6 +66,8 @@ def supply_energy(table, vdd, start, end):
 
 
 def level(name, table, column, when, target, vdd, band=0.1):
+    if column not in table:
+        raise MeasureError(f"{name}: the run wrote no {column}")
     value = value_at(name, table["time"], table[column], when)
     return abs(value - target) <= band * vdd
 

@@ -16,8 +16,8 @@ VSS vss 0 0
 VSLEEP sleep 0 {vdd}
 VD d 0 {stored*vdd}
 
-* the bench's clock, capture at 2 ns, CLK low from 7 ns, the next rising edge at 12 ns
-VCLK clk 0 pwl(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 11.95n 0 12.05n {vdd})
+* the bench's clock, capture at 2 ns, CLK low from 7 ns, the next rising edge at 20 ns
+VCLK clk 0 pwl(0 0 1.95n 0 2.05n {vdd} 6.95n {vdd} 7.05n 0 19.95n 0 20.05n {vdd})
 
 XDUT d clk sleep q vdd vss vgnd knot_tmrdff_1
 CQ q 0 0.3p
@@ -49,8 +49,8 @@ foreach value 0 1
   foreach time 2p 3p 4p 5p 6p 8p 10p 15p 20p
     alterparam hold=$time
     reset
-    tran 5p 12.5n 0 20p
-    meas tran slaveout find v(xdut.slaveouta) at=11.75n
+    tran 5p 20.5n 0 20p
+    meas tran slaveout find v(xdut.slaveouta) at=19.75n
     let flipped = abs(slaveout - (1 - $value) * 1.2) lt 0.12
     echo "stored $value master hold $time slaveouta $&slaveout V flipped $&flipped"
   end
@@ -61,10 +61,10 @@ foreach value 0 1
   foreach time 0.25n 0.5n 0.75n 1n 1.25n 1.5n 1.75n 2n 2.25n 2.5n
     alterparam hold=$time
     reset
-    tran 5p 12.5n 0 20p
+    tran 5p 20.5n 0 20p
     let release = 9e-9 + $time
     meas tran memorynode1 find v(xdut.memorynode1a) at=$&release
-    meas tran slaveout find v(xdut.slaveouta) at=11.75n
+    meas tran slaveout find v(xdut.slaveouta) at=19.75n
     let flipped = abs(slaveout - (1 - $value) * 1.2) lt 0.12
     echo "stored $value retention hold $time memorynode1a at release $&memorynode1 V slaveouta $&slaveout V flipped $&flipped"
   end

@@ -403,7 +403,7 @@ SEU bench
 Design
 ~~~~~~
 
-The seu bench (benches/seu.py, with knot/seu.py) strikes one storage node of copy A of knot_tmrdff_1 with a double-exponential current of 5 ps rise and 50 ps fall, drawn as a piecewise-linear source whose lines carry the charge exactly. The source pulls the node away from the level it holds. A master strike hits MasterInA while CLK is high and the master holds the captured value. A retention strike hits MemoryNode2A while CLK is low and the retention cell is the slave's feedback. Each runs for both stored values, with SLEEP high, D held at the stored value, 0.3 pF on Q and the fixture of signoff/knot.toml.
+The seu bench (benches/seu.py, with knot/seu.py) strikes one storage node of copy A of knot_tmrdff_1 with a double-exponential current of 5 ps rise and 50 ps fall, drawn as a piecewise-linear source whose lines carry the charge exactly. The source pulls the node away from the level it holds. A master strike hits MasterInA while CLK is high and the master holds the captured value. A retention strike hits MemoryNode2A while CLK is low and the retention cell is the slave's feedback. Each runs for both stored values, with SLEEP high, D held at the stored value, 0.3 pF on Q and the fixture of signoff/knot.toml. Initial conditions start Q and every storage net of every copy at the stored value, so the capture at 2 ns changes nothing and Q has settled before the strike.
 
 =========  ============  =========================================
 Time (ns)  Strike        Event
@@ -412,10 +412,12 @@ Time (ns)  Strike        Event
 4.5        master        strike on MasterInA, CLK high
 7          both          CLK falls
 9          retention     strike on MemoryNode2A, CLK low
-12         both          the next rising CLK edge
+20         both          the next rising CLK edge
 =========  ============  =========================================
 
 First the bench finds the critical charge of the hit copy, the least charge that leaves SlaveOutA at the other value 0.2 ns before the next rising edge, by bisection of its logarithm between 1 and 1000 fC in seven steps (5.5 %). It then strikes with five times that charge and judges the run.
+
+The next rising edge lies 11 ns after the retention strike. At ss a retention strike on a stored 0 flips the retention cell at once, but SlaveOutA follows only about 5 ns later, while N1 pulls Node3A low against the keeper. With the edge at 12 ns, as first drawn, the copy had not turned by the judging point, the bench stopped at ss, and without initial conditions Q was still 16.7 % of VDD from its rail at the master strike after the capture through 0.3 pF.
 
 Figures and rows
 ~~~~~~~~~~~~~~~~
@@ -431,23 +433,99 @@ hit_copy_flipped_NODE                1 when the hit copy's SlaveOut holds the ot
                                      for both stored values, else 0
 ===================================  ======================================================================
 
-NODE is master or retention. The specification's rows bound q_upset_pct_NODE at 10 % and hold hit_copy_flipped_NODE at 1. They are not in signoff/knot.toml yet, because the bench's cell is not in the library (signoff/pending).
+NODE is master or retention. The rows run at tt, ss and ff.
+
+====================  ==========================  ==============
+Row                   Figure                      Limit
+====================  ==========================  ==============
+seu_output_master     q_upset_pct_master          at most 10 %
+seu_output_retention  q_upset_pct_retention       at most 10 %
+seu_flip_master       hit_copy_flipped_master     at least 1
+seu_flip_retention    hit_copy_flipped_retention  at least 1
+====================  ==========================  ==============
+
+critical_charge_fc_NODE has no row. The second method below checks it.
 
 Results
 ~~~~~~~
 
-Run by hand at tt on the schematic netlist cells/knot_tmrdff_1.spice, not on an extracted one, the bench gave the figures below, in 32 runs of about 1.5 s.
+``signoff run signoff/knot.toml`` on commit 9f5dbe2 met all four rows at tt, ss and ff. The hit copy flips in every case.
 
-==========================  ===================  =====================  ================
-Strike                      Critical charge      Q at five times it     Hit copy
-==========================  ===================  =====================  ================
-master, stored 0            12.6 fC              0.46 % of VDD          flips
-master, stored 1            9.1 fC               0.010 % of VDD         flips
-retention, stored 0         221 fC               0.010 % of VDD         flips
-retention, stored 1         198 fC               0.083 % of VDD         flips
-==========================  ===================  =====================  ================
+========================  ===================  =================  =====================
+Corner                    Strike               Critical charge    Q at five times it
+========================  ===================  =================  =====================
+tt, 1.2 V, 25 C           master, stored 0     15.68 fC           0.0251 % of VDD
+tt, 1.2 V, 25 C           master, stored 1     11.34 fC           0.0064 % of VDD
+tt, 1.2 V, 25 C           retention, stored 0  897.7 fC           0.0208 % of VDD
+tt, 1.2 V, 25 C           retention, stored 1  305.1 fC           0.0869 % of VDD
+ss, 1.08 V, 125 C         master, stored 0     11.34 fC           0.0249 % of VDD
+ss, 1.08 V, 125 C         master, stored 1     9.14 fC            0.0069 % of VDD
+ss, 1.08 V, 125 C         retention, stored 0  1000 fC            0.0216 % of VDD
+ss, 1.08 V, 125 C         retention, stored 1  322.0 fC           0.104 % of VDD
+ff, 1.32 V, -40 C         master, stored 0     19.46 fC           0.0259 % of VDD
+ff, 1.32 V, -40 C         master, stored 1     14.86 fC           0.0060 % of VDD
+ff, 1.32 V, -40 C         retention, stored 0  445.1 fC           0.0140 % of VDD
+ff, 1.32 V, -40 C         retention, stored 1  39.24 fC           0.0111 % of VDD
+========================  ===================  =================  =====================
 
-A retention node needs about 20 times the charge of a master node. While CLK is low and SLEEP is high, Is drives SlaveOut and restores MemoryNode2 through N2, and the struck copy flips only when the whole loop through N1, Node3 and Is turns. For a hand estimate at the master node, an AC probe at 1 GHz on the schematic netlist at tt, with CLK high and a stored 0, gives MasterInA 4.71 fF, and a DC sweep of the node gives the restoring current of the master's feedback stack, 59 uA at 0.3 V and 45 uA at 0.6 V. Charging the node to half of VDD takes 2.8 fC, and the restoring current over the strike's 50 ps fall removes about 2.5 fC more, 5.3 fC in all. The bench's 12.6 fC is 2.4 times that. The estimate leaves out the time that the latch's own loop needs to turn while the restoring current still flows, so it does not bound the critical charge within a factor of 2, and a second method that does is still open (signoff/pending).
+At ss the retention strike on a stored 0 flips the copy at 1000 fC, the top of the search, and at none of the bisection's lower charges, so its critical charge is given as 1000 fC.
+
+The retention figures rest on node voltages far outside the range of the models. At the critical charge at tt, MemoryNode2A peaks at 13.8 V for a stored 0 and at -8.1 V for a stored 1, and at five times the charge at 22.0 V and -16.0 V (runs with the next edge at 12 ns). Nothing in the extracted netlist and its models holds the node near the rails. In silicon the collecting junction would stop collecting and clamp the node about a diode drop beyond the rail. At -8.1 V, N2 sees about 9 V between gate and source and pulls SlaveOutA from 1.19 V to -0.16 V within 90 ps. At 13.8 V, the 0.40 fF between MemoryNode2A and Node3A alone carries about 5.5 fC into Node3A. seu_flip_retention therefore passes through the over-voltage, and critical_charge_fc_retention is not the charge that a strike on a clamped node would need. signoff/pending lists the retention strike.
+
+Second method
+~~~~~~~~~~~~~
+
+The critical charge is estimated by hand from the struck node's capacitance C, its restoring current I_r and the switching point V_s of the inverter that the node drives, IM for MasterInA and Ifb for MemoryNode2A. With a strike current of Q/tau times exp(-t/tau) against a constant I_r, the node's excursion peaks when the two are equal, at t = x tau. The node just reaches V_s when
+
+::
+
+   I_r tau (exp(x) - 1 - x) = C V_s
+   Q = I_r tau exp(x)
+
+with tau = 50 ps, the strike's fall time. x follows from the first equation in a few trials. V_s is counted from the held rail, so a stored 1 uses VDD less the switching point. I_r is the restoring current with the node at V_s, where the strike current has fallen to I_r at the peak.
+
+benches/seu_second_method_node.sp measures the inputs at tt. The switching point is where the inverter's input equals its output in a DC sweep of the node with the loop closed. For I_r and C the node is forced by a source while the node that it drives is held at its rail, MasterOutA for the master, MemoryNode1A and MemoryFeedbackA for the retention node, so that the feedback stays fully on as it does in the first tens of picoseconds of a strike. I_r is the source's current in a DC sweep. C is the imaginary part of the source's current at 1 GHz, at 0.1 V steps, and the table takes the mean of the seven points from the held rail to 0.6 V. The deck replaces the fixture's switch by its 1 ohm on-resistance, because with the switch some operating points before an AC analysis came out with the switch open and added VGND's capacitance to the node.
+
+benches/seu_second_method_hold.sp checks the loop's own delay. It forces the struck node to the opposite rail through 10 ohm at the bench's strike time, for a hold time between 2 ps and 2.5 ns, and judges SlaveOutA as the bench does.
+
+.. code-block:: sh
+
+   benches/run_deck.sh benches/seu_second_method_node.sp build/extracted/knot_tmrdff_1.spice
+   benches/run_deck.sh benches/seu_second_method_hold.sp build/extracted/knot_tmrdff_1.spice
+
+===================  =======  =======  ========  =======  =========  ====  =========  ==========  ==========
+Node, stored         V_s      C        I_r       C V_s    I_r tau    x     Estimate   Bench, tt   Bench over
+                                                                                                  estimate
+===================  =======  =======  ========  =======  =========  ====  =========  ==========  ==========
+master, 0            0.620 V  6.63 fF  76.1 uA   4.11 fC  3.80 fC    1.18  12.4 fC    15.68 fC    1.26
+master, 1            0.580 V  6.65 fF  36.9 uA   3.86 fC  1.85 fC    1.53  8.5 fC     11.34 fC    1.33
+retention, 0         0.599 V  4.32 fF  41.4 uA   2.59 fC  2.07 fC    1.25  7.3 fC     897.7 fC    123
+retention, 1         0.601 V  4.29 fF  12.1 uA   2.58 fC  0.60 fC    1.98  4.4 fC     305.1 fC    69
+===================  =======  =======  ========  =======  =========  ====  =========  ==========  ==========
+
+At the master node the estimate lies within a factor of 2 of the bench for both stored values. The bench's figure, critical_charge_fc_master = 11.34 fC, is 1.33 times the estimate of 8.5 fC, and the bench's own step is 5.5 %. A bench that read twice as high would stand 2.7 times above the estimate, and one that struck the retention node about 40 times. A bench that read half as high would stand 1.5 times below the estimate, on the side where the loop's delay, described next, says it cannot be. The first hand estimate, on the schematic and for a stored 0, gave 5.3 fC against 12.6 fC. The extracted node carries 6.6 fF against the schematic's 4.71 fF, and the peak condition replaces the sum of the charge to V_s and the restoring current over the whole fall.
+
+The strike's 5 ps rise moves the estimate up a little. For t well beyond the rise, the double exponential is Q/(tau_f - tau_r) times exp(-t/tau_f), so its tail is 11 % larger than that of a single exponential with the same charge, and it arrives later. The conditions become I_r ((tau_f - tau_r) e^x - tau_f (1 + x)) = C V_s and Q = I_r (tau_f - tau_r) e^x, which give 13.0 fC and 8.8 fC, 5 % and 3 % above the single exponential. The loop's own delay moves the critical charge up further. The master latch turns only after MasterOutA has moved, and until then the feedback stack keeps its full current, so the node has to pass V_s. The bench's decks one bisection step below the critical charge, 14.86 fC and 10.75 fC, rerun with MasterInA saved, carry the node 0.22 V past the switching point, to 0.84 V for a stored 0 and 0.40 V for a stored 1, and the latch still recovers. The remaining 21 to 29 % between estimate and bench is of that size, and the bench lies above the estimate as it should.
+
+===================  ============================================================================
+Struck node, stored  Held at the opposite rail, judged 0.25 ns before the next rising edge at 20 ns
+===================  ============================================================================
+master, 0            flips copy A after 8 ps, not after 6 ps
+master, 1            flips copy A after 4 ps, not after 3 ps
+retention, 0         flips copy A after 2 ns, not after 1.75 ns; MemoryNode1A is at 0.18 V after
+                     0.5 ns and at 0.14 V at 2 ns
+retention, 1         does not flip copy A after 2.5 ns; MemoryNode1A reaches 1.18 V, and SlaveOutA
+                     stays at 1.08 V
+===================  ============================================================================
+
+The master latch turns within 4 to 8 ps of its node reaching the other rail, which is why its critical charge lies only a little above the hand estimate. A retention node held at the other rail flips its retention cell within 0.5 to 1.5 ns, but the copy turns only for a stored 0 and only after 2 ns, and for a stored 1 not within 2.5 ns.
+
+At the retention node the estimate is 69 and 123 times below the bench and does not bound it, and a second method of the retention critical charge is open (signoff/pending). Copy A does not flip when MemoryNode2A merely passes V_s. With CLK low, Ifb and TGcell flip MemoryNode1A, but SlaveOutA follows only when N1 has moved Node3A, against the keeper for a stored 0, and for a stored 1 N1 raises Node3A only to about VDD less the thick threshold. The bench's retention figure is set by how long the over-voltage of Results lasts and by what the models do far beyond the rails, which no hand estimate reaches. The retention strike needs another judgement, such as a clamp on the struck node or a flip of the retention cell itself, before its critical charge can be checked.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. With the next edge at 12 ns a call took 56 s at tt and 76 s at ff on one core, 1.6 and 2.1 s a run. The three calls make 108 runs. The second method's decks run by hand only, the node deck in 95 s and the hold deck in about a minute.
 
 Minimum pulse bench
 -------------------
@@ -526,10 +604,28 @@ At the three corners' own points the Liberty widths are 0.965 ns at tt, 1.545 ns
 
 Every model set writes most slowly at 1.08 V and -40 C. No Liberty file is characterised there, and at four of those points the width exceeds the ss width of 1.545 ns. min_pulse_margin_bounds misses at ss (-0.579 ns) and tt (-0.097 ns), and min_pulse_margin_skewed_bounds at thin ss with thick ff (-0.459 ns) and sf (-0.338 ns). min_pulse_margin_skewed passes. A block timed with the ss file can therefore give the cell too short a CLK-high pulse at 1.08 V and -40 C. The two rows are listed in signoff/pending. A Liberty corner at 1.08 V and -40 C, or a faster write, would close them, and neither is made here.
 
+knot_tmrdff_1 has the entry min_pulse_tmr and the rows min_pulse_tmr_margin, min_pulse_tmr_margin_bounds, min_pulse_tmr_margin_skewed and min_pulse_tmr_margin_skewed_bounds. ``signoff run signoff/knot.toml`` on commit 9f5dbe2 gave its widths below in ns.
+
+=====================  ============  ==============  ==============  ==============  ==============
+Models                 1.2 V, 25 C   1.08 V, -40 C   1.08 V, 125 C   1.32 V, -40 C   1.32 V, 125 C
+=====================  ============  ==============  ==============  ==============  ==============
+tt                     0.869         1.617           0.941           0.724           0.386
+ss                     not run       2.196           1.545           1.086           0.652
+ff                     not run       1.086           0.507           0.410           0.314
+sf                     1.134         1.883           1.279           0.917           0.603
+fs                     0.628         1.352           0.652           0.507           0.193
+thin ff, thick ss      0.507         1.328           0.579           0.386           0.290
+thin ss, thick ff      1.255         1.979           1.376           1.038           0.628
+=====================  ============  ==============  ==============  ==============  ==============
+
+At the three corners' own points the Liberty widths of knot_tmrdff_1 are 0.869 ns at tt, 1.545 ns at ss and 0.434 ns at ff. At tt and ss the bench's search ends on the Liberty width itself, a point that both searches share, so the margin is 0, and at ff it is 0.024 ns. Its widths lie within 0.073 ns of knot_rdff_1's at every point, three steps of the search, wider at four points and narrower at most others, and it misses at the same four points at 1.08 V and -40 C, by -0.652 ns at ss, -0.072 ns at tt, -0.435 ns with thin ss and thick ff and -0.338 ns at sf. Its two rows are listed in signoff/pending with those of knot_rdff_1.
+
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A call makes 8 runs, the widest pulse and seven bisection steps, and 1 run when the widest pulse fails. On one core a call took 7.8 s at tt, 6.5 s at ss and 6.9 s at ff, about 0.9 s a run. The four rows make 35 calls with 280 runs, about 4 min of one core.
+
+A call of min_pulse_tmr makes the same 8 runs, each with two instances of knot_tmrdff_1, and takes about @@MPTMR@@ s on one core.
 
 Hold bench
 ----------

@@ -42,12 +42,12 @@ minimum pulse width      bisection of the CLK pulse between 50 % points, both da
 recovery_rising          SLEEP rising to CLK rising, D the complement of the stored value, searched from 0 to 10 ns
 removal_falling          CLK falling to SLEEP falling after a 5 ns CLK pulse, searched from 0 to 4 ns
 pin capacitance          charge from the input's source over each edge divided by VDD, mean of both edges, both states and all slews
-Q capacitance            in sleep, charge from a source that drives Q up and down
+Q capacitance            in sleep, charge from a source that drives Q up and down from 30 ns after SLEEP falls, once SLEEP_B and SLEEP_D are checked to have cut the output stage
 internal energy          energy from VDD over the event, less the leakage before it and, for a rising output, the load's C times VDD squared
 leakage                  DC operating point in each state, with nodesets on the storage nodes, power from every source
 =======================  =====================================================================================
 
-knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with two cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. A trial of both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, found D at the stored value the slower at 23 of the 24 points and 0.02 % faster at the last, so signoff, which times the slowest side state, sees the same arc. The trial ran on the extracted netlist before the initial conditions replaced the write pulse.
+knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with two cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
 
 Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan's review found twelve faults (R1 to R12), a second reading of the plan added five cases (C1 to C5), the review of the first revision six more (D1 to D6), and a review of the 21-track row and the sizes drawn in knot_rdff_1 seven (E1 to E7). The tables give, for each, the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
+The plan's review found twelve faults (R1 to R12), a second reading of the plan added five cases (C1 to C5), the review of the first revision six more (D1 to D6), a review of the 21-track row and the sizes drawn in knot_rdff_1 seven (E1 to E7), the review of the ties of knot_tmrdff_1 five (F1 to F5), and a review of wider sleep inverters in knot_tmrdff_1 eight (H1 to H8). The tables give, for each, the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -19,12 +19,12 @@ Findings of the first review
      - With a stored 1, Is's pull-up keeps Q driven in sleep, so Q is neither floating nor at a rail.
      - blocker
      - A series thin P device on SLEEP_B in Is's pull-up and in the TMR output stage.
-     - knot_rdff_1 draws the series devices in Is and Io, and signoff's logic check agrees with its Verilog model, in which Q is undriven while SLEEP is low, over 72 steps at each of tt, ss and ff. knot_tmrdff_1 is not built yet.
+     - knot_rdff_1 draws the series devices in Is and Io, and knot_tmrdff_1 in its three slaves and its output stage. signoff's logic check agrees with both Verilog models, in which Q is undriven while SLEEP is low, at each of tt, ss and ff.
    * - R2
      - signoff held VGND at 0 V beside the fixture footer, so re-simulated arcs saw no footer drop and sleep was no sleep.
      - blocker
      - bias VGND open on cells with SLEEP, and one fixture, an ideal switch on the SLEEP voltage.
-     - The footer has bias VGND = "vdd" in signoff/knot.toml. The flip-flops are not built yet.
+     - The footer has bias VGND = "vdd" in signoff/knot.toml, and knot_rdff_1 and knot_tmrdff_1 have bias VGND = "open" with the ideal-switch fixture.
    * - R3
      - A real fixture footer booked its gate charge to the flip-flop's SLEEP pin.
      - major
@@ -92,12 +92,12 @@ Cases of the second reading
      - In the TMR flip-flop with one shared master, an upset of the master while CLK is high rewrites all three slaves, and the voter cannot outvote it.
      - major
      - Each slave of knot_tmrdff_1 gets its own master latch. The seu bench also strikes one master's storage node with CLK high and requires the voted output to hold until the next rising edge.
-     - Not built yet, listed in signoff/pending.
+     - knot_tmrdff_1 draws a master per copy. The seu bench strikes MasterInA with CLK high and MemoryNode2A with CLK low on the extracted netlist, for both stored values, and its four rows pass at tt, ss and ff: at five times the hit copy's critical charge the copy flips and Q stays within 0.11 % of VDD of its rail (doc/cells/knot_tmrdff_1.rst). The retention strikes flip the copy only by driving the node far beyond the rails, which signoff/pending lists.
    * - C2
      - MemoryNode2 is written through N2 from Q, so under a heavy Q load a CLK-high pulse that passes at a light load ends before the new value is held.
      - major
      - The minimum CLK-high pulse of knot_rdff_1 is measured at the largest Q load and the slowest CLK slew, for both data values, and a width is accepted only if MemoryNode2 and Q keep the new value after CLK falls.
-     - The min_pulse bench does so at the 35 points of the sleep set (Benches, section Minimum pulse bench). The width is within the Liberty width at 31 of the 35 points, the three corners' own points among them, and exceeds the ss Liberty width at four points at 1.08 V and -40 C, which signoff/pending lists.
+     - The min_pulse bench does so for knot_rdff_1 and knot_tmrdff_1 at the 35 points of the sleep set (Benches, section Minimum pulse bench). For each cell the width is within the Liberty width at 31 of the 35 points, the three corners' own points among them, and exceeds the ss Liberty width at four points at 1.08 V and -40 C, which signoff/pending lists.
    * - C3
      - The retention cell's ratios are only checked with N and P, and thick and thin, moving together, and at 1.08 V only at 125 C.
      - major
@@ -135,7 +135,7 @@ Findings of the review of the first revision
      - A Liberty minimum pulse taken at the largest load fails the arcs check, which tries it at the lightest load.
      - major
      - MemoryNode2 is written from SlaveOut, so the width no longer depends on Q's load.
-     - The circuit change is drawn. The Liberty min_pulse_width of knot_rdff_1 is characterised as signoff's arcs check re-simulates it, and the check passes at tt, ss and ff (doc/characterisation.rst). The min_pulse bench finds the width at 0.3 pF within the Liberty width at tt, ss and ff, by 0.048 to 0.072 ns.
+     - The circuit change is drawn in both flip-flops. The Liberty min_pulse_width of knot_rdff_1 and knot_tmrdff_1 is characterised as signoff's arcs check re-simulates it, and the check passes at tt, ss and ff (doc/characterisation.rst). The min_pulse bench finds the width at 0.3 pF within the Liberty width at tt, ss and ff, by 0.048 to 0.072 ns for knot_rdff_1 and by 0 to 0.024 ns for knot_tmrdff_1, whose searches end on the Liberty width itself at tt and ss.
    * - D3
      - The standby_domain rows failed a correct domain and passed the C5 fault.
      - major
@@ -246,3 +246,62 @@ The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 colum
      - case
      - None. The ties of F2 are kept.
      - Recorded here.
+
+Review of wider sleep inverters in knot_tmrdff_1
+------------------------------------------------
+
+knot_tmrdff_1 shares two always-on sleep inverters of knot_rdff_1's sizes among three slaves and its output stage, and its enable arc is 2.6 to 2.8 times knot_rdff_1's (doc/cells/knot_tmrdff_1.rst, section Wake). The proposed change was XSBN 1.2 um in two fingers, XSBP 1.2 um in two fingers, XSDN 0.6 um and XSDP 1.5 um in two fingers, with the rule that SLEEP_D rise no earlier after SLEEP than in knot_rdff_1. A review that had only the plan and the change worked cases against it with the widths edited into copies of the schematic and of the extracted netlist, over the 33 distinct points of the sleep set with SLEEP edges of 31 ps and 4.18 ns. It also ran a third set, twice knot_rdff_1's size in every device (XSBN 0.6 um, XSBP 1.2 um in two fingers, XSDN 0.6 um, XSDP 1.2 um in two fingers), called the ratio sizes. Its decks, their generator and the commands are in benches/review/sleep_inverters/ (README.md there). No mismatch samples were run.
+
+Neither set is drawn. No variant of the recipe with wider thick N devices or with two-finger devices routes at 21 tracks, so the cell keeps knot_rdff_1's sizes and signoff/pending carries the slow wake (case:tmr_wake). The review found the proposed sizes worse than the drawn ones for an upset copy (H3) and recommends the ratio sizes, to be judged again on the extraction of a cell that draws them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 20 47
+
+   * - Id
+     - Case
+     - Severity
+     - Change
+     - Status
+   * - H1
+     - Restore after a wake with every gated node (VGND, Q, VoteB and each copy's Node3, SlaveOut, MasterIn and MasterOut) held at VDD for 40 ns of the sleep, stored 0 and 1, 0.3 pF on Q.
+     - case
+     - None
+     - Holds. In the wake study every copy's MemoryNode2, Node3 and SlaveOut and Q end within 10 % of the stored rail at all 33 points and both edges, on the schematic and the extracted copy, for the drawn, proposed and ratio sizes and for knot_rdff_1. The lowest MemoryNode2 of a stored 1 during the wake is 0.978 V with the proposed sizes and 0.977 V with the drawn ones (thin ff with thick ss, 1.08 V, -40 C, 31 ps).
+   * - H2
+     - The rule behind the sizes, that SLEEP_D crosses half of VDD no earlier after SLEEP than in knot_rdff_1.
+     - minor
+     - Use the ratio sizes.
+     - Not met at slow edges. With a stored 1 the proposed SLEEP_D is later than knot_rdff_1's by 5 to 143 ps with the 31 ps edge, and only 5 ps later at thin ff with thick ss, 1.08 V, -40 C. With the 4.18 ns edge it is earlier at 12 of 33 points, by up to 53 ps at that same point. With a stored 0 it is earlier at 7 points with the 31 ps edge and at 27 points with the 4.18 ns edge, by up to 101 ps and 153 ps, again at thin ff with thick ss, 1.08 V, -40 C. The trip study on the schematic copies shows the cause. XSBN is as wide as XSBP where knot_rdff_1 has half, so SLEEP_D switches 16 to 33 mV lower on SLEEP (0.539 V against 0.563 V at thin ff with thick ss, 1.08 V, -40 C), which a slow SLEEP edge reaches sooner. The ratio sizes keep the switching point within 14 mV of knot_rdff_1's, and their SLEEP_D is 0.34 to 1.52 ns later than knot_rdff_1's at every point, edge and stored value.
+   * - H3
+     - A stored 1 with one copy's SlaveOut held at VSS and its Node3 at VDD (the state its keeper leads to) until 20 ns before the wake, for copies A, B and C in turn.
+     - major
+     - Use the ratio sizes.
+     - Fails far more often than with the drawn sizes. Over 66 runs per copy (33 points and two edges) the hit copy's retention cell flips in 57, 41 and 52 runs for copies A, B and C with the proposed sizes, against 22, 17 and 16 with the drawn sizes and 27, 21 and 23 with the ratio sizes. knot_rdff_1 loses its value in 37 of 66. The proposed copies flip where knot_rdff_1 holds in 20, 10 and 17 runs, against 7, 6 and 5 drawn and 9, 6 and 7 ratio, so equal SLEEP_D timing does not give a copy knot_rdff_1's margin. At tt, 1.2 V, 25 C with the 4.18 ns edge the proposed SLEEP_D is at 0.59 V at 94.5 ns while Node3A is still at 0.83 V, and MemoryNode2A falls to 0.01 V by 96 ns. With the drawn sizes SlaveOutA is back at 1.13 V by 96 ns while SLEEP_D is at 0.22 V. Q and the two copies that were not hit end at the stored value in every run, so the vote holds and the hit copy stays wrong until the next CLK edge rewrites it. On the schematic copy A flips in 59 of 66 runs with the proposed sizes, 20 drawn and 35 ratio.
+   * - H4
+     - The same upset in knot_rdff_1 and in the drawn knot_tmrdff_1.
+     - major
+     - None in this change. The Node3 keeper against N1 and the charge shared at a fast wake edge need their own review.
+     - knot_rdff_1 loses the stored 1 at 22 of 33 points with the 31 ps edge and at 15 with the 4.18 ns edge. The traces show two mechanisms. At tt, 1.2 V, 25 C with the 31 ps edge SLEEP_D reaches 0.49 V at 91.0 ns while N1 has brought Node3 only to 0.91 V against the keeper, which is fully on, and Is then pulls MemoryNode2 to 0.32 V by 92 ns. At ff, 1.32 V, -40 C with the 31 ps edge copy A of the drawn knot_tmrdff_1 flips by charge sharing alone, with MemoryNode2A at 0.15 V at 91.0 ns while SLEEP_D is still at 0.01 V. No size of the sleep inverters removes the second mechanism.
+   * - H5
+     - Entering sleep with SLEEP falling soon after CLK, at 1.25 times the least CLK-high pulse, stored 0 and 1, both edges, at tt, ss, ff, ss at 1.08 V and -40 C, thin ff with thick ss at 1.08 V and -40 C and 125 C, and thin ss with thick ff at 1.32 V and 125 C.
+     - case
+     - None
+     - Unchanged. The least delay from CLK falling to SLEEP falling at which every retention cell keeps the new value differs from the drawn figure by no more than one bisection step (23.4 ps) in every case, for example 0.586 ns against 0.609 ns for a stored 0 at tt with the 31 ps edge, and 2.742 ns for both at thin ff with thick ss, 1.08 V, -40 C with the 4.18 ns edge. N1 and N2, gated by SLEEP itself, decide the capture. With a stored 0 and the 4.18 ns edge at ss, 1.08 V, 125 C and at thin ff with thick ss, 1.08 V, 125 C, no delay up to 3 ns keeps the value at that pulse width, for all three sets of sizes alike.
+   * - H6
+     - Costs of the larger devices.
+     - minor
+     - None. The ratio sizes take about half of each increase.
+     - The SLEEP pin charge gives 27.69 fF against 25.67 fF drawn at tt with the 31 ps edge (26.71 fF with the ratio sizes, 4.79 fF for knot_rdff_1), as the thick gate width on SLEEP grows from 2.7 um to 4.2 um. With SLEEP low the sleep inverters draw 44.2 pA from VDD against 19.4 pA drawn at tt and 110 C, 10.5 pA against 4.3 pA at ss and 110 C, and 195.4 pA against 93.0 pA at ff and 110 C (ratio sizes 35.1, 8.2 and 158.3 pA). At 25 C the increase is below 1 pA at every corner. The supply charge per SLEEP edge at tt with the 31 ps edge is 38.0 fC against 35.6 fC falling and 27.3 fC against 26.4 fC rising. The four devices grow from 1.8 um to 4.5 um of thick width (3.6 um for the ratio sizes). Whether they fit the drawn cell was not checked.
+   * - H7
+     - SLEEP to Q enable delay, stored 0, 0.3 pF on Q, wake from the held start.
+     - case
+     - None
+     - Confirmed. The proposed sizes give 2.10, 3.81 and 1.23 ns at tt, ss and ff with the 31 ps edge and 3.31, 5.09 and 2.10 ns with the 4.18 ns edge, within 1.5 % of the change's figures. The drawn sizes give 4.61, 8.63 and 2.55 ns and 5.81, 9.83 and 3.66 ns, and the ratio sizes 2.78, 5.25 and 1.58 ns and 4.03, 6.50 and 2.62 ns. knot_rdff_1 gives 2.45, 4.35 and 1.49 ns and 3.71, 5.67 and 2.45 ns in the same deck, which is 0.3 to 0.7 ns above the figures the change quotes for it while the knot_tmrdff_1 figures agree, so comparisons with knot_rdff_1 are made within one deck.
+   * - H8
+     - Where the rule can be judged.
+     - case
+     - Judge H2 and H3 again on the extraction of the redrawn cell.
+     - On the schematic the proposed SLEEP_D is earlier than knot_rdff_1's at all 33 points, by 0.17 to 0.91 ns with a stored 1, because the wiring of the 56 um nets is missing, so only an extraction can judge the rule. The extracted netlists carry capacitance and no resistance along SLEEP_B and SLEEP_D, and the proposed widths were edited into the drawn extraction. The 5 ps margin of H2 is smaller than the redraw can move it.
+
+H5 concerns the removal of knot_tmrdff_1. knot_rdff_1 shares the part that decides it, N1 and N2 on SLEEP, but the review did not run it. Liberty gives removal_falling as 0, measured after a 5 ns CLK-high pulse (doc/characterisation.rst), and a pulse just above the Liberty width followed soon by SLEEP falling is not characterised. signoff/pending lists it.

@@ -583,7 +583,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00688358;
+      capacitance : 0.00687999;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -957,7 +957,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00547773;
+      capacitance : 0.00547715;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";

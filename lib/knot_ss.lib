@@ -583,7 +583,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00704424;
+      capacitance : 0.00704343;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -957,7 +957,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.01873;
+      capacitance : 0.00564704;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";

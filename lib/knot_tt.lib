@@ -583,7 +583,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.0069094;
+      capacitance : 0.00690689;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -957,7 +957,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00551728;
+      capacitance : 0.00550584;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";

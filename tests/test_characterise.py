@@ -466,3 +466,29 @@ def test_a_holding_source_just_past_the_supply_current_fails(holding, fails, tmp
             cell.leakage(0, 0, 0, 1)
     else:
         cell.leakage(0, 0, 0, 1)
+
+
+class DriveBench:
+    """Stands in for ngspice: Q's source delivers a steady 1 uA, and the output stage's cut nodes sit still."""
+
+    corner = Corner("tt", "tt", VDD, 25)
+
+    def __init__(self, sleep_b, sleep_d):
+        self.levels = {"v(xdut.sleep_b)": sleep_b, "v(xdut.sleep_d)": sleep_d, "v(q)": 0.0,
+                       "v(xdut.memorynode2)": 0.0}
+
+    def run(self, folder, sources, stop, initial=None, **options):
+        times = [index * 0.5e-9 for index in range(int(stop / 0.5e-9) + 1)]
+        return {"time": times, "i(vq)": [1e-6] * len(times),
+                **{net: [level] * len(times) for net, level in self.levels.items()}}
+
+
+def test_q_capacitance_is_the_charge_over_the_swing_once_the_stage_is_cut(tmp_path):
+    cell = FlipFlop(DriveBench(VDD, 0.0), tmp_path)
+    assert cell.output_capacitance() == pytest.approx(1e-6 * 5.5e-9 / VDD)
+
+
+@pytest.mark.parametrize("sleep_b, sleep_d", [(0.85 * VDD, 0.0), (VDD, 0.15 * VDD)])
+def test_q_capacitance_with_the_stage_still_on_fails(sleep_b, sleep_d, tmp_path):
+    with pytest.raises(MeasureError, match="not cut"):
+        FlipFlop(DriveBench(sleep_b, sleep_d), tmp_path).output_capacitance()

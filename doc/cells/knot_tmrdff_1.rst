@@ -8,7 +8,7 @@ knot_tmrdff_1 is the triple-modular retention flip-flop. It holds three copies, 
 
 Each copy has a master of its own. With one shared master, an upset of its storage node while CLK is high would reach all three slaves and retention cells at once, and the voter would see three equal wrong values (review C1). With a master per copy, an upset of any one storage node, master or retention, in either clock phase, changes one copy and is outvoted.
 
-The three copies share D, CLK and SLEEP. A transient on any of these pins reaches all three copies alike, and the cell does not cover it. A block that needs that protection filters those pins, for example with the transient filter knot_tfilt_dT of release 2.
+The three copies share D, CLK and SLEEP. A transient on any of these pins reaches all three copies alike, and the cell does not cover it. A block that needs that protection filters those pins, for example with the transient filter knot_tfilt_dT of release 2. The three copies also switch on the same clock edge, so a footer that carries the cell counts it as three stages that switch the same way.
 
 Ports
 -----
@@ -30,23 +30,75 @@ The nets of each copy carry the copy's letter, so copy A's retention nodes are M
 Layout
 ------
 
-The cell is 117 sites wide, 56.16 by 8.82 um (495.3 um2, 3.66 times knot_rdff_1). The copies repeat at a fixed pitch, with Is to the right of each retention cell so that the thin bands under the retention cell and the thick bands over Is and the master stay empty. The recipe turns on band tracks (doc/template.rst), because ten nets cross each copy's slave and the three channels hold nine tracks.
+The cell is 117 sites wide, 56.16 by 8.82 um (495.3 um2, 3.66 times knot_rdff_1 and 9.4 times sg13g2_dfrbp_1). The copies repeat at a fixed pitch, with Is to the right of each retention cell so that the thin bands under the retention cell and the thick bands over Is and the master stay empty. The recipe turns on band tracks (doc/template.rst), because ten nets cross each copy's slave and the three channels hold nine tracks.
 
 The cell is wider than the 30 um between taps, so it carries three ties of its own, drawn by knot_tap_1's code: one at each end and one between copies B and C. No diffusion of the cell lies more than 15.04 um from a substrate tie or 15.00 um from an NWell tie (the project's latch-up check, doc/template.rst). A block places the cell before its taps and fixes it, as review F1 in doc/design_review.rst describes.
 
-A trial configuration of signoff with knot_tmrdff_1 and knot_tap_1 passed drc, with LU.a and LU.b, lvs, pex, lef, original and abutment against every library cell in every flip. The cell is not in signoff/knot.toml's library yet, so CI runs only the latch-up check and the generator's unit tests on it.
+``signoff run signoff/knot.toml`` passes drc, with LU.a and LU.b, abutment against every library cell in every flip, lvs, pex, lef, original and rebuilt for the cell, and its logic check agrees with the Verilog model at tt, ss and ff.
+
+Liberty
+-------
+
+The characteriser (doc/characterisation.rst) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and two cuts in its count of runs. signoff's liberty and arcs checks pass for it at every item. The table gives the entries at an input slew of 0.174 ns and a load of 23.4 fF, constraints and pulse widths at 18.6 ps on both slews, as written by ``make``, with knot_rdff_1's in parentheses. Commit 9f5dbe2 wrote every entry but Q's capacitance, which the next commit measures after SLEEP_D has fallen. Times are in ps.
+
+======================================  ======================  ======================  ======================
+Entry                                   tt                      ss                      ff
+======================================  ======================  ======================  ======================
+CLK to Q rising                         465 (284)               708 (416)               317 (206)
+CLK to Q falling                        450 (307)               691 (451)               309 (214)
+Q rising and falling transition         119, 86 (137, 125)      189, 142 (211, 198)     75, 59 (92, 85)
+setup of D rising, falling              96, 48 (96, 48)         144, 48 (120, 48)       72, 24 (72, 24)
+hold of D rising, falling               -48, 0 (-48, 0)         -72, 0 (-72, 0)         -24, 0 (-24, 0)
+CLK pulse high, low                     428, 111 (238, 111)     904, 175 (428, 159)     238, 79 (159, 79)
+SLEEP to Q enable, Q rising, falling    1686, 3814 (689, 1401)  3429, 7269 (1309, 2567)  902, 2068 (400, 797)
+SLEEP to Q disable, from Q low, high    4239, 2241 (1323, 646)  7388, 3677 (2431, 1003)  2371, 1263 (762, 409)
+recovery and removal of SLEEP           0, 0 (0, 0)             78, 0 (0, 0)            0, 0 (0, 0)
+======================================  ======================  ======================  ======================
+
+The vote and the output inverter add 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells.
+
+=========================================  ==============  ==============  ==============
+Pin capacitance and leakage                tt              ss              ff
+=========================================  ==============  ==============  ==============
+CLK (fF)                                   36.7 (9.77)     36.1 (9.58)     37.3 (9.99)
+D (fF)                                     28.7 (5.52)     28.8 (5.55)     28.7 (5.53)
+SLEEP (fF)                                 26.1 (4.87)     25.9 (4.80)     26.3 (5.01)
+Q with the driver off (fF)                 5.51 (6.91)     5.65 (7.04)     5.48 (6.88)
+leakage awake, mean of 8 states (pW)       1327 (532)      5368 (2104)     3337 (1342)
+leakage in sleep, mean of 4 states (pW)    144 (46.9)      470 (150)       420 (141)
+=========================================  ==============  ==============  ==============
+
+The cell leaks about three times what knot_rdff_1 leaks, awake and in sleep. Signoff does not simulate the disable arc, SLEEP's energy, recovery or removal for either flip-flop. The characteriser measures them in knot_tmrdff_1 with the code whose second methods are given for knot_rdff_1 (doc/characterisation.rst).
+
+Wake
+----
+
+The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. At tt with a 31 ps SLEEP edge, SLEEP_B falls 1.2 ns after SLEEP rises and SLEEP_D rises 3.45 ns after it, and Q falls with SLEEP_D. The enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the recovery time of Liberty, which the cell meets, but Q holds its final value only after the enable arc.
+
+Wider sleep inverters were tried on the extracted netlist with the widths edited in place. XSBN 1.2 um, XSDN 0.6 um, XSBP 1.2 um and XSDP 1.5 um brought the enable arc of a stored 0 with 0.3 pF to 2.09, 3.80 and 1.23 ns at tt, ss and ff, within 4 % of knot_rdff_1's 2.02, 3.67 and 1.19 ns and never below them, so the order of N1, N2 and SLEEP_D at the wake that protects a stored 1 would be that of knot_rdff_1. The cell does not route with them at 21 tracks. Every variant tried with wider N devices in the thick N band, or with two-finger devices in copy A's thick bands or over the voter, in the orders tried, left the router without tracks in channel A, the middle channel or channel B. Thick P devices of 0.75 um route, but bring the arc only to 4.38 ns at tt. The sizes therefore stay as drawn, and signoff/pending carries the case.
 
 SEU
 ---
 
-The seu bench (doc/benches.rst) strikes copy A. On the schematic netlist at tt, the critical charge of the hit copy is 9.1 fC at the master node and 198 fC at the retention node, the lesser of the two stored values, and at five times it the hit copy flips while Q moves at most 0.46 % of VDD. These are schematic figures from a run by hand. The bench's rows wait for the cell's place in the library.
+The seu bench (doc/benches.rst) strikes copy A on the extracted netlist, at MasterInA with CLK high and at MemoryNode2A with CLK low, for both stored values. The rows seu_output_master, seu_output_retention, seu_flip_master and seu_flip_retention pass at tt, ss and ff in ``signoff run signoff/knot.toml`` on commit 9f5dbe2. The table gives the critical charge of the hit copy, the lesser of the two stored values, and the worst distance of Q from its rail at five times that charge.
 
-Known weakness
---------------
+=======  ==========================  ==========================  =============================
+Corner   Master, critical charge     Retention, critical charge  Q at five times, worst case
+=======  ==========================  ==========================  =============================
+tt       11.3 fC                     305 fC                      0.087 % of VDD
+ss       9.14 fC                     322 fC                      0.104 % of VDD
+ff       14.9 fC                     39.2 fC                     0.026 % of VDD
+=======  ==========================  ==========================  =============================
 
-A trial run of signoff's logic check on the cell, with no Liberty group yet, failed at ss. Five and a half nanoseconds after a wake with a stored 0, Q stood at 1.06 V, where signoff had held it in sleep, and the model says 0. tt and ff agreed at every step. The run's waveforms, saved again with the inner nets, show why. The slaves and VoteB were restored within 1 ns of SLEEP rising, but SLEEP_D reached half of VDD only about 7 ns after SLEEP did, and the output stage's pull-down waited for it. The two shared sleep inverters keep knot_rdff_1's sizes and drive the stacks of three slaves and the output stage, 1.8 times the gate width that they drive in knot_rdff_1 (4.48 against 2.48 um on SLEEP_D), over nets that run the cell's whole width. Their sizes for this cell are not chosen yet, and the cell's wake time, SLEEP rising to Q within 10 % of its rail, has not been measured.
+A hand estimate from the master node's capacitance, its restoring current and the switching point of the inverter that it drives gives 8.5 fC at tt, 1.33 times below the bench (Benches, section SEU bench). The retention figures are weaker evidence. A strike that flips copy A drives MemoryNode2A far beyond the rails, to between -16 and +22 V at tt, because nothing in the netlist clamps the node, and the copy does not flip within the bench's window when the node is merely held at the opposite rail. signoff/pending lists this.
 
-Not built yet
--------------
+Benches
+-------
 
-The characterisation, the Liberty group and the specify block, signoff's logic, liberty and arcs checks, the seu rows on the extracted netlist, and the cell's entries in the min_pulse, hold and leakage benches are not built yet, and signoff/pending lists them.
+The cell joins the minimum pulse, hold and leakage benches with [[bench]] entries of its own, min_pulse_tmr, hold_tmr and leakage_tmr, and rows named after them (doc/benches.rst). At the 35 points of the sleep set:
+
+* min_pulse_tmr: the least CLK-high pulse at 0.3 pF and the slowest slew equals the Liberty width at tt and ss, to the step that both searches share, and lies 24 ps within it at ff. At 1.08 V and -40 C it exceeds the ss Liberty width of 1.545 ns at ss (2.196 ns), tt (1.617 ns), thin ss with thick ff (1.979 ns) and sf (1.883 ns), as knot_rdff_1 does, and signoff/pending lists the two rows.
+* hold_tmr: every row passes. The largest resting current is 151 nA and the largest mean after a restore 356 nA, both with thin ff and thick ss at 1.32 V and 125 C, against the 400 nA limit, and the largest ratio of the two restores is 1.89.
+* leakage_tmr: every ratio to sg13g2_dfrbp_1 lies below 1, the largest 0.359 at ss and 25 C.
+
+The keeper row of the hold bench (hold_tmr_keeper) takes the ratio of the two restores over all three copies together. A keeper missing from one copy would add its current once to three copies' worth of the wake current, so the ratio catches it less surely than in knot_rdff_1. No fault tests it.

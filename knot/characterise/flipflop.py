@@ -16,6 +16,9 @@ SLEEP_NETS = ("xdut.sleep_b", "xdut.sleep_d")
 # the start state is checked here, before the first edge of any trial at 6 ns
 STARTED = 1e-9
 
+# first edge on Q in the measurement of its capacitance, 30 ns after SLEEP falls
+DRIVEN = 38e-9
+
 
 class FlipFlop:
     """One flip-flop cell on the bench; copies names the letters that end each copy's nets,
@@ -245,13 +248,18 @@ class FlipFlop:
             energies[edge] = measure.supply_energy(table, self.vdd, *window) - quiet * (window[1] - window[0])
         return charges, energies
 
+    # Q driven up and down once the output stage is cut; in knot_tmrdff_1 at ss SLEEP_D takes
+    # about 10 ns to fall, and a drive that came earlier measured the fight with the pull-down
     def output_capacitance(self):
         clock, data = self.written(0)
         sleep = Wave(self.vdd).edge(8e-9, 0.0)
-        drive = Wave(0.0).edge(14e-9, self.vdd).edge(20e-9, 0.0)
-        table = self.simulate("q_driver_off", {"CLK": clock, "D": data, "SLEEP": sleep, "Q": drive}, 26e-9, 0)
+        drive = Wave(0.0).edge(DRIVEN, self.vdd).edge(DRIVEN + 6e-9, 0.0)
+        table = self.simulate("q_driver_off", {"CLK": clock, "D": data, "SLEEP": sleep, "Q": drive}, DRIVEN + 12e-9, 0)
+        if not (measure.level("SLEEP_B", table, "v(xdut.sleep_b)", DRIVEN - 0.5e-9, self.vdd, self.vdd)
+                and measure.level("SLEEP_D", table, "v(xdut.sleep_d)", DRIVEN - 0.5e-9, 0.0, self.vdd)):
+            raise MeasureError("q_driver_off: the output stage is not cut when Q is first driven")
         charges = [abs(measure.integral(table, "i(vq)", start, end)) / self.vdd
-                   for start, end in ((13.5e-9, 19e-9), (19.5e-9, 25e-9))]
+                   for start, end in ((DRIVEN - 0.5e-9, DRIVEN + 5e-9), (DRIVEN + 5.5e-9, DRIVEN + 11e-9))]
         return sum(charges) / 2
 
     # supply power in one state at DC; sleep leaves VGND to the fixture's open switch

@@ -15,12 +15,12 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 
 | Path | Contents |
 |---|---|
-| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS, LEF and Liberty writers, the specify writer (specify.py), the benches' ngspice runner, waveform reader and plotter, and the benches' logic (sleep.py, footer.py, leakage.py, isolation.py) |
+| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS, LEF and Liberty writers, the specify writer (specify.py), the benches' ngspice runner, waveform reader and plotter, and the benches' logic (sleep.py, footer.py, leakage.py, isolation.py, seu.py, min_pulse.py, hold.py) |
 | knot/characterise/ | the characteriser (doc/characterisation.rst) |
 | cells/ | schematics (CELL.spice) and recipes (CELL.py) |
 | verilog/ | behavioural models, with specify blocks that `make verilog` writes from lib/knot_tt.lib |
 | lef/, lib/ | committed LEF and Liberty, equal to the rebuilt views |
-| benches/ | the entries of the sleep, footer, leakage and isolation benches, second-method decks, their runner (run_deck.sh) and studies; doc/benches.rst describes them |
+| benches/ | the entries of the sleep, footer, leakage, isolation, seu, min_pulse and hold benches, second-method decks, their runner (run_deck.sh), studies and reviews; doc/benches.rst describes them |
 | signoff/ | knot.toml and the pending list |
 | tests/ | unit tests, cases written here, planted faults |
 | doc/ | reference manual |

@@ -333,7 +333,7 @@ sg13g2_dfrbp_1  CLK at 0 V, D at VDD, RESET_B at VDD   Q, Q_N   net5, net2
 
 VGND has neither the fixture switch nor anything else on it. The operating point therefore settles VGND where the current that the gated devices let in equals the current that leaves through junctions and off devices, as at the end of a long sleep. In the kit cell, net5 is the node of the slave latch, which holds Q while CLK is low, and net2 is its complement. These are the names of the kit's schematic, which the extraction keeps.
 
-Both storage loops are bistable, so each run starts from a nodeset of the intended value on the two storage nets. The bench finds them by name in each netlist and fails if one is missing. The deck allows ngspice 1000 Newton steps, because its fallback after the default 100, gmin stepping, drops the nodeset. After the run the bench fails unless each storage net lies within 10 % of VDD of its intended level.
+Both storage loops are bistable, so a voltage source holds each storage net at the rail that the cell drives it to. The bench finds the nets by name in each netlist and fails if one is missing. After the run the bench fails if a holding source carries more current than VDD or if a storage net lies more than 10 % of VDD from its intended level. The deck allows ngspice 1000 Newton steps for the floating nets.
 
 The standby power is the sum over every source of the deck of its voltage times the current that it delivers, so it counts VDD and the input sources as well. D's source matters because it feeds the master latch. In the tt run at 25 C below, it delivers 6.1 pW of the 30.5 pW of knot_rdff_1 with a stored 0.
 
@@ -367,6 +367,23 @@ ff       110 C   568.1               569.9               91,323                 
 =======  ======  ==================  ==================  ======================  ======================  =================  =================  =======
 
 Both rows pass at all six points, and every call printed that there are no misses. The largest ratio is 0.123, at ss and 25 C with a stored 1. VGND settles 0.04 to 0.13 V below VDD.
+
+``signoff run signoff/knot.toml`` on commit 9f5dbe2 gave knot_tmrdff_1's figures below, in pW. The kit cell's are those above.
+
+=======  ======  ==================  ==================  =================  =================
+Corner   Temp    knot_tmrdff_1, 0    knot_tmrdff_1, 1    Ratio, stored 0    Ratio, stored 1
+=======  ======  ==================  ==================  =================  =================
+tt       25 C    87.77               87.77               0.153              0.155
+tt       110 C   282.2               286.5               0.0205             0.0216
+ss       25 C    16.01               16.01               0.351              0.359
+ss       110 C   64.85               68.19               0.0437             0.0475
+ff       25 C    448.5               448.5               0.0801             0.0778
+ff       110 C   1,397               1,403               0.0153             0.0154
+=======  ======  ==================  ==================  =================  =================
+
+Both rows of knot_tmrdff_1 pass at all six points with no misses. The cell leaks 2.5 to 2.9 times what knot_rdff_1 does, about one knot_rdff_1 for each copy.
+
+The storage nets are held by sources, not by nodesets. The first run of leakage_tmr started from nodesets as described above, and at ss and 25 C ngspice reached the operating point by gmin stepping, dropped the nodesets and settled copy A in the other state, so the bench failed at that point. The same happened to the characteriser's sleep states of both flip-flops. A source on each storage net now holds it at its rail, the deck prints the source's current, and the bench fails if that current exceeds VDD's, which would mean that the cell does not hold the state by itself. The power of those sources is counted. On commit 9f5dbe2 knot_rdff_1's figures came out as in the table above, so the sources carry no current that the table can show.
 
 Second methods
 ~~~~~~~~~~~~~~
@@ -625,7 +642,7 @@ Simulation count and time
 
 A call makes 8 runs, the widest pulse and seven bisection steps, and 1 run when the widest pulse fails. On one core a call took 7.8 s at tt, 6.5 s at ss and 6.9 s at ff, about 0.9 s a run. The four rows make 35 calls with 280 runs, about 4 min of one core.
 
-A call of min_pulse_tmr makes the same 8 runs, each with two instances of knot_tmrdff_1, and takes about @@MPTMR@@ s on one core.
+A call of min_pulse_tmr makes the same 8 runs, each with two instances of knot_tmrdff_1, and took 16.3 s at tt, 16.4 s at ss and 17.2 s at ff on one core in the run of commit 9f5dbe2 on six cores, about 2 s a run. Its 35 calls make 280 runs.
 
 Hold bench
 ----------
@@ -707,6 +724,20 @@ ff       1.090 nA       0.6837 nA      48.27 nA        30.69 nA        32.52 uA 
 =======  =============  =============  ==============  ==============  ============  ============  =====
 
 Over the whole sleep set the resting current lies between 0.0316 and 72.4 nA, the wake mean between 27.4 and 166 nA and the peak between 7.6 and 56.1 uA, each largest at ff, 1.32 V and 125 C. The ratio is largest there too, 2.11.
+
+knot_tmrdff_1 has the entry hold_tmr and the same twelve rows under names that begin with hold_tmr. ``signoff run signoff/knot.toml`` on commit 9f5dbe2 met all of them.
+
+=======  =============  =============  ==============  ==============  ============  ============  =====
+Corner   Resting, Q 0   Resting, Q 1   Wake mean, 0    Wake mean, 1    Peak, 0       Peak, 1       Ratio
+=======  =============  =============  ==============  ==============  ============  ============  =====
+tt       1.075 nA       0.7554 nA      109.5 nA        30.78 nA        69.44 uA      21.58 uA      1.577
+ss       4.115 nA       3.690 nA       100.8 nA        16.89 nA        68.18 uA      17.35 uA      1.478
+ff       2.497 nA       1.780 nA       136.0 nA        55.64 nA        79.24 uA      28.76 uA      1.717
+=======  =============  =============  ==============  ==============  ============  ============  =====
+
+The ratio column is wake_mean_ratio, the mean of the restore of a 0 over that of a 1. Over the sleep set the resting current of knot_tmrdff_1 lies between 0.084 and 152 nA, largest at ff, 1.32 V and 125 C, the wake mean between 88.4 and 356 nA, largest with thin ff and thick ss at 1.32 V and 125 C, and the ratio between 1.43 and 1.89. The wake mean comes within 11 % of the 400 nA limit there. The ratio takes the three copies together, so a keeper missing from one copy moves it less than in knot_rdff_1 (doc/cells/knot_tmrdff_1.rst).
+
+The first run of hold_tmr stopped at ss, 1.08 V and -40 C, where ngspice's operating point of two knot_tmrdff_1 went through every fallback to a failed source stepping and still printed its last iterate, a resting current of -1.41 uA. The deck now allows 1000 Newton steps, with which gmin stepping completes, and the project's runner fails any run whose log reports a failed source stepping. The bench also fails on a resting current or a wake mean that is zero, negative or not finite.
 
 Second method
 ~~~~~~~~~~~~~

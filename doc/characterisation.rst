@@ -47,7 +47,7 @@ internal energy          energy from VDD over the event, less the leakage before
 leakage                  DC operating point in each state, with nodesets on the storage nodes, power from every source
 =======================  =====================================================================================
 
-knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with two cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
+knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with three cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. Its setup and hold searches start at knot_rdff_1's figure at the same corner and point, because D reaches three masters of knot_rdff_1's circuit and sizes. Such a search tries the points of knot_rdff_1's grid two intervals either side of that figure, and if the first passes and the second fails it bisects between them in two steps, which gives the point that the whole search would give in 4 runs instead of 8. Otherwise it searches the whole reach. In the run of commit 0e0a803 the searches started this way gave Liberty files equal to those of the whole searches, and knot_tmrdff_1 took 367 to 374 runs at each corner instead of 506 to 513. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
 
 Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
 

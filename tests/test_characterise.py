@@ -425,8 +425,67 @@ def test_triple_jobs_take_one_enable_side_and_three_input_slews(tmp_path):
     assert all(key[3] == key[4] for key in enables)
     assert len([key for key in single if key[0] == "enable"]) == 2 * len(enables)
     assert {key[2] for key in triple if key[0] == "input"} == set(cells.CONSTRAINT_SLEWS)
+    assert not [key for key in triple if key[0] in ("setup", "hold")]
     assert [key for key in triple if key[0] not in ("enable", "input")] == \
-        [key for key in single if key[0] not in ("enable", "input")]
+        [key for key in single if key[0] not in ("enable", "input", "setup", "hold")]
+
+
+def test_triple_setup_and_hold_start_at_the_reference_figures(tmp_path):
+    plan = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path)
+    single = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path).jobs()
+    reference = {key: 1e-12 * index for index, key in enumerate(key for key in single if key[0] in ("setup", "hold"))}
+    later = plan.later_jobs(reference)
+    assert set(later) == set(reference)
+    assert all(call[-1] == reference[key] for key, call in later.items())
+
+
+def test_triple_setup_and_hold_without_a_reference_point_fail(tmp_path):
+    plan = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path)
+    with pytest.raises(MeasureError, match="knot_rdff_1 has no setup rise"):
+        plan.later_jobs({})
+
+
+def searching_cell(tmp_path, boundary):
+    """A cell whose setup trial passes from boundary on, counting its trials."""
+    cell = FlipFlop(StartBench({}), tmp_path)
+    cell.trials = []
+
+    def trial(direction, data_slew, clock_slew, offset, reach):
+        cell.trials.append(offset)
+        return offset >= boundary
+
+    cell.setup_trial = trial
+    return cell
+
+
+SLEW = 0.0186e-9
+
+
+def grid_step():
+    reach = 0.5e-9 + 2 * ramp_of(SLEW) / 2 + 1e-9
+    return reach, 2 * reach / 2 ** 7
+
+
+@pytest.mark.parametrize("offset", [-1.5, -0.5, 0.5, 1.5, 2.0])
+def test_a_search_near_a_point_finds_what_the_whole_search_finds(offset, tmp_path):
+    reach, step = grid_step()
+    near = -reach + 70 * step
+    boundary = near + offset * step
+    whole = searching_cell(tmp_path, boundary).constraint("setup", "rise", SLEW, SLEW)
+    cell = searching_cell(tmp_path, boundary)
+    assert cell.constraint("setup", "rise", SLEW, SLEW, near) == pytest.approx(whole)
+    assert len(cell.trials) == 4
+
+
+@pytest.mark.parametrize("offset", [2.01, -2.01, 10, -10])
+def test_a_boundary_just_past_the_near_span_falls_back_to_the_whole_search(offset, tmp_path):
+    reach, step = grid_step()
+    near = -reach + 70 * step
+    boundary = near + offset * step
+    whole = searching_cell(tmp_path, boundary).constraint("setup", "rise", SLEW, SLEW)
+    cell = searching_cell(tmp_path, boundary)
+    assert cell.constraint("setup", "rise", SLEW, SLEW, near) == pytest.approx(whole)
+    assert len(cell.trials) > 4
 
 
 class HeldBench:

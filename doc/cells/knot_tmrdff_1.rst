@@ -98,7 +98,7 @@ Benches
 The cell joins the minimum pulse, hold and leakage benches with [[bench]] entries of its own, min_pulse_tmr, hold_tmr and leakage_tmr, and rows named after them (doc/benches.rst). At the 35 points of the sleep set:
 
 * min_pulse_tmr: the least CLK-high pulse at 0.3 pF and the slowest slew equals the Liberty width at tt and ss, to the step that both searches share, and lies 24 ps within it at ff. At 1.08 V and -40 C it exceeds the ss Liberty width of 1.545 ns at ss (2.196 ns), tt (1.617 ns), thin ss with thick ff (1.979 ns) and sf (1.883 ns), as knot_rdff_1 does, and signoff/pending lists the two rows.
-* hold_tmr: every row passes. The largest resting current is 151 nA and the largest mean after a restore 356 nA, both with thin ff and thick ss at 1.32 V and 125 C, against the 400 nA limit, and the largest ratio of the two restores is 1.89.
+* hold_tmr: every row passes. The largest resting current is 152 nA, at ff, 1.32 V and 125 C, and the largest mean after a restore 356 nA, with thin ff and thick ss at 1.32 V and 125 C, against the 400 nA limit, and the largest ratio of the two restores is 1.89.
 * leakage_tmr: every ratio to sg13g2_dfrbp_1 lies below 1, the largest 0.359 at ss and 25 C.
 
 The keeper row of the hold bench (hold_tmr_keeper) takes the ratio of the two restores over all three copies together. A keeper missing from one copy would add its current once to three copies' worth of the wake current, so the ratio catches it less surely than in knot_rdff_1. No fault tests it.

@@ -175,8 +175,25 @@ class TripleFlipFlopJobs(FlipFlopJobs):
     copies = ("a", "b", "c")
     input_slews = CONSTRAINT_SLEWS
 
+    # its masters are knot_rdff_1's, whose setup and hold start its searches
+    reference = "knot_rdff_1"
+
     def enable_sides(self, stored):
         return (stored,)
+
+    def jobs(self):
+        return {key: call for key, call in super().jobs().items() if key[0] not in ("setup", "hold")}
+
+    def later_jobs(self, reference):
+        """Setup and hold searches that start at the reference cell's figure at the same point."""
+        jobs = {}
+        for kind, direction in product(("setup", "hold"), ("rise", "fall")):
+            for data_slew, clock_slew in product(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS):
+                key = (kind, direction, data_slew, clock_slew)
+                if key not in reference:
+                    raise MeasureError(f"{self.reference} has no {kind} {direction} at {data_slew:g}, {clock_slew:g}")
+                jobs[key] = (self.cell.constraint, kind, direction, data_slew, clock_slew, reference[key])
+        return jobs
 
 
 class VoterJobs:

@@ -16,6 +16,11 @@ SLEEP_NETS = ("xdut.sleep_b", "xdut.sleep_d")
 # the start state is checked here, before the first edge of any trial at 6 ns
 STARTED = 1e-9
 
+# a constraint search near a known point spans this many grid intervals either side of it,
+# and bisects that span in this many steps
+NEAR_STEPS = 2
+NEAR_BISECTIONS = 2
+
 # first edge on Q in the measurement of its capacitance, 30 ns after SLEEP falls
 DRIVEN = 38e-9
 
@@ -152,12 +157,28 @@ class FlipFlop:
         table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop, 1 - captured)
         return self.stored(table, captured)
 
-    def constraint(self, kind, direction, data_slew, clock_slew):
+    def constraint(self, kind, direction, data_slew, clock_slew, near=None):
+        """The least passing offset on a grid of 2**SEARCH_STEPS intervals across the reach. With near,
+        a point of that grid found for a cell with the same master, the search first tries the two
+        grid points two intervals either side of it and bisects between them, which finds the same
+        point in four runs where the boundary lies there, and searches the whole reach otherwise."""
         reach = CONSTRAINT_MARGIN + (ramp_of(data_slew) + ramp_of(clock_slew)) / 2 + 1e-9
         trial = self.setup_trial if kind == "setup" else self.hold_trial
-        return measure.least_passing(
-            lambda offset: trial(direction, data_slew, clock_slew, offset, reach),
-            -reach, reach, SEARCH_STEPS)
+
+        # each offset runs once, though the bisection tries its far end again
+        known = {}
+
+        def passes(offset):
+            if offset not in known:
+                known[offset] = trial(direction, data_slew, clock_slew, offset, reach)
+            return known[offset]
+
+        if near is not None:
+            step = 2 * reach / 2 ** SEARCH_STEPS
+            low, high = near - NEAR_STEPS * step, near + NEAR_STEPS * step
+            if -reach <= low and high <= reach and passes(high) and not passes(low):
+                return measure.least_passing(passes, low, high, NEAR_BISECTIONS)
+        return measure.least_passing(passes, -reach, reach, SEARCH_STEPS)
 
     # CLK pulse of one level, both data values
     def pulse_trial(self, level, data_value, slew, width):

@@ -542,7 +542,7 @@ At the retention node the estimate is 69 and 123 times below the bench and does 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. With the next edge at 12 ns a call took 56 s at tt and 76 s at ff on one core, 1.6 and 2.1 s a run. The three calls make 108 runs. The second method's decks run by hand only, the node deck in 95 s and the hold deck in about a minute.
+A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. The three calls make 108 runs. In the CI run of commit 9f5dbe2 on two cores they took 167 s summed, about 1.5 s a run (section CI budget). The second method's decks run by hand only, the node deck in 95 s and the hold deck in about a minute.
 
 Minimum pulse bench
 -------------------
@@ -757,43 +757,73 @@ With Q = 1 and D at VDD the Liberty figure is higher by the power of D's source,
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes two runs, the operating point in about 0.3 s and the transient in the rest. On one core a call took 2.1 s at tt, 1.9 s at ss and 2.2 s at ff. The twelve rows share 35 calls with 70 runs, about 74 s of one core.
+A call makes two runs, the operating point in about 0.3 s and the transient in the rest. On one core a call took 2.1 s at tt, 1.9 s at ss and 2.2 s at ff. The twelve rows share 35 calls with 70 runs, about 74 s of one core. hold_tmr's 35 calls make the same 70 runs, each with two instances of knot_tmrdff_1, and took 221 s summed in the CI run of commit 9f5dbe2 on two cores.
 
 CI budget
 ---------
 
-signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The budget multiplies each stage's simulation count by the time of one simulation on one core and divides by the cores.
+signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. A CI run on a fresh clone of commit 9f5dbe2, held to two cores with ``taskset -c 0,1`` and an empty HOME, passed in 54 min 17 s. Its stages took the times below.
 
-=========================================  ================================  ===============  ===============
-Stage                                      Count                             One core         2 cores
-=========================================  ================================  ===============  ===============
-characterisation (make)                    2,274 runs in 1,242 measurements  about 22 min     about 11 min
-sleep bench and its two fault entries      about 2,584 runs of 0.9 s         38.8 min         19.4 min
-arcs and logic (signoff's own runs)        182 arcs items, 37 or 29 steps    about 1.5 min    under 1 min
-footer, leakage and isolation benches      60 runs in 21 calls, and the      about 1 min      under 1 min
-                                           isolation fault's 18 runs
-minimum pulse and hold benches             280 and 70 runs in 35 calls each  about 5.3 min    about 2.7 min
-=========================================  ================================  ===============  ===============
-
-The characterisation's count is 190 runs for knot_maj3_1 and knot_footer_w8 and 568 for knot_rdff_1 at each corner. Of knot_rdff_1's runs, 100 are the enable arc at two side states, 288 the setup and hold bisections and 96 the pulse-width bisections. A run of knot_rdff_1 takes about 1 s and one of knot_maj3_1 about 0.3 s on one core.
-
-A CI run on a fresh clone of commit e0eac76, held to two cores with ``taskset -c 0,1``, measured the budget with the minimum pulse, hold and latch-up checks in it. In that commit the two thick-pass fault patches no longer applied to the generator, so their entries stopped at the patch, and the next commit mended them. A run of that commit on six cores passed all six fault entries in 72 s, which puts about 40 s more on two cores than the table shows. Because signoff failed, .ci/run stopped before it printed the time of make check, so that time and the whole run's are taken from the clone's start and the times of the log and of report.json.
-
-======================  ============  ==================================================
+======================  ============  =====================================================
 Stage or check          2 cores       Count
-======================  ============  ==================================================
+======================  ============  =====================================================
 install                 3 s
-make                    715 s         six cells, and the characterisation
-make check              1,538 s       444 unit tests, the latch-up check, then signoff
-drc                     16 s          six cells
-abutment                60 s          78 junctions
-logic                   250 s         37 or 29 steps at three corners
-arcs                    278 s         182 items
-spec                    1,440 s       2,364 sleep runs in 65 calls, 410 runs of the others
-faults                  75 s          six entries, two of them stopped at their patches
-whole run               37 min 36 s
-======================  ============  ==================================================
+make                    1,712 s       seven cells, and the characterisation in 1,696 s
+make check              1,542 s       478 unit tests, the latch-up check, then signoff
+drc                     12 s          seven cells
+abutment                50 s
+logic                   373 s         at three corners
+arcs                    508 s         253 items
+spec                    1,428 s       1,950 bench runs in 235 calls
+faults                  90 s          six entries
+whole run               3,257 s
+======================  ============  =====================================================
 
-signoff's checks overlap and share the two cores, so the check times add up to more than make check, and arcs and logic take longer there than their own simulations would alone. The run leaves about 21 minutes on 2 cores. knot_tmrdff_1 is not in the library yet. Its characterisation at the counts of knot_rdff_1 would take about three times as long, over 30 minutes on 2 cores, so its counts have to be cut before it joins, as the plan allows (fewer bisection steps, mismatch samples only where the specification asks for them), never a corner or a state that the specification names.
+signoff's checks overlap and share the two cores, so the check times add up to more than make check.
 
-The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage bench's list of misses and signoff/pending.
+The characterisation made 3,799 runs. Summed over the runs of that clone, they took these times on one core.
+
+===============  ===========  ===============  ===============
+Cell             Runs         One core         Share of make
+===============  ===========  ===============  ===============
+knot_tmrdff_1    1,525        2,069 s          61 %
+knot_rdff_1      1,704        1,147 s          34 %
+knot_maj3_1      564          143 s            4 %
+knot_footer_w8   6            1 s
+===============  ===========  ===============  ===============
+
+Of knot_tmrdff_1's time, the setup and hold searches took 1,143 s, the pulse widths 394 s, the enable arc 199 s and the clock-to-Q tables 154 s. Commit 886b03f starts its setup and hold searches at knot_rdff_1's figures (doc/characterisation.rst), which takes 418 runs out of the count, about 570 s of one core or 4.7 minutes on two cores. That commit has not run on two cores.
+
+The benches' calls took these times summed over the same run, on cores that other checks shared.
+
+================  ===========  ============  ===============
+Bench             Calls        Runs          Summed
+================  ===========  ============  ===============
+sleep             65           1,058         1,534 s
+min_pulse_tmr     35           280           566 s
+footer            9            18            294 s
+hold_tmr          35           70            221 s
+min_pulse         35           280           207 s
+seu               3            108           167 s
+hold              35           70            74 s
+leakage_tmr       6            24            8 s
+leakage           6            24            6 s
+isolation         6            18            4 s
+================  ===========  ============  ===============
+
+The plan gives each part of release 1 an allowance on two cores (Sign-off configuration). Two of them are measured here.
+
+============================================  ==================  ==========================================
+Part                                          Allowance           Measured on two cores
+============================================  ==================  ==========================================
+removal searches of the sleep bench kept to   about 9 min saved   1,306 fewer runs, from 2,364 to 1,058, about 9.8 min at 0.9 s a run
+tt, ss, ff and the supply bounds
+knot_tmrdff_1: characterisation, logic,       8 min               at least 25 min on commit 9f5dbe2, and at
+arcs, its entries in the benches                                  least 21 min with commit 886b03f's searches
+============================================  ==================  ==========================================
+
+knot_tmrdff_1's figure is the sum of its characterisation, 17.2 min on commit 9f5dbe2, and its four benches, 962 s summed or 8.0 min. Its share of logic and arcs was not measured apart and is not in it. It is about three times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews and setup and hold searches that start near knot_rdff_1's figures. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
+
+The whole run left about 5 minutes on two cores on commit 9f5dbe2 and about 10 minutes with commit 886b03f's searches. The parts still to come have allowances of 24 minutes in all, so later issues must cut further before they fit.
+
+The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage benches' lists of misses and signoff/pending.

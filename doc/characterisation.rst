@@ -15,16 +15,17 @@ A figure leaves the simulation only through a small measurement layer (knot/char
 Index
 -----
 
-=====================================  ================================================  =========================
-Table                                  Index                                             Points
-=====================================  ================================================  =========================
-delay, slew and internal energy        input slew 0.0186, 0.174, 0.6408, 1.263, 2.5074 ns  5 by 5
+=====================================  ====================================================  =========================
+Table                                  Index                                                 Points
+=====================================  ====================================================  =========================
+delay, slew and internal energy        input slew 0.0186, 0.174, 0.6408, 1.263, 2.5074 ns    5 by 5
                                        by load 0.001, 0.0234, 0.0648, 0.18, 0.3 pF
-input energy (no output change)        the same five slews                                5
-setup and hold                         D slew by CLK slew, 0.0186, 0.6408, 2.5074 ns      3 by 3
-minimum pulse width                    CLK slew 0.0186, 0.6408, 2.5074 ns                 3
-recovery and removal                   worst of SLEEP slews 0.0186 and 2.5074 ns          scalar
-=====================================  ================================================  =========================
+input energy (no output change)        the same five slews, or those of the constraint       5 or 3
+                                       tables for knot_tmrdff_1
+setup and hold                         D slew by CLK slew, 0.0186, 0.6408, 2.5074 ns         3 by 3
+minimum pulse width                    CLK slew 0.0186, 0.6408, 2.5074 ns                    3
+recovery and removal                   worst of SLEEP slews 0.0186 and 2.5074 ns             scalar
+=====================================  ====================================================  =========================
 
 The slews and loads are points of the kit's own index, from its least slew to its largest transition and load. The constraint tables have three points on each axis to keep the count of simulations within CI's budget (doc/benches.rst). Signoff's arcs check found every entry within 5 % or 2 ps of its own simulations at the grid points it drew, so no points were added between them.
 
@@ -47,7 +48,7 @@ internal energy          energy from VDD over the event, less the leakage before
 leakage                  DC operating point in each state, with nodesets on the storage nodes, power from every source
 =======================  =====================================================================================
 
-knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with three cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. Its setup and hold searches start at knot_rdff_1's figure at the same corner and point, because D reaches three masters of knot_rdff_1's circuit and sizes. Such a search tries the points of knot_rdff_1's grid two intervals either side of that figure, and if the first passes and the second fails it bisects between them in two steps, which gives the point that the whole search would give in 4 runs instead of 8. Otherwise it searches the whole reach. In the run of commit 0e0a803 the searches started this way gave Liberty files equal to those of the whole searches, and knot_tmrdff_1 took 367 to 374 runs at each corner instead of 506 to 513. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
+knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with three cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. Its setup and hold searches start at knot_rdff_1's figure at the same corner and point, because D reaches three masters of knot_rdff_1's circuit and sizes. Such a search tries the points of knot_rdff_1's grid two intervals either side of that figure, and if the first passes and the second fails it bisects between them in two steps, which gives the point that the whole search would give in 4 runs instead of 8. Otherwise it searches the whole reach. ``python -m knot.characterise`` on commit 886b03f, whose searches start this way, wrote Liberty files equal line for line to those of the whole searches on commit 0e0a803, and knot_tmrdff_1 took 367 to 374 runs at each corner instead of 506 to 513. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
 
 Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
 

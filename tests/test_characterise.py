@@ -466,26 +466,17 @@ def grid_step():
     return reach, 2 * reach / 2 ** 7
 
 
-@pytest.mark.parametrize("offset", [-1.5, -0.5, 0.5, 1.5, 2.0])
-def test_a_search_near_a_point_finds_what_the_whole_search_finds(offset, tmp_path):
+@pytest.mark.parametrize("offset, within", [(-1.5, True), (-0.5, True), (0.5, True), (1.5, True), (2.0, True),
+                                            (2.01, False), (-2.01, False), (10, False), (-10, False)])
+def test_a_search_near_a_point_finds_what_the_whole_search_finds(offset, within, tmp_path):
+    # a boundary just past the near span falls back to the whole search
     reach, step = grid_step()
     near = -reach + 70 * step
     boundary = near + offset * step
     whole = searching_cell(tmp_path, boundary).constraint("setup", "rise", SLEW, SLEW)
     cell = searching_cell(tmp_path, boundary)
     assert cell.constraint("setup", "rise", SLEW, SLEW, near) == pytest.approx(whole)
-    assert len(cell.trials) == 4
-
-
-@pytest.mark.parametrize("offset", [2.01, -2.01, 10, -10])
-def test_a_boundary_just_past_the_near_span_falls_back_to_the_whole_search(offset, tmp_path):
-    reach, step = grid_step()
-    near = -reach + 70 * step
-    boundary = near + offset * step
-    whole = searching_cell(tmp_path, boundary).constraint("setup", "rise", SLEW, SLEW)
-    cell = searching_cell(tmp_path, boundary)
-    assert cell.constraint("setup", "rise", SLEW, SLEW, near) == pytest.approx(whole)
-    assert len(cell.trials) > 4
+    assert (len(cell.trials) == 4) is within
 
 
 class HeldBench:

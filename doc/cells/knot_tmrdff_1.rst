@@ -39,21 +39,21 @@ The cell is wider than the 30 um between taps, so it carries three ties of its o
 Liberty
 -------
 
-The characteriser (doc/characterisation.rst) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and two cuts in its count of runs. signoff's liberty and arcs checks pass for it at every item. The table gives the entries at an input slew of 0.174 ns and a load of 23.4 fF, constraints and pulse widths at 18.6 ps on both slews, as written by ``make``, with knot_rdff_1's in parentheses. Commit 9f5dbe2 wrote every entry but Q's capacitance, which the next commit measures after SLEEP_D has fallen. Times are in ps.
+The characteriser (doc/characterisation.rst) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and three cuts in its count of runs. signoff's liberty and arcs checks pass for it at every item. The table gives the entries at an input slew of 0.174 ns and a load of 23.4 fF, constraints and pulse widths at 18.6 ps on both slews, as ``make`` wrote them on commit 886b03f, with knot_rdff_1's in parentheses. Times are in ps.
 
-======================================  ======================  ======================  ======================
-Entry                                   tt                      ss                      ff
-======================================  ======================  ======================  ======================
-CLK to Q rising                         465 (284)               708 (416)               317 (206)
-CLK to Q falling                        450 (307)               691 (451)               309 (214)
-Q rising and falling transition         119, 86 (137, 125)      189, 142 (211, 198)     75, 59 (92, 85)
-setup of D rising, falling              96, 48 (96, 48)         144, 48 (120, 48)       72, 24 (72, 24)
-hold of D rising, falling               -48, 0 (-48, 0)         -72, 0 (-72, 0)         -24, 0 (-24, 0)
-CLK pulse high, low                     428, 111 (238, 111)     904, 175 (428, 159)     238, 79 (159, 79)
-SLEEP to Q enable, Q rising, falling    1686, 3814 (689, 1401)  3429, 7269 (1309, 2567)  902, 2068 (400, 797)
-SLEEP to Q disable, from Q low, high    4239, 2241 (1323, 646)  7388, 3677 (2431, 1003)  2371, 1263 (762, 409)
-recovery and removal of SLEEP           0, 0 (0, 0)             78, 0 (0, 0)            0, 0 (0, 0)
-======================================  ======================  ======================  ======================
+======================================  =========================  =========================  =========================
+Entry                                   tt                         ss                         ff
+======================================  =========================  =========================  =========================
+CLK to Q rising                         465 (284)                  708 (416)                  317 (206)
+CLK to Q falling                        450 (307)                  691 (451)                  309 (214)
+Q rising and falling transition         119, 86 (137, 125)         189, 142 (211, 198)        75, 59 (92, 85)
+setup of D rising, falling              96, 48 (96, 48)            144, 48 (120, 48)          72, 24 (72, 24)
+hold of D rising, falling               -48, 0 (-48, 0)            -72, 0 (-72, 0)            -24, 0 (-24, 0)
+CLK pulse high, low                     428, 111 (238, 111)        904, 175 (428, 159)        238, 79 (159, 79)
+SLEEP to Q enable, Q rising, falling    1686, 3814 (689, 1401)     3429, 7269 (1309, 2567)    902, 2068 (400, 797)
+SLEEP to Q disable, from Q low, high    4239, 2241 (1323, 646)     7388, 3677 (2431, 1003)    2371, 1263 (762, 409)
+recovery and removal of SLEEP           0, 0 (0, 0)                78, 0 (0, 0)               0, 0 (0, 0)
+======================================  =========================  =========================  =========================
 
 The vote and the output inverter add 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells.
 

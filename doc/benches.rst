@@ -320,7 +320,7 @@ Leakage bench
 Design
 ~~~~~~
 
-The leakage bench (benches/leakage.py, with knot/leakage.py) compares the standby power of a retention flip-flop in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. The command names the cell, knot_rdff_1 or knot_tmrdff_1, and each has a [[bench]] entry of its own, leakage and leakage_tmr. signoff calls each once for each corner and temperature and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench is run by hand.
+The leakage bench (benches/leakage.py, with knot/leakage.py) compares the standby power of a retention flip-flop in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. The command names the cell, knot_rdff_1 or knot_tmrdff_1, and each has a [[bench]] entry of its own, leakage and leakage_tmr. signoff calls each once for each corner and temperature and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench runs outside signoff.
 
 ==============  =====================================  =======  ====================================
 Cell            Inputs                                 Open     Storage nets, value and complement
@@ -492,7 +492,7 @@ The retention figures rest on node voltages far outside the range of the models.
 Second method
 ~~~~~~~~~~~~~
 
-The critical charge is estimated by hand from the struck node's capacitance C, its restoring current I_r and the switching point V_s of the inverter that the node drives, IM for MasterInA and Ifb for MemoryNode2A. With a strike current of Q/tau times exp(-t/tau) against a constant I_r, the node's excursion peaks when the two are equal, at t = x tau. The node just reaches V_s when
+The hand estimate of the critical charge takes the struck node's capacitance C, its restoring current I_r and the switching point V_s of the inverter that the node drives, IM for MasterInA and Ifb for MemoryNode2A. With a strike current of Q/tau times exp(-t/tau) against a constant I_r, the node's excursion peaks when the two are equal, at t = x tau. The node just reaches V_s when
 
 ::
 
@@ -542,7 +542,7 @@ At the retention node the estimate is 69 and 123 times below the bench and does 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. The three calls make 108 runs. In the CI run of commit 9f5dbe2 on two cores they took 167 s summed, about 1.5 s a run (section CI budget). The second method's decks run by hand only, the node deck in 95 s and the hold deck in about a minute.
+A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. The three calls make 108 runs. In the CI run of commit 9f5dbe2 on two cores they took 167 s summed, about 1.5 s a run (section CI budget). The second method's decks run outside CI only, the node deck in 95 s and the hold deck in about a minute.
 
 Minimum pulse bench
 -------------------
@@ -762,54 +762,51 @@ A call makes two runs, the operating point in about 0.3 s and the transient in t
 CI budget
 ---------
 
-signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. A CI run on a fresh clone of commit 9f5dbe2, held to two cores with ``taskset -c 0,1`` and an empty HOME, passed in 54 min 17 s. Its stages took the times below.
+signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. CI runs on fresh clones, held to two cores with ``taskset -c 0,1`` and an empty HOME, passed on commit 9f5dbe2 in 54 min 17 s and on commit ca959d1, whose setup and hold searches of knot_tmrdff_1 start at knot_rdff_1's figures, in 46 min 27 s.
 
-======================  ============  =====================================================
-Stage or check          2 cores       Count
-======================  ============  =====================================================
-install                 3 s
-make                    1,712 s       seven cells, and the characterisation in 1,696 s
-make check              1,542 s       478 unit tests, the latch-up check, then signoff
-drc                     12 s          seven cells
-abutment                50 s
-logic                   373 s         at three corners
-arcs                    508 s         253 items
-spec                    1,428 s       1,950 bench runs in 235 calls
-faults                  90 s          six entries
-whole run               3,257 s
-======================  ============  =====================================================
+======================  ============  ============  =====================================================
+Stage or check          9f5dbe2       ca959d1       Count on ca959d1
+======================  ============  ============  =====================================================
+install                 3 s           2 s
+make                    1,712 s       1,212 s       seven cells, and the characterisation in 1,198 s
+make check              1,542 s       1,573 s       492 unit tests, the latch-up check, then signoff
+drc                     12 s          30 s          seven cells
+abutment                50 s          38 s
+logic                   373 s         224 s         at three corners
+arcs                    508 s         448 s         253 items
+spec                    1,428 s       1,457 s       1,950 bench runs in 235 calls
+faults                  90 s          90 s          six entries
+whole run               3,257 s       2,787 s
+======================  ============  ============  =====================================================
 
 signoff's checks overlap and share the two cores, so the check times add up to more than make check.
 
-The characterisation made 3,799 runs. Summed over the runs of that clone, they took these times on one core.
+Summed over the runs of each clone, the characterisation took these times on one core.
 
-===============  ===========  ===============  ===============
-Cell             Runs         One core         Share of make
-===============  ===========  ===============  ===============
-knot_tmrdff_1    1,525        2,069 s          61 %
-knot_rdff_1      1,704        1,147 s          34 %
-knot_maj3_1      564          143 s            4 %
-knot_footer_w8   6            1 s
-===============  ===========  ===============  ===============
+===============  ======================  ======================
+Cell             9f5dbe2                 ca959d1
+===============  ======================  ======================
+knot_tmrdff_1    1,525 runs, 2,069 s     1,107 runs, 1,379 s
+knot_rdff_1      1,704 runs, 1,147 s     1,704 runs, 862 s
+knot_maj3_1      564 runs, 143 s         564 runs, 124 s
+knot_footer_w8   6 runs, 1 s             6 runs, 1 s
+===============  ======================  ======================
 
-Of knot_tmrdff_1's time, the setup and hold searches took 1,143 s, the pulse widths 394 s, the enable arc 199 s and the clock-to-Q tables 154 s. Commit 886b03f starts its setup and hold searches at knot_rdff_1's figures (doc/characterisation.rst), which takes 418 runs out of the count, about 570 s of one core or 4.7 minutes on two cores. That commit has not run on two cores.
+On 9f5dbe2, knot_tmrdff_1's setup and hold searches took 1,143 s, the pulse widths 394 s, the enable arc 199 s and the clock-to-Q tables 154 s. Starting the setup and hold searches near knot_rdff_1's figures took 418 runs out of the count. knot_rdff_1's runs are the same in both clones, and their times differ by the load of the machine.
 
-The benches' calls took these times summed over the same run, on cores that other checks shared.
+The benches' calls took these times summed over the run of ca959d1, on cores that other checks shared.
 
 ================  ===========  ============  ===============
 Bench             Calls        Runs          Summed
 ================  ===========  ============  ===============
-sleep             65           1,058         1,534 s
-min_pulse_tmr     35           280           566 s
-footer            9            18            294 s
-hold_tmr          35           70            221 s
-min_pulse         35           280           207 s
-seu               3            108           167 s
-hold              35           70            74 s
+sleep             65           1,058         1,506 s
+min_pulse_tmr     35           280           596 s
+hold_tmr          35           70            237 s
+seu               3            108           180 s
 leakage_tmr       6            24            8 s
-leakage           6            24            6 s
-isolation         6            18            4 s
 ================  ===========  ============  ===============
+
+The other benches took 294 s (footer, with the faults' copies), 207 s (min_pulse), 74 s (hold), 6 s (leakage) and 4 s (isolation) on 9f5dbe2, and make the same runs on ca959d1.
 
 The plan gives each part of release 1 an allowance on two cores (Sign-off configuration). Two of them are measured here.
 
@@ -818,12 +815,12 @@ Part                                          Allowance           Measured on tw
 ============================================  ==================  ==========================================
 removal searches of the sleep bench kept to   about 9 min saved   1,306 fewer runs, from 2,364 to 1,058, about 9.8 min at 0.9 s a run
 tt, ss, ff and the supply bounds
-knot_tmrdff_1: characterisation, logic,       8 min               at least 25 min on commit 9f5dbe2, and at
-arcs, its entries in the benches                                  least 21 min with commit 886b03f's searches
+knot_tmrdff_1: characterisation, logic,       8 min               at least 20 min on commit ca959d1
+arcs, its entries in the benches
 ============================================  ==================  ==========================================
 
-knot_tmrdff_1's figure is the sum of its characterisation, 17.2 min on commit 9f5dbe2, and its four benches, 962 s summed or 8.0 min. Its share of logic and arcs was not measured apart and is not in it. It is about three times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews and setup and hold searches that start near knot_rdff_1's figures. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
+knot_tmrdff_1's figure is the sum of its characterisation, 1,379 s of one core or 11.5 min on two, and its four benches, 1,021 s summed or 8.5 min. Its share of logic and arcs was not measured apart and is not in it. It is about two and a half times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews and setup and hold searches that start near knot_rdff_1's figures. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
 
-The whole run left about 5 minutes on two cores on commit 9f5dbe2 and about 10 minutes with commit 886b03f's searches. The parts still to come have allowances of 24 minutes in all, so later issues must cut further before they fit.
+The whole run leaves about 13.5 minutes on two cores. The parts still to come have allowances of 24 minutes in all, so later issues must cut further before they fit.
 
 The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage benches' lists of misses and signoff/pending.

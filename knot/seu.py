@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from knot import sleep, spice, waveform
+from knot.characterise.flipflop import stored_state
 
 CELL = "knot_tmrdff_1"
 HIT = "a"
@@ -65,20 +66,11 @@ def strike_line(case, charge):
     return f"ISTRIKE {ends} pwl({text})"
 
 
-# every storage net of each copy, with the level it holds for a stored 1
-START = {"q": 1, "memorynode2": 1, "memorynode1": 0, "memoryfeedback": 0, "slaveout": 1, "node3": 0, "masterin": 1,
-         "masterout": 0}
-
-
 def start_state(stored, vdd):
     """Initial conditions that hold the stored value in every copy, so that the capture at 2 ns
     changes nothing and Q has settled before the strike, even with 0.3 pF on Q at ss."""
-    levels = []
-    for net, high in START.items():
-        level = vdd if high == stored else 0.0
-        names = ["q"] if net == "q" else [f"xdut.{net}{copy}" for copy in "abc"]
-        levels += [f"v({name})={level:g}" for name in names]
-    return ".ic " + " ".join(levels)
+    levels = stored_state(stored, vdd, "abc")
+    return ".ic " + " ".join(f"v({net})={level:g}" for net, level in levels.items())
 
 
 def deck(case, charge, vdd, fixture):

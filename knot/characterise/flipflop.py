@@ -25,6 +25,21 @@ NEAR_BISECTIONS = 2
 DRIVEN = 38e-9
 
 
+# every storage net of a copy, with the level it holds when the flip-flop stores a 1
+STORAGE = (("memorynode2", 1), ("memorynode1", 0), ("memoryfeedback", 0), ("slaveout", 1), ("node3", 0),
+           ("masterin", 1), ("masterout", 0))
+
+
+def stored_state(value, vdd, copies):
+    """Levels of Q and of every copy's storage nets in a flip-flop that holds value in its master,
+    slave and retention cell, with CLK low and D at value."""
+    levels = {"q": vdd if value else 0.0}
+    for copy in copies:
+        for net, high in STORAGE:
+            levels[f"xdut.{net}{copy}"] = vdd if high == value else 0.0
+    return levels
+
+
 class FlipFlop:
     """One flip-flop cell on the bench; copies names the letters that end each copy's nets,
     none in knot_rdff_1 and a, b and c in knot_tmrdff_1."""
@@ -56,14 +71,7 @@ class FlipFlop:
                                       target, self.vdd) for copy in self.copies))
 
     def initial(self, value):
-        """Initial conditions of a cell that holds value in its master, slave and retention cell."""
-        high, low = self.level(value), self.level(1 - value)
-        levels = {"q": high}
-        for copy in self.copies:
-            for net, level in (("memorynode2", high), ("memorynode1", low), ("memoryfeedback", low),
-                               ("slaveout", high), ("node3", low), ("masterin", high), ("masterout", low)):
-                levels[f"xdut.{net}{copy}"] = level
-        return levels
+        return stored_state(value, self.vdd, self.copies)
 
     def written(self, value):
         """Sources of a cell that starts storing value, with CLK low and D at value.

@@ -14,13 +14,13 @@ $(PY): pyproject.toml
 	touch $(PY)
 
 gds: $(PY)
-	$(PY) -m knot $(CELLS)
+	$(PY) -m knot.layout $(CELLS)
 
 lef: gds
 	cp build/lef/*.lef lef/
 
 specify: $(PY)
-	$(PY) -m knot.specify lib/knot_tt.lib verilog build/verilog
+	$(PY) -m knot.characterise.specify lib/knot_tt.lib verilog build/verilog
 
 verilog: specify
 	cp build/verilog/*.v verilog/
@@ -46,8 +46,8 @@ signoff: gds
 LATCHUP := knot_footer_w8 knot_tmrdff_1
 
 latchup: $(PY)
-	$(PY) -m knot --out build/latchup $(LATCHUP) knot_rdff_1 knot_tap_1 knot_fill_1 knot_fill_4
-	$(PY) -m knot.latchup $(LATCHUP:%=build/latchup/gds/%.gds) --row build/latchup/gds/knot_rdff_1.gds
+	$(PY) -m knot.layout --out build/latchup $(LATCHUP) knot_rdff_1 knot_tap_1 knot_fill_1 knot_fill_4
+	$(PY) -m knot.layout.latchup $(LATCHUP:%=build/latchup/gds/%.gds) --row build/latchup/gds/knot_rdff_1.gds
 
 check: test latchup signoff
 

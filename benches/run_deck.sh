@@ -30,8 +30,8 @@ if [ -n "$netlist" ]; then
     cp "$netlist" "$run/dut.spice"
 fi
 
-# the kit's paths through PDK_ROOT, as the benches of knot/spice.py have them
-python3 -c 'import sys; sys.path.insert(0, sys.argv[1]); from knot.spice import SPICEINIT; print(SPICEINIT, end="")' \
+# the kit's paths through PDK_ROOT, as the benches of knot/bench/spice.py have them
+python3 -c 'import sys; sys.path.insert(0, sys.argv[1]); from knot.bench.spice import SPICEINIT; print(SPICEINIT, end="")' \
     "$root" > "$run/.spiceinit"
 
 # simulate without PDK, so that a path still built from it fails instead of loading the other kit

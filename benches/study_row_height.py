@@ -1,8 +1,8 @@
 import sys
 import time
 
-from knot import template
-from knot.cell import build
+from knot.layout import template
+from knot.layout.cell import build
 
 CELLS = [("knot_rdff_1", "cells"), ("knot_tmr_trial", "benches/row_height")]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root))
 
-from knot import sleep, spice  # noqa: E402
+from knot.bench import sleep, spice  # noqa: E402
 
 PROCESSES = [("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("sf", "sf"), ("fs", "fs"), ("ff", "ss"), ("ss", "ff")]
 CONDITIONS = [(1.20, 25)] + list(itertools.product((1.08, 1.32), (-40, 125)))

@@ -9,7 +9,7 @@ Sleep bench
 Design
 ~~~~~~
 
-The sleep bench (benches/sleep.py, with knot/sleep.py) takes knot_rdff_1 through the sleep sequence of Low-Leakage and Compact Registers with Easy-Sleep Mode (Section 2.2) and checks that the state comes back. signoff calls it once for each corner, supply, temperature and mismatch sample that a row asks for. Each call runs every case of the table below as a separate ngspice run with one thread in a folder of its own, reads the waveforms that ngspice writes, and prints the worst figure over the cases.
+The sleep bench (benches/sleep.py, with knot/bench/sleep.py) takes knot_rdff_1 through the sleep sequence of Low-Leakage and Compact Registers with Easy-Sleep Mode (Section 2.2) and checks that the state comes back. signoff calls it once for each corner, supply, temperature and mismatch sample that a row asks for. Each call runs every case of the table below as a separate ngspice run with one thread in a folder of its own, reads the waveforms that ngspice writes, and prints the worst figure over the cases.
 
 The cell drives 0.3 pF on Q, the largest load of the kit's Liberty index, and VGND is joined to VSS through the ideal switch of signoff/knot.toml's fixture. The retention cell starts at the complement of the value to be stored, set by an initial condition on MemoryNode1 and MemoryNode2.
 
@@ -112,7 +112,7 @@ Isolation bench
 Design
 ~~~~~~
 
-The isolation bench (benches/isolation.py, with knot/isolation.py) measures the current that the thick pass devices N1 and N2 of knot_rdff_1 let through in sleep when the gated side of each has fallen to the wrong rail. signoff calls it once for each corner and temperature that its rows name. Each call edits its own copy of the extracted netlist and runs three DC operating points, each a separate ngspice run with one thread in a folder of its own.
+The isolation bench (benches/isolation.py, with knot/bench/isolation.py) measures the current that the thick pass devices N1 and N2 of knot_rdff_1 let through in sleep when the gated side of each has fallen to the wrong rail. signoff calls it once for each corner and temperature that its rows name. Each call edits its own copy of the extracted netlist and runs three DC operating points, each a separate ngspice run with one thread in a folder of its own.
 
 The bench finds each pass device by its nets, never by its name or model. N1 is the one device of the cell with its gate on SLEEP and its other two terminals on Node3 and MemoryNode1, and N2 the one between SlaveOut and MemoryNode2. If no device or more than one matches, the bench stops and prints no figure. It moves the device's terminal on the retention node to a new net and joins that net to the retention node through a 0 V source, so the source reads the current that the retention cell delivers to the pass device.
 
@@ -221,7 +221,7 @@ Footer bench
 Design
 ~~~~~~
 
-The footer bench (benches/footer.py, with knot/footer.py) measures the on-resistance and the off leakage of each footer width that the library builds. Today that is knot_footer_w8 alone. The widths are a list in knot/footer.py, each with the number of knot_rdff_1 stages that it carries, one for knot_footer_w8. signoff calls the bench with cell = "knot_footer_w8" once for each corner and temperature that its rows name, and passes that cell's extracted netlist. A width that is not the bench's cell is read from build/extracted. A call makes one ngspice run for each width and one for the stage, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/footer when the bench is run by hand.
+The footer bench (benches/footer.py, with knot/bench/footer.py) measures the on-resistance and the off leakage of each footer width that the library builds. Today that is knot_footer_w8 alone. The widths are a list in knot/bench/footer.py, each with the number of knot_rdff_1 stages that it carries, one for knot_footer_w8. signoff calls the bench with cell = "knot_footer_w8" once for each corner and temperature that its rows name, and passes that cell's extracted netlist. A width that is not the bench's cell is read from build/extracted. A call makes one ngspice run for each width and one for the stage, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/footer when the bench is run by hand.
 
 The width's run is one operating point with two copies of the footer and one plain thick device.
 
@@ -320,7 +320,7 @@ Leakage bench
 Design
 ~~~~~~
 
-The leakage bench (benches/leakage.py, with knot/leakage.py) compares the standby power of a retention flip-flop in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. The command names the cell, knot_rdff_1 or knot_tmrdff_1, and each has a [[bench]] entry of its own, leakage and leakage_tmr. signoff calls each once for each corner and temperature and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench runs outside signoff.
+The leakage bench (benches/leakage.py, with knot/bench/leakage.py) compares the standby power of a retention flip-flop in sleep with that of the kit's sg13g2_dfrbp_1 holding the same value. The command names the cell, knot_rdff_1 or knot_tmrdff_1, and each has a [[bench]] entry of its own, leakage and leakage_tmr. signoff calls each once for each corner and temperature and passes that cell's extracted netlist. The kit cell's netlist is build/extracted/sg13g2_dfrbp_1.spice, which ``signoff extract signoff/knot.toml sg13g2_dfrbp_1`` writes, so both sides are extracted. The bench fails if that file is missing. A call makes four runs, a DC operating point for each cell and stored value, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/leakage when the bench runs outside signoff.
 
 ==============  =====================================  =======  ====================================
 Cell            Inputs                                 Open     Storage nets, value and complement
@@ -420,7 +420,7 @@ SEU bench
 Design
 ~~~~~~
 
-The seu bench (benches/seu.py, with knot/seu.py) strikes one storage node of copy A of knot_tmrdff_1 with a double-exponential current of 5 ps rise and 50 ps fall, drawn as a piecewise-linear source whose lines carry the charge exactly. The source pulls the node away from the level it holds. A master strike hits MasterInA while CLK is high and the master holds the captured value. A retention strike hits MemoryNode2A while CLK is low and the retention cell is the slave's feedback. Each runs for both stored values, with SLEEP high, D held at the stored value, 0.3 pF on Q and the fixture of signoff/knot.toml. Initial conditions start Q and every storage net of every copy at the stored value, so the capture at 2 ns changes nothing and Q has settled before the strike.
+The seu bench (benches/seu.py, with knot/bench/seu.py) strikes one storage node of copy A of knot_tmrdff_1 with a double-exponential current of 5 ps rise and 50 ps fall, drawn as a piecewise-linear source whose lines carry the charge exactly. The source pulls the node away from the level it holds. A master strike hits MasterInA while CLK is high and the master holds the captured value. A retention strike hits MemoryNode2A while CLK is low and the retention cell is the slave's feedback. Each runs for both stored values, with SLEEP high, D held at the stored value, 0.3 pF on Q and the fixture of signoff/knot.toml. Initial conditions start Q and every storage net of every copy at the stored value, so the capture at 2 ns changes nothing and Q has settled before the strike.
 
 =========  ============  =========================================
 Time (ns)  Strike        Event
@@ -550,7 +550,7 @@ Minimum pulse bench
 Design
 ~~~~~~
 
-The minimum pulse bench (benches/min_pulse.py, with knot/min_pulse.py) finds the narrowest CLK-high pulse that writes a new value into the retention cell with 0.3 pF on Q and a CLK slew of 2.5074 ns, the largest load and the slowest slew of the Liberty index (review C2 and D2). It then compares that width with the Liberty min_pulse_width. The command names the cell, as in ``python3 benches/min_pulse.py knot_rdff_1``. The bench finds each copy's nets by name, memorynode2 in knot_rdff_1 and memorynode2a to memorynode2c in knot_tmrdff_1, so knot_tmrdff_1 joins with a second [[bench]] entry that names it and rows of its own, without new code.
+The minimum pulse bench (benches/min_pulse.py, with knot/bench/min_pulse.py) finds the narrowest CLK-high pulse that writes a new value into the retention cell with 0.3 pF on Q and a CLK slew of 2.5074 ns, the largest load and the slowest slew of the Liberty index (review C2 and D2). It then compares that width with the Liberty min_pulse_width. The command names the cell, as in ``python3 benches/min_pulse.py knot_rdff_1``. The bench finds each copy's nets by name, memorynode2 in knot_rdff_1 and memorynode2a to memorynode2c in knot_tmrdff_1, so knot_tmrdff_1 joins with a second [[bench]] entry that names it and rows of its own, without new code.
 
 Each trial is one ngspice run with two instances of the cell on one CLK source, one writing a 0 and one writing a 1. Each has D at its new value, 0.3 pF on Q and SLEEP at VDD, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml. Initial conditions hold MemoryNode1, MemoryNode2, Node3, SlaveOut and Q of every copy at the complement of the new value during the operating point, and the run releases them. Nodesets were lost to gmin stepping at some points at -40 C, which is why the bench uses initial conditions.
 
@@ -650,7 +650,7 @@ Hold bench
 Design
 ~~~~~~
 
-The hold bench (benches/hold.py, with knot/hold.py) measures the supply current of knot_rdff_1 while it is awake with CLK resting low, and over the first microsecond after a restore from sleep, for both stored values (review R5). The command names the cell, and the retention nodes and gated nets are found by name in each copy, so knot_tmrdff_1 joins as it does in the minimum pulse bench. Each call makes two runs, and each run holds two instances of the cell, one storing 0 and one storing 1, each on a VDD source of its own. D is at the stored value, CLK at 0 V, Q is open, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml.
+The hold bench (benches/hold.py, with knot/bench/hold.py) measures the supply current of knot_rdff_1 while it is awake with CLK resting low, and over the first microsecond after a restore from sleep, for both stored values (review R5). The command names the cell, and the retention nodes and gated nets are found by name in each copy, so knot_tmrdff_1 joins as it does in the minimum pulse bench. Each call makes two runs, and each run holds two instances of the cell, one storing 0 and one storing 1, each on a VDD source of its own. D is at the stored value, CLK at 0 V, Q is open, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml.
 
 The resting current is a DC operating point with SLEEP at VDD. Sources hold MemoryNode1 and MemoryNode2 of every copy at the rails that the retention cell drives them to. Node3, SlaveOut, Is and the keeper settle freely, so a missing keeper shows as Is's current. The bench stops with an error if Q lies more than 10 % of VDD from its rail, or if a holding source carries more than the supply current, which would mean that the cell does not hold that state itself.
 

@@ -54,7 +54,7 @@ Findings of the first review
      - A recipe edit could neither draw N1 thin nor cut a voter node, and a rejected edit is a crash.
      - major
      - Fault patches change the generator in the copy.
-     - Both patches edit knot/bands.py and are caught by lvs: tests/faults/voter_inner_node_cut.patch and tests/faults/thick_pass_device_thin.patch. The thin N1 fault's isolation entry waits for the isolation bench.
+     - Both patches edit knot/layout/bands.py and are caught by lvs: tests/faults/voter_inner_node_cut.patch and tests/faults/thick_pass_device_thin.patch. The thin N1 fault's isolation entry waits for the isolation bench.
    * - R9
      - The paper's 5% push-out needs about 40 um of footer per flip-flop, too long for LU.b in narrow fingers.
      - major
@@ -240,7 +240,7 @@ The first recipe of knot_tmrdff_1 places its three copies at a pitch of 27 colum
      - The kit's regular deck checks LU.b only by reach from the tie, and its maximal deck checks LU.a only, so neither proves that each diffusion has a tie of its own within 20 um. signoff's taps around a cell could hide a missing inner tie.
      - major
      - A project check of LU.a and LU.b point by point through the well, on knot_tmrdff_1 alone, on the footer (review R9) and on the routed block, with a planted fault that leaves out the middle tie.
-     - knot/latchup.py runs in make check on knot_footer_w8, knot_tmrdff_1 and rows of knot_rdff_1 between taps 30 um apart (doc/template.rst). The fault inner_tie_left_out fails it. The routed block is not built yet.
+     - knot/layout/latchup.py runs in make check on knot_footer_w8, knot_tmrdff_1 and rows of knot_rdff_1 between taps 30 um apart (doc/template.rst). The fault inner_tie_left_out fails it. The routed block is not built yet.
    * - F5
      - Splitting knot_tmrdff_1 into narrower cells makes SlaveOut a routed net, which undoes the plan's change 4 to the retention flip-flop (D1, D2). A double-height cell does not fit between staggered taps either. A larger tap distance leaves other cells up to 23.8 um from a tap in their own row.
      - case

@@ -4,7 +4,7 @@ Row template
 Design
 ------
 
-KNOT cells sit on rows of their own site, KnotSite, 0.48 um wide and 8.82 um high (21 Metal1 tracks of 0.42 um). They do not abut sg13g2_stdcell rows. Rows alternate N and FS and share their rails. Every cell is a whole number of sites wide. The generator (knot/template.py) holds every value below, and ``template.check_band_rules`` checks the spacings between the bands against the SG13G2 Layout Rules each time the unit tests run. No DigiBnd relaxation of Section 8.1 is used.
+KNOT cells sit on rows of their own site, KnotSite, 0.48 um wide and 8.82 um high (21 Metal1 tracks of 0.42 um). They do not abut sg13g2_stdcell rows. Rows alternate N and FS and share their rails. Every cell is a whole number of sites wide. The generator (knot/layout/template.py) holds every value below, and ``template.check_band_rules`` checks the spacings between the bands against the SG13G2 Layout Rules each time the unit tests run. No DigiBnd relaxation of Section 8.1 is used.
 
 Row height
 ----------
@@ -46,7 +46,7 @@ A cell with all four bands has three channels: A between the thin and thick N ba
 Routing
 -------
 
-The channel router (knot/bands.py with the left-edge assignment of knot/router.py) first plans every net, then gives each channel's trunks their tracks, then draws.
+The channel router (knot/layout/bands.py with the left-edge assignment of knot/layout/router.py) first plans every net, then gives each channel's trunks their tracks, then draws.
 
 * Each port of VSS or VDD that does not face its rail reaches the rail on its own, through a column of the band between that holds no other net's contact.
 * Every other net chooses the channels that carry its trunks. A port that faces none of them rises to the nearest in its own column. A gate rises in poly where the bands on the way have no diffusion in that column or a gate of the same net. Any other port rises in metal, and a gate that rises in metal is first contacted on a short segment of its own in the channel it faces. A long gate may rise from any column under it, that is any column where the routing's poly neck lies wholly on the gate. The margin columns of a gate only a little too long for one column, such as 0.8 um, lie beside it and do not count. Two trunk channels of one net are joined by one straight link at a column chosen for its cost.
@@ -103,9 +103,9 @@ right  114 to 116   55.44          none, the cell's right edge
 Latch-up check
 ~~~~~~~~~~~~~~
 
-The kit's regular deck checks LU.b only by growing each tie and looking for N+ diffusion that the grown tie does not touch, and its maximal deck checks LU.a only. Neither shows that each diffusion has a tie of its own within reach, and the taps that signoff places around a cell could hide a missing tie inside it (review F4). knot.latchup measures both rules on the drawn layout instead.
+The kit's regular deck checks LU.b only by growing each tie and looking for N+ diffusion that the grown tie does not touch, and its maximal deck checks LU.a only. Neither shows that each diffusion has a tie of its own within reach, and the taps that signoff places around a cell could hide a missing tie inside it (review F4). knot.layout.latchup measures both rules on the drawn layout instead.
 
-The check flattens each top cell of a GDS file and sorts its Activ by the NWell and pSD layers of knot/tech.py.
+The check flattens each top cell of a GDS file and sorts its Activ by the NWell and pSD layers of knot/layout/tech.py.
 
 ==============================  ====================================  =====
 Shape                           Drawn as                              Rule
@@ -122,7 +122,7 @@ For each diffusion the check finds the point farthest from its nearest tie and c
 
 The check fails with a non-zero exit status, and a message that names the rule, the cell and a position, when a file is missing or cannot be read, when a cell has diffusion and no tie for it, or when any diffusion lies beyond the limit. Otherwise it prints each rule's largest distance and the point where it occurs.
 
-``make latchup`` generates the cells it needs into build/gds and runs ``python -m knot.latchup`` on the cells that carry ties of their own, knot_footer_w8 and knot_tmrdff_1, and on two rows of knot_rdff_1 between taps. The rows are built from the GDS files. The first row is N and the second FS above it on a shared VDD rail. In each row two knot_tap_1 stand 29.76 um apart, the largest whole number of sites within the tap distance, with knot_rdff_1 centred between them and knot_fill_4 and knot_fill_1 on either side. A new cell with ties of its own joins the list LATCHUP in the Makefile. The table gives the largest distances of the present layouts.
+``make latchup`` generates the cells it needs into build/gds and runs ``python -m knot.layout.latchup`` on the cells that carry ties of their own, knot_footer_w8 and knot_tmrdff_1, and on two rows of knot_rdff_1 between taps. The rows are built from the GDS files. The first row is N and the second FS above it on a shared VDD rail. In each row two knot_tap_1 stand 29.76 um apart, the largest whole number of sites within the tap distance, with knot_rdff_1 centred between them and knot_fill_4 and knot_fill_1 on either side. A new cell with ties of its own joins the list LATCHUP in the Makefile. The table gives the largest distances of the present layouts.
 
 ====================  ==========================  ==========================
 Layout                LU.a largest distance (um)  LU.b largest distance (um)
@@ -164,7 +164,7 @@ knot_rdff_1 keeps its state while SLEEP is low, and its output stage, a bufif1 p
 Specify blocks
 ~~~~~~~~~~~~~~
 
-The specify block of each model is generated from the typical corner's Liberty file by knot.specify and lies between two marker comments that say so. The rest of the model is written by hand. ``make verilog`` runs ``python -m knot.specify lib/knot_tt.lib verilog build/verilog`` and copies the result into verilog/. It has to be run whenever the Liberty file changes, and a unit test fails while the committed models differ from what the committed Liberty file gives. Values are in nanoseconds, and the generator refuses a model that does not start with ```timescale 1ns / 1ps``.
+The specify block of each model is generated from the typical corner's Liberty file by knot.characterise.specify and lies between two marker comments that say so. The rest of the model is written by hand. ``make verilog`` runs ``python -m knot.characterise.specify lib/knot_tt.lib verilog build/verilog`` and copies the result into verilog/. It has to be run whenever the Liberty file changes, and a unit test fails while the committed models differ from what the committed Liberty file gives. Values are in nanoseconds, and the generator refuses a model that does not start with ```timescale 1ns / 1ps``.
 
 Every delay and limit is the table entry at the index point nearest 0.174 ns input slew and 0.0234 pF load. Constraint tables, whose two axes are both slews, are read at the point nearest 0.174 ns on each. The point stands for a cell inside a block, driven by a like cell and driving a few inputs over a short wire. The first slew point is close to an ideal step and the first load nearly an open output, while the middle slew (0.6408 ns) belongs to a heavily loaded net. The generator takes an entry and never interpolates, so each Verilog figure can be found in the Liberty file and lies within its tables' range, as the sign-off liberty check requires.
 

@@ -2,11 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from knot import bands, placer, router, template
-from knot.cell import build, draw_frame
-from knot.primitives import Shapes
-from knot.router import RoutingError
-from knot.tech import snap
+from knot.layout import bands, placer, router, template
+from knot.layout.cell import build, draw_frame
+from knot.layout.primitives import Shapes
+from knot.layout.router import RoutingError
+from knot.layout.tech import snap
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from conftest import ramp
-from knot import liberty, spice
+from knot.characterise import liberty
+from knot.bench import spice
 from knot.characterise import cells, measure
 from knot.characterise.deck import Bench, Corner, Wave, ramp_of
 from knot.characterise.flipflop import FlipFlop

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from conftest import signoff_environment
-from knot import footer, spice
+from knot.bench import footer, spice
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ramp, signoff_environment
-from knot import hold, spice, waveform
+from knot.bench import hold, spice, waveform
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]

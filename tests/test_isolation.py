@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from conftest import signoff_environment
-from knot import isolation, spice
+from knot.bench import isolation, spice
 
 VDD = 1.2
 CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "knot.toml"

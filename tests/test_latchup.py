@@ -4,9 +4,9 @@ import gdstk
 import numpy
 import pytest
 
-from knot import gds, latchup, template
-from knot.cell import build
-from knot.tech import LAYERS
+from knot.layout import gds, latchup, template
+from knot.layout.cell import build
+from knot.layout.tech import LAYERS
 
 TIE = (0.0, 0.0, 0.3, 1.0)
 

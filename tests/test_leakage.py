@@ -3,7 +3,7 @@ import sys
 import pytest
 
 from conftest import signoff_environment
-from knot import leakage, spice
+from knot.bench import leakage, spice
 
 VDD = 1.2
 

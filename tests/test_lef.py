@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from knot import lef
-from knot.cell import Cell, build
-from knot.lef import USES
-from knot.primitives import Shapes
+from knot.layout import lef
+from knot.layout.cell import Cell, build
+from knot.layout.lef import USES
+from knot.layout.primitives import Shapes
 
 ROOT = Path(__file__).parent.parent
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.spice"))
@@ -102,7 +102,7 @@ def test_directions_follow_the_model(tmp_path):
     model = tmp_path / "cell.v"
     model.write_text("module cell (D, E, Q, Y);\n  input D, E; // data\n  output Q, Y;\n"
                      "  assign Q = E ? D : 1'bz;\n  assign Y = D;\nendmodule\n")
-    from knot.cell import model_directions
+    from knot.layout.cell import model_directions
     assert model_directions(model) == {"D": "INPUT", "E": "INPUT", "Q": "OUTPUT TRISTATE", "Y": "OUTPUT"}
     assert model_directions(tmp_path / "absent.v") == {}
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from conftest import signoff_environment
-from knot import min_pulse, spice, waveform
+from knot.bench import min_pulse, spice, waveform
 
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]

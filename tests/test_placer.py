@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from knot import placer, template
-from knot.primitives import Shapes, contact_column, contact_rows
-from knot.tech import RULES
+from knot.layout import placer, template
+from knot.layout.primitives import Shapes, contact_column, contact_rows
+from knot.layout.tech import RULES
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"

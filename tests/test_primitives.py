@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from knot import placer, template, tech
-from knot.primitives import Column, Shapes, device
-from knot.tech import DEVICES, RULES
+from knot.layout import placer, template, tech
+from knot.layout.primitives import Column, Shapes, device
+from knot.layout.tech import DEVICES, RULES
 
 CASES = Path(__file__).parent / "cases"
 

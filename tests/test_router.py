@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from knot import placer, router
-from knot.primitives import Shapes
-from knot.router import RoutingError, Terminal
+from knot.layout import placer, router
+from knot.layout.primitives import Shapes
+from knot.layout.router import RoutingError, Terminal
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"

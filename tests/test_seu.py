@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ramp, signoff_environment
-from knot import seu, spice
+from knot.bench import seu, spice
 
 VDD = 1.2
 

@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import ramp, signoff_environment
-from knot import sleep, spice, waveform
+from knot.bench import sleep, spice, waveform
 
 VDD = 1.2
 

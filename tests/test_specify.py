@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from knot import specify
-from knot.cell import model_directions
+from knot.characterise import specify
+from knot.layout.cell import model_directions
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"

@@ -3,11 +3,11 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from knot import bands, placer, template
-from knot.cell import (TIE_WIDTH, build, check_tie_stretches, draw_frame, draw_tie, tie_hole,
+from knot.layout import bands, placer, template
+from knot.layout.cell import (TIE_WIDTH, build, check_tie_stretches, draw_frame, draw_tie, tie_hole,
                        tie_reach)
-from knot.primitives import Shapes
-from knot.tech import RULES, snap
+from knot.layout.primitives import Shapes
+from knot.layout.tech import RULES, snap
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"

@@ -6,7 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from knot import liberty, spice
+from knot.characterise import liberty
+from knot.bench import spice
 from knot.characterise.cells import FlipFlopJobs, FooterJobs, TripleFlipFlopJobs, VoterJobs
 from knot.characterise.deck import Bench, corners
 from knot.characterise.measure import MeasureError

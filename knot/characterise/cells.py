@@ -1,6 +1,6 @@
 from itertools import product
 
-from knot import liberty
+from knot.characterise import liberty
 from knot.characterise import measure
 from knot.characterise.deck import Wave
 from knot.characterise.flipflop import FlipFlop

@@ -3,7 +3,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from knot import spice
+from knot.bench import spice
 from knot.characterise.measure import MeasureError, read
 
 # signoff's own transient options, so that its re-simulation sees the same numerics

@@ -1,6 +1,6 @@
 import math
 
-from knot import spice, waveform
+from knot.bench import spice, waveform
 
 
 class MeasureError(Exception):

@@ -13,7 +13,7 @@ root = here.parents[2]
 built = root / "build" / "review_sleep_inverters"
 sys.path.insert(0, str(root))
 
-from knot.spice import SPICEINIT  # noqa: E402
+from knot.bench.spice import SPICEINIT  # noqa: E402
 
 drawn = {"SBN": (0.3, 1), "SBP": (0.6, 1), "SDN": (0.3, 1), "SDP": (0.6, 1)}
 proposed = {"SBN": (1.2, 2), "SBP": (1.2, 2), "SDN": (0.6, 1), "SDP": (1.5, 2)}

@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 import numpy
 
-from knot import template
-from knot.tech import LAYERS, RULES
+from knot.layout import template
+from knot.layout.tech import LAYERS, RULES
 
 # The search splits a diffusion until no part of it can lie farther from its
 # nearest tie than the farthest point found by more than this, in um.
@@ -251,7 +251,7 @@ def report(cell, findings):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="knot.latchup")
+    parser = argparse.ArgumentParser(prog="knot.layout.latchup")
     parser.add_argument("layouts", nargs="*", metavar="GDS")
     parser.add_argument("--row", action="append", default=[], metavar="GDS",
                         help="check the cell in rows between taps, taken with the fill from its folder")

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from knot import spice, waveform
+from knot.bench import spice, waveform
 
 # each footer width built, with the knot_rdff_1 stages that it carries
 FOOTERS = {"knot_footer_w8": 1}

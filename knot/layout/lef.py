@@ -1,5 +1,5 @@
-from knot import template
-from knot.tech import RULES
+from knot.layout import template
+from knot.layout.tech import RULES
 
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 

@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from knot import spice
+from knot.bench import spice
 
 KIT_NETLIST = Path("build/extracted/sg13g2_dfrbp_1.spice")
 

@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from knot import sleep, spice
+from knot.bench import sleep, spice
 
 CELL = "knot_rdff_1"
 GATE = "sleep"

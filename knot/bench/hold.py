@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from knot import sleep, spice, waveform
+from knot.bench import sleep, spice, waveform
 
 CONFIG = "signoff/knot.toml"
 

@@ -3,9 +3,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from knot import template
-from knot.primitives import Column
-from knot.tech import RULES, device as device_entry, snap
+from knot.layout import template
+from knot.layout.primitives import Column
+from knot.layout.tech import RULES, device as device_entry, snap
 
 # the recipe item that places a tie across every band
 TIE = "tie"

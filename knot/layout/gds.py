@@ -1,6 +1,6 @@
 import gdstk
 
-from knot.tech import LAYERS
+from knot.layout.tech import LAYERS
 
 # Shapes of one layer are merged before writing, so that every layer holds
 # plain polygons whatever the order in which the generator drew them.

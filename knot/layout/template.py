@@ -1,4 +1,4 @@
-from knot.tech import RULES, snap
+from knot.layout.tech import RULES, snap
 
 SITE_NAME = "KnotSite"
 SITE_WIDTH = 0.48

@@ -2,10 +2,10 @@ from dataclasses import dataclass, field, replace
 from itertools import combinations
 from random import Random
 
-from knot import placer, router, template
-from knot.primitives import CONTACT, POLY_PAD, STRIP, Shapes, contact_rows, device, poly_contact
-from knot.router import RoutingError, Terminal, rect_gap
-from knot.tech import RULES, device as device_entry, snap
+from knot.layout import placer, router, template
+from knot.layout.primitives import CONTACT, POLY_PAD, STRIP, Shapes, contact_rows, device, poly_contact
+from knot.layout.router import RoutingError, Terminal, rect_gap
+from knot.layout.tech import RULES, device as device_entry, snap
 
 RAILS = {"VSS": "bottom", "VDD": "top"}
 GATED_GROUND = "VGND"

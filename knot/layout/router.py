@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from knot.tech import RULES, snap
-from knot.template import COLUMN_OFFSET, EDGE_SHIFT
+from knot.layout.tech import RULES, snap
+from knot.layout.template import COLUMN_OFFSET, EDGE_SHIFT
 
 TRUNK_END = RULES["V1.a"] / 2 + RULES["V1.c1"]
 TRUNK_MIN_LENGTH = 0.45

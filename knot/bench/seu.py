@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from knot import sleep, spice, waveform
+from knot.bench import sleep, spice, waveform
 from knot.characterise.flipflop import stored_state
 
 CELL = "knot_tmrdff_1"

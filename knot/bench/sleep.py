@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from knot import plot, spice, waveform
+from knot.bench import plot, spice, waveform
 
 CELL = "knot_rdff_1"
 

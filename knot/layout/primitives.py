@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from knot.tech import GRID, RULES, device as device_entry, snap
+from knot.layout.tech import GRID, RULES, device as device_entry, snap
 
 CONTACT = RULES["Cnt.a"]
 CONTACT_PITCH = RULES["Cnt.a"] + RULES["Cnt.b"]

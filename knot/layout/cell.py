@@ -3,11 +3,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from knot import placer, router, template
-from knot.bands import route_cell
-from knot.primitives import (CONTACT, POLY_PAD, Shapes, device, substrate_tie,
+from knot.layout import placer, router, template
+from knot.layout.bands import route_cell
+from knot.layout.primitives import (CONTACT, POLY_PAD, Shapes, device, substrate_tie,
                              well_tie)
-from knot.tech import RULES, snap
+from knot.layout.tech import RULES, snap
 
 RAILS = {"VSS": "bottom", "VDD": "top"}
 GATED_GROUND = "VGND"

@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from knot import gds, lef, template
-from knot.cell import build
+from knot.layout import gds, lef, template
+from knot.layout.cell import build
 
 
 def main(argv=None):

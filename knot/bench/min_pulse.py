@@ -3,7 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from knot import sleep, spice, waveform
+from knot.bench import sleep, spice, waveform
 from knot.characterise.deck import OPTIONS
 from knot.characterise.flipflop import PULSE_REACH, SEARCH_STEPS
 

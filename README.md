@@ -15,8 +15,9 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 
 | Path | Contents |
 |---|---|
-| knot/ | rule table, primitives, template, placer, channel router (bands.py plans and draws, router.py assigns tracks), GDS, LEF and Liberty writers, the specify writer (specify.py), the benches' ngspice runner, waveform reader and plotter, and the benches' logic (sleep.py, footer.py, leakage.py, isolation.py, seu.py, min_pulse.py, hold.py) |
-| knot/characterise/ | the characteriser (doc/characterisation.rst) |
+| knot/layout/ | the generator: rule table (tech.py), primitives, row template, placer, channel router (bands.py plans and draws, router.py assigns tracks), cell builder, GDS and LEF writers, and the latch-up check |
+| knot/characterise/ | the characteriser (doc/characterisation.rst), the Liberty writer and the specify writer |
+| knot/bench/ | the benches' ngspice runner, waveform reader and plotter, and each bench's logic (sleep.py, footer.py, leakage.py, isolation.py, seu.py, min_pulse.py, hold.py) |
 | cells/ | schematics (CELL.spice) and recipes (CELL.py) |
 | verilog/ | behavioural models, with specify blocks that `make verilog` writes from lib/knot_tt.lib |
 | lef/, lib/ | committed LEF and Liberty, equal to the rebuilt views |

@@ -4,7 +4,7 @@ These runs test the proposed sizes of the two always-on sleep inverters of knot_
 
 ## Design
 
-review.py writes a copy of each netlist with the sleep inverters set to one set of sizes, writes one deck per case, runs ngspice on one thread per process and three processes at a time, and keeps every result in a JSON file. Each run folder gets the .spiceinit of knot/spice.py, which reaches the kit through PDK_ROOT, and ngspice runs with PDK removed from its environment, as in benches/run_deck.sh. The sleep inverter devices are found by their nets (a thick device with SLEEP on its gate and SLEEP_B on its channel, or SLEEP_B on its gate and SLEEP_D on its channel), never by their names.
+review.py writes a copy of each netlist with the sleep inverters set to one set of sizes, writes one deck per case, runs ngspice on one thread per process and three processes at a time, and keeps every result in a JSON file. Each run folder gets the .spiceinit of knot/bench/spice.py, which reaches the kit through PDK_ROOT, and ngspice runs with PDK removed from its environment, as in benches/run_deck.sh. The sleep inverter devices are found by their nets (a thick device with SLEEP on its gate and SLEEP_B on its channel, or SLEEP_B on its gate and SLEEP_D on its channel), never by their names.
 
 | Netlist | Source | Sleep inverters |
 |---|---|---|

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -6,12 +7,15 @@ from conftest import ramp
 from knot.characterise import liberty
 from knot.bench import spice
 from knot.characterise import cells, measure
+from knot.characterise.__main__ import KINDS, bench_for
 from knot.characterise.deck import Bench, Corner, Wave, ramp_of
 from knot.characterise.flipflop import FlipFlop
 from knot.characterise.logic import sensitive_sides
 from knot.characterise.measure import MeasureError
 
 VDD = 1.2
+ROOT = Path(__file__).resolve().parents[1]
+ENTRIES = ROOT / "tests" / "cases" / "cell_entries.toml"
 
 
 def edge_table(delay=50e-12, rise=100e-12, top=VDD):
@@ -285,9 +289,16 @@ def test_flip_flop_leakage_states_split_by_sleep_and_stored_value(tmp_path):
     assert {(key[1], key[4]) for key in keys} == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
-def flip_flop_results(plan, slow_side=0, slow_data=0):
+# recovery and removal of stored 0 and 1, each at the first and the last wake slew
+RECOVERY = [10e-12, 25e-12, 15e-12, 40e-12]
+REMOVAL = [0.0, 12e-12, 6e-12, 30e-12]
+
+
+def flip_flop_results(plan, slow_side=0, slow_data=0, recovery=RECOVERY, removal=REMOVAL):
     """Made-up flip-flop results: one side state of the enable and one data value of each
-    pulse 10 ps slower, and edges of every input told apart by their energy."""
+    pulse 10 ps slower, recovery and removal as given, and edges of every input told apart
+    by their energy."""
+    wake = {"recovery": recovery, "removal": removal}
     results = {}
     for key in plan.jobs():
         kind = key[0]
@@ -299,7 +310,7 @@ def flip_flop_results(plan, slow_side=0, slow_data=0):
         elif kind == "pulse":
             results[key] = 200e-12 + (10e-12 if key[2] == slow_data else 0.0)
         elif kind in ("recovery", "removal"):
-            results[key] = 40e-12 if key[1] == 1 and key[2] == cells.WAKE_SLEWS[-1] else 0.0
+            results[key] = wake[kind][2 * key[1] + cells.WAKE_SLEWS.index(key[2])]
         elif kind == "input":
             results[key] = ({"rise": 5e-15, "fall": 5e-15}, {"rise": 1e-15, "fall": 3e-15})
         elif kind in ("setup", "hold", "q_capacitance"):
@@ -321,12 +332,24 @@ def test_flip_flop_tables_take_the_slowest_side_and_data_in_both_orders(order, t
     assert pulse.values == pytest.approx([0.210] * len(cells.PULSE_SLEWS))
 
 
-def test_flip_flop_recovery_is_the_worst_stored_value_and_slew(tmp_path):
-    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
-    cell = plan.liberty(flip_flop_results(plan), 135.48)
+def sleep_constraint(cell, timing_type, table):
     sleep = next(pin for pin in cell.pins if pin.name == "SLEEP")
-    recovery = next(timing for timing in sleep.timings if timing.timing_type == "recovery_rising")
-    assert recovery.tables["rise_constraint"].values == pytest.approx(0.040)
+    return next(timing for timing in sleep.timings if timing.timing_type == timing_type).tables[table].values
+
+
+# The reversed lists put the largest figure first instead of last.
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_flop_recovery_is_the_worst_stored_value_and_slew(order, tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    cell = plan.liberty(flip_flop_results(plan, recovery=RECOVERY[::order], removal=REMOVAL[::order]), 135.48)
+    assert sleep_constraint(cell, "recovery_rising", "rise_constraint") == pytest.approx(0.040)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_flop_removal_is_the_worst_stored_value_and_slew(order, tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    cell = plan.liberty(flip_flop_results(plan, recovery=RECOVERY[::order], removal=REMOVAL[::order]), 135.48)
+    assert sleep_constraint(cell, "removal_falling", "fall_constraint") == pytest.approx(0.030)
 
 
 @pytest.mark.parametrize("pin", ["CLK", "D", "SLEEP"])
@@ -543,3 +566,45 @@ def test_q_capacitance_is_the_charge_over_the_swing_once_the_stage_is_cut(tmp_pa
 def test_q_capacitance_with_the_stage_still_on_fails(sleep_b, sleep_d, tmp_path):
     with pytest.raises(MeasureError, match="not cut"):
         FlipFlop(DriveBench(sleep_b, sleep_d), tmp_path).output_capacitance()
+
+
+# entries of the signoff configuration
+
+@pytest.fixture
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+TT = Corner("tt", "tt", VDD, 25)
+
+
+def test_each_characterised_cell_gets_its_bias_and_fixture(at_root):
+    benches = {cell: bench_for(ROOT / "signoff" / "knot.toml", cell, "unread.spice", TT) for cell in KINDS}
+    for cell in ("knot_rdff_1", "knot_tmrdff_1"):
+        assert benches[cell].grounded == ("VSS",)
+        assert "knot_footer_switch" in benches[cell].fixture
+    assert benches["knot_footer_w8"].tied == {"VGND": VDD}
+    assert benches["knot_maj3_1"].grounded == ("VSS", "VGND")
+    assert benches["knot_maj3_1"].fixture == ""
+
+
+def test_flip_flop_without_an_entry_fails(at_root):
+    with pytest.raises(spice.SpiceError, match=r"no \[\[cell\]\] entry for knot_rdff_1"):
+        bench_for(ENTRIES, "knot_rdff_1", "unread.spice", TT)
+
+
+def test_voter_without_an_entry_keeps_vgnd_at_ground(at_root):
+    assert spice.cell_entry(ENTRIES, "knot_maj3_1") == {}
+    assert spice.cell_entry(ENTRIES, "knot_footer_w8")["bias"] == {"VGND": "vdd"}
+
+
+def test_cell_without_an_entry_or_a_schematic_fails(at_root):
+    with pytest.raises(spice.SpiceError, match="knot_nocell"):
+        spice.cell_entry(ENTRIES, "knot_nocell")
+
+
+def test_configuration_without_a_schematic_fails(tmp_path):
+    config = tmp_path / "knot.toml"
+    config.write_text('kind = "cells"\nkit = "ihp-sg13g2"\n')
+    with pytest.raises(spice.SpiceError, match="no schematic that shows whether knot_maj3_1 needs one"):
+        spice.cell_entry(config, "knot_maj3_1")

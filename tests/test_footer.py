@@ -1,6 +1,5 @@
-import re
+import math
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,7 +8,7 @@ from conftest import signoff_environment
 from knot.bench import footer, spice
 
 VDD = 1.2
-ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 
 FOOTER = """* extracted
 .subckt knot_footer_w8 SLEEP VGND VDD VSS
@@ -79,12 +78,23 @@ def test_footer_figures():
     assert reference == pytest.approx(0.038e-12)
 
 
-@pytest.mark.parametrize("name,value", [
-    ("v(vgnd_on)", 0.0), ("v(vgnd_on)", -1e-3), ("i(vvgnd_off)", 0.0), ("i(vvgnd_off)", 1e-12), ("i(vdrain)", 0.0),
-])
-def test_footer_figures_of_an_impossible_point_fail(name, value):
+def test_least_values_above_zero_pass():
+    resistance, leakage, reference = footer.footer_figures({"v(vgnd_on)": 1e-24, "i(vvgnd_off)": -1e-24,
+                                                            "i(vdrain)": -1e-24})
+    assert (resistance, leakage, reference) == (pytest.approx(1e-19), 1e-24, 1e-24)
+
+
+@pytest.mark.parametrize("kind", ["zero", "reversed", "nan", "inf", "-inf", "missing"])
+@pytest.mark.parametrize("name", ["v(vgnd_on)", "i(vvgnd_off)", "i(vdrain)"])
+def test_footer_figures_of_an_impossible_point_fail(name, kind):
+    values = dict(VALUES)
+    if kind == "missing":
+        del values[name]
+    else:
+        values[name] = {"zero": 0.0, "reversed": -values[name], "nan": math.nan, "inf": math.inf,
+                        "-inf": -math.inf}[kind]
     with pytest.raises(spice.SpiceError):
-        footer.footer_figures(dict(VALUES, **{name: value}))
+        footer.footer_figures(values)
 
 
 def test_footer_deck_connects_both_instances():
@@ -123,40 +133,36 @@ def test_peak_current_of_a_stage_that_does_not_switch_fails():
 def test_peak_current_without_ground_current_fails():
     table = stage_table({})
     table["i(vground)"] = [-1e-9] * len(table["time"])
-    with pytest.raises(spice.SpiceError):
+    with pytest.raises(spice.SpiceError, match="no current"):
+        footer.peak_current(table, VDD)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("time", [9e-9, 22.5e-9, footer.END])
+def test_peak_current_that_is_not_a_number_fails(time, value):
+    table = stage_table({round(time * 1e10): value})
+    with pytest.raises(spice.SpiceError, match="not a finite number"):
         footer.peak_current(table, VDD)
 
 
 # the 5 % criterion
 
-def test_vgnd_rise_just_past_the_criterion():
-    peak = 300e-6
-    limit = footer.CRITERION * VDD / peak
-    at = footer.figures({"knot_footer_w8": (limit, 0.3e-12)}, peak, 0.04e-12, VDD)
-    past = footer.figures({"knot_footer_w8": (limit * 1.0001, 0.3e-12)}, peak, 0.04e-12, VDD)
-    assert at["vgnd_rise_pct_w8"] == pytest.approx(5.0)
-    assert past["vgnd_rise_pct_w8"] > 5.0
-    assert at["on_resistance_limit_ohm_w8"] == pytest.approx(limit)
-    assert at["off_leakage_pa_w8"] == pytest.approx(0.3)
-    assert at["stage_peak_ground_ua"] == pytest.approx(300)
-    assert at["thick_off_pa_per_um"] == pytest.approx(0.04)
+def test_vgnd_rise_and_the_resistance_that_meets_the_criterion():
+    # 200 ohm carrying 300 uA lifts VGND by 60 mV, 5 % of 1.2 V, and 5 % of 1.2 V over 300 uA is 200 ohm
+    out = footer.figures({"knot_footer_w8": (200.0, 0.3e-12)}, 300e-6, 0.04e-12, VDD)
+    assert out == {"stage_peak_ground_ua": pytest.approx(300), "thick_off_pa_per_um": pytest.approx(0.04),
+                   "on_resistance_ohm_w8": 200.0, "on_resistance_limit_ohm_w8": pytest.approx(200),
+                   "vgnd_rise_pct_w8": pytest.approx(5.0), "off_leakage_pa_w8": pytest.approx(0.3)}
 
 
 def test_vgnd_rise_counts_the_stages_carried(monkeypatch):
+    # w8 carries one stage of 240 uA through 500 ohm, 0.12 V or 10 % of 1.2 V. w40 carries three, 720 uA
+    # through 100 ohm, 0.072 V or 6 %, and 60 mV over 720 uA is 83.33 ohm.
     monkeypatch.setitem(footer.FOOTERS, "knot_footer_w40", 3)
-    out = footer.figures({"knot_footer_w8": (500.0, 1e-13), "knot_footer_w40": (100.0, 5e-13)}, 200e-6, 1e-14, VDD)
-    assert out["vgnd_rise_pct_w8"] == pytest.approx(500 * 200e-6 / VDD * 100)
-    assert out["vgnd_rise_pct_w40"] == pytest.approx(3 * 100 * 200e-6 / VDD * 100)
-
-
-def test_off_limits_are_twice_the_width_times_the_quoted_off_current():
-    rows = tomllib.loads((ROOT / "signoff" / "knot.toml").read_text())["spec"]
-    rows = [row for row in rows if row["figure"] == "footer.off_leakage_pa_w8"]
-    assert {(row["corners"][0], row["at"]["temp"][0]) for row in rows} == {
-        (corner, temp) for corner in ("tt", "ss", "ff") for temp in (25, 110)}
-    for row in rows:
-        per_um = float(re.search(r"([0-9.]+) pA/um", row["about"]).group(1))
-        assert row["max"] == pytest.approx(2 * 8 * per_um, rel=0.005), row["name"]
+    out = footer.figures({"knot_footer_w8": (500.0, 1e-13), "knot_footer_w40": (100.0, 5e-13)}, 240e-6, 1e-14, VDD)
+    assert out["vgnd_rise_pct_w8"] == pytest.approx(10)
+    assert out["vgnd_rise_pct_w40"] == pytest.approx(6)
+    assert out["on_resistance_limit_ohm_w40"] == pytest.approx(83.333, rel=1e-5)
 
 
 # ngspice runs
@@ -211,41 +217,22 @@ def test_main_without_the_extracted_stage_fails(tmp_path, monkeypatch, capsys, f
     assert "knot_rdff_1.spice is missing" in capsys.readouterr().err
 
 
-FULL_RUN = """
-import sys
-from pathlib import Path
-if sys.argv[2] == "footer.sp":
-    Path("values.txt").write_text("v(vgnd_on) = 5.5e-03\\ni(vvgnd_off) = -3.1e-13\\ni(vdrain) = -3.8e-14\\n")
-else:
-    lines = ["time v(clk) v(q) i(vground)"]
-    for index in range(321):
-        time = index * 1e-10
-        q = 1.2 if 12e-9 <= time < 22e-9 else 0.0
-        current = 4e-4 if index == 225 else 1e-6
-        lines.append(f"{time:.6e} 0 {q} {current}")
-    Path("ground.txt").write_text("\\n".join(lines) + "\\n")
-"""
-
-
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys, fake_ngspice):
-    fake_ngspice(FULL_RUN, sys.executable)
+    # The case's VGND rises 1.2 mV under the forced 10 uA, so the footer has 120 ohm, and the stage's largest
+    # current after 9 ns is the 400 uA when Q falls at 22 ns. 5 % of 1.2 V over 400 uA is 150 ohm, and 120 ohm
+    # times 400 uA is 48 mV, 4 % of VDD.
+    fake_ngspice(f'''case "$2" in
+footer.sp) cp "{CASES / 'footer_values.txt'}" values.txt ;;
+stage.sp) cp "{CASES / 'footer_stage_ground.txt'}" ground.txt ;;
+esac
+''')
     signoff_environment(monkeypatch, tmp_path, "* header\n", FOOTER, vdd=1.2, dir=None)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     (tmp_path / "build" / "extracted" / "knot_rdff_1.spice").write_text(STAGE)
     monkeypatch.chdir(tmp_path)
     assert footer.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["on_resistance_ohm_w8"]) == pytest.approx(550)
-    assert float(printed["stage_peak_ground_ua"]) == pytest.approx(400)
-    assert float(printed["vgnd_rise_pct_w8"]) == pytest.approx(550 * 400e-6 / 1.2 * 100, rel=1e-5)
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    assert printed == {"stage_peak_ground_ua": 400, "thick_off_pa_per_um": 0.038, "on_resistance_ohm_w8": 120,
+                       "on_resistance_limit_ohm_w8": 150, "vgnd_rise_pct_w8": 4, "off_leakage_pa_w8": 0.31}
     assert (tmp_path / "build" / "runs" / "footer" / "stage" / "stage.sp").is_file()
-
-
-def test_off_leakage_just_past_each_row():
-    rows = tomllib.loads((ROOT / "signoff" / "knot.toml").read_text())["spec"]
-    for row in (row for row in rows if row["figure"] == "footer.off_leakage_pa_w8"):
-        for share, beyond in ((1.0001, True), (0.9999, False)):
-            values = dict(VALUES, **{"i(vvgnd_off)": -row["max"] * 1e-12 * share})
-            resistance, leakage, reference = footer.footer_figures(values)
-            out = footer.figures({"knot_footer_w8": (resistance, leakage)}, 300e-6, reference, VDD)
-            assert (out["off_leakage_pa_w8"] > row["max"]) == beyond, row["name"]

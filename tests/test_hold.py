@@ -1,5 +1,5 @@
+import math
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -115,6 +115,38 @@ def test_resting_state_that_the_cell_does_not_hold_fails():
         hold.check_resting(resting_values(held=3.1e-10), RETENTION, VDD)
 
 
+@pytest.mark.parametrize("stored", hold.STORED)
+def test_least_resting_current_above_zero_passes(stored):
+    values = resting_values(**{f"supply{stored}": -1e-24}, held=0.0)
+    assert hold.resting(values, RETENTION, VDD)[stored] == 1e-24
+
+
+@pytest.mark.parametrize("kind", ["zero", "reversed", "nan", "inf", "-inf", "missing"])
+@pytest.mark.parametrize("stored", hold.STORED)
+def test_resting_current_that_is_not_drawn_fails(stored, kind):
+    # the held currents stay within either supply, so only the supply's value is wrong
+    values = resting_values(held=1e-13)
+    name = f"i(vdd{stored})"
+    if kind == "missing":
+        del values[name]
+    else:
+        values[name] = {"zero": 0.0, "reversed": -values[name], "nan": math.nan, "inf": math.inf,
+                        "-inf": -math.inf}[kind]
+    with pytest.raises(spice.SpiceError, match=rf"draws .* at rest with {stored} stored|gives no i\(vdd{stored}\)"):
+        hold.resting(values, RETENTION, VDD)
+
+
+@pytest.mark.parametrize("kind", ["nan", "inf", "missing"])
+def test_held_current_that_is_not_a_number_fails(kind):
+    values = resting_values()
+    if kind == "missing":
+        del values["i(vretain1_memorynode1)"]
+    else:
+        values["i(vretain1_memorynode1)"] = float(kind)
+    with pytest.raises(spice.SpiceError, match="memorynode1"):
+        hold.resting(values, RETENTION, VDD)
+
+
 # judging the wake
 
 def wake_table(rest=(4e-10, 3e-10), extra=(2e-6, 1e-6), q_end=(0.0, VDD), node_end=(0.0, VDD)):
@@ -156,7 +188,7 @@ def test_wake_without_sleep_fails():
         hold.judge_wake(table, RETENTION, VDD)
 
 
-# figures and rows
+# figures
 
 def test_figures_pick_the_worse_stored_value_in_both_orders():
     low, high = (1e-9, 20e-9, 5e-6), (2e-9, 40e-9, 9e-6)
@@ -169,28 +201,21 @@ def test_figures_pick_the_worse_stored_value_in_both_orders():
     assert hold.figures({0: 1e-9, 1: 1e-9}, {0: (20e-9, 1e-6), 1: (40e-9, 1e-6)})["wake_mean_ratio"] == 0.5
 
 
-def test_ratio_of_a_restore_that_draws_nothing_fails():
-    with pytest.raises(spice.SpiceError):
-        hold.figures({0: 1e-9, 1: 1e-9}, {0: (20e-9, 1e-6), 1: (0.0, 1e-6)})
+@pytest.mark.parametrize("stored", hold.STORED)
+def test_least_wake_mean_above_zero_passes(stored):
+    wake = {0: (20e-9, 1e-6), 1: (20e-9, 1e-6)}
+    wake[stored] = (1e-24, 1e-6)
+    out = hold.figures({0: 1e-9, 1: 1e-9}, wake)
+    assert out[f"wake_mean_na_stored{stored}"] == pytest.approx(1e-15)
 
 
-def rows():
-    config = tomllib.loads((ROOT / "signoff" / "knot.toml").read_text())
-    return [row for row in config["spec"] if row["figure"].startswith("hold.")]
-
-
-def test_each_row_fails_just_past_its_limit():
-    found = rows()
-    assert {row["figure"] for row in found} == {"hold.resting_na", "hold.wake_mean_na", "hold.wake_mean_ratio"}
-    for row in found:
-        figure, limit = row["figure"].split(".")[1], row["max"]
-        scale = {"resting_na": 1e-9, "wake_mean_na": 1e-9, "wake_mean_ratio": 10e-9}[figure]
-        for factor, passes in ((0.999, True), (1.001, False)):
-            level = limit * factor * scale
-            rest = {0: level, 1: 1e-9} if figure == "resting_na" else {0: 1e-9, 1: 1e-9}
-            wake = {0: (level, 1e-6), 1: (10e-9, 1e-6)} if figure != "resting_na" else {0: (10e-9, 1e-6),
-                                                                                         1: (10e-9, 1e-6)}
-            assert (hold.figures(rest, wake)[figure] <= limit) == passes, (row["name"], factor)
+@pytest.mark.parametrize("mean", [0.0, -1e-24, -20e-9, math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("stored", hold.STORED)
+def test_wake_mean_that_is_not_drawn_fails(stored, mean):
+    wake = {0: (20e-9, 1e-6), 1: (20e-9, 1e-6)}
+    wake[stored] = (mean, 1e-6)
+    with pytest.raises(spice.SpiceError, match=f"restore of a {stored}"):
+        hold.figures({0: 1e-9, 1: 1e-9}, wake)
 
 
 # runs through a stand-in ngspice
@@ -251,6 +276,84 @@ def test_main_prints_each_figure(tmp_path, monkeypatch, capsys, fake_ngspice):
     assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["resting", "wake"]
 
 
+ANSWERS = {"resting": (CASES / "hold_resting_values.txt").read_text(),
+           "wake": (CASES / "hold_wake_waves.txt").read_text()}
+
+
+def answer(fake_ngspice, folder, answers):
+    """Installs an ngspice that answers the resting deck and the wake deck with the given texts."""
+    folder.mkdir()
+    for run, text in answers.items():
+        (folder / run).write_text(text)
+    fake_ngspice(f'''case "$2" in
+resting.sp) cp "{folder}/resting" values.txt ;;
+wake.sp) cp "{folder}/wake" waves.txt ;;
+esac
+''')
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_main_prints_the_figures_of_a_case(tmp_path, monkeypatch, capsys, fake_ngspice):
+    # The case draws 0.25 nA at rest with 0 stored and 0.35 nA with 1. SLEEP crosses half of VDD at 202 ns,
+    # and within the next microsecond stored 0 draws 2 uA more for 19 ns (a plateau of 18 ns between ramps of
+    # 1 ns) and stored 1 draws 1 uA more for 15 ns. The means are 0.25 + 38 = 38.25 nA and 0.35 + 15 = 15.35 nA,
+    # the peaks are the plateaus, and the ratio is 38.25 / 15.35 = 2.49186.
+    bench_environment(monkeypatch, tmp_path)
+    answer(fake_ngspice, tmp_path / "answers", ANSWERS)
+    assert hold.main() == 0
+    assert printed(capsys) == {
+        "resting_na_q0": 0.25, "resting_na_q1": 0.35,
+        "wake_mean_na_stored0": 38.25, "wake_peak_ua_stored0": 2.00025,
+        "wake_mean_na_stored1": 15.35, "wake_peak_ua_stored1": 1.00035,
+        "resting_na": 0.35, "wake_mean_na": 38.25, "wake_peak_ua": 2.00025, "wake_mean_ratio": 2.49186}
+
+
+def with_bad_value(text, name, kind):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0] != name:
+            lines.append(line)
+        elif kind != "missing":
+            value = {"zero": "0.0", "reversed": f"{-float(words[2]):.7e}", "nan": "nan", "inf": "inf"}[kind]
+            lines.append(f"{name} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def with_bad_column(text, name, kind):
+    rows = [line.split() for line in text.splitlines()]
+    column = rows[0].index(name)
+    for row in rows[1:]:
+        if kind == "zero":
+            row[column] = "0.0"
+        elif kind == "reversed":
+            row[column] = f"{-float(row[column]):.6e}"
+    # the row at 229 ns, inside the window after the wake
+    if kind in ("nan", "inf"):
+        rows[8][column] = kind
+    if kind == "missing":
+        for row in rows:
+            del row[column]
+    return "\n".join(" ".join(row) for row in rows) + "\n"
+
+
+@pytest.mark.parametrize("kind", ["zero", "reversed", "nan", "inf", "missing"])
+@pytest.mark.parametrize("run, name", [("resting", "i(vdd0)"), ("resting", "i(vdd1)"), ("wake", "i(vdd0)"),
+                                       ("wake", "i(vdd1)")])
+def test_main_fails_on_a_bad_current(tmp_path, monkeypatch, capsys, fake_ngspice, run, name, kind):
+    bench_environment(monkeypatch, tmp_path)
+    spoil = with_bad_value if run == "resting" else with_bad_column
+    answer(fake_ngspice, tmp_path / "answers", dict(ANSWERS, **{run: spoil(ANSWERS[run], name, kind)}))
+    assert hold.main() == 1
+    out = capsys.readouterr()
+    assert "_na" not in out.out and "_ratio" not in out.out
+    assert out.err.startswith("hold bench: ")
+
+
 @pytest.mark.parametrize("script", [
     "exit 1\n",
     "exit 0\n",
@@ -273,17 +376,3 @@ def test_main_without_a_cell_or_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert hold.main() == 2
-
-
-@pytest.mark.parametrize("supply0, supply1, held", [(4e-10, -3e-10, 1e-13), (-4e-10, 0.0, 0.0), (-4e-10, 2e-6, 1e-13)])
-def test_resting_current_that_is_not_drawn_fails(supply0, supply1, held):
-    # the held currents stay within either supply, so only the sign is wrong
-    values = resting_values(supply0=supply0, supply1=supply1, held=held)
-    with pytest.raises(spice.SpiceError, match="draws"):
-        hold.resting(values, RETENTION, VDD)
-
-
-@pytest.mark.parametrize("wake0", [0.0, -20e-9])
-def test_a_stored_0_wake_mean_that_is_not_drawn_fails(wake0):
-    with pytest.raises(spice.SpiceError, match="restore of a 0"):
-        hold.figures({0: 1e-9, 1: 1e-9}, {0: (wake0, 1e-6), 1: (20e-9, 1e-6)})

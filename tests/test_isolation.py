@@ -1,3 +1,5 @@
+import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -9,23 +11,8 @@ from knot.bench import isolation, spice
 VDD = 1.2
 CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "knot.toml"
 
-NETLIST = """* extracted
-.subckt knot_rdff_1 D CLK SLEEP Q VDD VSS VGND
-X0 node3 clkb masterout VDD sg13_lv_pmos w=1u l=0.13u
-X7 slaveout SLEEP memorynode2 VSS sg13_hv_nmos w=0.3u l=0.45u
-X12 memoryfeedback clkb memorynode1 VSS sg13_hv_nmos w=0.6u l=0.45u
-X19 memorynode1 SLEEP node3 VSS sg13_hv_nmos w=0.3u l=0.45u
-X20 node3 CLK memorynode1 VSS sg13_hv_nmos w=0.3u l=0.45u
-C0 node3 VSS 1f
-.ends knot_rdff_1
-.subckt other A Y VDD VSS
-X0 node3 SLEEP memorynode1 VSS sg13_hv_nmos w=0.3u l=0.45u
-.ends other
-"""
-
-
-def device_lines(text):
-    return [line for line in text.splitlines() if line.startswith("X")]
+CASES = Path(__file__).parent / "cases"
+NETLIST = (CASES / "isolation_pass_devices.spice").read_text()
 
 
 # finding the pass devices
@@ -41,21 +28,6 @@ def test_pass_device_found_under_another_name_and_model():
                            "XN1 node3 sleep memorynode1 VSS sg13_lv_nmos")
     lines = text.splitlines()
     assert lines[isolation.find_pass_device(lines, "node3", "memorynode1")].startswith("XN1 ")
-
-
-def test_ammeters_go_between_device_and_retention_node():
-    out = isolation.with_ammeters(NETLIST)
-    assert "X19 ammeter_n1 SLEEP node3 VSS sg13_hv_nmos w=0.3u l=0.45u" in out
-    assert "X7 slaveout SLEEP ammeter_n2 VSS sg13_hv_nmos w=0.3u l=0.45u" in out
-    cell = out[:out.index(".ends knot_rdff_1")]
-    assert "Vammeter_n1 memorynode1 ammeter_n1 0" in cell
-    assert "Vammeter_n2 memorynode2 ammeter_n2 0" in cell
-
-    # nothing else changes, in this cell or the next
-    assert set(device_lines(NETLIST)) - set(device_lines(out)) == {
-        "X19 memorynode1 SLEEP node3 VSS sg13_hv_nmos w=0.3u l=0.45u",
-        "X7 slaveout SLEEP memorynode2 VSS sg13_hv_nmos w=0.3u l=0.45u"}
-    assert out.endswith("X0 node3 SLEEP memorynode1 VSS sg13_hv_nmos w=0.3u l=0.45u\n.ends other\n")
 
 
 def test_missing_pass_device_fails():
@@ -110,21 +82,59 @@ def test_flipped_state_fails():
         isolation.check_held(held_values(1), 0, VDD)
 
 
-# figures and the limit
+# currents from the high side of each device to its low side
+
+def ammeter_values(n1_stored0=3.1e-14, n1_stored1=-2.5e-14, n2_stored0=-2.2e-14, n2_stored1=2.9e-14):
+    """What the ammeters print, positive where the current leaves the retention node into the device."""
+    return {0: {"i(v.xdut.vammeter_n1)": n1_stored0, "i(v.xdut.vammeter_n2)": n2_stored0},
+            1: {"i(v.xdut.vammeter_n1)": n1_stored1, "i(v.xdut.vammeter_n2)": n2_stored1}}
+
+
+def test_least_current_above_zero_passes():
+    values = ammeter_values(n1_stored0=1e-24, n2_stored1=1e-24)
+    assert isolation.pass_currents(values[0], 0, VDD)["n1"] == 1e-24
+    assert isolation.pass_currents(values[1], 1, VDD)["n2"] == 1e-24
+    assert isolation.reference_current({"i(vdrain)": -1e-24}) == 1e-24
+
+
+BAD = ["zero", "reversed", "tiny reversed", "nan", "inf", "-inf", "missing"]
+
+
+def spoiled(values, name, kind):
+    """The values with the one under name made bad in the given way."""
+    out = dict(values)
+    if kind == "missing":
+        del out[name]
+    else:
+        value = out[name]
+        out[name] = {"zero": 0.0, "reversed": -value, "tiny reversed": -math.copysign(1e-24, value),
+                     "nan": math.nan, "inf": math.inf, "-inf": -math.inf}[kind]
+    return out
+
+
+@pytest.mark.parametrize("kind", BAD)
+@pytest.mark.parametrize("device", ["n1", "n2"])
+@pytest.mark.parametrize("stored", [0, 1])
+def test_bad_pass_current_fails(stored, device, kind):
+    name = f"i(v.xdut.vammeter_{device})"
+    values = spoiled(ammeter_values()[stored], name, kind)
+    with pytest.raises(spice.SpiceError, match=rf"{device} with stored {stored} passes|gives no {re.escape(name)}"):
+        isolation.pass_currents(values, stored, VDD)
+
+
+@pytest.mark.parametrize("kind", BAD)
+def test_bad_reference_current_fails(kind):
+    with pytest.raises(spice.SpiceError, match=r"reference device passes|gives no i\(vdrain\)"):
+        isolation.reference_current(spoiled({"i(vdrain)": -1.6e-14}, "i(vdrain)", kind))
+
+
+# figures
 
 REFERENCE = 14e-15
 
 
 def currents(n1_stored0=REFERENCE, n1_stored1=REFERENCE, n2_stored0=REFERENCE, n2_stored1=REFERENCE):
     return {("n1", 0): n1_stored0, ("n1", 1): n1_stored1, ("n2", 0): n2_stored0, ("n2", 1): n2_stored1}
-
-
-def test_figures_in_picoamperes():
-    out = isolation.figures(currents(n1_stored1=28e-15), REFERENCE)
-    assert out["n1_stored1_pa"] == pytest.approx(0.028)
-    assert out["off_reference_pa"] == pytest.approx(0.014)
-    assert out["n1_ratio"] == pytest.approx(2.0)
-    assert out["n2_ratio"] == pytest.approx(1.0)
 
 
 def test_figures_pick_the_worse_stored_value_in_both_orders():
@@ -144,22 +154,6 @@ def test_rows_judge_the_ratios_at_both_temperatures():
     assert {row["figure"] for row in rows.values()} == {"isolation.n1_ratio", "isolation.n2_ratio"}
     for row in rows.values():
         assert row["at"]["temp"] == [25, 110]
-
-
-def test_value_just_past_the_limit():
-    for name, row in spec_rows().items():
-        device = row["figure"].split(".")[1].split("_")[0]
-        limit = row["max"]
-        inside = isolation.figures(currents(**{f"{device}_stored1": limit * REFERENCE * 0.999}), REFERENCE)
-        outside = isolation.figures(currents(**{f"{device}_stored1": limit * REFERENCE * 1.001}), REFERENCE)
-        assert inside[f"{device}_ratio"] <= limit, name
-        assert outside[f"{device}_ratio"] > limit, name
-
-
-def test_thin_pass_device_is_far_past_the_limit():
-    # a thin device drawn as N1 leaked 3,800 times the thick one's off current at tt and 25 C
-    out = isolation.figures(currents(n1_stored0=3800 * REFERENCE), REFERENCE)
-    assert out["n1_ratio"] > spec_rows()["isolation_n1"]["max"]
 
 
 # reading ngspice's output
@@ -196,17 +190,20 @@ def test_missing_values_fail(tmp_path):
 
 # runs with a fake ngspice
 
-# The fake answers each deck as the cell would, the retention nodes at their levels and each pass device
-# drawing the given current, and the reference drawing 14 fA.
-GOOD = """case "$2" in
-isolation.sp)
-    if grep -q "stored 0" isolation.sp; then one=1.2; two=0; else one=0; two=1.2; fi
-    printf 'v(xdut.memorynode1) = %s\\nv(xdut.memorynode2) = %s\\n' $one $two > values.txt
-    printf 'i(v.xdut.vammeter_n1) = {n1}\\ni(v.xdut.vammeter_n2) = -1.4e-14\\n' >> values.txt ;;
-reference.sp)
-    printf 'i(vdrain) = -1.4e-14\\n' > values.txt ;;
+ANSWERS = {deck: (CASES / f"isolation_{deck}_values.txt").read_text() for deck in ("stored0", "stored1", "reference")}
+
+
+def answer(fake_ngspice, folder, answers):
+    """Installs an ngspice that writes the given text as values.txt, by deck: stored0, stored1 or reference."""
+    folder.mkdir()
+    for deck, text in answers.items():
+        (folder / deck).write_text(text)
+    fake_ngspice(f'''case "$2" in
+reference.sp) deck=reference ;;
+*) if grep -q "stored 0" "$2"; then deck=stored0; else deck=stored1; fi ;;
 esac
-"""
+cp "{folder}/$deck" values.txt
+''')
 
 
 def bench_environment(monkeypatch, tmp_path):
@@ -215,18 +212,52 @@ def bench_environment(monkeypatch, tmp_path):
     monkeypatch.chdir(CONFIG.parents[1])
 
 
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
 def test_main_prints_each_figure(tmp_path, monkeypatch, capsys, fake_ngspice):
+    # The case's ammeters read 31 and -25 fA for N1 and -22 and 29 fA for N2 at stored 0 and 1, each
+    # positive where its retention node is the high side, and the reference reads -16 fA. N1 is worse at
+    # stored 0 and N2 at stored 1, so n1_ratio is 31 / 16 = 1.9375 and n2_ratio is 29 / 16 = 1.8125.
     bench_environment(monkeypatch, tmp_path)
-    fake_ngspice(GOOD.replace("{n1}", "2.8e-14"))
+    answer(fake_ngspice, tmp_path / "answers", ANSWERS)
     assert isolation.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["n1_stored0_pa"]) == pytest.approx(0.028)
-    assert float(printed["n2_stored1_pa"]) == pytest.approx(0.014)
-    assert float(printed["off_reference_pa"]) == pytest.approx(0.014)
-    assert float(printed["n1_ratio"]) == pytest.approx(2.0)
+    assert printed(capsys) == {"n1_stored0_pa": 0.031, "n1_stored1_pa": 0.025, "n2_stored0_pa": 0.022,
+                               "n2_stored1_pa": 0.029, "off_reference_pa": 0.016, "n1_ratio": 1.9375,
+                               "n2_ratio": 1.8125}
     for folder in ("stored0", "stored1", "reference"):
         assert (tmp_path / "runs" / folder / "values.txt").is_file()
     assert "ammeter_n1" in (tmp_path / "runs" / "stored0" / "cells.spice").read_text()
+
+
+def with_bad(text, name, bad):
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[0] != name:
+            lines.append(line)
+        elif bad == "zero":
+            lines.append(f"{name} = 0.0000000e+00")
+        elif bad == "reversed":
+            lines.append(f"{name} = {-float(words[2]):.7e}")
+        elif bad in ("nan", "inf"):
+            lines.append(f"{name} = {bad}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("bad", ["zero", "reversed", "nan", "inf", "missing"])
+@pytest.mark.parametrize("deck, name", [("stored0", "i(v.xdut.vammeter_n1)"), ("stored0", "i(v.xdut.vammeter_n2)"),
+                                        ("stored1", "i(v.xdut.vammeter_n1)"), ("stored1", "i(v.xdut.vammeter_n2)"),
+                                        ("reference", "i(vdrain)")])
+def test_main_fails_on_a_bad_current(tmp_path, monkeypatch, capsys, fake_ngspice, deck, name, bad):
+    bench_environment(monkeypatch, tmp_path)
+    answer(fake_ngspice, tmp_path / "answers", dict(ANSWERS, **{deck: with_bad(ANSWERS[deck], name, bad)}))
+    assert isolation.main() == 1
+    out = capsys.readouterr()
+    assert "_ratio" not in out.out
+    assert out.err.startswith("isolation bench: ")
 
 
 @pytest.mark.parametrize("script", [
@@ -234,10 +265,7 @@ def test_main_prints_each_figure(tmp_path, monkeypatch, capsys, fake_ngspice):
     "exit 0\n",
     "echo 'Error: unknown subckt: xdut'\n",
     "echo 'v(xdut.memorynode1) = 1.2' > values.txt\n",
-    GOOD.replace("{n1}", "nan"),
-    GOOD.replace("{n1}", "1e-14 2e-14"),
-    GOOD.replace("{n1}", "1e-14").replace("i(vdrain) = -1.4e-14", "i(vdrain) = 0"),
-    GOOD.replace("{n1}", "1e-14").replace("one=1.2; two=0", "one=0; two=1.2"),
+    "printf 'i(vdrain) = -1.6e-14 -1.6e-14\\n' > values.txt\n",
 ])
 def test_main_fails_on_a_failed_or_garbled_run(tmp_path, monkeypatch, capsys, fake_ngspice, script):
     bench_environment(monkeypatch, tmp_path)
@@ -246,19 +274,28 @@ def test_main_fails_on_a_failed_or_garbled_run(tmp_path, monkeypatch, capsys, fa
     assert "_ratio" not in capsys.readouterr().out
 
 
+def test_main_fails_on_a_flipped_state(tmp_path, monkeypatch, capsys, fake_ngspice):
+    bench_environment(monkeypatch, tmp_path)
+    answer(fake_ngspice, tmp_path / "answers", dict(ANSWERS, stored0=ANSWERS["stored1"]))
+    assert isolation.main() == 1
+    assert "memorynode1 settled at 6.7e-10 V with stored 0" in capsys.readouterr().err
+
+
 def test_main_fails_on_a_netlist_without_the_pass_devices(tmp_path, monkeypatch, fake_ngspice):
     bench_environment(monkeypatch, tmp_path)
-    fake_ngspice(GOOD.replace("{n1}", "1e-14"))
+    answer(fake_ngspice, tmp_path / "answers", ANSWERS)
     (tmp_path / "cells.spice").write_text(NETLIST.replace("X7 slaveout SLEEP memorynode2", "X7 slaveout SLEEP net_1"))
     assert isolation.main() != 0
 
 
-def test_ammeters_written_for_the_second_method(tmp_path, monkeypatch):
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    monkeypatch.setattr("sys.argv", ["isolation.py", "ammeters", str(tmp_path / "cells.spice"),
+def test_ammeters_between_each_pass_device_and_its_retention_node(tmp_path, monkeypatch):
+    # the expected netlist moves the retention-node terminal of X19 (N1) and X7 (N2) to an ammeter net and
+    # adds the two 0 V sources before the cell's .ends, leaving X20 on N1's nets and the other cell alone
+    monkeypatch.setattr("sys.argv", ["isolation.py", "ammeters", str(CASES / "isolation_pass_devices.spice"),
                                      str(tmp_path / "out" / "ammeters.spice")])
     assert isolation.main() == 0
-    assert (tmp_path / "out" / "ammeters.spice").read_text() == isolation.with_ammeters(NETLIST)
+    expected = (CASES / "isolation_pass_devices_ammeters.spice").read_text()
+    assert (tmp_path / "out" / "ammeters.spice").read_text() == expected
 
 
 def test_main_without_signoff_fails(monkeypatch):

@@ -11,10 +11,10 @@ from knot.layout.tech import LAYERS
 TIE = (0.0, 0.0, 0.3, 1.0)
 
 
-def write(path, shapes, name="knot_case"):
+def write(path, shapes, name="knot_case", layers=LAYERS):
     cell = gdstk.Cell(name)
     for layer, box in shapes:
-        number, datatype = LAYERS[layer]
+        number, datatype = layers[layer]
         cell.add(gdstk.rectangle(box[:2], box[2:], layer=number, datatype=datatype))
     library = gdstk.Library()
     library.add(cell)
@@ -95,6 +95,16 @@ def test_nearest_of_two_ties_is_taken(tmp_path, order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_farthest_of_two_diffusions_in_both_orders(order):
+    boxes = [(5.0, 0.0, 6.0, 1.0), (10.0, 0.0, 11.0, 1.0)][::order]
+    distance, where = latchup.farthest(boxes, numpy.array([TIE]))
+
+    # the far edge of the box from 10 to 11 um lies 11.0 - 0.3 = 10.7 um from the tie
+    assert distance == pytest.approx(10.7)
+    assert where[0] == pytest.approx(11.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_farthest_search_does_not_depend_on_the_tie_order(order):
     ties = numpy.array([TIE, (30.0, 0.0, 30.3, 1.0)])[::order]
     distance, where = latchup.farthest([(22.0, 0.0, 23.0, 1.0)], ties)
@@ -168,6 +178,25 @@ def test_passing_cell_prints_the_largest_distance(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "knot_near: LU.b: passes, largest distance 10.700 um" in out
     assert "knot_near: LU.a: passes, no P+ diffusion in NWell" in out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_gives_the_largest_distance_in_both_orders(order):
+    found = [latchup.Finding("LU.b", "knot_case", 4.25, (1.0, 2.0)),
+             latchup.Finding("LU.b", "knot_case", 6.0, (4.0, 1.0)),
+             latchup.Finding("LU.b", "knot_case", 9.5, (7.0, 3.0))][::order]
+    lines, passed = latchup.report("knot_case", found)
+    assert passed
+    assert "knot_case: LU.b: passes, largest distance 9.500 um from (7.000, 3.000) to the nearest substrate tie" in lines
+
+
+def test_layout_without_activ_fails(tmp_path, capsys):
+    shapes = substrate_tie(TIE) + n_diffusion((5.0, 0.0, 6.0, 1.0))
+    path = write(tmp_path / "moved.gds", shapes, "knot_moved", {**LAYERS, "Activ": (2, 0)})
+    with pytest.raises(latchup.LatchupError, match="knot_moved: LU.a and LU.b not checked, no Activ on layer 1/0"):
+        latchup.check(latchup.read(path)[0])
+    assert latchup.main([str(path)]) == 1
+    assert "knot_moved: LU.a and LU.b not checked" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("content", [None, b"", b"not a layout\x00\x01\x02", b"\x00\x06\x00\x02\x02\x58\x00"])

@@ -1,9 +1,10 @@
+import shutil
 from pathlib import Path
 
 import pytest
 
 from knot.layout import lef
-from knot.layout.cell import Cell, build
+from knot.layout.cell import Cell, build, model_directions
 from knot.layout.lef import USES
 from knot.layout.primitives import Shapes
 
@@ -102,9 +103,29 @@ def test_directions_follow_the_model(tmp_path):
     model = tmp_path / "cell.v"
     model.write_text("module cell (D, E, Q, Y);\n  input D, E; // data\n  output Q, Y;\n"
                      "  assign Q = E ? D : 1'bz;\n  assign Y = D;\nendmodule\n")
-    from knot.layout.cell import model_directions
     assert model_directions(model) == {"D": "INPUT", "E": "INPUT", "Q": "OUTPUT TRISTATE", "Y": "OUTPUT"}
-    assert model_directions(tmp_path / "absent.v") == {}
+    with pytest.raises(ValueError, match="no Verilog model"):
+        model_directions(tmp_path / "absent.v")
+
+
+def copied_case(tmp_path, name):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for suffix in (".spice", ".py"):
+        shutil.copy(ROOT / "tests" / "cases" / f"{name}{suffix}", folder)
+    return folder
+
+
+def test_cell_without_a_model_fails(tmp_path):
+    with pytest.raises(ValueError, match="tied_pair: no Verilog model"):
+        build("tied_pair", copied_case(tmp_path, "tied_pair"))
+
+
+def test_port_that_the_model_leaves_out_fails(tmp_path):
+    folder = copied_case(tmp_path, "tied_pair")
+    (folder / "tied_pair.v").write_text("module tied_pair (A, VDD, VSS);\n  input A;\n  inout VDD, VSS;\nendmodule\n")
+    with pytest.raises(ValueError, match="tied_pair: port Y has no direction"):
+        build("tied_pair", folder)
 
 
 def test_transmission_gate_input_is_an_input(at_root):

@@ -14,38 +14,8 @@ CASES = Path(__file__).parent / "cases"
 NETLIST = (CASES / "retention_one_copy.spice").read_text()
 TMR = (CASES / "retention_three_copies.spice").read_text()
 
-LIBERTY = """library (knot_tt) {
-  cell (knot_rdff_1) {
-    pin (D) {
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (constraint_3x3) {
-          index_1 ("0.0186, 0.6408, 2.5074");
-          values ("9, 9, 9");
-        }
-      }
-    }
-    pin (CLK) {
-      direction : input;
-      timing () {
-        related_pin : "CLK";
-        timing_type : min_pulse_width;
-        rise_constraint (pulse_3) {
-          index_1 ("0.0186, 0.6408, 2.5074");
-          values ( \\
-          "0.238008, 0.599219, 0.965469" \\
-          );
-        }
-        fall_constraint (pulse_3) {
-          index_1 ("0.0186, 0.6408, 2.5074");
-          values ("0.1, 0.2, 0.3");
-        }
-      }
-    }
-  }
-}
-"""
+# the min_pulse_width of knot_rdff_1 at the slowest slew is 0.965469 ns in the tt case and 1.308512 ns in ss
+LIBERTY = (CASES / "min_pulse_tt.lib").read_text()
 
 
 # the index of the pulse table, and not of the setup table
@@ -172,11 +142,13 @@ def test_search_just_past_each_end():
     assert width == pytest.approx(highest / 2 ** steps) and limiting == []
 
 
-def test_search_points_include_the_characterisers():
-    # every point of the characteriser's search below the bench's highest width is a point of the bench's
-    coarse = (min_pulse.PULSE_REACH + RAMP) / 2 ** min_pulse.SEARCH_STEPS
-    fine = min_pulse.SEARCH["highest"] / 2 ** min_pulse.SEARCH["steps"]
-    assert coarse / fine == pytest.approx(round(coarse / fine))
+def test_search_finds_the_characterisers_width_and_not_a_step_above():
+    # The characteriser bisects 0 to 2 + 2.5074 / 0.6 = 6.179 ns in 128 steps of 48.273 ps, so a cell that
+    # writes from 0.71 ns gets 15 steps, 0.7241016 ns, written as 0.724102 in the Liberty file. The bench's
+    # steps are half as long, and 30 of them land on the same width, with a margin of 0 against it.
+    (width, _), _ = search({0: 0.3e-9, 1: 0.71e-9})
+    assert width == pytest.approx(0.7241016e-9, abs=1e-16)
+    assert min_pulse.figures(width, 0.724102e-9)["margin_ns"] == 0
 
 
 # Liberty
@@ -237,6 +209,9 @@ def test_margin_just_past_zero():
     assert min_pulse.figures(liberty - 1e-12, liberty)["margin_ns"] > 0
     # a width equal to the Liberty one, short of its six digits
     assert min_pulse.figures(0.96546875e-9, liberty)["margin_ns"] == 0
+    # the margin is rounded to 0.1 ps, so a width 0.04 ps past the Liberty one gives 0 and 0.06 ps a negative margin
+    assert min_pulse.figures(liberty + 0.04e-12, liberty)["margin_ns"] == 0
+    assert min_pulse.figures(liberty + 0.06e-12, liberty)["margin_ns"] < 0
 
 
 # the cell's nets and the deck
@@ -296,6 +271,7 @@ def bench_environment(monkeypatch, tmp_path, vdd=VDD, temp=25, models=None):
     signoff_environment(monkeypatch, tmp_path, "* tt\n.temp 25\n", NETLIST, dir=tmp_path / "runs", vdd=vdd,
                         corner="tt", temp=temp, models=models)
     monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(min_pulse, "LIBERTY", str(CASES / "min_pulse_{corner}.lib"))
     monkeypatch.setattr("sys.argv", ["min_pulse.py", "knot_rdff_1"])
 
 
@@ -305,23 +281,20 @@ def printed(capsys):
 
 
 def test_main_prints_width_and_margin(tmp_path, monkeypatch, capsys, fake_ngspice):
+    # the search ends on 0.7241016 ns as above, 0.965469 - 0.7241016 = 0.2414 ns short of the tt case
     bench_environment(monkeypatch, tmp_path)
     fake_ngspice("THRESHOLDS = {0: 0.3e-9, 1: 0.71e-9}\n" + FAKE, sys.executable)
     assert min_pulse.main() == 0
-    out = printed(capsys)
-    liberty = min_pulse.liberty_width((ROOT / "lib" / "knot_tt.lib").read_text(), "knot_rdff_1") * 1e9
-    assert 0.71 <= out["width_ns"] <= 0.71 + 0.025
-    assert out["liberty_width_ns"] == pytest.approx(liberty)
-    assert out["margin_ns"] == pytest.approx(liberty - out["width_ns"], abs=1e-4)
+    assert printed(capsys) == {"width_ns": 0.724102, "liberty_width_ns": 0.965469, "margin_ns": 0.2414}
     assert len(list((tmp_path / "runs").iterdir())) == min_pulse.SEARCH["steps"] + 1
 
 
 def test_main_away_from_the_corner_takes_the_ss_width(tmp_path, monkeypatch, capsys, fake_ngspice):
+    # 1.308512 - 0.7241016 = 0.5844 ns
     bench_environment(monkeypatch, tmp_path, vdd=1.08, temp=-40)
     fake_ngspice("THRESHOLDS = {0: 0.3e-9, 1: 0.71e-9}\n" + FAKE, sys.executable)
     assert min_pulse.main() == 0
-    ss = min_pulse.liberty_width((ROOT / "lib" / "knot_ss.lib").read_text(), "knot_rdff_1") * 1e9
-    assert printed(capsys)["liberty_width_ns"] == pytest.approx(ss)
+    assert printed(capsys) == {"width_ns": 0.724102, "liberty_width_ns": 1.30851, "margin_ns": 0.5844}
 
 
 def test_main_prints_no_width_when_the_widest_pulse_fails(tmp_path, monkeypatch, capsys, fake_ngspice):

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from conftest import ramp, signoff_environment
 from knot.bench import sleep, spice, waveform
 
 VDD = 1.2
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_table(stored, q_end=None, q_dip=None, node3_end=None, memorynode2_before=None):
@@ -298,6 +301,16 @@ def test_main_without_signoff_fails(monkeypatch):
 def test_unknown_models_fail(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, HEADER, NETLIST, dir=tmp_path, vdd=1.2, models="nokit")
     assert sleep.main() != 0
+
+
+def test_fixture_of_a_cell_without_an_entry_or_a_fixture_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert "knot_footer_switch" in sleep.fixture_of(ROOT / "signoff" / "knot.toml")
+    entries = ROOT / "tests" / "cases" / "cell_entries.toml"
+    with pytest.raises(spice.SpiceError, match="entry for knot_rdff_1"):
+        sleep.fixture_of(entries)
+    with pytest.raises(spice.SpiceError, match="gives knot_footer_w8 no fixture"):
+        sleep.fixture_of(entries, "knot_footer_w8")
 
 
 # wake plot

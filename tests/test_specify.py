@@ -169,13 +169,24 @@ def test_model_directions():
     assert model_directions(ROOT / "verilog" / "knot_tap_1.v") == {"VDD": "INOUT", "VSS": "INOUT"}
 
 
-@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH, and only yosys can say whether it reads the block")
+def yosys(script):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH, and only yosys can say whether it reads the block")
+    return subprocess.run(["yosys", "-p", "; ".join(script)], capture_output=True, text=True)
+
+
+def test_yosys_missing_from_path_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="yosys is not on PATH"):
+        yosys(["help"])
+
+
 @pytest.mark.parametrize("defines", [[], ["-D", "USE_POWER_PINS"]], ids=["signal", "power"])
 def test_block_netlist_reads_in_yosys(defines):
     read = " ".join(["read_verilog", *defines])
     script = [f"{read} {path}" for path in sorted((ROOT / "verilog").glob("*.v"))]
     script += [f"{read} {CASES / 'domain_block.v'}", "hierarchy -check -top knot_case_domain"]
-    result = subprocess.run(["yosys", "-p", "; ".join(script)], capture_output=True, text=True, timeout=120)
+    result = yosys(script)
     log = result.stdout + result.stderr
     complaints = [line for line in log.splitlines() if re.search(r"warning|error", line, re.I)]
     assert result.returncode == 0 and not complaints, "\n".join(complaints) or log[-2000:]

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -94,14 +95,17 @@ def footer_deck(cell, netlist, vdd):
 
 def footer_figures(values):
     """On-resistance in ohms, off leakage and the reference device's current in amperes."""
+    missing = [name for name in FOOTER_MEASURED if name not in values]
+    if missing:
+        raise spice.SpiceError(f"the footer run gives no {' '.join(missing)}")
     rise = values["v(vgnd_on)"]
     leakage = -values["i(vvgnd_off)"]
     reference = -values["i(vdrain)"]
-    if rise <= 0:
+    if not (math.isfinite(rise) and rise > 0):
         raise spice.SpiceError(f"VGND sits at {rise:.4g} V with current forced into it")
-    if leakage <= 0:
+    if not (math.isfinite(leakage) and leakage > 0):
         raise spice.SpiceError(f"VGND's source gives {leakage:.4g} A into the footer when off")
-    if reference <= 0:
+    if not (math.isfinite(reference) and reference > 0):
         raise spice.SpiceError(f"the reference device draws {reference:.4g} A")
     return rise / FORCED, leakage, reference
 
@@ -140,11 +144,13 @@ def peak_current(table, vdd):
     expected = [(D_RISES, 0.0), (D_FALLS, vdd), (times[-1], 0.0)]
     for when, level in expected:
         seen = waveform.value_at(times, q, when)
-        if abs(seen - level) > BAND * vdd:
+        if not abs(seen - level) <= BAND * vdd:
             raise spice.SpiceError(f"Q is at {seen:.4g} V at {when * 1e9:.4g} ns, expected {level:.4g} V")
     window = [current for time, current in zip(times, table["i(vground)"]) if time >= PEAK_AFTER]
     if not window:
         raise spice.SpiceError(f"the run holds no point after {PEAK_AFTER * 1e9:g} ns")
+    if not all(math.isfinite(current) for current in window):
+        raise spice.SpiceError("the current from VGND into VSS is not a finite number throughout")
     peak = max(window)
     if peak <= 0:
         raise spice.SpiceError("no current flowed from VGND into VSS")

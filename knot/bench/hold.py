@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -122,27 +123,34 @@ def wake_deck(cell, vdd, fixture, retention, gated, times=TIMES):
     return "\n".join(lines)
 
 
+def resting_value(values, name):
+    if name not in values:
+        raise spice.SpiceError(f"the resting run gives no {name}")
+    return values[name]
+
+
 def check_resting(values, retention, vdd):
     for stored in STORED:
-        q = values[f"v(q{stored})"]
-        if abs(q - stored * vdd) > BAND * vdd:
+        q = resting_value(values, f"v(q{stored})")
+        if not abs(q - stored * vdd) <= BAND * vdd:
             raise spice.SpiceError(f"Q rests at {q:.4g} V with {stored} stored, "
                                    f"not within {BAND:.0%} of VDD of its rail")
-        supply = abs(values[f"i(vdd{stored})"])
+        supply = abs(resting_value(values, f"i(vdd{stored})"))
         for name in RETENTION:
             for net in retention[name]:
-                held = abs(values[f"i(vretain{stored}_{net})"])
-                if held > supply:
+                held = abs(resting_value(values, f"i(vretain{stored}_{net})"))
+                if not held <= supply:
                     raise spice.SpiceError(f"holding {net} with {stored} stored takes {held:.4g} A, more than the "
                                            f"supply's {supply:.4g} A, so the cell does not hold that state itself")
 
 
 def resting(values, retention, vdd):
+    drawn = {}
+    for stored in STORED:
+        drawn[stored] = -resting_value(values, f"i(vdd{stored})")
+        if not (math.isfinite(drawn[stored]) and drawn[stored] > 0):
+            raise spice.SpiceError(f"the cell draws {drawn[stored]:.4g} A from VDD at rest with {stored} stored")
     check_resting(values, retention, vdd)
-    drawn = {stored: -values[f"i(vdd{stored})"] for stored in STORED}
-    for stored, current in drawn.items():
-        if not current > 0:
-            raise spice.SpiceError(f"the cell draws {current:.4g} A from VDD at rest with {stored} stored")
     return drawn
 
 
@@ -154,7 +162,7 @@ def judge_wake(table, retention, vdd, times=TIMES):
     out = {}
     for stored in STORED:
         for column in [f"v(q{stored})"] + [f"v(xhold{stored}.{net})" for net in retention["memorynode2"]]:
-            if abs(table[column][-1] - stored * vdd) > BAND * vdd:
+            if not abs(table[column][-1] - stored * vdd) <= BAND * vdd:
                 raise spice.SpiceError(f"{column} ends at {table[column][-1]:.4g} V after the wake, "
                                        f"not the stored {stored}")
         drawn = [-current for current in table[f"i(vdd{stored})"]]
@@ -166,6 +174,9 @@ def judge_wake(table, retention, vdd, times=TIMES):
 
 def figures(rest, wake):
     """rest maps the stored value to the resting current, wake to the mean and peak after the restore."""
+    for stored in STORED:
+        if not (math.isfinite(wake[stored][0]) and wake[stored][0] > 0):
+            raise spice.SpiceError(f"the restore of a {stored} drew {wake[stored][0]:.4g} A on average from VDD")
     out = {}
     for stored in STORED:
         out[f"resting_na_q{stored}"] = rest[stored] * 1e9
@@ -175,9 +186,6 @@ def figures(rest, wake):
     out["resting_na"] = max(rest[stored] for stored in STORED) * 1e9
     out["wake_mean_na"] = max(wake[stored][0] for stored in STORED) * 1e9
     out["wake_peak_ua"] = max(wake[stored][1] for stored in STORED) * 1e6
-    for stored in STORED:
-        if not wake[stored][0] > 0:
-            raise spice.SpiceError(f"the restore of a {stored} drew {wake[stored][0]:.4g} A on average from VDD")
     out["wake_mean_ratio"] = wake[0][0] / wake[1][0]
     return out
 

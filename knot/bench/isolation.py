@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -126,9 +127,34 @@ def reference_deck(vdd):
 def check_held(values, stored, vdd):
     for node, level in retention_levels(stored, vdd).items():
         voltage = values[f"v(xdut.{node})"]
-        if abs(voltage - level) > BAND * vdd:
+        if not abs(voltage - level) <= BAND * vdd:
             raise spice.SpiceError(f"{node} settled at {voltage:.4g} V with stored {stored}, "
                                    f"not within {BAND:.0%} of VDD of {level:.4g} V")
+
+
+def positive_current(values, name, sign, what):
+    """The value printed under name, times sign, which must be a finite current above zero."""
+    if name not in values:
+        raise spice.SpiceError(f"the run gives no {name}")
+    current = sign * values[name]
+    if not (math.isfinite(current) and current > 0):
+        raise spice.SpiceError(f"{what} passes {current:.4g} A from its high side to its low side, "
+                               "not a finite current above zero")
+    return current
+
+
+def pass_currents(values, stored, vdd):
+    """The current through each pass device from its high side to its low side.
+
+    The ammeter reads positive where the retention node that it faces is the high side."""
+    levels = retention_levels(stored, vdd)
+    return {name: positive_current(values, f"i(v.xdut.vammeter_{name})", 1 if levels[retained] > 0 else -1,
+                                   f"{name} with stored {stored}")
+            for name, (_, retained) in PASS_DEVICES.items()}
+
+
+def reference_current(values):
+    return positive_current(values, "i(vdrain)", -1, "the reference device")
 
 
 def simulate(stored, vdd, fixture, folder, header, netlist):
@@ -139,7 +165,7 @@ def simulate(stored, vdd, fixture, folder, header, netlist):
     spice.run(run, "isolation.sp", deck(stored, vdd, fixture))
     values = spice.read_values(run / "values.txt", MEASURED)
     check_held(values, stored, vdd)
-    return {name: abs(values[f"i(v.xdut.vammeter_{name})"]) for name in PASS_DEVICES}
+    return pass_currents(values, stored, vdd)
 
 
 def simulate_reference(vdd, folder, header):
@@ -147,10 +173,7 @@ def simulate_reference(vdd, folder, header):
     run.mkdir(parents=True, exist_ok=True)
     (run / "header.spice").write_text(header)
     spice.run(run, "reference.sp", reference_deck(vdd))
-    current = abs(spice.read_values(run / "values.txt", ["i(vdrain)"])["i(vdrain)"])
-    if current <= 0:
-        raise spice.SpiceError("the reference device drew no current")
-    return current
+    return reference_current(spice.read_values(run / "values.txt", ["i(vdrain)"]))
 
 
 def figures(currents, reference):

@@ -233,8 +233,27 @@ def print_figures(figures):
 
 
 def cell_entry(config, cell):
-    """The [[cell]] entry of a signoff configuration that names the cell, or an empty one."""
-    for entry in tomllib.loads(Path(config).read_text()).get("cell", []):
+    """The [[cell]] entry of a signoff configuration that names the cell.
+
+    A cell with both SLEEP and VGND pins must have one, since its VGND bias and fixture are there.
+    Any other cell may go without and gets an empty entry, so a gated cell without SLEEP keeps
+    VGND at 0 V."""
+    settings = tomllib.loads(Path(config).read_text())
+    for entry in settings.get("cell", []):
         if entry.get("name") == cell:
             return entry
+
+    # the ports come from the library's schematic, whose path is relative to the project's root
+    pattern = settings.get("library", {}).get("schematic")
+    if not pattern:
+        raise SpiceError(f"{config} has no [[cell]] entry for {cell} and no schematic that shows "
+                         f"whether {cell} needs one")
+    schematic = Path(pattern.replace("{cell}", cell))
+    if not schematic.is_file():
+        raise SpiceError(f"{config} has no [[cell]] entry for {cell}, and {cell}'s schematic {schematic} "
+                         f"does not exist")
+    ports, _ = subcircuit(schematic.read_text(), cell)
+    if "SLEEP" in ports and "VGND" in ports:
+        raise SpiceError(f"{config} has no [[cell]] entry for {cell}, which has SLEEP and VGND pins "
+                         f"and needs its VGND bias and fixture there")
     return {}

@@ -30,8 +30,8 @@ class Cell:
 def model_directions(path):
     """Directions that a Verilog model declares for its ports."""
     path = Path(path)
-    if not path.exists():
-        return {}
+    if not path.is_file():
+        raise ValueError(f"no Verilog model {path}")
     text = re.sub(r"//.*", "", path.read_text())
     found = {}
     for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
@@ -46,10 +46,12 @@ def model_directions(path):
     return found
 
 
-def port_directions(schematic, model=None):
-    """Each port's LEF direction: the model's declaration where the cell has a
-    Verilog model, else an output where the port reaches a device's diffusion."""
-    declared = model_directions(model) if model is not None else {}
+def port_directions(schematic, model):
+    """Each port's LEF direction as the cell's Verilog model declares it, and INOUT on the rails and VGND."""
+    try:
+        declared = model_directions(model)
+    except ValueError as error:
+        raise ValueError(f"{schematic.name}: {error}") from None
     gates, diffusion = set(), set()
     for instance in schematic.instances.values():
         gates.add(instance.gate)
@@ -60,12 +62,10 @@ def port_directions(schematic, model=None):
             directions[port] = "INOUT"
         elif port not in gates and port not in diffusion:
             raise ValueError(f"{schematic.name}: port {port} connects to no device")
-        elif port in declared:
-            directions[port] = declared[port]
-        elif port in diffusion:
-            directions[port] = "OUTPUT"
+        elif port not in declared:
+            raise ValueError(f"{schematic.name}: port {port} has no direction in {model}")
         else:
-            directions[port] = "INPUT"
+            directions[port] = declared[port]
     return directions
 
 
@@ -280,6 +280,13 @@ def build(name, cells_dir="cells"):
     cells_dir = Path(cells_dir)
     schematic = placer.read_schematic(cells_dir / f"{name}.spice", name)
     recipe = placer.read_recipe(cells_dir / f"{name}.py")
+
+    # a model beside the schematic, where the test cases keep theirs, comes before the library's
+    model = cells_dir / f"{name}.v"
+    if not model.is_file():
+        model = cells_dir.parent / "verilog" / f"{name}.v"
+    directions = port_directions(schematic, model)
+
     if "footer" in recipe.bands:
         width, shapes = build_footer(schematic, recipe)
     elif recipe.bands:
@@ -289,8 +296,7 @@ def build(name, cells_dir="cells"):
             raise ValueError(f"{name}: the recipe places none of the schematic's devices")
         width, shapes = build_ties(schematic, recipe)
     label(shapes, schematic)
-    model = cells_dir.parent / "verilog" / f"{name}.v"
-    return Cell(name, width, schematic.ports, port_directions(schematic, model), shapes)
+    return Cell(name, width, schematic.ports, directions, shapes)
 
 
 def label(shapes, schematic):

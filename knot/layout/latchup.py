@@ -166,6 +166,12 @@ def measure(rule, cell, diffusions, ties):
 def check(cell):
     """Findings of LU.a and LU.b for every diffusion of a cell, flattened."""
     activ = layer(cell, "Activ")
+
+    # with no diffusion at all both rules would pass, as they would on a layout drawn on other layer numbers
+    if not activ:
+        number, datatype = LAYERS["Activ"]
+        raise LatchupError(f"{cell.name}: LU.a and LU.b not checked, no Activ on layer {number}/{datatype}")
+
     implant = layer(cell, "pSD")
     wells = layer(cell, "NWell")
     number, datatype = LAYERS["Cont"]

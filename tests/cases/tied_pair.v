@@ -1,0 +1,7 @@
+module tied_pair (A, Y, VDD, VSS);
+  input A;
+  output Y;
+  inout VDD, VSS;
+
+  assign Y = A;
+endmodule

@@ -32,8 +32,8 @@ S1 vgnd1 vss sleep 0 footer
 
 .control
 set num_threads=1
-foreach temp 25 110
-  option temp=$temp
+foreach celsius 25 110
+  option temp=$celsius
   tran 1n 20m 0 20u
   let power0 = -v(vdd0)*i(vvdd0) - v(d0)*i(vd0)
   let power1 = -v(vdd1)*i(vvdd1) - v(d1)*i(vd1)
@@ -45,7 +45,7 @@ foreach temp 25 110
   meas tran vgnd_stored1 find v(vgnd1) at=20m
   meas tran memorynode2_stored0 find v(xstored0.memorynode2) at=20m
   meas tran memorynode2_stored1 find v(xstored1.memorynode2) at=20m
-  echo "at $temp C, in pW:"
+  echo "at $celsius C, in pW:"
   print stored0_pw_at_1ms*1e12 stored0_pw_at_20ms*1e12 stored1_pw_at_1ms*1e12 stored1_pw_at_20ms*1e12
 end
 .endc

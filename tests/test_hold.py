@@ -33,6 +33,26 @@ def test_largest_mean_counts_the_charge_of_a_short_spike():
     assert waveform.largest_mean(times, values, 0, 20e-9, 1e-9) == pytest.approx(10e-6)
 
 
+def test_largest_mean_between_samples():
+    # A triangle 0, 10, 0 uA sampled at 0, 1 and 2 ns. The best 1 ns stretch runs from 0.5 to
+    # 1.5 ns and holds two trapezoids of 0.5 ns from 5 to 10 uA, 7.5 fC, so its mean is 7.5 uA,
+    # where the stretches that start or end on a sample give 5 uA.
+    times, values = [0, 1e-9, 2e-9], [0, 10e-6, 0]
+    assert waveform.largest_mean(times, values, 0, 2e-9, 1e-9) == pytest.approx(7.5e-6)
+
+
+def test_largest_mean_of_two_spikes_in_both_orders():
+    # triangles of 0.4 ns base, 20 and 30 uA high: 4 and 6 fC, so 4 and 6 uA over 1 ns
+    small = [(0, 0), (2e-9, 0), (2.2e-9, 20e-6), (2.4e-9, 0)]
+    large = [(6e-9, 0), (6.2e-9, 30e-6), (6.4e-9, 0), (10e-9, 0)]
+    times, values = zip(*(small + large))
+    assert waveform.largest_mean(list(times), list(values), 0, 10e-9, 1e-9) == pytest.approx(6e-6)
+    small = [(6e-9, 0), (6.2e-9, 20e-6), (6.4e-9, 0), (10e-9, 0)]
+    large = [(0, 0), (2e-9, 0), (2.2e-9, 30e-6), (2.4e-9, 0)]
+    times, values = zip(*(large + small))
+    assert waveform.largest_mean(list(times), list(values), 0, 10e-9, 1e-9) == pytest.approx(6e-6)
+
+
 def test_windows_outside_the_run_fail():
     times, values = ramp([(0, 1.0), (10e-9, 1.0)])
     with pytest.raises(waveform.WaveformError):

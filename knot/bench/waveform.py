@@ -65,18 +65,39 @@ def mean(times, values, start, end):
 
 
 def largest_mean(times, values, start, end, width):
-    """The largest mean of values over any stretch of the given width between start and end."""
+    """The largest mean of values, drawn straight between samples, over any stretch of the given
+    width between start and end."""
     points = window(times, values, start, end)
     if width > end - start:
         raise WaveformError(f"a stretch of {width:.4g} s does not fit between {start:.4g} and {end:.4g} s")
     moments = [time for time, _ in points]
+    levels = [level for _, level in points]
     area = [0.0]
     for (earlier, first), (later, second) in zip(points, points[1:]):
         area.append(area[-1] + (later - earlier) * (first + second) / 2)
-    best = None
-    for moment in moments:
-        for begin in (moment, moment - width):
-            if start <= begin and begin + width <= end:
-                mean_here = (value_at(moments, area, begin + width) - value_at(moments, area, begin)) / width
-                best = mean_here if best is None else max(best, mean_here)
+
+    def area_to(when):
+        index = min(max(bisect_left(moments, when), 1), len(moments) - 1)
+        earlier = moments[index - 1]
+        first = levels[index - 1]
+        return area[index - 1] + (when - earlier) * (first + value_at(moments, levels, when)) / 2
+
+    def mean_from(begin):
+        return (area_to(begin + width) - area_to(begin)) / width
+
+    # Between two neighbouring breaks both ends of the stretch move along straight segments, so
+    # the mean is a parabola there and its top lies at a break or where both ends are level.
+    last = end - width
+    breaks = sorted({begin for moment in moments for begin in (moment, moment - width) if start <= begin <= last}
+                    | {start, last})
+    best = max(mean_from(begin) for begin in breaks)
+    for left, right in zip(breaks, breaks[1:]):
+        middle = (left + right) / 2
+        tail = value_at(moments, levels, middle + width) - value_at(moments, levels, middle)
+        slope = (value_at(moments, levels, right + width) - value_at(moments, levels, right)
+                 - value_at(moments, levels, left + width) + value_at(moments, levels, left)) / (right - left)
+        if slope < 0:
+            level = middle - tail / slope
+            if left < level < right:
+                best = max(best, mean_from(level))
     return best

@@ -34,14 +34,14 @@ gated_high      VGND, Q and every other net of the cell that is not a port, a   
                 retention node or a sleep inverter output, held at VDD until 180 ns
 q_complement    Q held at the complement of the stored value until SLEEP rises        0 and 1
 slaveout_low    SlaveOut held at VSS until SLEEP rises, a SlaveOut upset in sleep     1
-                (review E2)
+                (Design review, finding E2)
 ==============  ===================================================================  ==============
 
-Each start runs at both SLEEP edges, so a call holds ten restore runs. The gated nets are read from the extracted netlist of each call, so they include the unlabelled nets between series devices. The first two starts are the specification's. The third is the upset of review E2 and has rows of its own.
+Each start runs at both SLEEP edges, so a call holds ten restore runs. The gated nets are read from the extracted netlist of each call, so they include the unlabelled nets between series devices. The first two starts are the specification's. The third is the upset of finding E2 of the Design review and has rows of its own.
 
-The removal time is found by bisection. SLEEP's 50 % point falls at an offset from CLK's falling 50 % point, after a 5 ns CLK-high pulse that captures the value against a retention cell at its complement. The gated nets are held at VDD from 30 to 60 ns, SLEEP rises at 70 ns, and the run passes when Q, Node3, SlaveOut and MemoryNode2 end within 10 % of their rails at 110 ns. The search first tries the offsets -4.5 ns and +1.0 ns, then takes six bisection steps, which resolve 86 ps, and reports the least offset that passed. It runs for both stored values at both SLEEP edges, at tt, ss and ff and at their supply and temperature bounds only. The plan keeps the removal searches off the skewed and crossed models and the mismatch samples to fit CI's budget (Sign-off configuration, the table of allowances), so at those points the bench prints no removal time and says so in a comment line. A removal time of -4.5 ns means that the earliest offset tried already passed. If +1.0 ns fails, no removal time is printed and the row fails.
+The removal time is found by bisection. SLEEP's 50 % point falls at an offset from CLK's falling 50 % point, after a 5 ns CLK-high pulse that captures the value against a retention cell at its complement. The gated nets are held at VDD from 30 to 60 ns, SLEEP rises at 70 ns, and the run passes when Q, Node3, SlaveOut and MemoryNode2 end within 10 % of their rails at 110 ns. A search first tries +1.0 ns. If the state is lost there, the search ends after that one run. Otherwise it tries -4.5 ns, and ends there if that passes too. Otherwise it takes six bisection steps, which resolve 86 ps, and reports the least offset that passed, so a search makes one, two or eight runs. It runs for both stored values at both SLEEP edges, at tt, ss and ff and at their supply and temperature bounds only. The plan keeps the removal searches off the skewed and crossed models and the mismatch samples to fit CI's budget (KNOT architecture, section Sign-off configuration), so at those points the bench prints no removal time and says so in a comment line. A removal time of -4.5 ns means that the earliest offset tried already passed. If +1.0 ns fails in any of the four searches, no removal time is printed and the row fails.
 
-The runs use ngspice's trapezoidal integration with a largest step of 100 ps. The sleep lasts 180 ns with its nets forced, so the long-sleep drift of review E7 does not arise here.
+The runs use ngspice's trapezoidal integration with a largest step of 100 ps. The sleep lasts 180 ns with its nets forced, so the long-sleep drift of finding E7 of the Design review does not arise here.
 
 Figures and spec rows
 ~~~~~~~~~~~~~~~~~~~~~
@@ -59,9 +59,9 @@ removal_time_ns                      worst removal time of the four searches    
 upset_restore_error_pct_stored1      as restore_error_pct_stored1, start slaveout_low         10 %
 ===================================  ======================================================  =========
 
-The plan names the wake time as a figure but gives it no number. The limit of 20 ns is set here, about twice the 10.3 ns that the plan's schematic probe found at ss, 1.08 V and -40 C, and a block must wait that long after SLEEP rises before its first CLK edge. The removal limit of 0 ns follows from legal = "SLEEP | !CLK", under which SLEEP falls only once CLK is low. The removal time is negative where SLEEP could fall even before CLK, so the bench lists it in as_printed.
+The plan names the wake time as a figure but gives it no number. The limit of 20 ns is set here, about twice the 10.3 ns that the plan's schematic probe found at ss, 1.08 V and -40 C (KNOT architecture, section Retention flip-flop), and a block must wait that long after SLEEP rises before its first CLK edge. The removal limit of 0 ns follows from legal = "SLEEP | !CLK", under which SLEEP falls only once CLK is low. The removal time is negative where SLEEP could fall even before CLK, so the bench lists it in as_printed.
 
-Each figure has five rows, which together cover the 35 corners of the sleep set (review C3) and the mismatch samples. The removal time has only the first two, 15 points in all.
+Each figure has five rows, which together cover the 35 corners of the sleep set (Design review, case C3) and the mismatch samples. The removal time has only the first two, 15 points in all.
 
 =================  =====================================================  =====
 Row suffix         Points                                                  Calls
@@ -79,7 +79,7 @@ signoff's corners cannot cross the thin and thick models, so the skewed rows run
 Second methods
 ~~~~~~~~~~~~~~
 
-benches/sleep_second_method.sp measures the wake time and the removal time again at tt with ngspice's own measures, on the same extracted netlist. Its wake time is a trig and targ measure from SLEEP's rising 50 % point to Q falling through 10 % of VDD, for a stored 0 with Q held high. Its removal time is a scan in steps of 0.25 ns with a pass decided in the control language.
+benches/sleep_second_method.sp measures the wake time and the removal time again at tt with ngspice's own measures, on the same extracted netlist. The table compares the sleep bench in the CI run of commit 5596713 with the deck run by the commands below on commit 122217c, whose extracted knot_rdff_1 equals that of the CI run. Its wake time is a trig and targ measure from SLEEP's rising 50 % point to Q falling through 10 % of VDD, for a stored 0 with Q held high. Its removal time is a scan in steps of 0.25 ns with a pass decided in the control language.
 
 .. code-block:: sh
 
@@ -99,12 +99,12 @@ The bisection's -2.781 ns lies inside the scan's last step from -3.00 to -2.75 n
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call runs 10 restore runs, and at the 15 points with removal rows four removal searches of one to eight runs each, so 10 runs or 14 to 42 runs. One call at tt ran 36 runs in 32.4 s on one core, 0.9 s a run. Before the removal searches were cut, a signoff run made 65 calls with 2,364 runs, 36.4 a call. With the cut, the 50 calls without removal rows make 500 runs. The two fault entries of the inverted pass-gate control add 3 calls each in signoff's copies of the project, about 220 runs that the count printed by CI does not include.
+A call runs 10 restore runs. At the 15 points with removal rows it adds four removal searches of one, two or eight runs each, so a call makes 10 runs, or 14 to 42 runs at those points. In the CI run of commit 5596713 the call at tt made 36 runs in 31.6 s, 0.88 s a run. Before the removal searches were cut, the CI run of commit e0eac76 made 2,364 sleep runs (KNOT architecture, section Sign-off configuration) in 65 calls, 36.4 a call. With the cut, the run of commit 5596713 made 1,058, of which 500 in the 50 calls without removal rows and 558 in the 15 with them. The two fault entries of the inverted pass-gate control add 3 calls each in signoff's copies of the project. The inverted control loses the state at +1.0 ns in every search, so each of those calls makes 14 runs, 84 in all, which the count printed by CI does not include.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/knot.toml`` on this revision passed the capture, restore, wake and removal rows at every point, and the faults check found the inverted pass-gate control caught by restore_stored0 and restore_stored1. doc/cells/knot_rdff_1.rst gives the worst figures and where they occur. The upset rows fail at 63 of 65 points and are listed in signoff/pending.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 passed the capture, restore, wake and removal rows at every point, and the faults check found the inverted pass-gate control caught by restore_stored0 and restore_stored1. The page knot_rdff_1, section Sleep and wake, gives the worst figures and where they occur. The upset rows fail at 63 of 65 points and are listed in signoff/pending.
 
 Isolation bench
 ---------------
@@ -129,6 +129,8 @@ Each pass device therefore has the full supply across it, with its gate and one 
 
 The third run is the reference. It holds one plain sg13_hv_nmos of N1's drawn size, 0.3 um wide and 0.45 um long, with gate, source and bulk at 0 V and the drain at VDD, under the same models, supply and temperature as the cell.
 
+Each current must be finite and above zero in its expected sense, from the retention node at VDD into the pass device or from VDD into the reference device's drain. A current that is missing, zero, reversed or not finite stops the bench with an error, so it never turns into a ratio of 0 under the limit.
+
 Figures and spec rows
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -150,7 +152,7 @@ At 25 C the currents are femtoamperes, and about 1.1 to 1.3 fA of each is the fi
 Results
 ~~~~~~~
 
-``signoff sim`` on a copy of signoff/knot.toml, and ``signoff run --only spec`` on a copy trimmed to these two rows, gave the figures below on the netlist extracted from the present layout and met both rows at all six points. The whole ``signoff run signoff/knot.toml`` has not been run with these rows. Currents are in pA.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 gave the figures below and met both rows at all six points. Currents are in pA.
 
 =======  ======  =============  =============  =============  =============  ==========  =====
 Corner   Temp    N1, stored 0   N1, stored 1   N2, stored 0   N2, stored 1   Reference   Ratio
@@ -172,25 +174,25 @@ The fault thick pass device drawn thin has two entries in signoff/knot.toml. In 
 
 Both patches clear ThickGateOx across N1 once every device is drawn, so that no neighbour's strip crosses N1's gate and N1 extracts as one sg13_lv_nmos of 0.3 by 0.45 um between MemoryNode1 and Node3. The second patch also lets the thin N1 into the thick N band, where the placer would refuse it.
 
-In ``signoff run signoff/knot.toml`` on this revision the faults check finds both entries caught. Before that, the second patch was tried by hand on a copy of the project. ``signoff extract`` matched the patched layout to the patched schematic, and ``signoff sim signoff/knot.toml isolation --corner tt`` on the copy gave n1_ratio = 3,829 at 25 C and 456 at 110 C, with n2_ratio at 0.999 and 1.000, so isolation_n1 fails and isolation_n2 still passes. The first patch was tried the same way on Magic's flat extraction of its layout, since ``signoff extract`` writes no netlist where lvs fails.
+In ``signoff run signoff/knot.toml`` of the CI run of commit 5596713 the faults check found both entries caught, the first by lvs, which counts one sg13_hv_nmos fewer and one sg13_lv_nmos more in the layout, and the second by isolation_n1. The table gives the second entry's run of the isolation rows in signoff's patched copy of the project.
 
 =======  ======  =========  =========
 Corner   Temp    n1_ratio   n2_ratio
 =======  ======  =========  =========
-tt       25 C    3,837      0.999
+tt       25 C    3,829      0.999
 tt       110 C   456        1.000
-ss       25 C    1,854      0.995
+ss       25 C    1,847      0.995
 ss       110 C   412        1.000
-ff       25 C    3,761      1.000
+ff       25 C    3,757      1.000
 ff       110 C   415        1.000
 =======  ======  =========  =========
 
-The table is that trial on the first patch's layout. A thin N1 leaks 410 to 3,800 times as much as the thick device at every corner and temperature.
+A thin N1 leaks 410 to 3,800 times as much as the thick device at every corner and temperature, and N2, which the patch leaves thick, keeps its ratio.
 
 Second method
 ~~~~~~~~~~~~~
 
-benches/isolation_second_method.sp reaches the same state by a transient at tt, on the netlist with the bench's ammeters. CLK captures the value at 5 ns, SLEEP falls at 20 ns, and from 30 ns switches force Node3 and SlaveOut to the rails of the table above. The current is the mean of each ammeter from 200 to 300 ns. The deck needs neither the nodeset nor the DC solution. ngspice's default absolute tolerance of 1 pA left the transient four times high at 25 C, so the deck tightens it to 1e-16 A with a relative tolerance of 1e-5.
+benches/isolation_second_method.sp reaches the same state by a transient at tt, on the netlist with the bench's ammeters. The table compares the bench in the CI run of commit 5596713 with the deck run by the commands below on commit 122217c. CLK captures the value at 5 ns, SLEEP falls at 20 ns, and from 30 ns switches force Node3 and SlaveOut to the rails of the table above. The current is the mean of each ammeter from 200 to 300 ns. The deck needs neither the nodeset nor the DC solution. ngspice's default absolute tolerance of 1 pA left the transient four times high at 25 C, so the deck tightens it to 1e-16 A with a relative tolerance of 1e-5.
 
 .. code-block:: sh
 
@@ -213,7 +215,7 @@ The two methods agree within 0.4 %. As a hand check on what the ammeter reads, t
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call runs three DC operating points, 0.27 to 0.32 s for each cell run and 0.19 s for the reference, about 0.75 s a call on one core. The two rows make 6 calls with 18 runs, about 4.5 s of one core. The fault entry adds as many in signoff's copy of the project, after its ``make gds`` and extraction. The second method's four transients take 2.0 s and are run by hand only.
+A call runs three DC operating points. In the CI run of commit 5596713 each cell run took 0.22 to 0.31 s and the reference 0.15 to 0.16 s, 0.60 to 0.70 s a call, and the two rows' 6 calls with 18 runs took 3.8 s. The fault entry adds as many in signoff's copy of the project, after its ``make gds`` and extraction. The second method's four transients took 1.9 s on commit 122217c and run outside CI only.
 
 Footer bench
 ------------
@@ -221,7 +223,7 @@ Footer bench
 Design
 ~~~~~~
 
-The footer bench (benches/footer.py, with knot/bench/footer.py) measures the on-resistance and the off leakage of each footer width that the library builds. Today that is knot_footer_w8 alone. The widths are a list in knot/bench/footer.py, each with the number of knot_rdff_1 stages that it carries, one for knot_footer_w8. signoff calls the bench with cell = "knot_footer_w8" once for each corner and temperature that its rows name, and passes that cell's extracted netlist. A width that is not the bench's cell is read from build/extracted. A call makes one ngspice run for each width and one for the stage, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/footer when the bench is run by hand.
+The footer bench (benches/footer.py, with knot/bench/footer.py) measures the on-resistance and the off leakage of each footer width that the library builds. Today that is knot_footer_w8 alone. The widths are a list in knot/bench/footer.py, each with the number of knot_rdff_1 stages that it carries, one for knot_footer_w8. signoff calls the bench with cell = "knot_footer_w8" once for each corner and temperature that its rows name, and passes that cell's extracted netlist. A width that is not the bench's cell is read from build/extracted. A call makes one ngspice run for each width and one for the stage, each with one thread in a folder of its own under $SIGNOFF_DIR, or under build/runs/footer when SIGNOFF_DIR is unset, as it is outside signoff.
 
 The width's run is one operating point with two copies of the footer and one plain thick device.
 
@@ -234,9 +236,11 @@ plain thick device  sg13_hv_nmos 1 um by 0.45 um, gate, source and bulk     drai
                     at 0 V, drain at VDD
 ==================  ======================================================  ========================================
 
-At 10 uA VGND sits near 5 mV, deep in the linear region. The plain device is the one of the plan's off-current table, simulated at the call's corner, supply and temperature.
+At 10 uA VGND sits near 5 mV, deep in the linear region. The plain device is the one of the plan's off-current table (KNOT architecture, section Process choices), simulated at the call's corner, supply and temperature.
 
 The stage run is a transient of one awake knot_rdff_1 on build/extracted/knot_rdff_1.spice, which ``signoff extract signoff/knot.toml knot_rdff_1`` writes. The bench fails if that file is missing. VGND is held at VSS through a 0 V source that serves as the ammeter, and Q drives 0.3 pF, the largest load of the kit's index, as in the sleep bench. CLK rises at 2, 12 and 22 ns and stays high for 5 ns each time, D rises at 9 ns and falls at 19 ns, and all edges take 100 ps, so Q falls, rises and falls. The bench fails unless Q lies within 10 % of VDD of 0 V at 9 ns, of VDD at 19 ns and of 0 V at the end. The peak ground current is the largest current from VGND into VSS after 9 ns, which covers one rising and one falling Q. The run uses ngspice's trapezoidal integration with a largest step of 10 ps.
+
+A figure that is missing or not finite, an on-resistance, off leakage or peak current that is not above zero, or a ground current that is not finite inside the window stops the bench with an error.
 
 Figures and spec rows
 ~~~~~~~~~~~~~~~~~~~~~
@@ -252,7 +256,7 @@ on_resistance_limit_ohm_w8  the on-resistance at which vgnd_rise_pct_w8 reaches 
 thick_off_pa_per_um         drain current of the plain thick device per um of width
 ==========================  ====================================================================================
 
-The plan takes the circuit source's criterion that a footer may cost at most 5 % of delay. The bench turns it into a limit on the on-resistance. At the peak ground current of the stages that a footer carries, the VGND rise must stay under 5 % of VDD, so with n stages the on-resistance must stay under 0.05 VDD / (n I_peak). The row footer_vgnd_rise_w8 holds vgnd_rise_pct_w8 to at most 5 % at tt, ss and ff, each at its own supply and temperature. The limit is static and errs on the safe side, because the peak lasts tens of picoseconds and a real footer drop lowers the current that causes it. Push-out itself is the footer study's measure, and its rows are not built yet.
+The plan takes the circuit source's criterion that a footer may cost at most 5 % of delay (KNOT architecture, section Footer). The bench turns it into a limit on the on-resistance. At the peak ground current of the stages that a footer carries, the VGND rise must stay under 5 % of VDD, so with n stages the on-resistance must stay under 0.05 VDD / (n I_peak). The row footer_vgnd_rise_w8 holds vgnd_rise_pct_w8 to at most 5 % at tt, ss and ff, each at its own supply and temperature. The limit is static and errs on the safe side, because the peak lasts tens of picoseconds and a real footer drop lowers the current that causes it. Push-out itself is the footer study's measure, and its rows are not built yet.
 
 The off-leakage limit of each row is twice the footer's width times the thick device's off current per um at the row's corner and temperature. At tt the per-um figures are those of the plan's table. The plan gives none at ss and ff, so there they are thick_off_pa_per_um from the run under Results. The factor of 2 leaves room for the drain junctions of the extracted layout, and it still fails a footer drawn twice as wide or in thin devices. The limits differ by corner and temperature, so each point is a row of its own.
 
@@ -270,7 +274,7 @@ footer_off_w8_ff_110c  ff      110 C   42.1                        674
 Results
 ~~~~~~~
 
-``signoff run --only logic,spec -j 3`` on a copy of signoff/knot.toml of this revision gave the figures below, on the netlists extracted from the present layout. The points at 125 C and -40 C are the own temperatures of ss and ff, where only the VGND rise is judged.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 gave the figures below. The points at 125 C and -40 C are the own temperatures of ss and ff, where only the VGND rise is judged.
 
 =======  ======  ==============  ===============  ===========  ============  ==================
 Corner   Temp    On-resistance   Peak current     VGND rise    Off leakage   Thick off current
@@ -287,12 +291,12 @@ ff       110 C   564.0 ohm       421.5 uA         18.0 %       313.3 pA      42.
 
 The six off-leakage rows pass. The footer leaks 0.93 to 1.02 times as much as 8 um of the plain device, so the limits hold with a margin of about 2.
 
-footer_vgnd_rise_w8 misses at all three corners, with 15.4 % at tt, 23.1 % at ss and 11.1 % at ff. One knot_rdff_1 stage would need an on-resistance of at most 179, 257 and 134 ohm. If the resistance falls in proportion to width, that is about 37 um at ss, which agrees with finding R9 of the design review (about 40 um of footer per flip-flop for 5 % push-out). The row, and the logic item knot_footer_w8/bench that follows from it, stay in signoff/pending until the footer study sets the width per stage.
+footer_vgnd_rise_w8 misses at all three corners, with 15.4 % at tt, 23.1 % at ss and 11.1 % at ff. One knot_rdff_1 stage would need an on-resistance of at most 179, 257 and 134 ohm. If the resistance falls in proportion to width, that is about 37 um at ss, which agrees with finding R9 of Design review of the KNOT plan (about 40 um of footer per flip-flop for 5 % push-out). The row, and the logic item knot_footer_w8/bench that follows from it, stay in signoff/pending until the footer study sets the width per stage.
 
 Second methods
 ~~~~~~~~~~~~~~
 
-benches/footer_second_method.sp measures the footer at tt and 25 C on its schematic, one sg13_hv_nmos of 8 um in five fingers, with no extracted diffusion. It sweeps VGND from 0 to 20 mV with SLEEP at VDD and takes the on-resistance from the slope between 2 and 10 mV, where the bench forces one current. It then reads the off leakage as the bench does.
+benches/footer_second_method.sp measures the footer at tt and 25 C on its schematic, one sg13_hv_nmos of 8 um in five fingers, with no extracted diffusion. It sweeps VGND from 0 to 20 mV with SLEEP at VDD and takes the on-resistance from the slope between 2 and 10 mV, where the bench forces one current. It then reads the off leakage as the bench does. The table compares the bench in the CI run of commit 5596713 with the deck run by the command below on commit 122217c.
 
 .. code-block:: sh
 
@@ -305,14 +309,14 @@ on-resistance                     551.5 ohm                        555.4 ohm
 off leakage                       0.3123 pA                        0.3075 pA
 ================================  ===============================  ==============================
 
-The two on-resistances agree within 1 %. A hand calculation from the plan's figures agrees within a factor of 1.4. With the threshold of 0.54 V and the saturation current of 53 uA/um at 1.2 V in the square law, the linear-region resistance is (VDD - Vt) / (2 Idsat) = 0.66 V / 106 uA = 6.2 kohm um, or 780 ohm for 8 um. The square law reads high here because velocity saturation lowers the saturation current more than the linear-region current. The estimate alone could not tell a factor of 2, and the schematic deck can.
+The two on-resistances agree within 1 %. A hand calculation from the plan's figures (KNOT architecture, section Process choices) agrees within a factor of 1.4. With the threshold of 0.54 V and the saturation current of 53 uA/um at 1.2 V in the square law, the linear-region resistance is (VDD - Vt) / (2 Idsat) = 0.66 V / 106 uA = 6.2 kohm um, or 780 ohm for 8 um. The square law reads high here because velocity saturation lowers the saturation current more than the linear-region current. The estimate alone could not tell a factor of 2, and the schematic deck can.
 
 The peak ground current has only a hand estimate beside it. In the tt run above, the two largest peaks are 335.4 uA at 12.1 ns, on the CLK edge that raises Q, and 303.6 uA at 22.5 ns, as Q falls. At a rising CLK edge the clock inverter's 0.74 um thin N device discharges CLKB at about its saturation current, 0.74 um times the plan's 400 uA/um, or 296 uA. The extracted wiring adds to it.
 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes two runs, the operating point of knot_footer_w8 in about 0.2 s and the stage transient in the rest, 1.8 to 2.1 s a call on one core at tt, ss and ff. The rows make 9 calls (tt, ss and ff at their own temperature for the VGND rise, and each at 25 C and 110 C for the off leakage), so 18 runs in about 18 s of one core. Each further width adds one operating point to every call. The second method runs by hand only, in 0.2 s.
+A call makes two runs, the operating point of knot_footer_w8 and the stage transient. The rows make 9 calls (tt, ss and ff at their own temperature for the VGND rise, and each at 25 C and 110 C for the off leakage), so 18 runs. In the CI run of commit 5596713 the operating points took 0.17 to 0.20 s, the transients 1.47 to 1.81 s and the 18 runs 15.8 s. Each further width adds one operating point to every call. The second method runs outside CI only, and took 0.21 s on commit 122217c.
 
 Leakage bench
 -------------
@@ -353,7 +357,7 @@ The rows leakage_ratio_stored0 and leakage_ratio_stored1 of knot_rdff_1, and lea
 Results
 ~~~~~~~
 
-The run named under the footer bench gave the figures below. Powers are in pW.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 gave the figures below. Powers are in pW.
 
 =======  ======  ==================  ==================  ======================  ======================  =================  =================  =======
 Corner   Temp    knot_rdff_1, 0      knot_rdff_1, 1      sg13g2_dfrbp_1, 0       sg13g2_dfrbp_1, 1       Ratio, stored 0    Ratio, stored 1    VGND
@@ -362,13 +366,13 @@ tt       25 C    30.48               30.48               573.3                  
 tt       110 C   113.7               115.1               13,761                  13,252                  0.00826            0.00869            1.162 V
 ss       25 C    5.490               5.489               45.60                   44.57                   0.120              0.123              0.947 V
 ss       110 C   25.86               26.97               1,483                   1,436                   0.0174             0.0188             1.018 V
-ff       25 C    157.5               157.5               5,597                   5,763                   0.0281             0.0273             1.208 V
-ff       110 C   568.1               569.9               91,323                  91,166                  0.00622            0.00625            1.279 V
+ff       25 C    157.5               157.5               5,597                   5,762                   0.0281             0.0273             1.208 V
+ff       110 C   568.1               569.9               91,315                  91,156                  0.00622            0.00625            1.279 V
 =======  ======  ==================  ==================  ======================  ======================  =================  =================  =======
 
 Both rows pass at all six points, and every call printed that there are no misses. The largest ratio is 0.123, at ss and 25 C with a stored 1. VGND settles 0.04 to 0.13 V below VDD.
 
-``signoff run signoff/knot.toml`` on commit 9f5dbe2 gave knot_tmrdff_1's figures below, in pW. The kit cell's are those above.
+The same run gave knot_tmrdff_1's figures below, in pW. The kit cell's are those above.
 
 =======  ======  ==================  ==================  =================  =================
 Corner   Temp    knot_tmrdff_1, 0    knot_tmrdff_1, 1    Ratio, stored 0    Ratio, stored 1
@@ -383,12 +387,12 @@ ff       110 C   1,397               1,403               0.0153             0.01
 
 Both rows of knot_tmrdff_1 pass at all six points with no misses. The cell leaks 2.5 to 2.9 times what knot_rdff_1 does, about one knot_rdff_1 for each copy.
 
-The storage nets are held by sources, not by nodesets. The first run of leakage_tmr started from nodesets as described above, and at ss and 25 C ngspice reached the operating point by gmin stepping, dropped the nodesets and settled copy A in the other state, so the bench failed at that point. The same happened to the characteriser's sleep states of both flip-flops. A source on each storage net now holds it at its rail, the deck prints the source's current, and the bench fails if that current exceeds VDD's, which would mean that the cell does not hold the state by itself. The power of those sources is counted. On commit 9f5dbe2 knot_rdff_1's figures came out as in the table above, so the sources carry no current that the table can show.
+The storage nets are held by sources, not by nodesets. The first run of leakage_tmr, before commit 9f5dbe2 added the entry, started from nodesets, and at ss and 25 C ngspice reached the operating point by gmin stepping, dropped the nodesets and settled copy A in the other state, so the bench failed at that point. The same happened to the characteriser's sleep states of both flip-flops. A source on each storage net now holds it at its rail, the deck prints the source's current, and the bench fails if that current exceeds VDD's, which would mean that the cell does not hold the state by itself. The power of those sources is counted. In the tt run at 25 C with a stored 0, the holding sources deliver 0.013 pW of knot_rdff_1's 30.48 pW.
 
 Second methods
 ~~~~~~~~~~~~~~
 
-benches/leakage_second_method.sp takes knot_rdff_1 into sleep by a transient at tt, on the same extracted netlist. Two copies on separate supplies capture a 0 and a 1 at 1 ns, CLK falls at 3 ns, D is high from 5 ns, and SLEEP falls at 10 ns. The run lasts 20 ms with gear integration, as finding E7 of the design review asks for long sleeps, and the power is averaged over the last 0.1 ms. It runs at 25 C and then at 110 C. The deck opens the footer switch to 1e18 ohm. The fixture's usual 1e12 ohm would carry about 1 pA from VGND, which at 25 C added 1.2 pW, 4 %, in a trial with that switch.
+benches/leakage_second_method.sp takes knot_rdff_1 into sleep by a transient at tt, on the same extracted netlist. Two copies on separate supplies capture a 0 and a 1 at 1 ns, CLK falls at 3 ns, D is high from 5 ns, and SLEEP falls at 10 ns. The run lasts 20 ms with gear integration, as finding E7 of the Design review asks for long sleeps, and the power is averaged over the last 0.1 ms. It runs at 25 C and then at 110 C. The deck opens the footer switch to 1e18 ohm. The fixture's usual 1e12 ohm would carry about 1.1 pA from VGND at 1.09 V, which is 1.2 pW, 4 % of the figure at 25 C. The table compares the bench in the CI run of commit 5596713 with the deck run by the command below on commit 122217c.
 
 .. code-block:: sh
 
@@ -400,19 +404,19 @@ Point at tt            Leakage bench    Transient, at 1 ms    Transient, at 20 m
 25 C, stored 0         30.482 pW        30.422 pW             30.482 pW
 25 C, stored 1         30.481 pW        33.450 pW             30.481 pW
 110 C, stored 0        113.663 pW       113.663 pW            113.663 pW
-110 C, stored 1        115.093 pW       115.092 pW            115.092 pW
+110 C, stored 1        115.092 pW       115.092 pW            115.092 pW
 =====================  ===============  ====================  =====================
 
-After 20 ms the transient agrees with the operating point within 0.001 %, and VGND has reached 1.0884 V at 25 C and 1.1622 V at 110 C, the operating point's values. At 25 C the sleep with a stored 1 still settles at 1 ms.
+After 20 ms the transient agrees with the operating point within 0.002 %, and VGND has reached 1.0884 V at 25 C and 1.1622 V at 110 C, the operating point's values. At 25 C the sleep with a stored 1 still settles at 1 ms. Up to commit 122217c the deck's loop variable was named temp, and ngspice reported ``option temp=$temp`` as an error of type although both temperatures ran, so benches/run_deck.sh exited with status 1. Commit 436b16c renames the variable, and the deck then exits with status 0 and prints the figures of the table unchanged.
 
 For the kit side, the kit's typical Liberty file at 1.2 V and 25 C gives sg13g2_dfrbp_1 630.5 pW with CLK low, D and RESET_B high and Q high, and 637.2 pW with Q low. The bench's 567.9 and 573.3 pW on the extracted netlist are 10 % lower.
 
-The project's own Liberty file at tt gives knot_rdff_1 31.65 pW in the same states (``!SLEEP&!CLK&D&IQ`` and ``!SLEEP&!CLK&D&!IQ``), 3.8 % above the bench's 30.48 pW. The characteriser keeps the fixture's switch, whose 1e12 ohm carries the 1.2 pW between them, as signoff's leakage check does.
+The project's own Liberty file at tt gives knot_rdff_1 31.65 pW in the same states (``!SLEEP&!CLK&D&IQ`` and ``!SLEEP&!CLK&D&!IQ``), 3.8 % above the bench's 30.48 pW. The characteriser keeps the fixture's switch, whose 1e12 ohm carries the 1.2 pW between them, as the leakage items of signoff's arcs check do.
 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes four operating points of about 0.3 s, 1.0 to 1.2 s a call on one core at tt, ss and ff. The two rows share 6 calls, so 24 runs in about 7 s of one core. The second method's two 20 ms transients take 2.6 s and are run by hand only.
+A call makes four operating points. The two rows share 6 calls, so 24 runs. In the CI run of commit 5596713 a run took 0.21 to 0.35 s and the 24 runs of knot_rdff_1 5.9 s, and leakage_tmr's 24 runs took 8.4 s. The second method's two 20 ms transients took 2.2 s on commit 122217c and run outside CI only.
 
 SEU bench
 ---------
@@ -434,7 +438,7 @@ Time (ns)  Strike        Event
 
 First the bench finds the critical charge of the hit copy, the least charge that leaves SlaveOutA at the other value 0.2 ns before the next rising edge, by bisection of its logarithm between 1 and 1000 fC in seven steps (5.5 %). It then strikes with five times that charge and judges the run.
 
-The next rising edge lies 11 ns after the retention strike. At ss a retention strike on a stored 0 flips the retention cell at once, but SlaveOutA follows only about 5 ns later, while N1 pulls Node3A low against the keeper. With the edge at 12 ns, as first drawn, the copy had not turned by the judging point, the bench stopped at ss, and without initial conditions Q was still 16.7 % of VDD from its rail at the master strike after the capture through 0.3 pF.
+The next rising edge lies 11 ns after the retention strike. At ss a retention strike on a stored 0 flips the retention cell at once, but SlaveOutA follows only about 5 ns later, while N1 pulls Node3A low against the keeper. With the edge at 12 ns, as the bench first had it, the copy had not turned by the judging point, the bench stopped at ss, and without initial conditions Q was still 16.7 % of VDD from its rail at the master strike after the capture through 0.3 pF.
 
 Figures and rows
 ~~~~~~~~~~~~~~~~
@@ -466,7 +470,7 @@ critical_charge_fc_NODE has no row. The second method below checks it.
 Results
 ~~~~~~~
 
-``signoff run signoff/knot.toml`` on commit 9f5dbe2 met all four rows at tt, ss and ff. The hit copy flips in every case.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 met all four rows at tt, ss and ff. The hit copy flips in every case.
 
 ========================  ===================  =================  =====================
 Corner                    Strike               Critical charge    Q at five times it
@@ -487,7 +491,7 @@ ff, 1.32 V, -40 C         retention, stored 1  39.24 fC           0.0111 % of VD
 
 At ss the retention strike on a stored 0 flips the copy at 1000 fC, the top of the search, and at none of the bisection's lower charges, so its critical charge is given as 1000 fC.
 
-The retention figures rest on node voltages far outside the range of the models. At the critical charge at tt, MemoryNode2A peaks at 13.8 V for a stored 0 and at -8.1 V for a stored 1, and at five times the charge at 22.0 V and -16.0 V (runs with the next edge at 12 ns). Nothing in the extracted netlist and its models holds the node near the rails. In silicon the collecting junction would stop collecting and clamp the node about a diode drop beyond the rail. At -8.1 V, N2 sees about 9 V between gate and source and pulls SlaveOutA from 1.19 V to -0.16 V within 90 ps. At 13.8 V, the 0.40 fF between MemoryNode2A and Node3A alone carries about 5.5 fC into Node3A. seu_flip_retention therefore passes through the over-voltage, and critical_charge_fc_retention is not the charge that a strike on a clamped node would need. signoff/pending lists the retention strike.
+The retention figures rest on node voltages far outside the range of the models. In the runs of that CI run at tt, MemoryNode2A peaks at 13.8 V for a stored 0 and at -7.7 V for a stored 1 at the critical charge, and at 22.0 V and -15.3 V at five times the charge. Over the three corners the strikes at five times the charge drive it to between -16.7 V and 29.8 V. Nothing in the extracted netlist and its models holds the node near the rails. In silicon the collecting junction would stop collecting and clamp the node about a diode drop beyond the rail. At -7.7 V, N2 sees about 8.9 V between gate and source and pulls SlaveOutA from 1.20 V to -0.05 V within 110 ps of the strike's start. At 13.8 V, the 0.40 fF between MemoryNode2A and Node3A alone carries about 5.5 fC into Node3A. seu_flip_retention therefore passes through the over-voltage, and critical_charge_fc_retention is not the charge that a strike on a clamped node would need. signoff/pending lists the retention strike.
 
 Second method
 ~~~~~~~~~~~~~
@@ -501,7 +505,7 @@ The hand estimate of the critical charge takes the struck node's capacitance C, 
 
 with tau = 50 ps, the strike's fall time. x follows from the first equation in a few trials. V_s is counted from the held rail, so a stored 1 uses VDD less the switching point. I_r is the restoring current with the node at V_s, where the strike current has fallen to I_r at the peak.
 
-benches/seu_second_method_node.sp measures the inputs at tt. The switching point is where the inverter's input equals its output in a DC sweep of the node with the loop closed. For I_r and C the node is forced by a source while the node that it drives is held at its rail, MasterOutA for the master, MemoryNode1A and MemoryFeedbackA for the retention node, so that the feedback stays fully on as it does in the first tens of picoseconds of a strike. I_r is the source's current in a DC sweep. C is the imaginary part of the source's current at 1 GHz, at 0.1 V steps, and the table takes the mean of the seven points from the held rail to 0.6 V. The deck replaces the fixture's switch by its 1 ohm on-resistance, because with the switch some operating points before an AC analysis came out with the switch open and added VGND's capacitance to the node.
+benches/seu_second_method_node.sp measures the inputs at tt. The table gives the deck run by the commands below on commit 122217c beside the bench in the CI run of commit 5596713. The switching point is where the inverter's input equals its output in a DC sweep of the node with the loop closed. For I_r and C the node is forced by a source while the node that it drives is held at its rail, MasterOutA for the master, MemoryNode1A and MemoryFeedbackA for the retention node, so that the feedback stays fully on as it does in the first tens of picoseconds of a strike. I_r is the source's current in a DC sweep. C is the imaginary part of the source's current at 1 GHz, at 0.1 V steps, and the table takes the mean of the seven points from the held rail to 0.6 V. The deck replaces the fixture's switch by its 1 ohm on-resistance, because with the switch some operating points before an AC analysis came out with the switch open and added VGND's capacitance to the node.
 
 benches/seu_second_method_hold.sp checks the loop's own delay. It forces the struck node to the opposite rail through 10 ohm at the bench's strike time, for a hold time between 2 ps and 2.5 ns, and judges SlaveOutA as the bench does.
 
@@ -522,7 +526,7 @@ retention, 1         0.601 V  4.29 fF  12.1 uA   2.58 fC  0.60 fC    1.98  4.4 f
 
 At the master node the estimate lies within a factor of 2 of the bench for both stored values. The bench's figure, critical_charge_fc_master = 11.34 fC, is 1.33 times the estimate of 8.5 fC, and the bench's own step is 5.5 %. A bench that read twice as high would stand 2.7 times above the estimate, and one that struck the retention node about 40 times. A bench that read half as high would stand 1.5 times below the estimate, on the side where the loop's delay, described next, says it cannot be. The first hand estimate, on the schematic and for a stored 0, gave 5.3 fC against 12.6 fC. The extracted node carries 6.6 fF against the schematic's 4.71 fF, and the peak condition replaces the sum of the charge to V_s and the restoring current over the whole fall.
 
-The strike's 5 ps rise moves the estimate up a little. For t well beyond the rise, the double exponential is Q/(tau_f - tau_r) times exp(-t/tau_f), so its tail is 11 % larger than that of a single exponential with the same charge, and it arrives later. The conditions become I_r ((tau_f - tau_r) e^x - tau_f (1 + x)) = C V_s and Q = I_r (tau_f - tau_r) e^x, which give 13.0 fC and 8.8 fC, 5 % and 3 % above the single exponential. The loop's own delay moves the critical charge up further. The master latch turns only after MasterOutA has moved, and until then the feedback stack keeps its full current, so the node has to pass V_s. The bench's decks one bisection step below the critical charge, 14.86 fC and 10.75 fC, rerun with MasterInA saved, carry the node 0.22 V past the switching point, to 0.84 V for a stored 0 and 0.40 V for a stored 1, and the latch still recovers. The remaining 21 to 29 % between estimate and bench is of that size, and the bench lies above the estimate as it should.
+The strike's 5 ps rise moves the estimate up a little. For t well beyond the rise, the double exponential is Q/(tau_f - tau_r) times exp(-t/tau_f), so its tail is 11 % larger than that of a single exponential with the same charge, and it arrives later. The conditions become I_r ((tau_f - tau_r) e^x - tau_f (1 + x)) = C V_s and Q = I_r (tau_f - tau_r) e^x, which give 13.0 fC and 8.8 fC, 5 % and 3 % above the single exponential. The loop's own delay moves the critical charge up further. The master latch turns only after MasterOutA has moved, and until then the feedback stack keeps its full current, so the node has to pass V_s. The bench's decks one bisection step below the critical charge at tt, 14.86 fC and 10.75 fC, taken from the CI run of commit 5596713 and run again with MasterInA saved, carry the node 0.22 V past the switching point, to 0.84 V for a stored 0 and 0.40 V for a stored 1, and the latch still recovers. The remaining 21 to 29 % between estimate and bench is of that size, and the bench lies above the estimate as it should.
 
 ===================  ============================================================================
 Struck node, stored  Held at the opposite rail, judged 0.25 ns before the next rising edge at 20 ns
@@ -537,12 +541,12 @@ retention, 1         does not flip copy A after 2.5 ns; MemoryNode1A reaches 1.1
 
 The master latch turns within 4 to 8 ps of its node reaching the other rail, which is why its critical charge lies only a little above the hand estimate. A retention node held at the other rail flips its retention cell within 0.5 to 1.5 ns, but the copy turns only for a stored 0 and only after 2 ns, and for a stored 1 not within 2.5 ns.
 
-At the retention node the estimate is 69 and 123 times below the bench and does not bound it, and a second method of the retention critical charge is open (signoff/pending). Copy A does not flip when MemoryNode2A merely passes V_s. With CLK low, Ifb and TGcell flip MemoryNode1A, but SlaveOutA follows only when N1 has moved Node3A, against the keeper for a stored 0, and for a stored 1 N1 raises Node3A only to about VDD less the thick threshold. The bench's retention figure is set by how long the over-voltage of Results lasts and by what the models do far beyond the rails, which no hand estimate reaches. The retention strike needs another judgement, such as a clamp on the struck node or a flip of the retention cell itself, before its critical charge can be checked.
+At the retention node the estimate is 69 and 123 times below the bench and does not bound it, and a second method of the retention critical charge is open (signoff/pending, bench:seu_retention). Copy A does not flip when MemoryNode2A merely passes V_s. With CLK low, Ifb and TGcell flip MemoryNode1A, but SlaveOutA follows only when N1 has moved Node3A, against the keeper for a stored 0, and for a stored 1 N1 raises Node3A only to about VDD less the thick threshold. The bench's retention figure is set by how long the over-voltage of Results lasts and by what the models do far beyond the rails, which no hand estimate reaches. The retention strike needs another judgement, such as a clamp on the struck node or a flip of the retention cell itself, before its critical charge can be checked.
 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. The three calls make 108 runs. In the CI run of commit 9f5dbe2 on two cores they took 167 s summed, about 1.5 s a run (section CI budget). The second method's decks run outside CI only, the node deck in 95 s and the hold deck in about a minute.
+A call makes four searches, each with one run at 1000 fC, seven bisection steps and one run at five times the critical charge, so 36 runs. A case that does not flip at 1000 fC ends the call with an error after that run. The three calls make 108 runs. In the CI run of commit 5596713 they took 184 s, about 1.7 s a run. The second method's decks run outside CI only, and took 74 s for the node deck and 55 s for the hold deck on commit 122217c.
 
 Minimum pulse bench
 -------------------
@@ -550,7 +554,7 @@ Minimum pulse bench
 Design
 ~~~~~~
 
-The minimum pulse bench (benches/min_pulse.py, with knot/bench/min_pulse.py) finds the narrowest CLK-high pulse that writes a new value into the retention cell with 0.3 pF on Q and a CLK slew of 2.5074 ns, the largest load and the slowest slew of the Liberty index (review C2 and D2). It then compares that width with the Liberty min_pulse_width. The command names the cell, as in ``python3 benches/min_pulse.py knot_rdff_1``. The bench finds each copy's nets by name, memorynode2 in knot_rdff_1 and memorynode2a to memorynode2c in knot_tmrdff_1, so knot_tmrdff_1 joins with a second [[bench]] entry that names it and rows of its own, without new code.
+The minimum pulse bench (benches/min_pulse.py, with knot/bench/min_pulse.py) finds the narrowest CLK-high pulse that writes a new value into the retention cell with 0.3 pF on Q and a CLK slew of 2.5074 ns, the largest load and the slowest slew of the Liberty index (Design review, case C2, and finding D2 of Design review of the KNOT plan). It then compares that width with the Liberty min_pulse_width. The command names the cell, as in ``python3 benches/min_pulse.py knot_rdff_1``. The bench finds each copy's nets by name, memorynode2 in knot_rdff_1 and memorynode2a to memorynode2c in knot_tmrdff_1, so knot_tmrdff_1 joins with a second [[bench]] entry that names it and rows of its own, without new code.
 
 Each trial is one ngspice run with two instances of the cell on one CLK source, one writing a 0 and one writing a 1. Each has D at its new value, 0.3 pF on Q and SLEEP at VDD, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml. Initial conditions hold MemoryNode1, MemoryNode2, Node3, SlaveOut and Q of every copy at the complement of the new value during the operating point, and the run releases them. Nodesets were lost to gmin stepping at some points at -40 C, which is why the bench uses initial conditions.
 
@@ -564,13 +568,13 @@ load on Q                0.3 pF on each instance
 judged                   10 ns after the falling ramp ends
 =======================  ==================================================================
 
-A pulse narrower than its ramp is a triangle with the ramp's slope, as in the characteriser. Its peak is VDD times one half plus half the ratio of width to ramp, so the narrowest pulses never reach VDD (review E3).
+A pulse narrower than its ramp is a triangle with the ramp's slope, as in the characteriser. Its peak is VDD times one half plus half the ratio of width to ramp, so the narrowest pulses never reach VDD (Design review, finding E3).
 
-Before the pulse, Q and MemoryNode2 of every copy must lie within 10 % of VDD of the complement of the new value, or the bench stops with an error. A value counts as written when Q and MemoryNode2 of every copy end within 10 % of VDD of the new rail, and a trial passes when both values are written. Q alone would not do. At tt a pulse of 893 ps left Q at 1.154 V and MemoryNode2 at 0.097 V when it was judged, and the retention cell pulled Q back to 0 about 57 ns later. At ss, 1.08 V and -40 C a pulse of 2.10 ns left Q at 1.08 V and MemoryNode2 at 0.057 V for the whole of a 300 ns run. In that state N1 lifts Node3 only to between 0.35 and 0.38 V, and the keeper is off because SlaveOut is high.
+Before the pulse, Q and MemoryNode2 of every copy must lie within 10 % of VDD of the complement of the new value, or the bench stops with an error. A value counts as written when Q and MemoryNode2 of every copy end within 10 % of VDD of the new rail, and a trial passes when both values are written. Q alone would not do. In the CI run of commit 5596713, a pulse of 893 ps at tt left Q at 1.155 V and MemoryNode2 at 0.097 V when it was judged, and the same deck continued to 100 ns shows the retention cell pulling Q back within 10 % of 0 about 58 ns later. At ss, 1.08 V and -40 C a pulse of 2.10 ns left Q at 1.08 V and MemoryNode2 at 0.37 V when it was judged, and continued to 300 ns, Q stays at 1.08 V while MemoryNode2 holds 0.057 V from 30 ns on. In that state N1 lifts Node3 only to between 0.35 and 0.38 V, and the keeper is off because SlaveOut is high.
 
 The search first tries the widest pulse, 3.09 ns, and then takes seven bisection steps, which resolve 24.1 ps. The width is the passing end of the last interval. If the widest pulse fails, the bench prints no width and the rows fail. The search spans the lower half of the characteriser's range of 0 to 6.18 ns with the characteriser's count of steps, so every width that the characteriser can find below 3.09 ns is also a point of this search, and a width equal to the Liberty one is found equal and not a step above it. The bench never tries a width of 0, so the least width it reports is 24.1 ps.
 
-The runs use signoff's transient options, as the characteriser does, with a largest step of 1 ns. At tt a search with a largest step of 20 ps found the same width.
+The runs use signoff's transient options, as the characteriser does, with a largest step of 1 ns. The eight runs of the tt search in the CI run of commit 5596713, run again with a largest step of 20 ps, gave the same verdict at every width, so the search finds the same width.
 
 Liberty reference
 ~~~~~~~~~~~~~~~~~
@@ -603,7 +607,7 @@ The Liberty file keeps six digits, so a width equal to the Liberty one could oth
 Results
 ~~~~~~~
 
-``signoff sim`` on a copy of signoff/knot.toml under build/trial_pulse gave the widths below in ns, on the netlist extracted from the present layout. The points of ss and ff at their own supply and temperature lie in the bound columns.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 gave the widths below in ns. The points of ss and ff at their own supply and temperature lie in the bound columns.
 
 =====================  ============  ==============  ==============  ==============  ==============
 Models                 1.2 V, 25 C   1.08 V, -40 C   1.08 V, 125 C   1.32 V, -40 C   1.32 V, 125 C
@@ -621,7 +625,7 @@ At the three corners' own points the Liberty widths are 0.965 ns at tt, 1.545 ns
 
 Every model set writes most slowly at 1.08 V and -40 C. No Liberty file is characterised there, and at four of those points the width exceeds the ss width of 1.545 ns. min_pulse_margin_bounds misses at ss (-0.579 ns) and tt (-0.097 ns), and min_pulse_margin_skewed_bounds at thin ss with thick ff (-0.459 ns) and sf (-0.338 ns). min_pulse_margin_skewed passes. A block timed with the ss file can therefore give the cell too short a CLK-high pulse at 1.08 V and -40 C. The two rows are listed in signoff/pending. A Liberty corner at 1.08 V and -40 C, or a faster write, would close them, and neither is made here.
 
-knot_tmrdff_1 has the entry min_pulse_tmr and the rows min_pulse_tmr_margin, min_pulse_tmr_margin_bounds, min_pulse_tmr_margin_skewed and min_pulse_tmr_margin_skewed_bounds. ``signoff run signoff/knot.toml`` on commit 9f5dbe2 gave its widths below in ns.
+knot_tmrdff_1 has the entry min_pulse_tmr and the rows min_pulse_tmr_margin, min_pulse_tmr_margin_bounds, min_pulse_tmr_margin_skewed and min_pulse_tmr_margin_skewed_bounds. The same run gave its widths below in ns.
 
 =====================  ============  ==============  ==============  ==============  ==============
 Models                 1.2 V, 25 C   1.08 V, -40 C   1.08 V, 125 C   1.32 V, -40 C   1.32 V, 125 C
@@ -637,12 +641,35 @@ thin ss, thick ff      1.255         1.979           1.376           1.038      
 
 At the three corners' own points the Liberty widths of knot_tmrdff_1 are 0.869 ns at tt, 1.545 ns at ss and 0.434 ns at ff. At tt and ss the bench's search ends on the Liberty width itself, a point that both searches share, so the margin is 0, and at ff it is 0.024 ns. Its widths lie within 0.073 ns of knot_rdff_1's at every point, three steps of the search, wider at four points and narrower at most others, and it misses at the same four points at 1.08 V and -40 C, by -0.652 ns at ss, -0.072 ns at tt, -0.435 ns with thin ss and thick ff and -0.338 ns at sf. Its two rows are listed in signoff/pending with those of knot_rdff_1.
 
+Second method
+~~~~~~~~~~~~~
+
+benches/min_pulse_second_method.sp checks the width at tt, 1.2 V and 25 C by a scan of fixed widths in place of the bisection. One run holds two instances of knot_rdff_1 and two of knot_tmrdff_1, one of each writing a 0 and one writing a 1, with 0.3 pF on each Q. A 5 ns CLK pulse with 100 ps edges first writes the complement, D moves to the new value at 10 ns, and the pulse under test begins at 20 ns with the bench's ramp of 4.179 ns. The deck judges Q and MemoryNode2 of every copy at 199 ns, about 174 ns after the pulse, where the bench judges 10 ns after it, and it integrates by the trapezoidal rule with a largest step of 50 ps, where the bench uses gear with 1 ns. The widths step by 10 ps from 0.80 to 1.00 ns, and two more are the Liberty widths of the two cells at tt. The deck echoes an error, which fails the run, if the complement is not in place before the pulse.
+
+.. code-block:: sh
+
+   make extract
+   mkdir -p build/runs
+   cat build/extracted/knot_rdff_1.spice build/extracted/knot_tmrdff_1.spice > build/runs/flip_flops.spice
+   benches/run_deck.sh benches/min_pulse_second_method.sp build/runs/flip_flops.spice
+
+==============  ============  ============  =======================  ===================================
+Cell at tt      Bench width   Bench margin  Scan, widest width lost  Scan, least width written
+==============  ============  ============  =======================  ===================================
+knot_rdff_1     0.917 ns      0.048 ns      0.91 ns                  0.92 ns
+knot_tmrdff_1   0.869 ns      0 ns          0.86 ns                  0.868922 ns, the Liberty width
+==============  ============  ============  =======================  ===================================
+
+Each bench width lies in the scan's step where the outcome changes, so the two methods agree within 10 ps. In both cells the write of a 0 passes at every width of the scan and the write of a 1 sets the width, as in the bench. The pulse of the Liberty width writes both values in each cell. The scan therefore places knot_rdff_1's margin between 0.045 and 0.055 ns and confirms knot_tmrdff_1's margin of 0. The deck of commit 436b16c ran on the netlists extracted from commit 122217c, which equal those of the CI run of commit 5596713, and the bench at the same point gave that run's figures.
+
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes 8 runs, the widest pulse and seven bisection steps, and 1 run when the widest pulse fails. On one core a call took 7.8 s at tt, 6.5 s at ss and 6.9 s at ff, about 0.9 s a run. The four rows make 35 calls with 280 runs, about 4 min of one core.
+A call makes 8 runs, the widest pulse and seven bisection steps, and 1 run when the widest pulse fails. The four rows make 35 calls with 280 runs. In the CI run of commit 5596713 the calls' runs took 6.4 s at tt, 5.9 s at ss and 6.1 s at ff, and the 280 runs 217 s, 0.78 s a run.
 
-A call of min_pulse_tmr makes the same 8 runs, each with two instances of knot_tmrdff_1, and took 16.3 s at tt, 16.4 s at ss and 17.2 s at ff on one core in the run of commit 9f5dbe2 on six cores, about 2 s a run. Its 35 calls make 280 runs.
+A call of min_pulse_tmr makes the same 8 runs, each with two instances of knot_tmrdff_1. In the same run they took 17.5 s at tt, 15.8 s at ss and 18.2 s at ff, and the 280 runs of its 35 calls 568 s, 2.0 s a run.
+
+The second method's scan of 23 widths runs outside CI only, in 4 min 54 s on one core.
 
 Hold bench
 ----------
@@ -650,7 +677,7 @@ Hold bench
 Design
 ~~~~~~
 
-The hold bench (benches/hold.py, with knot/bench/hold.py) measures the supply current of knot_rdff_1 while it is awake with CLK resting low, and over the first microsecond after a restore from sleep, for both stored values (review R5). The command names the cell, and the retention nodes and gated nets are found by name in each copy, so knot_tmrdff_1 joins as it does in the minimum pulse bench. Each call makes two runs, and each run holds two instances of the cell, one storing 0 and one storing 1, each on a VDD source of its own. D is at the stored value, CLK at 0 V, Q is open, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml.
+The hold bench (benches/hold.py, with knot/bench/hold.py) measures the supply current of knot_rdff_1 while it is awake with CLK resting low, and over the first microsecond after a restore from sleep, for both stored values (finding R5 of Design review of the KNOT plan). The command names the cell, and the retention nodes and gated nets are found by name in each copy, so knot_tmrdff_1 joins as it does in the minimum pulse bench. Each call makes two runs, and each run holds two instances of the cell, one storing 0 and one storing 1, each on a VDD source of its own. D is at the stored value, CLK at 0 V, Q is open, and VGND is joined to VSS by the switch of the fixture in signoff/knot.toml.
 
 The resting current is a DC operating point with SLEEP at VDD. Sources hold MemoryNode1 and MemoryNode2 of every copy at the rails that the retention cell drives them to. Node3, SlaveOut, Is and the keeper settle freely, so a missing keeper shows as Is's current. The bench stops with an error if Q lies more than 10 % of VDD from its rail, or if a holding source carries more than the supply current, which would mean that the cell does not hold that state itself.
 
@@ -667,9 +694,9 @@ Time (ns)      Event
 1,212          the run ends, 10 ns after the microsecond from SLEEP's rising 50 % point
 =============  =====================================================================
 
-SLEEP's edges take 4.18 ns, the slowest slew of the index as a full swing. The run uses Gear integration with a largest step of 1 ns, as review E7 asks for long quiet stretches. The bench stops with an error unless Q and MemoryNode2 of every copy end within 10 % of VDD of the stored rail.
+SLEEP's edges take 4.18 ns, the slowest slew of the index as a full swing. The run uses Gear integration with a largest step of 1 ns, as finding E7 of the Design review asks for long quiet stretches. The bench stops with an error unless Q and MemoryNode2 of every copy end within 10 % of VDD of the stored rail.
 
-The fixture's ideal switch closes VGND within one time step, and the current that this couples into VDD grows as the step shrinks. With a largest step of 50 ps at tt the largest single samples were 52.6 and 94.3 uA for stored 0 and 1, against 34.0 and 16.7 uA at 1 ns. The peak is therefore taken as the largest mean over any 1 ns of the window, which agreed within 4 % between the two steps (19.7 against 18.9 uA, and 13.3 against 13.7 uA). The means over the microsecond agreed within 3 % and 6.5 %.
+The fixture's ideal switch closes VGND within one time step, and the current that this couples into VDD grows as the step shrinks. In trials for commit 573b1c6 with a largest step of 50 ps at tt, the largest single samples were 52.6 and 94.3 uA for stored 0 and 1, against 34.0 and 16.7 uA at 1 ns. The peak is therefore taken as the largest mean over any 1 ns of the window, which agreed within 4 % between the two steps (19.7 against 18.9 uA, and 13.3 against 13.7 uA). The means over the microsecond agreed within 3 % and 6.5 %.
 
 Figures and spec rows
 ~~~~~~~~~~~~~~~~~~~~~
@@ -694,9 +721,9 @@ hold_keeper              wake_mean_ratio   3
 
 Each row has the four sets of the minimum pulse bench, (none), _bounds, _skewed and _skewed_bounds, which together cover the 35 points of the sleep set.
 
-The keeper exists so that Is does not draw 0.4 to 6.7 uA with CLK low and Q = 0 or after the restore of a 0 (review R5). The two current rows take the least of those currents, 0.4 uA, as their limit, so a cell that draws what the keeper should prevent fails them. They do not catch a missing keeper everywhere. Over a long rest at 125 C the leakage of N1 lifts Node3 close to the rail even without the keeper (1.076 V of 1.08 V at ss), and after a wake at ss, 1.08 V and -40 C the current without the keeper is only 79 nA, while the drawn cell at ff, 1.32 V and 125 C draws 166 nA on average.
+The keeper exists so that Is does not draw 0.4 to 6.7 uA with CLK low and Q = 0 or after the restore of a 0 (finding R5 of Design review of the KNOT plan). The two current rows take the least of those currents, 0.4 uA, as their limit, so a cell that draws what the keeper should prevent fails them. They do not catch a missing keeper everywhere. Over a long rest at 125 C the leakage of N1 lifts Node3 close to the rail even without the keeper (1.076 V of 1.08 V at ss), and after a wake at ss, 1.08 V and -40 C the current without the keeper is only 79 nA, while the drawn cell at ff, 1.32 V and 125 C draws 166 nA on average.
 
-The ratio row catches it at every point. Only the restore of a 0 leaves Node3 at the level that N1 passes, so only it needs the keeper, and the restore of a 1 at the same point serves as the reference for the wake's own charge and leakage. Trials on the extracted netlist with the keeper removed, and with its length raised from 2 to 20 um, ran at all 35 points by hand, not as planted faults.
+The ratio row catches it at every point. Only the restore of a 0 leaves Node3 at the level that N1 passes, so only it needs the keeper, and the restore of a 1 at the same point serves as the reference for the wake's own charge and leakage. Trials for commit 573b1c6 ran the bench at all 35 points on the extracted netlist with the keeper removed, and with its length raised from 2 to 20 um, outside signoff and not as planted faults.
 
 ==================================  ==================  =====================  ===================
 Point set                           Drawn cell          Keeper removed         Keeper 20 um long
@@ -713,36 +740,36 @@ The peak has no row. The plan gives it no bound, and it is printed for the desig
 Results
 ~~~~~~~
 
-The run named under the minimum pulse bench met all twelve rows. At the three corners' own points the figures were these.
+``signoff run signoff/knot.toml`` in the CI run of commit 5596713 met all twelve rows. At the three corners' own points the figures were these. The peaks are that run's waveforms read again by the peak measurement of commit de0fa12, as the second method below describes.
 
 =======  =============  =============  ==============  ==============  ============  ============  =====
 Corner   Resting, Q 0   Resting, Q 1   Wake mean, 0    Wake mean, 1    Peak, 0       Peak, 1       Ratio
 =======  =============  =============  ==============  ==============  ============  ============  =====
-tt       0.4636 nA      0.2968 nA      35.12 nA        25.65 nA        19.66 uA      13.35 uA      1.370
-ss       1.944 nA       1.240 nA       33.33 nA        25.19 nA        11.05 uA      7.28 uA       1.323
-ff       1.090 nA       0.6837 nA      48.27 nA        30.69 nA        32.52 uA      18.74 uA      1.573
+tt       0.4636 nA      0.2968 nA      35.12 nA        25.65 nA        20.03 uA      13.48 uA      1.370
+ss       1.944 nA       1.240 nA       33.33 nA        25.19 nA        12.56 uA      7.26 uA       1.323
+ff       1.090 nA       0.6837 nA      48.27 nA        30.69 nA        33.24 uA      19.95 uA      1.573
 =======  =============  =============  ==============  ==============  ============  ============  =====
 
-Over the whole sleep set the resting current lies between 0.0316 and 72.4 nA, the wake mean between 27.4 and 166 nA and the peak between 7.6 and 56.1 uA, each largest at ff, 1.32 V and 125 C. The ratio is largest there too, 2.11.
+Over the whole sleep set the resting current lies between 0.0316 and 72.4 nA, the wake mean between 27.4 and 166 nA and the peak between 6.80 and 58.3 uA, each largest at ff, 1.32 V and 125 C. The ratio is largest there too, 2.11.
 
-knot_tmrdff_1 has the entry hold_tmr and the same twelve rows under names that begin with hold_tmr. ``signoff run signoff/knot.toml`` on commit 9f5dbe2 met all of them.
+knot_tmrdff_1 has the entry hold_tmr and the same twelve rows under names that begin with hold_tmr. The same run met all of them.
 
 =======  =============  =============  ==============  ==============  ============  ============  =====
 Corner   Resting, Q 0   Resting, Q 1   Wake mean, 0    Wake mean, 1    Peak, 0       Peak, 1       Ratio
 =======  =============  =============  ==============  ==============  ============  ============  =====
-tt       1.075 nA       0.7554 nA      109.5 nA        30.78 nA        69.44 uA      21.58 uA      1.577
-ss       4.115 nA       3.690 nA       100.8 nA        16.89 nA        68.18 uA      17.35 uA      1.478
-ff       2.497 nA       1.780 nA       136.0 nA        55.64 nA        79.24 uA      28.76 uA      1.717
+tt       1.075 nA       0.7554 nA      109.5 nA        69.44 nA        31.86 uA      22.12 uA      1.577
+ss       4.115 nA       3.690 nA       100.8 nA        68.18 nA        17.77 uA      17.24 uA      1.478
+ff       2.497 nA       1.780 nA       136.0 nA        79.24 nA        56.77 uA      28.81 uA      1.717
 =======  =============  =============  ==============  ==============  ============  ============  =====
 
-The ratio column is wake_mean_ratio, the mean of the restore of a 0 over that of a 1. Over the sleep set the resting current of knot_tmrdff_1 lies between 0.084 and 152 nA, largest at ff, 1.32 V and 125 C, the wake mean between 88.4 and 356 nA, largest with thin ff and thick ss at 1.32 V and 125 C, and the ratio between 1.43 and 1.89. The wake mean comes within 11 % of the 400 nA limit there. The ratio takes the three copies together, so a keeper missing from one copy moves it less than in knot_rdff_1 (doc/cells/knot_tmrdff_1.rst).
+The ratio column is wake_mean_ratio, the mean of the restore of a 0 over that of a 1. Over the sleep set the resting current of knot_tmrdff_1 lies between 0.084 and 152 nA, largest at ff, 1.32 V and 125 C, the wake mean between 88.4 and 356 nA, largest with thin ff and thick ss at 1.32 V and 125 C, and the ratio between 1.43 and 1.89. The wake mean comes within 11 % of the 400 nA limit there. The ratio takes the three copies together, so a keeper missing from one copy moves it less than in knot_rdff_1 (knot_tmrdff_1, section Benches).
 
-The first run of hold_tmr stopped at ss, 1.08 V and -40 C, where ngspice's operating point of two knot_tmrdff_1 went through every fallback to a failed source stepping and still printed its last iterate, a resting current of -1.41 uA. The deck now allows 1000 Newton steps, with which gmin stepping completes, and the project's runner fails any run whose log reports a failed source stepping. The bench also fails on a resting current or a wake mean that is zero, negative or not finite.
+The first run of hold_tmr, before commit 9f5dbe2 added the entry, stopped at ss, 1.08 V and -40 C, where ngspice's operating point of two knot_tmrdff_1 went through every fallback to a failed source stepping and still printed its last iterate, a resting current of -1.41 uA. The deck now allows 1000 Newton steps, with which gmin stepping completes, and the project's runner fails any run whose log reports a failed source stepping. The bench also fails on a resting current or a wake mean that is zero, negative or not finite.
 
 Second method
 ~~~~~~~~~~~~~
 
-The resting current with Q = 0 is compared with the Liberty leakage of the same state, ``SLEEP&!CLK&!D&!IQ``, divided by VDD. The characteriser finds it with its own circuit, a nodeset on the storage nodes in place of the holding sources, and the power of every source. D and CLK are at 0 V in this state, so their sources deliver no power and the two figures should agree.
+The resting current with Q = 0 is compared with the Liberty leakage of the same state, ``SLEEP&!CLK&!D&!IQ``, divided by VDD. The characteriser finds it with its own circuit, a nodeset on the storage nodes in place of the holding sources, and the power of every source. D and CLK are at 0 V in this state, so their sources deliver no power and the two figures should agree. Both columns come from the CI run of commit 5596713 and its Liberty files.
 
 =======  ====================  ==========================  ===========
 Corner   Hold bench            Liberty leakage over VDD    Difference
@@ -754,15 +781,48 @@ ff       1,090.18 pA           1,090.18 pA                 0.000 %
 
 With Q = 1 and D at VDD the Liberty figure is higher by the power of D's source, which the bench leaves out. At tt D's source delivers 32.6 pW, and the bench's 356.1 pW from VDD with it make the Liberty file's 388.7 pW.
 
+benches/hold_second_method.sp checks the wake mean and peak of both cells at tt, 1.2 V and 25 C. One run holds a pair of knot_rdff_1 and a pair of knot_tmrdff_1, each flip-flop on a VDD source of its own and each pair on a VGND with the fixture's switch. The deck builds the bench's sequence itself. A CLK pulse at 5 ns captures the value from D in place of initial conditions, and the deck lists the gated nets of the present extraction by name. The charge comes from ngspice's integ function applied to the supply current. The mean is the charge over the microsecond from SLEEP's rising 50 % point, and the peak is the largest charge over 1 ns on a 10 ps grid. The deck's main run integrates by the trapezoidal rule with a largest step of 10 ps, and a first run with the bench's gear integration and 1 ns step gives the mean alone. The commands that make build/runs/flip_flops.spice are those of the minimum pulse bench's second method.
+
+.. code-block:: sh
+
+   benches/run_deck.sh benches/hold_second_method.sp build/runs/flip_flops.spice
+
+===============================  ==========  ===================  ==========================
+Figure at tt                     Hold bench  Deck, gear at 1 ns   Deck, trapezoidal at 10 ps
+===============================  ==========  ===================  ==========================
+knot_rdff_1, mean, stored 0      35.12 nA    35.08 nA (-0.1 %)    35.98 nA (+2.4 %)
+knot_rdff_1, mean, stored 1      25.65 nA    25.34 nA (-1.2 %)    27.09 nA (+5.6 %)
+knot_rdff_1, peak, stored 0      20.03 uA                         18.56 uA (-7.3 %)
+knot_rdff_1, peak, stored 1      13.48 uA                         13.32 uA (-1.2 %)
+knot_tmrdff_1, mean, stored 0    109.5 nA    109.4 nA (-0.1 %)    112.0 nA (+2.3 %)
+knot_tmrdff_1, mean, stored 1    69.44 nA    70.48 nA (+1.5 %)    75.03 nA (+8.1 %)
+knot_tmrdff_1, peak, stored 0    31.86 uA                         32.24 uA (+1.2 %)
+knot_tmrdff_1, peak, stored 1    22.12 uA                         22.98 uA (+3.9 %)
+===============================  ==========  ===================  ==========================
+
+With the bench's integration the means agree within 1.5 %. With the 10 ps step the means lie 2.3 to 8.1 % above the bench and the peaks within 7.3 % of it, which is the effect of the step described under Design. The two stored values differ by more than that, by 37 % in the mean of knot_rdff_1 and 58 % in that of knot_tmrdff_1, so the comparison tells them apart as well as catching a factor of 2. The deck of commit 436b16c ran on the netlists extracted from commit 122217c. The bench's means are those of the CI run of commit 5596713, and its peaks those of the same run's waveforms read again by the peak measurement described below.
+
+The deck integrates with ngspice's integ function on the current vector and not with ``meas tran integ``, because that measure replaces the first sample after its start by the value at the start and applies Simpson's rule over equal steps, which misreads a charge whose current changes sharply within a step.
+
+Up to commit 436b16c the bench's peak interpolated the running charge linearly between samples at the window's ends and tried only windows that start or end on a sample, which put it up to 15 % below the largest 1 ns mean of its own samples and in a few calls up to 4.5 % above it, over the 70 calls of hold and hold_tmr. The bench now takes the exact charge of the straight segments between samples and, between two window positions where an end meets a sample, the top of the parabola that the mean follows there. The command below reads the waveforms of every call of hold and hold_tmr again from a signoff run's folder and prints, for each stored value, the peak that the bench printed and the peak measured now, and for the calls it names the largest mean over windows stepped by 0.1 ps. Run on commit de0fa12 on the folders of the CI run of commit 5596713, it gave the ranges above, the new peaks of the tables, and a stepped mean equal to the new peak to five digits at all six values of the three named calls. No row judges the peak.
+
+.. code-block:: sh
+
+   python3 benches/study_hold_peak.py build/signoff/knot/spec hold/tt hold/ss hold_tmr/ff_temp_125_vdd_1.08
+
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes two runs, the operating point in about 0.3 s and the transient in the rest. On one core a call took 2.1 s at tt, 1.9 s at ss and 2.2 s at ff. The twelve rows share 35 calls with 70 runs, about 74 s of one core. hold_tmr's 35 calls make the same 70 runs, each with two instances of knot_tmrdff_1, and took 221 s summed in the CI run of commit 9f5dbe2 on two cores.
+A call makes two runs, the operating point and the transient. The twelve rows share 35 calls with 70 runs. In the CI run of commit 5596713 the calls' runs took 2.0 s at tt, 1.9 s at ss and 2.1 s at ff, and the 70 runs 73 s. hold_tmr's 35 calls make the same 70 runs, each with two instances of knot_tmrdff_1, and took 218 s.
+
+The second method's deck runs outside CI only, in 5 min 47 s on one core, most of it in the run at 10 ps.
 
 CI budget
 ---------
 
-signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. CI runs on fresh clones, held to two cores with ``taskset -c 0,1`` and an empty HOME, passed on commit 9f5dbe2 in 54 min 17 s and on commit ca959d1, whose setup and hold searches of knot_tmrdff_1 start at knot_rdff_1's figures, in 46 min 27 s.
+signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The CI runs of fresh clones of commit 9f5dbe2 and of commit ca959d1, whose setup and hold searches of knot_tmrdff_1 start at knot_rdff_1's figures, were held to two cores with ``taskset -c 0,1`` and an empty HOME. They passed in 54 min 17 s and in 46 min 27 s.
+
+The CI run of commit 5596713, which the sections above cite, ran ``CI=true bash .ci/run`` with an empty HOME on six cores. Its stages took 3 s (install), 418 s (make, with the characterisation's 3,381 runs in 404 s) and 615 s (make check). The run times that the sections above give for it are read from the files that each ngspice run leaves in its folder, from the first file written to the last, on cores that signoff's other checks shared.
 
 ======================  ============  ============  =====================================================
 Stage or check          9f5dbe2       ca959d1       Count on ca959d1
@@ -808,7 +868,7 @@ leakage_tmr       6            24            8 s
 
 The other benches took 294 s (footer, with the faults' copies), 207 s (min_pulse), 74 s (hold), 6 s (leakage) and 4 s (isolation) on 9f5dbe2, and make the same runs on ca959d1.
 
-The plan gives each part of release 1 an allowance on two cores (Sign-off configuration). Two of them are measured here.
+The plan gives each part of release 1 an allowance on two cores (KNOT architecture, section Sign-off configuration). Two of them are measured here.
 
 ============================================  ==================  ==========================================
 Part                                          Allowance           Measured on two cores

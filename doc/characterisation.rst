@@ -10,7 +10,7 @@ Every simulation takes the kit's corner sections under PDK_ROOT, the corner's te
 
 A flip-flop trial starts from the state it needs, set by initial conditions on Q and on each copy's MasterIn, MasterOut, Node3, SlaveOut, MemoryNode1, MemoryNode2 and MemoryFeedback, with CLK low and D at the stored value. The operating point holds these nets and the run releases them. Each run checks at 1 ns, before the first edge of any trial, that Q and every copy's MemoryNode2 are within 10 % of VDD of the stored rail, and fails otherwise. A clock pulse that wrote the state at 2 ns took about two fifths of a trial's time steps, which the initial conditions save.
 
-A figure leaves the simulation only through a small measurement layer (knot/characterise/measure.py). It fails on a waveform file with an unparsed or missing line, a crossing that never happens, a window outside the run, a printed value that is missing, repeated or not finite, and an ngspice error or non-zero exit. One failed measurement stops the whole run and no file is written.
+A figure leaves the simulation only through a small measurement layer (knot/characterise/measure.py). It fails on a waveform file with an unparsed or missing line, a crossing that never happens, a window outside the run, a printed value that is missing, repeated or not finite, and an ngspice error or non-zero exit. A failed measurement fails the whole run once the others have ended, and no Liberty file is written.
 
 Index
 -----
@@ -27,7 +27,7 @@ minimum pulse width                    CLK slew 0.0186, 0.6408, 2.5074 ns       
 recovery and removal                   worst of SLEEP slews 0.0186 and 2.5074 ns             scalar
 =====================================  ====================================================  =========================
 
-The slews and loads are points of the kit's own index, from its least slew to its largest transition and load. The constraint tables have three points on each axis to keep the count of simulations within CI's budget (doc/benches.rst). Signoff's arcs check found every entry within 5 % or 2 ps of its own simulations at the grid points it drew, so no points were added between them.
+The slews and loads are points of the kit's own index, from its least slew to its largest transition and load. The constraint tables have three points on each axis to keep the count of simulations within CI's budget (Benches, section CI budget). In the CI run of commit 5596713 signoff's arcs check found every delay and slew that it drew within 5 % or 2 ps of its own simulation, so no points were added between the index points.
 
 Measurements
 ------------
@@ -48,7 +48,7 @@ internal energy          energy from VDD over the event, less the leakage before
 leakage                  DC operating point in each state, with nodesets on the storage nodes, power from every source
 =======================  =====================================================================================
 
-knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with three cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. Its setup and hold searches start at knot_rdff_1's figure at the same corner and point, because D reaches three masters of knot_rdff_1's circuit and sizes. Such a search tries the points of knot_rdff_1's grid two intervals either side of that figure, and if the first passes and the second fails it bisects between them in two steps, which gives the point that the whole search would give in 4 runs instead of 8. Otherwise it searches the whole reach. ``python -m knot.characterise`` on commit 886b03f, whose searches start this way, wrote Liberty files equal line for line to those of the whole searches on commit 0e0a803, and knot_tmrdff_1 took 367 to 374 runs at each corner instead of 506 to 513. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
+knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with three cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. Its setup and hold searches start at knot_rdff_1's figure at the same corner and point, because D reaches three masters of knot_rdff_1's circuit and sizes. Such a search tries the points of knot_rdff_1's grid two intervals either side of that figure, and if the first passes and the second fails it bisects between them in two steps, which gives the point that the whole search would give in 4 runs instead of 8. Otherwise it searches the whole reach. ``python -m knot.characterise`` on commit 886b03f, whose searches start this way, wrote Liberty files equal line for line to those of the whole searches on commit 0e0a803, where knot_tmrdff_1 took 506 to 513 runs at each corner. In the CI run of commit 5596713 it took 366 to 374. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
 
 Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
 
@@ -59,7 +59,7 @@ Liberty
 
 The cells' Liberty groups follow the kit's libraries in their units (ns, pF, pJ, pW) and thresholds. knot_rdff_1 and knot_tmrdff_1 each have an ff group (IQ, IQN) clocked on CLK with next state D, and Q is three-state with ``three_state : "!SLEEP"``. knot_tmrdff_1's IQ stands for the value that its three copies agree on. Their leakage is given for each of the eight awake states of CLK, D and IQ and for the four sleep states of D and IQ, with VGND left open by the fixture's switch. cell_leakage_power is the mean of a cell's states. knot_footer_w8 has its area, its SLEEP capacitance with VGND at VDD, and its leakage with SLEEP low.
 
-VGND is an inout pin in Liberty, for the reasons given in doc/template.rst.
+VGND is an inout pin in Liberty, for the reasons given in Row template, section Liberty.
 
 Running
 -------
@@ -69,15 +69,28 @@ Running
 Second methods
 --------------
 
-signoff's arcs check simulates every delay, slew, constraint, capacitance, energy and leakage of the Liberty files again, except the three-state disable arc, the energy of SLEEP, and recovery and removal, which it finds no legal input sequence to show. Those figures have a second method of their own, at tt on the netlist from ``signoff extract``.
+signoff's arcs check samples the Liberty files at each corner and does not simulate every entry again. For each cell it simulates the entries below on the netlist from ``signoff extract``.
+
+=================================  ============================================================  ===============================
+Entry                              What the check simulates                                      Bound
+=================================  ============================================================  ===============================
+delay and slew tables              one grid point of each table, and each sharp bend it finds    within 5 % or 2 ps
+setup, hold, minimum pulse width   one grid point of each table                                  the cell works at the value and
+                                                                                                 is disturbed 30 % short of it
+input pin capacitance              charge over swing of each input pin                           within a factor of 1.35
+internal energy                    rise plus fall energy of each pin at one point                within a factor of 1.35
+leakage                            up to three of a cell's states, and its mean                  within a factor of 1.35
+=================================  ============================================================  ===============================
+
+In the CI run of commit 5596713 the check passed all 253 of its items. Of the twelve leakage states of each flip-flop it drew two or three of the eight awake states at each corner and none of the four sleep states, and it took every energy at the least slew and load, 0.0186 ns and 0.001 pF. It does not simulate the three-state disable arcs, Q's capacitance with the driver off, the energy of SLEEP, or recovery and removal, for which it finds no legal input sequence. Those figures except Q's capacitance have a second method of their own, at tt on the netlist from ``signoff extract``.
 
 ==============================================  ===========  =============  ====================================
 Figure at tt, slew 0.174 ns                     Liberty      Second method  Method
 ==============================================  ===========  =============  ====================================
 disable, Q low (SLEEP falling to SLEEP_D)       1.323 ns     1.319 ns       benches/characterise_second_method.sp
 disable, Q high (SLEEP falling to SLEEP_B)      0.646 ns     0.637 ns       the same deck
-SLEEP rise_power, mean of both stored values    13.24 fJ     12.99 fJ       the same deck, by ngspice's integ
-SLEEP fall_power, mean of both stored values    10.51 fJ     10.54 fJ       the same deck
+SLEEP rise_power, mean of both stored values    13.11 fJ     12.99 fJ       the same deck, by ngspice's integ
+SLEEP fall_power, mean of both stored values    10.44 fJ     10.54 fJ       the same deck
 recovery_rising                                 0            works from     benches/recovery_second_method.sp,
                                                              -0.5 ns        an offset scan
 removal_falling                                 0            -2.78 ns       the sleep bench's removal search
@@ -85,7 +98,7 @@ removal_falling                                 0            -2.78 ns       the 
 
 The deck found the first characterisation's SLEEP energies swapped between rise_power and fall_power, because SLEEP's first edge in its run falls where the other inputs' rise. The characteriser now names each edge by its direction, and a unit test holds it so.
 
-Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``.
+Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are those decks on commit 122217c, whose extracted knot_rdff_1 equals that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib as committed, which that run rebuilt unchanged for knot_rdff_1.
 
 Known limits
 ------------

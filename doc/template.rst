@@ -9,9 +9,9 @@ KNOT cells sit on rows of their own site, KnotSite, 0.48 um wide and 8.82 um hig
 Row height
 ----------
 
-The plan asks for 18 tracks and allows 19 or 20 with a recorded reason from the densest cell. The template takes 21, because neither knot_rdff_1 nor the trial of one copy of knot_tmrdff_1 beside its voting output stage routes at 18, 19 or 20 tracks, and both route at 21. The study that shows this, its results and the way to run it are in doc/studies/row_height.rst.
+The first plan drew the row with 18 tracks, and finding D4 of Design review of the KNOT plan let it grow to 19 or 20 with a recorded reason from the densest cells. The template takes 21, because neither knot_rdff_1 nor the trial of one copy of knot_tmrdff_1 beside its voting output stage routes at 18, 19 or 20 tracks, and both route at 21. KNOT architecture, section Row template, now gives 21 tracks. The page Row height study gives the study, its results and the way to run it.
 
-The shortage lies in the channels, not in the bands. Channel A carries the VGND track, every thin N gate contact of the slave stage and the nets that join the slave to the retention cell. A gate contact next to a thick gate needs its poly pad Gat.b from that gate's end cap, so the track nearest each thick band takes no gate contact beside a thick gate. The three tracks above 18 go two to channel A and one to channel B, in that order (``template.GROWTH``). With only the two in channel A the flip-flop still fails there, and the third, in channel B, relieves channel A by taking nets that would otherwise stay in it. Every cell is generated on this height, at 16.7 % more area than on 18 tracks (review E4 in doc/design_review.rst).
+The shortage lies in the channels, not in the bands. Channel A carries the VGND track, every thin N gate contact of the slave stage and the nets that join the slave to the retention cell. A gate contact next to a thick gate needs its poly pad Gat.b from that gate's end cap, so the track nearest each thick band takes no gate contact beside a thick gate. The three tracks above 18 go two to channel A and one to channel B, in that order (``template.GROWTH``). With only the two in channel A, both cells of the study fail in channel B, where SlaveOut and Node3 or MemoryNode2 need a second track in one column, and the third track, in channel B, gives it. Every cell is generated on this height, at 16.7 % more area than on 18 tracks (Design review, finding E4).
 
 Bands
 -----
@@ -86,7 +86,7 @@ Tap policy
 
 Row cells carry no substrate or well ties, except the footer and the cells below that are wider than the tap distance. knot_tap_1, three sites wide, ties the substrate to VSS with P+ diffusion in the thin N band and NWell to VDD with N+ diffusion in the thin P band, where the pSD strip has a hole around the tie. Three sites are needed because the pSD on each side of that hole must keep the width pSD.a. The block places a tap at most every 30 um in each row, which keeps every diffusion within the 20 um of LU.a and LU.b.
 
-A cell wider than that carries ties of its own (review F2 and F3). Each is knot_tap_1 drawn in place by the tap's own code (``cell.draw_tie``), with its substrate tie strapped only to the VSS rail, its NWell tie only to VDD, and its pSD patch and pSD hole at least 0.155 um, half of pSD.b, inside the bottom and top edges. A recipe places a tie with the item ``tie``, the same number of times in every band. The tie starts where the longest band's devices before it end and spans the full height. Its edges are cell edges for the devices beside it, which share no diffusion across them and move a contact next to them inward as at a side edge.
+A cell wider than that carries ties of its own (Design review, findings F2 and F3). Each is knot_tap_1 drawn in place by the tap's own code (``cell.draw_tie``), with its substrate tie strapped only to the VSS rail, its NWell tie only to VDD, and its pSD patch and pSD hole at least 0.155 um, half of pSD.b, inside the bottom and top edges. A recipe places a tie with the item ``tie``, the same number of times in every band. The tie starts where the longest band's devices before it end and spans the full height. Its edges are cell edges for the devices beside it, which share no diffusion across them and move a contact next to them inward as at a side edge.
 
 A cell with ties has one at each end, so that a cell placed beside it lies between that tie and the next tap. The generator refuses more than 38.86 um between two ties, which is 40 um less twice the 0.57 um by which a tie's diffusion lies inside its edges. It also refuses any diffusion farther than LU.a or LU.b from the nearest tie of its own kind. The ties are drawn before routing, so band tracks keep M1.b from their Metal1 and gate contacts keep Cnt.e from their diffusion, and the planner treats a tie's contact column in a thin band as a contact of the rail.
 
@@ -103,7 +103,7 @@ right  114 to 116   55.44          none, the cell's right edge
 Latch-up check
 ~~~~~~~~~~~~~~
 
-The kit's regular deck checks LU.b only by growing each tie and looking for N+ diffusion that the grown tie does not touch, and its maximal deck checks LU.a only. Neither shows that each diffusion has a tie of its own within reach, and the taps that signoff places around a cell could hide a missing tie inside it (review F4). knot.layout.latchup measures both rules on the drawn layout instead.
+The kit's regular deck checks LU.b only by growing each tie and looking for N+ diffusion that the grown tie does not touch, and its maximal deck checks LU.a only. Neither shows that each diffusion has a tie of its own within reach, and the taps that signoff places around a cell could hide a missing tie inside it (Design review, finding F4). knot.layout.latchup measures both rules on the drawn layout instead.
 
 The check flattens each top cell of a GDS file and sorts its Activ by the NWell and pSD layers of knot/layout/tech.py.
 
@@ -122,7 +122,7 @@ For each diffusion the check finds the point farthest from its nearest tie and c
 
 The check fails with a non-zero exit status, and a message that names the rule, the cell and a position, when a file is missing or cannot be read, when a cell has diffusion and no tie for it, or when any diffusion lies beyond the limit. Otherwise it prints each rule's largest distance and the point where it occurs.
 
-``make latchup`` generates the cells it needs into build/gds and runs ``python -m knot.layout.latchup`` on the cells that carry ties of their own, knot_footer_w8 and knot_tmrdff_1, and on two rows of knot_rdff_1 between taps. The rows are built from the GDS files. The first row is N and the second FS above it on a shared VDD rail. In each row two knot_tap_1 stand 29.76 um apart, the largest whole number of sites within the tap distance, with knot_rdff_1 centred between them and knot_fill_4 and knot_fill_1 on either side. A new cell with ties of its own joins the list LATCHUP in the Makefile. The table gives the largest distances of the present layouts.
+``make latchup`` generates the cells it needs into build/latchup and runs ``python -m knot.layout.latchup`` on the cells that carry ties of their own, knot_footer_w8 and knot_tmrdff_1, and on two rows of knot_rdff_1 between taps. The rows are built from the GDS files. The first row is N and the second FS above it on a shared VDD rail. In each row two knot_tap_1 stand 29.76 um apart, the largest whole number of sites within the tap distance, with knot_rdff_1 centred between them and knot_fill_4 and knot_fill_1 on either side. A new cell with ties of its own joins the list LATCHUP in the Makefile. The table gives the largest distances that ``make check`` printed in the CI run of commit 5596713.
 
 ====================  ==========================  ==========================
 Layout                LU.a largest distance (um)  LU.b largest distance (um)
@@ -132,7 +132,7 @@ knot_tmrdff_1         15.001                      15.042
 knot_rdff_1 rows      14.872                      14.940
 ====================  ==========================  ==========================
 
-The planted fault tests/faults/inner_tie_left_out.patch leaves out the middle tie of knot_tmrdff_1 and the generator's own reach check, and ``make latchup`` must then fail on both rules.
+The planted fault tests/faults/inner_tie_left_out.patch leaves out the middle tie of knot_tmrdff_1 and the generator's own reach check, and ``make latchup`` must then fail. In the CI run of commit 5596713 the faults check found it failing on both rules, with four diffusions beyond 20 um for each.
 
 Footer
 ------
@@ -142,7 +142,7 @@ knot_footer_wN draws its fingers from y = 0.78 um upward, 1.15 to 1.80 um each, 
 Liberty
 -------
 
-VGND is an ordinary pin in the Liberty files, ``pin (VGND) { direction : inout; }``, with no capacitance, function or arc, on knot_maj3_1, knot_rdff_1 and knot_footer_w8. VDD and VSS do not appear, as in the kit's own libraries. The choice keeps the three views of a domain's ground alike. LEF gives VGND as a USE SIGNAL pin that the block's router connects as a net of its own with its non-default rule, because the planning probe's router stopped with DRT-0307 when the pins were USE GROUND. The Verilog models carry VGND as a port in both of their builds, so a block netlist names each domain's VGND net as an ordinary connection. With VGND as an inout pin, signoff's liberty check finds the pins of Liberty, LEF and Verilog in agreement, and OpenSTA and Yosys read the files without a complaint. A pg_pin would have declared VGND a supply, which neither the LEF nor the models do.
+VGND is an ordinary pin in the Liberty files, ``pin (VGND) { direction : inout; }``, with no capacitance, function or arc, on knot_maj3_1, knot_rdff_1, knot_tmrdff_1 and knot_footer_w8. VDD and VSS do not appear, as in the kit's own libraries. The choice keeps the three views of a domain's ground alike. LEF gives VGND as a USE SIGNAL pin that the block's router connects as a net of its own with its non-default rule, because the planning probe's router stopped with DRT-0307 when the pins were USE GROUND (KNOT architecture, section Ground policy). The Verilog models carry VGND as a port in both of their builds, so a block netlist names each domain's VGND net as an ordinary connection. With VGND as an inout pin, signoff's liberty check finds the pins of Liberty, LEF and Verilog in agreement, and OpenSTA and Yosys read the files without a complaint. A pg_pin would have declared VGND a supply, which neither the LEF nor the models do.
 
 Verilog models
 --------------
@@ -164,7 +164,7 @@ knot_rdff_1 keeps its state while SLEEP is low, and its output stage, a bufif1 p
 Specify blocks
 ~~~~~~~~~~~~~~
 
-The specify block of each model is generated from the typical corner's Liberty file by knot.characterise.specify and lies between two marker comments that say so. The rest of the model is written by hand. ``make verilog`` runs ``python -m knot.characterise.specify lib/knot_tt.lib verilog build/verilog`` and copies the result into verilog/. It has to be run whenever the Liberty file changes, and a unit test fails while the committed models differ from what the committed Liberty file gives. Values are in nanoseconds, and the generator refuses a model that does not start with ```timescale 1ns / 1ps``.
+The specify block of each model is generated from the typical corner's Liberty file by knot.characterise.specify and lies between two marker comments that say so. The generator copies the rest of the model, its ports and its behaviour, unchanged from verilog/. ``make verilog`` runs ``python -m knot.characterise.specify lib/knot_tt.lib verilog build/verilog`` and copies the result into verilog/. It has to be run whenever the Liberty file changes, and a unit test fails while the committed models differ from what the committed Liberty file gives. Values are in nanoseconds, and the generator refuses a model that does not start with ```timescale 1ns / 1ps``.
 
 Every delay and limit is the table entry at the index point nearest 0.174 ns input slew and 0.0234 pF load. Constraint tables, whose two axes are both slews, are read at the point nearest 0.174 ns on each. The point stands for a cell inside a block, driven by a like cell and driving a few inputs over a short wire. The first slew point is close to an ideal step and the first load nearly an open output, while the middle slew (0.6408 ns) belongs to a heavily loaded net. The generator takes an entry and never interpolates, so each Verilog figure can be found in the Liberty file and lies within its tables' range, as the sign-off liberty check requires.
 
@@ -191,4 +191,4 @@ The generator stops, and writes no file, when
 * a timing type has no Verilog form in the table above, or a condition names a net that the model does not declare,
 * a cell of the Liberty file has no model, or a model has no single pair of markers.
 
-A model whose cell is not in the Liberty file, such as the tap and fill cells while the Liberty file leaves them out and knot_tmrdff_1 until it is characterised, gets a block holding only a comment that says so.
+A model whose cell is not in the Liberty file, such as the tap and fill cells, which the Liberty file leaves out, gets a block holding only a comment that says so.

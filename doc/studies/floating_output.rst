@@ -35,6 +35,8 @@ thread.
 Results
 -------
 
+The figures come from ``benches/run_deck.sh benches/study_floating_output.sp cells/knot_maj3_1.spice`` on commit 122217c.
+
 .. list-table::
    :header-rows: 1
 
@@ -73,14 +75,12 @@ Discussion
 ----------
 
 The case holds at tt. X stays tied to VGND through the on pull-down of the
-output stage, so it rises with VGND at close to the 5 mV/us of the original
-estimate. It enters the receiver's high-current region about 140 us after
-sleep starts and stays there for about 320 us, which is about ten times
-longer than the tens of microseconds in the original estimate. During that
-time the receiver draws up to 13.5 uA, about 4e5 times its current with a
-valid low input. For the first half millisecond of every sleep period, a single
-floating net therefore draws as much supply current as about 4e5 always-on
-inverters with valid inputs. At 600 us X is still rising and the
+output stage, so it rises with VGND, at 4.7 mV/us at first. It enters the
+receiver's high-current region about 140 us after sleep starts and stays
+there for about 326 us. During that time the receiver draws up to 13.5 uA,
+about 4e5 times its current with a valid low input. At that peak a single
+floating net draws as much supply current as about 4e5 always-on inverters
+with valid inputs. At 600 us X is still rising and the
 receiver current has fallen to 50 nA, which is still about 1500 times the
 valid-input figure.
 
@@ -92,15 +92,18 @@ leakage that charges VGND is larger, so the window is expected to come
 earlier and be shorter. At the ss corner and at low temperature it is
 expected to come later and last longer. The bench uses the schematic only. No extracted netlist, wiring
 capacitance on VGND or other cells sharing the rail were included, and these
-change the drift time. The retention flip-flop's Q was not studied because
-that cell is not built yet.
+change the drift time. The study does not cover Q of the retention
+flip-flops, which is three-state in sleep. The standby_domain bench, which is
+not built yet, is to judge a domain's outputs, Q among them (signoff/pending,
+bench:standby_domain).
 
 Remedies
 --------
 
 The fix is not built yet. It consists of a gated inverter and buffer in the
 library, a SLEEP-controlled clamp on every net that leaves a gated domain,
-and a block standby-current row.
+and a block standby-current row (Design review, case C4). signoff/pending
+lists each part.
 
 Running the bench
 -----------------

@@ -82,7 +82,7 @@ internal energy                    rise plus fall energy of each pin at one poin
 leakage                            up to three of a cell's states, and its mean                  within a factor of 1.35
 =================================  ============================================================  ===============================
 
-In the CI run of commit 5596713 the check passed all 253 of its items. Of the twelve leakage states of each flip-flop it drew two or three of the eight awake states at each corner and none of the four sleep states, and it took every energy at the least slew and load, 0.0186 ns and 0.001 pF. It does not simulate the three-state disable arcs, Q's capacitance with the driver off, the energy of SLEEP, or recovery and removal, for which it finds no legal input sequence. Those figures except Q's capacitance have a second method of their own, at tt on the netlist from ``signoff extract``.
+In the CI run of commit 5596713 the check passed all 253 of its items. Of the twelve leakage states of each flip-flop it drew two or three of the eight awake states at each corner and none of the four sleep states, and it took every energy at the least slew and load, 0.0186 ns and 0.001 pF. It does not simulate the three-state disable arcs, Q's capacitance with the driver off, the energy of SLEEP, or recovery and removal, for which it finds no legal input sequence. Each of those figures has a second method of its own, at tt on the netlist from ``signoff extract``.
 
 ==============================================  ===========  =============  ====================================
 Figure at tt, slew 0.174 ns                     Liberty      Second method  Method
@@ -94,11 +94,15 @@ SLEEP fall_power, mean of both stored values    10.44 fJ     10.54 fJ       the 
 recovery_rising                                 0            works from     benches/recovery_second_method.sp,
                                                              -0.5 ns        an offset scan
 removal_falling                                 0            -2.78 ns       the sleep bench's removal search
+Q capacitance in sleep                          6.907 fF     6.96 to        benches/q_capacitance_second_method.sp,
+                                                             7.55 fF        the slope under a forced 2 uA
 ==============================================  ===========  =============  ====================================
 
 The deck found the first characterisation's SLEEP energies swapped between rise_power and fall_power, because SLEEP's first edge in its run falls where the other inputs' rise. The characteriser now names each edge by its direction, and a unit test holds it so.
 
-Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are those decks on commit 122217c, whose extracted knot_rdff_1 equals that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib as committed, which that run rebuilt unchanged for knot_rdff_1.
+The characteriser drives Q of the cut output stage with voltage ramps and takes the charge over the swing. benches/q_capacitance_second_method.sp instead forces 2 uA into Q for 5 ns and back, 30 ns after SLEEP falls, and takes the capacitance from the time between 20 and 80 % of VDD, for both stored values and both directions. Its four values lie 0.8 to 9.4 % above the Liberty figure, the larger with a stored 1, whose Q starts at VDD. The deck checks that SLEEP_B is at VDD and SLEEP_D at 0 V before the current starts.
+
+Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable and energy deck and the recovery deck run on commit 122217c, the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib as committed, which that run rebuilt unchanged for knot_rdff_1.
 
 Known limits
 ------------

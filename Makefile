@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CELLS := knot_maj3_1 knot_rdff_1 knot_tmrdff_1 knot_footer_w8 knot_tap_1 knot_fill_1 knot_fill_4
 CHARACTERISED := knot_maj3_1 knot_rdff_1 knot_tmrdff_1 knot_footer_w8
 
-.PHONY: all gds lef specify verilog extract characterise lib check test signoff latchup clean
+.PHONY: all gds lef specify verilog extract characterise lib tables check test signoff latchup clean
 
 all: gds characterise specify
 
@@ -35,6 +35,10 @@ characterise: extract $(PY)
 
 lib: characterise
 	cp build/lib/*.lib lib/
+
+# the Liberty tables of the cell pages, from lib/ and the kit's libraries
+tables: $(PY)
+	$(PY) -m knot.characterise.tables doc/cells
 
 test: $(PY)
 	$(PY) -m pytest -q tests

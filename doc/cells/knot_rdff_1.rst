@@ -15,12 +15,12 @@ Ports
 Port       Direction  Function
 =========  =========  ===================================================================
 D          input      data, sampled at the rising edge of CLK while SLEEP is high
-CLK        input      clock; held low by an always-on driver through the whole sleep
+CLK        input      clock, held low by an always-on driver through the whole sleep
 SLEEP      input      high when active, low in sleep
 Q          output     three-state, driven while SLEEP is high, undriven while it is low
 VDD        inout      supply of every P device and of the thick devices
 VSS        inout      ground of the retention cell and the sleep inverters
-VGND       inout      gated ground of the master, the slave, Is and Io; USE SIGNAL in LEF
+VGND       inout      gated ground of the master, the slave, Is and Io, USE SIGNAL in LEF
 =========  =========  ===================================================================
 
 Operation
@@ -64,7 +64,7 @@ TGcell                 XTGCN, XTGCP                            thick            
 sleep inverters        XSBN, XSBP, XSDN, XSDP                  thick, VSS            0.30   0.60
 =====================  ======================================  ====================  =====  =====
 
-The keeper's 0.30 by 2.0 um has the W/L of the plan's 0.15 by 1.0 um, because a contacted diffusion is at least 0.30 um wide. Ifr and Ifb take 0.75 um pull-ups, inside the window of 0.6 to 3.0 um that the plan's probe found, as one finger each, which lets the thick P band line up with the thick N band's drains and gates. Is's two stacks of 0.50 and 0.75 um give the plan's 1.0 and 1.5 um per series device. The review of these sizes (E1 to E3 in doc/design_review.rst) found the restore and the write sound on the schematic, and one start state, SlaveOut upset low in sleep with a stored 1, that the drawn sizes lose more often than the plan's. The sleep bench decides the sizes on the extracted netlist.
+The keeper's 0.30 by 2.0 um has the W/L of the plan's 0.15 by 1.0 um, because a contacted diffusion is at least 0.30 um wide. Ifr and Ifb take 0.75 um pull-ups, inside the window of 0.6 to 3.0 um that the plan's probe found, as one finger each, which lets the thick P band line up with the thick N band's drains and gates. Is's two stacks of 0.50 and 0.75 um give the plan's 1.0 and 1.5 um per series device. The review of these sizes (Design review, section Review of the 21-track row and the drawn sizes, E1 to E3) found the restore and the write sound on the schematic, and one start state, SlaveOut upset low in sleep with a stored 1, that the drawn sizes lose more often than the plan's. The sleep bench decides the sizes on the extracted netlist.
 
 Layout
 ------
@@ -76,12 +76,14 @@ MemoryNode1, MemoryNode2, Node3, SlaveOut, SLEEP_B and SLEEP_D carry Metal1 text
 Results
 -------
 
-``signoff run signoff/knot.toml`` passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its area is 135.5 um2, 2.57 times that of sg13g2_dfrbp_1 (52.6 um2) on the taller row. Its logic check agrees with the Verilog model over 72 steps at each of tt, ss and ff. The thick-pass fault draws N1 thin and is caught by lvs, and with the schematic naming the thin device too, by the isolation row (doc/benches.rst).
+The figures of this section come from ``HOME=$(mktemp -d) CI=true bash .ci/run`` on commit 5596713, called the CI run below, except where a paragraph names another run. It runs ``make``, which extracts the cells and characterises them, and then ``make check``, which runs the unit tests, the latch-up check and ``signoff run signoff/knot.toml``.
+
+In the CI run signoff passes drc, abutment, lvs, pex, lef, original and rebuilt for the cell. Its area is 135.5 um2, 2.57 times that of sg13g2_dfrbp_1 (52.6 um2) on the taller row. Its logic check agrees with both the Liberty function and the Verilog model over 37 steps at each of tt, ss and ff, leaving out the steps that the Verilog model gives as x. The thick-pass fault draws N1 thin and is caught by lvs, and with the schematic naming the thin device too, by the isolation row (Benches, section Isolation bench).
 
 Sleep and wake
 ~~~~~~~~~~~~~~
 
-The sleep bench (doc/benches.rst) takes the cell through the sleep sequence from the retention cell's complement, for both stored values, from the two start states of the specification, at SLEEP edges of 31 ps and 4.18 ns and with 0.3 pF on Q. The figures below come from ``signoff run signoff/knot.toml`` on this revision, which ran it at the 35 corners of the sleep set and at 30 mismatch samples at tt. Levels are distances from the rail as a share of VDD.
+The sleep bench (Benches, section Sleep bench) takes the cell through the sleep sequence from the retention cell's complement, for both stored values, from the two start states of the specification, at SLEEP edges of 31 ps and 4.18 ns and with 0.3 pF on Q. The sleep lasts 180 ns. The CI run ran it at the 35 corners of the sleep set and at 30 mismatch samples at tt, and the table gives the worst figures. Levels are distances from the rail as a share of VDD.
 
 ================================================  ===============  ==========================================
 Figure                                            Worst            Where
@@ -92,12 +94,12 @@ Q, Node3, SlaveOut, MemoryNode2 after the wake,   0.149 %          thin ff, thic
 stored 0
 Same, stored 1                                    0.0031 %         thin ff, thick ss, 1.08 V, 125 C
 Wake time, SLEEP rising to Q valid                7.36 ns          ss, 1.08 V, 125 C
-Removal time, CLK falling to SLEEP falling        -0.63 ns         mos_sf, 1.08 V, 125 C
+Removal time, CLK falling to SLEEP falling        -1.66 ns         tt, 1.08 V, 125 C
 ================================================  ===============  ==========================================
 
-Every row passes at every point, so both stored values are restored at every corner of the sleep set and at every mismatch sample. The wake time is at most 4.9 ns over the mismatch samples. A negative removal time means that SLEEP may fall that long before CLK and still keep the state, after a 5 ns CLK-high pulse. The faults check finds the inverted pass-gate control (tests/faults/pass_gate_control_inverted.patch) caught by both restore rows.
+Every row of the table passes at every point, so both stored values are restored at every corner of the sleep set and at every mismatch sample. The wake time is at most 4.86 ns over the mismatch samples. The removal time is searched at tt, ss and ff and at their supply and temperature bounds only, and is negative at all 15 of those points. A negative removal time means that SLEEP may fall that long before CLK and still keep the state, after a 5 ns CLK-high pulse. The faults check finds the inverted pass-gate control (tests/faults/pass_gate_control_inverted.patch) caught by both restore rows.
 
-The plot shows one wake at tt, 1.2 V and 25 C, a stored 0 from the start with every gated node at VDD and a 4.18 ns SLEEP edge. The footer switch pulls VGND down once SLEEP passes 0.6 V. N2 pulls SlaveOut down from MemoryNode2, which rises by 75 mV, and SLEEP_D then turns on the pull-downs of Is and Io, so Q falls. It was drawn by ``python3 benches/sleep.py plot build/signoff/knot/spec/sleep/tt/stored0_gated_high_slow doc/cells/knot_rdff_1_wake.png`` from that run's waveforms.
+The plot shows one wake at tt, 1.2 V and 25 C, a stored 0 from the start with every gated node at VDD and a 4.18 ns SLEEP edge. The footer switch pulls VGND down once SLEEP passes 0.6 V. N2 pulls SlaveOut down from MemoryNode2, which rises by 75 mV, and SLEEP_D then turns on the pull-downs of Is and Io, so Q falls. ``python3 benches/sleep.py plot build/signoff/knot/spec/sleep/tt/stored0_gated_high_slow doc/cells/knot_rdff_1_wake.png`` draws it from the CI run's waveforms.
 
 .. image:: knot_rdff_1_wake.png
    :alt: SLEEP, Q, Node3, SlaveOut, MemoryNode2 and VGND during one wake
@@ -105,7 +107,7 @@ The plot shows one wake at tt, 1.2 V and 25 C, a stored 0 from the start with ev
 Known weakness
 ~~~~~~~~~~~~~~
 
-With SlaveOut upset low in sleep and a stored 1 (review E2, the bench's start slaveout_low), the stored 1 is lost at 63 of the 65 points. At the wake SlaveOut's capacitance shares charge with MemoryNode2 through N2, the keeper has raised Node3, and Is then pulls SlaveOut low before N1 has brought Node3 down. The rows upset_stored1 stay in signoff/pending. benches/study_sleep_sizes.py changes the sizes of named devices in the extracted netlist, scales their drain and source areas with the width, and reruns the bench's restore runs at the 35 corners.
+With SlaveOut upset low in sleep and a stored 1 (review E2, the bench's start slaveout_low), the CI run loses the stored 1 at 63 of the 65 points of the sleep set and the mismatch samples. At the wake SlaveOut's capacitance shares charge with MemoryNode2 through N2, the keeper has raised Node3, and Is then pulls SlaveOut low before N1 has brought Node3 down. The rows upset_stored1 stay in signoff/pending. benches/study_sleep_sizes.py changes the sizes of named devices in the extracted netlist, scales their drain and source areas with the width, and reruns the bench's restore runs at the 35 corners with both SLEEP edges, so each row of the table counts 70 runs of the upset start.
 
 ====================================  ======================  ==============
 Sizes                                 slaveout_low restored   Longest wake
@@ -117,48 +119,59 @@ pull-ups 1.5 um, XSDP 0.3 by 0.8 um   70 of 70                11.61 ns
 pull-ups 1.5 um, XSDP 0.3 by 1.2 um   70 of 70                15.13 ns
 ====================================  ======================  ==============
 
-The run is ``build/venv/bin/python benches/study_sleep_sizes.py`` on the netlist from ``signoff extract``, at the 35 corners with both SLEEP edges, so each row counts 70 runs of the upset start. The longest wake is that of the specification's starts, which restore in every row. With the larger pull-ups the thick P band needs two 0.75 um devices for each pull-up. No recipe tried with them and XSDP 0.3 by 0.8 um at 32 to 34 columns routed. Most failed for want of tracks in channel A, where Node3 and SLEEP_D take two of the three tracks beside the slave, so the fix waits for another floorplan.
+The table comes from ``build/venv/bin/python benches/study_sleep_sizes.py build/extracted/knot_rdff_1.spice``, run on commit 122217c with the netlist that ``signoff extract`` wrote in the CI run. The longest wake is that of the specification's starts, which restore in every row. With the larger pull-ups the thick P band needs two 0.75 um devices for each pull-up. No recipe tried with them and XSDP 0.3 by 0.8 um at 32 to 34 columns routed. Most failed for want of tracks in channel A, where Node3 and SLEEP_D take two of the three tracks beside the slave, so the fix waits for another floorplan (Design review, section Review of the 21-track row and the drawn sizes, E2).
 
 Liberty
 ~~~~~~~
 
-The characteriser (doc/characterisation.rst) wrote lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib on this revision, and ``signoff run signoff/knot.toml`` found them in agreement with its own ngspice runs at every item of the liberty and arcs checks. The table gives the entries at an input slew of 0.174 ns and a load of 23.4 fF, constraints at 18.6 ps on both slews, beside the same entries of sg13g2_dfrbp_1 in the kit's libraries of the same supply and temperature. Times are in ps.
+The characteriser (Characterisation) wrote lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib in the CI run, and the committed files equal them. The run's liberty and arcs checks passed at every item. The arcs check simulates every entry again except the disable arc, SLEEP's energy, recovery and removal, which have second methods of their own (Characterisation, section Second methods).
 
-======================================  ======================  ======================  ======================
-Entry                                   tt                      ss                      ff
-======================================  ======================  ======================  ======================
-CLK to Q rising                         284 (312)               417 (464)               206 (215)
-CLK to Q falling                        307 (287)               451 (432)               214 (202)
-Q rising and falling transition         137, 125 (103, 79)      211, 198 (160, 130)     92, 85 (67, 54)
-setup of D rising, falling              96, 48 (112, 115)       144, 72 (188, 183)      72, 24 (73, 68)
-hold of D rising, falling               -48, 0 (-56, -32)       -72, 0 (-93, -46)       -24, 0 (-39, -22)
-CLK pulse high, low                     238, 111 (112, 131)     428, 159 (176, 214)     159, 79 (77, 86)
-SLEEP to Q enable, Q rising, falling    689, 1401               1309, 2567              400, 797
-SLEEP to Q disable, from Q low, high    1323, 646               2431, 1003              762, 409
-recovery and removal of SLEEP           0, 0                    0, 0                    0, 0
-======================================  ======================  ======================  ======================
+``python -m knot.characterise.tables doc/cells`` writes the tables below from those files. Delays are the entries at an input slew of 0.174 ns and a load of 23.4 fF, and constraints and pulse widths the entries at 18.6 ps on every slew axis. The figures in parentheses are those of sg13g2_dfrbp_1 in the kit's library of the same supply and temperature.
 
-Kit figures are in parentheses. The kit's flip-flop has a reset and is 2.57 times smaller. knot_rdff_1 is within 11 % of it in clock-to-Q at every corner, faster on the rising edge and slower on the falling one, and needs a shorter setup. Its CLK-high pulse is more than twice as long, because the high phase must also write the retention cell through N1 and N2.
+.. begin timing table, written by python -m knot.characterise.tables from the Liberty files
 
-========================================  ==============  ==============  ==============
-Pin capacitance and leakage               tt              ss              ff
-========================================  ==============  ==============  ==============
-CLK (fF)                                  9.79 (2.80)     9.60 (2.61)     10.0 (3.02)
-D (fF)                                    5.52 (1.55)     5.55 (1.46)     5.53 (1.65)
-SLEEP (fF)                                4.88            4.80            5.01
-Q with the driver off (fF)                6.91            7.04            6.88
-leakage awake, mean of 8 states (pW)      532 (567)       2104 (2634)     1342 (1161)
-leakage in sleep, mean of 4 states (pW)   46.9            150             141
-========================================  ==============  ==============  ==============
+====================================  ===================  ===================  =================
+Entry (ps)                            tt, 1.2 V, 25 C      ss, 1.08 V, 125 C    ff, 1.32 V, -40 C
+====================================  ===================  ===================  =================
+CLK to Q rising                       284 (312)            416 (464)            206 (215)
+CLK to Q falling                      307 (287)            451 (432)            214 (202)
+Q rising and falling transition       137, 125 (103, 79)   211, 198 (160, 130)  92, 85 (67, 54)
+setup of D rising, falling            96, 48 (112, 115)    120, 48 (188, 183)   72, 24 (73, 68)
+hold of D rising, falling             -48, 0 (-56, -32)    -72, 0 (-93, -46)    -24, 0 (-39, -22)
+CLK pulse high, low                   238, 111 (112, 131)  428, 159 (176, 214)  159, 79 (77, 86)
+SLEEP to Q enable, Q rising, falling  689, 1401            1309, 2567           400, 797
+SLEEP to Q disable, from Q low, high  1323, 646            2431, 1003           762, 409
+recovery and removal of SLEEP         0, 0                 0, 0                 0, 0
+====================================  ===================  ===================  =================
 
-CLK carries 3.5 times the kit's capacitance. Besides the clock inverter it drives TGcell's thick P gate, 0.6 um wide and 0.4 um long, and the slave's transmission gates. In sleep the cell leaks 12 times less than the kit's flip-flop awake at tt and 18 times less at ss. The leakage bench compares the two at 25 C and 110 C (doc/benches.rst).
+.. end of the timing table
 
-Recovery and removal are searched from 0 (doc/characterisation.rst), and the cell works at 0 at every corner, so Liberty gives 0 for both. benches/recovery_second_method.sp scans the CLK edge from 0.5 ns before the wake to 0.25 ns after it at tt on the extracted netlist, and both stored values take the new D at every offset. The sleep bench finds the removal time negative at every corner (above).
+The kit's flip-flop has a reset and is 2.57 times smaller. knot_rdff_1 is within 11 % of it in clock-to-Q at every corner, faster on the rising edge and slower on the falling one, and needs a shorter setup. Its CLK-high pulse is more than twice as long, because the high phase must also write the retention cell through N1 and N2.
+
+.. begin pins table, written by python -m knot.characterise.tables from the Liberty files
+
+==============================================  ===============  =================  =================
+Pin capacitance and leakage                     tt, 1.2 V, 25 C  ss, 1.08 V, 125 C  ff, 1.32 V, -40 C
+==============================================  ===============  =================  =================
+CLK (fF)                                        9.77 (2.80)      9.58 (2.61)        9.99 (3.02)
+D (fF)                                          5.52 (1.55)      5.55 (1.46)        5.53 (1.65)
+SLEEP (fF)                                      4.87             4.80               5.01
+Q with the driver off (fF)                      6.91             7.04               6.88
+leakage awake, mean of 8 states (pW)            532 (567)        2104 (2634)        1342 (1161)
+leakage in sleep, mean of 4 states (pW)         46.9             150                141
+sg13g2_dfrbp_1 awake over knot_rdff_1 in sleep  12.1             17.5               8.25
+==============================================  ===============  =================  =================
+
+.. end of the pins table
+
+The kit's awake leakage is the mean of its twelve states, the reset among them. CLK carries 3.3 to 3.7 times the kit's capacitance. Besides the clock inverter it drives TGcell's thick P gate, 0.6 um wide and 0.4 um long, and the slave's transmission gates. The last row compares the cell in sleep with the kit's flip-flop awake, each at the temperature of its library. The leakage bench below compares the two on their extracted netlists at 25 C and 110 C.
+
+Recovery and removal are searched from 0 (Characterisation, section Measurements). The cell works at 0 at every corner, so Liberty gives 0 for both, and the sleep bench finds the removal time negative (above).
 
 Sleep leakage and isolation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The leakage bench (doc/benches.rst) compares the cell in sleep, with VGND open, CLK low and D high, against sg13g2_dfrbp_1 awake with CLK low and D high, both extracted by ``signoff extract``. The figures are from ``signoff run signoff/knot.toml`` on this revision, in pW, with the kit cell in parentheses.
+The leakage bench (Benches, section Leakage bench) compares the cell in sleep, with VGND open, CLK low and D high, against sg13g2_dfrbp_1 awake with CLK low and D high, both extracted by ``signoff extract``. The figures are from the CI run, in pW, with the kit cell in parentheses.
 
 ==========  ========================  ========================  ========================
 Temp        tt, stored 0 and 1        ss, stored 0 and 1        ff, stored 0 and 1
@@ -167,11 +180,11 @@ Temp        tt, stored 0 and 1        ss, stored 0 and 1        ff, stored 0 and
 110 C       114, 115 (13761, 13252)   25.9, 27.0 (1483, 1436)   568, 570 (91323, 91166)
 ==========  ========================  ========================  ========================
 
-Every ratio lies below 1, the largest being 0.123 at ss and 25 C, so the bench's list of misses is empty. In sleep the thick retention cell leaks almost nothing, and the power is that of the thin devices on the floating VGND and the input D.
+Every ratio lies below 1, so the bench's list of misses is empty. The largest is 0.123, at ss and 25 C with a stored 1, where the kit's flip-flop leaks 8.1 times as much as the cell. In sleep the thick retention cell leaks almost nothing, and the power is that of the thin devices on the floating VGND and the input D.
 
-The isolation bench holds Node3 and SlaveOut at the rail opposite their retention nodes in sleep. The current through N1 and N2 is within 0.5 % of a plain thick device's off current at every corner and temperature.
+The isolation bench (Benches, section Isolation bench) holds Node3 and SlaveOut at the rail opposite their retention nodes in sleep. In the CI run the current through N1 and N2 is never above the off current of a plain thick device of N1's size, and at most 6.4 % below it, at every corner and temperature. The 6.4 % is N1 with a stored 1 and N2 with a stored 0 at ss and 25 C, 2.368 fA against 2.530 fA. The other points lie within 1.3 % of the reference.
 
 Not run
 ~~~~~~~
 
-A sleep longer than 180 ns on the extracted netlist is not run yet, and signoff/pending lists it. Benches, sections Minimum pulse bench and Hold bench, gives the figures of those two benches.
+The sleep bench wakes the cell after a sleep of 180 ns. The leakage bench's second method keeps the extracted cell in sleep for 20 ms at tt, but judges only its leakage and does not wake it (Benches, section Leakage bench, Second methods). No run wakes the extracted cell after a sleep longer than 180 ns, and signoff/pending lists it as case:long_sleep_wake. Benches, sections Minimum pulse bench and Hold bench, gives the figures of those two benches.

@@ -17,7 +17,7 @@ Ports
 Port   Direction  Function
 =====  =========  ======================================================================
 D      input      data, sampled by all three copies at the rising edge of CLK
-CLK    input      clock; held low by an always-on driver through the whole sleep
+CLK    input      clock, held low by an always-on driver through the whole sleep
 SLEEP  input      high when active, low in sleep
 Q      output     majority of the three slaves, three-state, undriven while SLEEP is low
 VDD    inout      supply
@@ -30,57 +30,68 @@ The nets of each copy carry the copy's letter, so copy A's retention nodes are M
 Layout
 ------
 
-The cell is 117 sites wide, 56.16 by 8.82 um (495.3 um2, 3.66 times knot_rdff_1 and 9.4 times sg13g2_dfrbp_1). The copies repeat at a fixed pitch, with Is to the right of each retention cell so that the thin bands under the retention cell and the thick bands over Is and the master stay empty. The recipe turns on band tracks (doc/template.rst), because ten nets cross each copy's slave and the three channels hold nine tracks.
+The cell is 117 sites wide, 56.16 by 8.82 um (495.3 um2, 3.66 times knot_rdff_1 and 9.4 times sg13g2_dfrbp_1). The copies repeat at a fixed pitch, with Is to the right of each retention cell so that the thin bands under the retention cell and the thick bands over Is and the master stay empty. The recipe turns on band tracks (Row template, section Band tracks), because ten nets cross each copy's slave and the three channels hold nine tracks.
 
-The cell is wider than the 30 um between taps, so it carries three ties of its own, drawn by knot_tap_1's code: one at each end and one between copies B and C. No diffusion of the cell lies more than 15.04 um from a substrate tie or 15.00 um from an NWell tie (the project's latch-up check, doc/template.rst). A block places the cell before its taps and fixes it, as review F1 in doc/design_review.rst describes.
+The cell is wider than the 30 um between taps, so it carries three ties of its own, drawn by knot_tap_1's code, one at each end and one between copies B and C. A block places the cell before its taps and fixes it (Design review, section Review of the ties of knot_tmrdff_1, F1).
 
-``signoff run signoff/knot.toml`` passes drc, with LU.a and LU.b, abutment against every library cell in every flip, lvs, pex, lef, original and rebuilt for the cell, and its logic check agrees with the Verilog model at tt, ss and ff.
+The measured figures of this page come from ``HOME=$(mktemp -d) CI=true bash .ci/run`` on commit 5596713, called the CI run below, which runs ``make`` and then ``make check``. In the CI run the project's latch-up check (Row template, section Latch-up check) finds no diffusion of the cell more than 15.04 um from a substrate tie or 15.00 um from an NWell tie. ``signoff run signoff/knot.toml`` passes drc, with LU.a and LU.b, abutment against every library cell in every flip, lvs, pex, lef, original and rebuilt for the cell. Its logic check agrees with both the Liberty function and the Verilog model over 37 steps at each of tt, ss and ff, leaving out the steps that the Verilog model gives as x.
 
 Liberty
 -------
 
-The characteriser (doc/characterisation.rst) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and three cuts in its count of runs. signoff's liberty and arcs checks pass for it at every item. The table gives the entries at an input slew of 0.174 ns and a load of 23.4 fF, constraints and pulse widths at 18.6 ps on both slews, as ``make`` wrote them on commit 886b03f, with knot_rdff_1's in parentheses. Times are in ps.
+The characteriser (Characterisation) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and three cuts in its count of runs. The committed files equal those of the CI run, whose liberty and arcs checks passed for the cell at every item. The arcs check simulates neither flip-flop's disable arc, SLEEP energy, recovery or removal. The characteriser measures them in knot_tmrdff_1 with the code whose second methods are given for knot_rdff_1 (Characterisation, section Second methods).
 
-======================================  =========================  =========================  =========================
-Entry                                   tt                         ss                         ff
-======================================  =========================  =========================  =========================
-CLK to Q rising                         465 (284)                  708 (416)                  317 (206)
-CLK to Q falling                        450 (307)                  691 (451)                  309 (214)
-Q rising and falling transition         119, 86 (137, 125)         189, 142 (211, 198)        75, 59 (92, 85)
-setup of D rising, falling              96, 48 (96, 48)            144, 48 (120, 48)          72, 24 (72, 24)
-hold of D rising, falling               -48, 0 (-48, 0)            -72, 0 (-72, 0)            -24, 0 (-24, 0)
-CLK pulse high, low                     428, 111 (238, 111)        904, 175 (428, 159)        238, 79 (159, 79)
-SLEEP to Q enable, Q rising, falling    1686, 3814 (689, 1401)     3429, 7269 (1309, 2567)    902, 2068 (400, 797)
-SLEEP to Q disable, from Q low, high    4239, 2241 (1323, 646)     7388, 3677 (2431, 1003)    2371, 1263 (762, 409)
-recovery and removal of SLEEP           0, 0 (0, 0)                78, 0 (0, 0)               0, 0 (0, 0)
-======================================  =========================  =========================  =========================
+``python -m knot.characterise.tables doc/cells`` writes the tables below from the Liberty files, at the slews and load of knot_rdff_1's page, with knot_rdff_1's figures in parentheses.
 
-The vote and the output inverter add 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells.
+.. begin timing table, written by python -m knot.characterise.tables from the Liberty files
 
-=========================================  ==============  ==============  ==============
-Pin capacitance and leakage                tt              ss              ff
-=========================================  ==============  ==============  ==============
-CLK (fF)                                   36.7 (9.77)     36.1 (9.58)     37.3 (9.99)
-D (fF)                                     28.7 (5.52)     28.8 (5.55)     28.7 (5.53)
-SLEEP (fF)                                 26.1 (4.87)     25.9 (4.80)     26.3 (5.01)
-Q with the driver off (fF)                 5.51 (6.91)     5.65 (7.04)     5.48 (6.88)
-leakage awake, mean of 8 states (pW)       1327 (532)      5368 (2104)     3337 (1342)
-leakage in sleep, mean of 4 states (pW)    144 (46.9)      470 (150)       420 (141)
-=========================================  ==============  ==============  ==============
+====================================  ======================  =======================  =====================
+Entry (ps)                            tt, 1.2 V, 25 C         ss, 1.08 V, 125 C        ff, 1.32 V, -40 C
+====================================  ======================  =======================  =====================
+CLK to Q rising                       465 (284)               708 (416)                317 (206)
+CLK to Q falling                      450 (307)               691 (451)                309 (214)
+Q rising and falling transition       119, 86 (137, 125)      189, 142 (211, 198)      75, 59 (92, 85)
+setup of D rising, falling            96, 48 (96, 48)         144, 48 (120, 48)        72, 24 (72, 24)
+hold of D rising, falling             -48, 0 (-48, 0)         -72, 0 (-72, 0)          -24, 0 (-24, 0)
+CLK pulse high, low                   428, 111 (238, 111)     904, 175 (428, 159)      238, 79 (159, 79)
+SLEEP to Q enable, Q rising, falling  1686, 3814 (689, 1401)  3429, 7269 (1309, 2567)  902, 2068 (400, 797)
+SLEEP to Q disable, from Q low, high  4239, 2241 (1323, 646)  7388, 3677 (2431, 1003)  2371, 1263 (762, 409)
+recovery and removal of SLEEP         0, 0 (0, 0)             78, 0 (0, 0)             0, 0 (0, 0)
+====================================  ======================  =======================  =====================
 
-The cell leaks about three times what knot_rdff_1 leaks, awake and in sleep. Signoff does not simulate the disable arc, SLEEP's energy, recovery or removal for either flip-flop. The characteriser measures them in knot_tmrdff_1 with the code whose second methods are given for knot_rdff_1 (doc/characterisation.rst).
+.. end of the timing table
+
+The vote and the output inverter add about 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells. At ss its recovery time is above 0, where knot_rdff_1 works at 0.
+
+.. begin pins table, written by python -m knot.characterise.tables from the Liberty files
+
+==================================================  ===============  =================  =================
+Pin capacitance and leakage                         tt, 1.2 V, 25 C  ss, 1.08 V, 125 C  ff, 1.32 V, -40 C
+==================================================  ===============  =================  =================
+CLK (fF)                                            36.7 (9.77)      36.1 (9.58)        37.3 (9.99)
+D (fF)                                              28.7 (5.52)      28.8 (5.55)        28.7 (5.53)
+SLEEP (fF)                                          26.1 (4.87)      25.9 (4.80)        26.3 (5.01)
+Q with the driver off (fF)                          5.51 (6.91)      5.65 (7.04)        5.48 (6.88)
+leakage awake, mean of 8 states (pW)                1327 (532)       5368 (2104)        3337 (1342)
+leakage in sleep, mean of 4 states (pW)             144 (46.9)       470 (150)          420 (141)
+knot_tmrdff_1 over knot_rdff_1, awake and in sleep  2.49, 3.07       2.55, 3.13         2.49, 2.99
+==================================================  ===============  =================  =================
+
+.. end of the pins table
+
+The cell leaks about two and a half times what knot_rdff_1 leaks awake and about three times in sleep, as the last row gives.
 
 Wake
 ----
 
-The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. At tt with a 31 ps SLEEP edge, SLEEP_B falls 1.2 ns after SLEEP rises and SLEEP_D rises 3.45 ns after it, and Q falls with SLEEP_D. The enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the recovery time of Liberty, which the cell meets, but Q holds its final value only after the enable arc.
+The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the recovery time of Liberty, which the cell meets, but Q holds its final value only after the enable arc.
 
-Wider sleep inverters were tried on the extracted netlist with the widths edited in place. XSBN 1.2 um, XSDN 0.6 um, XSBP 1.2 um and XSDP 1.5 um brought the enable arc of a stored 0 with 0.3 pF to 2.09, 3.80 and 1.23 ns at tt, ss and ff, within 4 % of knot_rdff_1's 2.02, 3.67 and 1.19 ns and never below them, so the order of N1, N2 and SLEEP_D at the wake that protects a stored 1 would be that of knot_rdff_1. The cell does not route with them at 21 tracks. Every variant tried with wider N devices in the thick N band, or with two-finger devices in copy A's thick bands or over the voter, in the orders tried, left the router without tracks in channel A, the middle channel or channel B. Thick P devices of 0.75 um route, but bring the arc only to 4.38 ns at tt. The sizes therefore stay as drawn, and signoff/pending carries the case.
+The review of wider sleep inverters (Design review, section Review of wider sleep inverters in knot_tmrdff_1) edited wider sizes into copies of the schematic and of the extracted netlist. They shorten the enable arc, but the retention cell of a copy whose SlaveOut is upset in sleep then flips more often, though the vote still holds Q (H3). No size of the sleep inverters removes the charge sharing that flips such a copy at a fast wake edge (H4). No variant of the recipe with wider thick N devices or with two-finger devices routes at 21 tracks, so the sizes stay as drawn, and signoff/pending carries the case.
 
 SEU
 ---
 
-The seu bench (doc/benches.rst) strikes copy A on the extracted netlist, at MasterInA with CLK high and at MemoryNode2A with CLK low, for both stored values. The rows seu_output_master, seu_output_retention, seu_flip_master and seu_flip_retention pass at tt, ss and ff in ``signoff run signoff/knot.toml`` on commit 9f5dbe2. The table gives the critical charge of the hit copy, the lesser of the two stored values, and the worst distance of Q from its rail at five times that charge.
+The seu bench (Benches, section SEU bench) strikes copy A on the extracted netlist, at MasterInA with CLK high and at MemoryNode2A with CLK low, for both stored values. The rows seu_output_master, seu_output_retention, seu_flip_master and seu_flip_retention pass at tt, ss and ff in the CI run. The table gives the critical charge of the hit copy, the lesser of the two stored values, and the worst distance of Q from its rail at five times that charge.
 
 =======  ==========================  ==========================  =============================
 Corner   Master, critical charge     Retention, critical charge  Q at five times, worst case
@@ -95,10 +106,10 @@ A hand estimate from the master node's capacitance, its restoring current and th
 Benches
 -------
 
-The cell joins the minimum pulse, hold and leakage benches with [[bench]] entries of its own, min_pulse_tmr, hold_tmr and leakage_tmr, and rows named after them (doc/benches.rst). At the 35 points of the sleep set:
+The cell joins the minimum pulse, hold and leakage benches with [[bench]] entries of its own, min_pulse_tmr, hold_tmr and leakage_tmr, and rows named after them (Benches, sections Minimum pulse bench, Hold bench and Leakage bench). In the CI run they give the following.
 
-* min_pulse_tmr: the least CLK-high pulse at 0.3 pF and the slowest slew equals the Liberty width at tt and ss, to the step that both searches share, and lies 24 ps within it at ff. At 1.08 V and -40 C it exceeds the ss Liberty width of 1.545 ns at ss (2.196 ns), tt (1.617 ns), thin ss with thick ff (1.979 ns) and sf (1.883 ns), as knot_rdff_1 does, and signoff/pending lists the two rows.
-* hold_tmr: every row passes. The largest resting current is 152 nA, at ff, 1.32 V and 125 C, and the largest mean after a restore 356 nA, with thin ff and thick ss at 1.32 V and 125 C, against the 400 nA limit, and the largest ratio of the two restores is 1.89.
-* leakage_tmr: every ratio to sg13g2_dfrbp_1 lies below 1, the largest 0.359 at ss and 25 C.
+* min_pulse_tmr runs at the 35 points of the sleep set. The least CLK-high pulse at 0.3 pF and the slowest slew equals the Liberty width at tt and ss, to the step that both searches share, and lies 24 ps within it at ff. At 1.08 V and -40 C it exceeds the ss Liberty width of 1.545 ns at ss (2.196 ns), tt (1.617 ns), thin ss with thick ff (1.979 ns) and sf (1.883 ns), as knot_rdff_1 does, and signoff/pending lists the two rows.
+* hold_tmr runs at the 35 points of the sleep set, and every row passes. The largest resting current is 152 nA, at ff, 1.32 V and 125 C, and the largest mean after a restore 356 nA, with thin ff and thick ss at 1.32 V and 125 C, against the 400 nA limit, and the largest ratio of the two restores is 1.89.
+* leakage_tmr runs at tt, ss and ff, each at 25 C and 110 C. Every ratio to sg13g2_dfrbp_1 lies below 1, the largest 0.359 at ss and 25 C.
 
 The keeper row of the hold bench (hold_tmr_keeper) takes the ratio of the two restores over all three copies together. A keeper missing from one copy would add its current once to three copies' worth of the wake current, so the ratio catches it less surely than in knot_rdff_1. No fault tests it.

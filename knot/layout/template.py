@@ -9,13 +9,14 @@ RAIL_WIDTH = 0.44
 COLUMN_PITCH = SITE_WIDTH
 COLUMN_OFFSET = 0.24
 
-# A contact in the first or last column moves this far inward, so that its
-# diffusion keeps half of Act.b from the side edge.
+# A contact in the first or last column of the cell, or beside a tie, moves
+# this far inward, so that its diffusion keeps half of Act.b from that edge.
 EDGE_SHIFT = 0.015
 
 # A tie inside a logic cell is knot_tap_1 drawn in place, three sites wide.
 TIE_SITES = 3
 
+# VGND pin in channel A, kept clear of the side edges
 VGND_TRACK = (1.63, 1.93)
 VGND_EDGE_CLEARANCE = 0.09
 
@@ -27,8 +28,8 @@ TAP_DISTANCE = 30.0
 BASE_TRACKS = 18
 GROWTH = ("A", "A", "B", "middle")
 
-# The footer's widened ThickGateOx keeps half of TGO.e from the rails' edge and
-# from its side edges, so footers in any two placed rows never come closer.
+# The footer's widened ThickGateOx keeps half of TGO.e from the cell's bottom
+# and side edges, so two footers that abut keep TGO.e between their oxides.
 FOOTER_OXIDE_BOTTOM = 0.44
 FOOTER_OXIDE_SIDE = 0.76
 FOOTER_TIE_X = 0.335
@@ -61,23 +62,24 @@ def set_tracks(tracks, growth=GROWTH):
                     "row": 0.15, "kind": ("sg13_hv_pmos",)},
         "thin_p": {"bottom": snap(HEIGHT - 1.58), "top": snap(HEIGHT - 0.46), "align": "top", "row": 0.15,
                    "kind": ("sg13_lv_pmos",)},
-        # footer fingers take the thin N band, channel A and the thick N band, under
-        # a ThickGateOx widened inside the footer
+        # Footer fingers sit at a fixed height under a ThickGateOx widened inside
+        # the footer. Rows of 18 tracks put them across the thin N band, channel A
+        # and the thick N band, taller rows over the thin N band and channel A only.
         "footer": {"bottom": 0.78, "top": 2.58, "align": "bottom", "kind": ("sg13_hv_nmos",)},
     }
 
-    # full-width strips at fixed heights
+    # full-width strips, at the same heights in every cell of the row
     THICK_OXIDE_STRIP = (1.60, snap(5.44 + a + middle))
     NWELL_BOTTOM = snap(3.68 + a + middle)
     PSD_BOTTOM = NWELL_BOTTOM
 
 
-# Metal1 trunks are packed at the least pitch from the top of each channel;
-# the block never routes Metal1 inside a cell, so they keep no grid of its own.
+# Metal1 trunks are packed at the least pitch from the top of each channel. The
+# block routes no Metal1 inside a cell, so the trunks need no grid of their own.
 TRUNK_WIDTH = 0.21
 TRUNK_PITCH = snap(TRUNK_WIDTH + RULES["M1.b"])
 
-# the height that the densest cells route at, as doc/template.rst records
+# least height at which knot_rdff_1 and a copy of knot_tmrdff_1 route (Row template, section Row height)
 TRACKS_CHOSEN = 21
 
 set_tracks(TRACKS_CHOSEN)
@@ -115,7 +117,7 @@ def trunk_tracks(low, high):
 
 
 def check_band_rules():
-    """The spacings between the bands that the layout rules require."""
+    """Each spacing of the bands and strips that a layout rule bounds, raising on any below its rule."""
     thin_n, thick_n = BANDS["thin_n"], BANDS["thick_n"]
     thick_p, thin_p = BANDS["thick_p"], BANDS["thin_p"]
     low, high = THICK_OXIDE_STRIP

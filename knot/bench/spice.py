@@ -209,7 +209,7 @@ def copies(nets, name):
 def signoff_environment(bench, optional=()):
     """What signoff passes a command bench. Every one of SIGNOFF_SETTINGS must be set unless optional names it.
 
-    An unset SIGNOFF_DIR means a run by hand, in build/runs/BENCH. SIGNOFF_TEMP, SIGNOFF_CORNER and
+    An unset SIGNOFF_DIR means a run outside signoff, in build/runs/BENCH. SIGNOFF_TEMP, SIGNOFF_CORNER and
     SIGNOFF_MODELS stay text, as the benches print them."""
     missing = [name for name in SIGNOFF_SETTINGS if name not in optional and not os.environ.get(name)]
     if missing:

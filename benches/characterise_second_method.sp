@@ -43,9 +43,19 @@ foreach value 0 1
   alterparam load=0
   reset
   tran 10p 30n 0 100p
-  meas tran quiet integ i(vdd) from=9.0n to=9.9n
-  meas tran fall_charge integ i(vdd) from=9.95n to=18.09n
-  meas tran rise_charge integ i(vdd) from=18.24n to=26.48n
+  * The charge comes from the running integral of the samples. meas integ would take the first sample
+  * after from at the value at from and apply Simpson's rule over equal steps, which misreads a
+  * current that changes sharply within a step.
+  let charge = integ(i(vdd))
+  meas tran quiet_start find charge at=9.0n
+  meas tran quiet_end find charge at=9.9n
+  meas tran fall_start find charge at=9.95n
+  meas tran fall_end find charge at=18.09n
+  meas tran rise_start find charge at=18.24n
+  meas tran rise_end find charge at=26.48n
+  let quiet = quiet_end - quiet_start
+  let fall_charge = fall_end - fall_start
+  let rise_charge = rise_end - rise_start
   let leak = -quiet / 0.9n
   let fall_fj = (-1.2 * fall_charge - 1.2 * leak * 8.14n) * 1e15
   let rise_fj = (-1.2 * rise_charge - 1.2 * leak * 8.24n) * 1e15

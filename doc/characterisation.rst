@@ -89,7 +89,7 @@ Figure at tt, slew 0.174 ns                     Liberty      Second method  Meth
 ==============================================  ===========  =============  ====================================
 disable, Q low (SLEEP falling to SLEEP_D)       1.323 ns     1.319 ns       benches/characterise_second_method.sp
 disable, Q high (SLEEP falling to SLEEP_B)      0.646 ns     0.637 ns       the same deck
-SLEEP rise_power, mean of both stored values    13.11 fJ     12.99 fJ       the same deck, by ngspice's integ
+SLEEP rise_power, mean of both stored values    13.11 fJ     13.29 fJ       the same deck, by the running integral
 SLEEP fall_power, mean of both stored values    10.44 fJ     10.54 fJ       the same deck
 recovery_rising                                 0            works from     benches/recovery_second_method.sp,
                                                              -0.5 ns        an offset scan
@@ -102,7 +102,7 @@ The deck found the first characterisation's SLEEP energies swapped between rise_
 
 The characteriser drives Q of the cut output stage with voltage ramps and takes the charge over the swing. benches/q_capacitance_second_method.sp instead forces 2 uA into Q for 5 ns and back, 30 ns after SLEEP falls, and takes the capacitance from the time between 20 and 80 % of VDD, for both stored values and both directions. Its four values lie 0.8 to 9.4 % above the Liberty figure, the larger with a stored 1, whose Q starts at VDD. The deck checks that SLEEP_B is at VDD and SLEEP_D at 0 V before the current starts.
 
-Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable and energy deck and the recovery deck run on commit 122217c, the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib as committed, which that run rebuilt unchanged for knot_rdff_1.
+Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable delays and the recovery deck run on commit 122217c, the SLEEP energies run on commit 998b33c, the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib as committed, which that run rebuilt unchanged for knot_rdff_1.
 
 Known limits
 ------------

@@ -6,7 +6,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from knot.bench import hold, spice, waveform  # noqa: E402
+from knot.bench import hold, spice  # noqa: E402
 
 BENCHES = {"hold": "knot_rdff_1", "hold_tmr": "knot_tmrdff_1"}
 STEP = 1e-13
@@ -38,11 +38,9 @@ def study(call, cell, stepped):
     for stored in hold.STORED:
         row = [call.name, stored, printed(log, f"wake_peak_ua_stored{stored}"), wake[stored][1] * 1e6]
         if stepped:
-            times = table["time"]
-            falls = waveform.crossing(times, table["v(sleep)"], 0.5 * vdd, "fall")
-            rises = waveform.crossing(times, table["v(sleep)"], 0.5 * vdd, "rise", after=falls)
+            start, end = hold.wake_window(table, vdd)
             drawn = [-current for current in table[f"i(vdd{stored})"]]
-            row.append(stepped_peak(times, drawn, rises, rises + hold.TIMES["window"], hold.TIMES["peak_width"]) * 1e6)
+            row.append(stepped_peak(table["time"], drawn, start, end, hold.TIMES["peak_width"]) * 1e6)
         rows.append(row)
     return rows
 

@@ -154,11 +154,18 @@ def resting(values, retention, vdd):
     return drawn
 
 
-def judge_wake(table, retention, vdd, times=TIMES):
-    """Mean and peak current that each instance draws from VDD over the window after SLEEP rises."""
+def wake_window(table, vdd, times=TIMES):
+    """The window of the wake's mean and peak, from SLEEP's rising 50 % point after the sleep."""
     clock = table["time"]
     falls = waveform.crossing(clock, table["v(sleep)"], 0.5 * vdd, "fall")
     rises = waveform.crossing(clock, table["v(sleep)"], 0.5 * vdd, "rise", after=falls)
+    return rises, rises + times["window"]
+
+
+def judge_wake(table, retention, vdd, times=TIMES):
+    """Mean and peak current that each instance draws from VDD over the window after SLEEP rises."""
+    clock = table["time"]
+    rises, end = wake_window(table, vdd, times)
     out = {}
     for stored in STORED:
         for column in [f"v(q{stored})"] + [f"v(xhold{stored}.{net})" for net in retention["memorynode2"]]:
@@ -166,7 +173,6 @@ def judge_wake(table, retention, vdd, times=TIMES):
                 raise spice.SpiceError(f"{column} ends at {table[column][-1]:.4g} V after the wake, "
                                        f"not the stored {stored}")
         drawn = [-current for current in table[f"i(vdd{stored})"]]
-        end = rises + times["window"]
         out[stored] = (waveform.mean(clock, drawn, rises, end),
                        waveform.largest_mean(clock, drawn, rises, end, times["peak_width"]))
     return out

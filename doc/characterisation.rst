@@ -8,7 +8,9 @@ The characteriser (knot/characterise) writes lib/knot_tt.lib, lib/knot_ss.lib an
 
 Every simulation takes the kit's corner sections under PDK_ROOT, the corner's temperature and supply, and signoff's transient options (Gear integration, reltol 1e-3, trtol 0.15). An input edge is a straight ramp whose 20 to 80 % time is the Liberty slew, so it takes the slew divided by 0.6 from rail to rail. Delays run between 50 % points and slews between 20 and 80 %, as in the kit's libraries. The load is a capacitor on the output. Edges that only set up a state take 0.1632 ns.
 
-A flip-flop trial starts from the state it needs, set by initial conditions on Q and on each copy's MasterIn, MasterOut, Node3, SlaveOut, MemoryNode1, MemoryNode2 and MemoryFeedback, with CLK low and D at the stored value. The operating point holds these nets and the run releases them. Each run checks at 1 ns, before the first edge of any trial, that Q and every copy's MemoryNode2 are within 10 % of VDD of the stored rail, and fails otherwise. A clock pulse that wrote the state at 2 ns took about two fifths of a trial's time steps, which the initial conditions save.
+A flip-flop trial starts from a state that a clock edge has written. Initial conditions on Q and on each copy's MasterIn, MasterOut, Node3, SlaveOut, MemoryNode1, MemoryNode2 and MemoryFeedback place the stored value, with CLK low and D at that value. The operating point holds these nets and the run releases them. CLK then rises at 2 ns and falls at 4 ns with D unchanged, so the value is written again by a real edge. Each run checks at 5.5 ns, before the first edge of any trial at 6 ns, that Q and every copy's MemoryNode2 are within 10 % of VDD of the stored rail, and fails otherwise.
+
+The pulse is there for MasterHoldN and MasterHoldP, the inner nodes of the master's feedback stacks. They float while their half of the feedback is off, and an operating point with CLK low leaves them near the rails, where a clock edge leaves them part way. From the operating point alone, the setup search at ss ended one step of its grid too short, and the setup bench (Benches, section Setup bench) lost the value there. The pulse makes a trial take about a quarter longer.
 
 A figure leaves the simulation only through a small measurement layer (knot/characterise/measure.py). It fails on a waveform file with an unparsed or missing line, a crossing that never happens, a window outside the run, a printed value that is missing, repeated or not finite, and an ngspice error or non-zero exit. A failed measurement fails the whole run once the others have ended, and no Liberty file is written.
 

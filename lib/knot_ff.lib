@@ -443,7 +443,7 @@ library (knot_ff) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00998704;
+      capacitance : 0.0100031;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -465,20 +465,20 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00109204, -0.000526269, 0.0039854, 0.0111502, 0.0264822"
+          "-0.00132604, -0.000753727, 0.00376385, 0.0109356, 0.0262694"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0162148, 0.0169886, 0.0218692, 0.0292522, 0.0447578"
+          "0.0162137, 0.0169886, 0.0218706, 0.0292504, 0.0447568"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0055288;
+      capacitance : 0.00552805;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -528,20 +528,20 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00113088, -0.000584564, 0.002376, 0.00635138, 0.0141667"
+          "-0.00108462, -0.000537809, 0.00242039, 0.0063912, 0.0142065"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00806208, 0.00850925, 0.0112167, 0.0151246, 0.0230292"
+          "0.0080667, 0.00851637, 0.0112253, 0.0151346, 0.0230437"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.0050051;
+      capacitance : 0.00500587;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -565,13 +565,13 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0163538, 0.0164103, 0.0162051, 0.0161564, 0.016308"
+          "0.0163552, 0.0164002, 0.0162499, 0.0161559, 0.0162367"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0133651, 0.013187, 0.0130556, 0.0129654, 0.0129104"
+          "0.0133761, 0.0131888, 0.0130571, 0.0129678, 0.0129135"
           );
         }
       }
@@ -583,7 +583,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00687999;
+      capacitance : 0.00687995;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -593,44 +593,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0905485, 0.147817, 0.231457, 0.444176, 0.660706", \
-          "0.149009, 0.205693, 0.289185, 0.502035, 0.718642", \
-          "0.237476, 0.308065, 0.395719, 0.609339, 0.825722", \
-          "0.281591, 0.366318, 0.464009, 0.678998, 0.89537", \
-          "0.277625, 0.379083, 0.49688, 0.719359, 0.934658"
+          "0.0905466, 0.147818, 0.231458, 0.444174, 0.660718", \
+          "0.149011, 0.20569, 0.289185, 0.502039, 0.718646", \
+          "0.23747, 0.308072, 0.395719, 0.609339, 0.825725", \
+          "0.281593, 0.36631, 0.46401, 0.678997, 0.895369", \
+          "0.277693, 0.37909, 0.496882, 0.719348, 0.934658"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0316478, 0.0912416, 0.194535, 0.483216, 0.788844", \
-          "0.0333276, 0.091728, 0.194655, 0.483136, 0.788567", \
-          "0.0519262, 0.110461, 0.203736, 0.485244, 0.788878", \
-          "0.0700061, 0.136323, 0.221928, 0.490105, 0.791456", \
-          "0.0992849, 0.176503, 0.261511, 0.503935, 0.797204"
+          "0.031649, 0.0912311, 0.194535, 0.483126, 0.789291", \
+          "0.0333419, 0.091728, 0.194658, 0.483264, 0.788565", \
+          "0.0519647, 0.110438, 0.203735, 0.485325, 0.789009", \
+          "0.070057, 0.136307, 0.221928, 0.490103, 0.790374", \
+          "0.099454, 0.176489, 0.261492, 0.503978, 0.797189"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.101664, 0.158371, 0.232312, 0.398771, 0.566365", \
-          "0.158065, 0.214176, 0.287964, 0.454415, 0.622029", \
-          "0.230127, 0.285626, 0.358811, 0.524153, 0.691448", \
-          "0.284424, 0.340224, 0.413716, 0.579553, 0.746638", \
-          "0.357245, 0.41434, 0.488382, 0.654509, 0.821831"
+          "0.101663, 0.158367, 0.232311, 0.398769, 0.566365", \
+          "0.158065, 0.214174, 0.287965, 0.454413, 0.622029", \
+          "0.230134, 0.28562, 0.358816, 0.524153, 0.691449", \
+          "0.284425, 0.340224, 0.413716, 0.579556, 0.746632", \
+          "0.357245, 0.414355, 0.488385, 0.654511, 0.821811"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0332502, 0.0853194, 0.157977, 0.362714, 0.58749", \
-          "0.0323, 0.0848557, 0.157763, 0.362447, 0.587849", \
-          "0.0326456, 0.0844559, 0.156873, 0.361012, 0.587342", \
-          "0.0336368, 0.0853354, 0.157655, 0.361394, 0.585519", \
-          "0.0368838, 0.0876716, 0.159065, 0.362144, 0.587421"
+          "0.0332383, 0.085339, 0.157979, 0.362716, 0.58749", \
+          "0.0322991, 0.0848599, 0.157763, 0.362448, 0.587849", \
+          "0.0326288, 0.084464, 0.156855, 0.361012, 0.587348", \
+          "0.0336307, 0.0853355, 0.157655, 0.361466, 0.585516", \
+          "0.0368725, 0.0876769, 0.159063, 0.362182, 0.587074"
           );
         }
       }
@@ -642,44 +642,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.249075, 0.327869, 0.418873, 0.636143, 0.858511", \
-          "0.321043, 0.400218, 0.491623, 0.709378, 0.932137", \
-          "0.538614, 0.620911, 0.713935, 0.934307, 1.15825", \
-          "0.762246, 0.868313, 0.972178, 1.1978, 1.42258", \
-          "1.07522, 1.22035, 1.34825, 1.59143, 1.81863"
+          "0.249077, 0.32787, 0.418895, 0.636144, 0.858511", \
+          "0.321051, 0.400202, 0.491605, 0.709378, 0.93214", \
+          "0.538615, 0.620899, 0.713942, 0.934317, 1.15826", \
+          "0.762249, 0.868315, 0.972181, 1.1978, 1.42259", \
+          "1.07523, 1.22032, 1.34817, 1.5914, 1.81858"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0641969, 0.118098, 0.214389, 0.504524, 0.815888", \
-          "0.0639936, 0.118376, 0.214944, 0.505777, 0.816963", \
-          "0.0695696, 0.121004, 0.217721, 0.509268, 0.82004", \
-          "0.0999645, 0.14792, 0.236261, 0.516471, 0.823775", \
-          "0.149209, 0.197899, 0.281332, 0.5406, 0.837707"
+          "0.064217, 0.118098, 0.214396, 0.504524, 0.815888", \
+          "0.0639001, 0.118376, 0.214945, 0.505777, 0.816964", \
+          "0.0695681, 0.120851, 0.217793, 0.50926, 0.819792", \
+          "0.0999092, 0.14792, 0.23626, 0.516471, 0.823831", \
+          "0.149213, 0.197778, 0.28133, 0.540597, 0.837772"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.62731, 0.723334, 0.81699, 1.01192, 1.19549", \
-          "0.700935, 0.796735, 0.890325, 1.08549, 1.26929", \
-          "0.919597, 1.01558, 1.10935, 1.30493, 1.48913", \
-          "1.19018, 1.28744, 1.38138, 1.57695, 1.76116", \
-          "1.60366, 1.70552, 1.80066, 1.99659, 2.1803"
+          "0.627312, 0.723335, 0.817017, 1.01192, 1.19549", \
+          "0.700939, 0.796715, 0.890324, 1.08549, 1.2693", \
+          "0.919599, 1.01562, 1.10936, 1.30493, 1.48913", \
+          "1.19018, 1.28745, 1.38138, 1.57695, 1.76116", \
+          "1.60367, 1.7055, 1.80066, 1.99659, 2.18028"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0729085, 0.115555, 0.193097, 0.413232, 0.649508", \
-          "0.0728859, 0.115615, 0.193579, 0.414565, 0.650571", \
-          "0.0730637, 0.115867, 0.193927, 0.415302, 0.651791", \
-          "0.0739091, 0.116188, 0.194168, 0.41538, 0.651722", \
-          "0.077759, 0.118435, 0.195245, 0.414659, 0.65023"
+          "0.0728938, 0.115556, 0.193106, 0.413272, 0.649509", \
+          "0.0728944, 0.11564, 0.193578, 0.414565, 0.650567", \
+          "0.0730618, 0.115839, 0.193932, 0.415304, 0.651791", \
+          "0.073889, 0.116224, 0.194245, 0.41538, 0.651722", \
+          "0.0778152, 0.118445, 0.195243, 0.414213, 0.65007"
           );
         }
       }
@@ -691,44 +691,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.682195, 0.686662, 0.688912, 0.690307, 0.690654", \
-          "0.757259, 0.761816, 0.764275, 0.765749, 0.766155", \
-          "0.990625, 0.995356, 0.998002, 0.999677, 1.00011", \
-          "1.30422, 1.30925, 1.31208, 1.31384, 1.31436", \
-          "1.86158, 1.86746, 1.87055, 1.87253, 1.87326"
+          "0.682226, 0.686669, 0.68892, 0.69028, 0.690669", \
+          "0.757302, 0.761828, 0.764276, 0.765762, 0.766166", \
+          "0.990664, 0.995379, 0.998024, 0.99968, 1.00011", \
+          "1.30419, 1.30925, 1.31206, 1.31383, 1.31434", \
+          "1.86157, 1.86757, 1.87046, 1.8727, 1.87323"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.225119, 0.227816, 0.228945, 0.229496, 0.229551", \
-          "0.224862, 0.227198, 0.228487, 0.229194, 0.229482", \
-          "0.225405, 0.227802, 0.228884, 0.229584, 0.229761", \
-          "0.227025, 0.229235, 0.230104, 0.230603, 0.230794", \
-          "0.254552, 0.255514, 0.255751, 0.255785, 0.255538"
+          "0.225132, 0.227589, 0.228657, 0.229386, 0.229634", \
+          "0.224886, 0.2272, 0.228465, 0.229195, 0.229468", \
+          "0.2254, 0.227678, 0.228891, 0.229583, 0.229775", \
+          "0.227118, 0.229235, 0.230049, 0.230659, 0.23076", \
+          "0.254641, 0.255563, 0.255857, 0.256017, 0.255873"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.332961, 0.333167, 0.333329, 0.333585, 0.333701", \
-          "0.40843, 0.408605, 0.408764, 0.409025, 0.409149", \
-          "0.642428, 0.642576, 0.642765, 0.642984, 0.64309", \
-          "0.949319, 0.949507, 0.949668, 0.94986, 0.949953", \
-          "1.42611, 1.42627, 1.42639, 1.42657, 1.42667"
+          "0.332958, 0.333164, 0.333332, 0.333589, 0.333704", \
+          "0.408431, 0.408602, 0.408759, 0.409011, 0.409134", \
+          "0.642427, 0.642596, 0.642754, 0.643001, 0.643109", \
+          "0.949328, 0.949514, 0.949659, 0.949849, 0.949941", \
+          "1.4261, 1.42627, 1.42638, 1.42656, 1.42666"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.37296, 0.37587, 0.376712, 0.377173, 0.377401", \
-          "0.372863, 0.375785, 0.376657, 0.377044, 0.377298", \
-          "0.385624, 0.388967, 0.389788, 0.390549, 0.390687", \
-          "0.488373, 0.491304, 0.49212, 0.492865, 0.493024", \
-          "0.763262, 0.766699, 0.767821, 0.768207, 0.768276"
+          "0.372721, 0.375846, 0.37659, 0.377157, 0.377261", \
+          "0.37266, 0.375932, 0.376512, 0.377214, 0.37724", \
+          "0.386141, 0.389097, 0.38959, 0.390213, 0.390575", \
+          "0.488254, 0.49115, 0.491727, 0.492327, 0.492517", \
+          "0.763572, 0.766954, 0.766767, 0.766907, 0.766972"
           );
         }
       }
@@ -738,22 +738,22 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0376497, 0.0377796, 0.0380445, 0.0375705, 0.0373351", \
-          "0.0386254, 0.0383157, 0.0384916, 0.0380954, 0.0378916", \
-          "0.047776, 0.0459508, 0.0454285, 0.0446704, 0.0444119", \
-          "0.0618009, 0.0584131, 0.057013, 0.0556798, 0.0549191", \
-          "0.0899412, 0.0843992, 0.0813705, 0.0786375, 0.0776828"
+          "0.0376534, 0.0377789, 0.0380456, 0.0375773, 0.0373334", \
+          "0.0386264, 0.0383139, 0.0384882, 0.038092, 0.0378885", \
+          "0.0477757, 0.0459527, 0.0454248, 0.0446786, 0.0443639", \
+          "0.0618004, 0.0584076, 0.0570087, 0.0556798, 0.0549042", \
+          "0.0899359, 0.0843941, 0.0813633, 0.0786373, 0.0776785"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0517654, 0.0517075, 0.0520052, 0.0522162, 0.0522716", \
-          "0.0522773, 0.0521691, 0.0524397, 0.0526934, 0.0527742", \
-          "0.0576951, 0.0574553, 0.0576521, 0.057894, 0.0579938", \
-          "0.0662802, 0.0658696, 0.0659923, 0.066197, 0.0662921", \
-          "0.0847599, 0.0839869, 0.0839787, 0.0840933, 0.0841635"
+          "0.0517642, 0.0517038, 0.0520058, 0.0522135, 0.0522716", \
+          "0.0522776, 0.0521676, 0.0524398, 0.0526948, 0.0527742", \
+          "0.0576986, 0.0574546, 0.0576514, 0.0578935, 0.0579942", \
+          "0.0662815, 0.0658696, 0.0659922, 0.0661953, 0.0662905", \
+          "0.0847596, 0.0839887, 0.0839803, 0.084094, 0.0841627"
           );
         }
       }
@@ -817,7 +817,7 @@ library (knot_ff) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0373168;
+      capacitance : 0.0373674;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -839,20 +839,20 @@ library (knot_ff) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.00395701, 0.0181603, 0.0840516"
+          "0.00324432, 0.0174962, 0.083424"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0530135, 0.0691235, 0.136603"
+          "0.0530021, 0.0691199, 0.136592"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0286877;
+      capacitance : 0.0286876;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -872,7 +872,7 @@ library (knot_ff) {
           values ( \
           "0.0239219, 0, -0.0563281", \
           "0.160117, 0.1605, 0.257719", \
-          "0.281641, 0.257719, 0.443672"
+          "0.281641, 0.322148, 0.443672"
           );
         }
       }
@@ -902,20 +902,20 @@ library (knot_ff) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "-0.00665094, 0.0037387, 0.0387697"
+          "-0.00652121, 0.00386474, 0.038895"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0265589, 0.0361459, 0.071217"
+          "0.0265766, 0.0361681, 0.0712448"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.026267;
+      capacitance : 0.0262754;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -939,13 +939,13 @@ library (knot_ff) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0381889, 0.037033, 0.0353726"
+          "0.038204, 0.0370144, 0.0355075"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.053198, 0.051264, 0.0498897"
+          "0.0531858, 0.0512478, 0.0498923"
           );
         }
       }
@@ -957,7 +957,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00547715;
+      capacitance : 0.0054762;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -967,44 +967,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.219481, 0.265842, 0.344548, 0.557719, 0.776278", \
-          "0.270325, 0.316588, 0.395212, 0.608232, 0.826697", \
-          "0.344564, 0.390672, 0.469156, 0.682515, 0.901113", \
-          "0.379449, 0.425382, 0.503386, 0.716034, 0.934764", \
-          "0.36629, 0.412207, 0.489716, 0.701619, 0.91976"
+          "0.219486, 0.265847, 0.344541, 0.557725, 0.776283", \
+          "0.270332, 0.316609, 0.395209, 0.608234, 0.826707", \
+          "0.344559, 0.390669, 0.469174, 0.682529, 0.901121", \
+          "0.379437, 0.42538, 0.503375, 0.716036, 0.934767", \
+          "0.366293, 0.412221, 0.489729, 0.701628, 0.919758"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0187078, 0.075198, 0.183207, 0.478774, 0.786021", \
-          "0.0187207, 0.0750934, 0.18303, 0.478433, 0.786123", \
-          "0.0188238, 0.074956, 0.183116, 0.479031, 0.785932", \
-          "0.0191824, 0.0746117, 0.182148, 0.478509, 0.78501", \
-          "0.0201004, 0.0744974, 0.181353, 0.477094, 0.785276"
+          "0.0187392, 0.0752104, 0.183208, 0.478774, 0.786239", \
+          "0.0187365, 0.0750498, 0.183042, 0.478404, 0.78603", \
+          "0.0188177, 0.0749649, 0.183102, 0.479029, 0.786067", \
+          "0.0191932, 0.0746302, 0.182152, 0.478509, 0.785439", \
+          "0.0201017, 0.0743875, 0.181321, 0.477082, 0.785345"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.211814, 0.251017, 0.313436, 0.483365, 0.655936", \
-          "0.269503, 0.308532, 0.370709, 0.540162, 0.712491", \
-          "0.346873, 0.385642, 0.447436, 0.616076, 0.788026", \
-          "0.405739, 0.444407, 0.506075, 0.674481, 0.846189", \
-          "0.483185, 0.521704, 0.583177, 0.751375, 0.923102"
+          "0.211814, 0.251022, 0.31344, 0.483365, 0.655938", \
+          "0.269504, 0.308531, 0.370712, 0.540162, 0.712494", \
+          "0.346868, 0.385642, 0.447435, 0.616077, 0.788029", \
+          "0.405754, 0.444407, 0.506075, 0.674481, 0.846202", \
+          "0.483189, 0.521693, 0.583177, 0.751373, 0.923105"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0166949, 0.058983, 0.140557, 0.36525, 0.59437", \
-          "0.0166148, 0.0587544, 0.140092, 0.364542, 0.593491", \
-          "0.0164984, 0.0584169, 0.139446, 0.36338, 0.591796", \
-          "0.0164554, 0.0582726, 0.139261, 0.362844, 0.590988", \
-          "0.0164319, 0.0580919, 0.138825, 0.362691, 0.592285"
+          "0.0166951, 0.0589905, 0.140561, 0.36525, 0.594358", \
+          "0.016613, 0.0587495, 0.140072, 0.364545, 0.593497", \
+          "0.0164945, 0.0584169, 0.139454, 0.36338, 0.591797", \
+          "0.0164667, 0.0582726, 0.139261, 0.362844, 0.591147", \
+          "0.0164259, 0.0580824, 0.138864, 0.362799, 0.592301"
           );
         }
       }
@@ -1016,44 +1016,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.681563, 0.838318, 0.98311, 1.25211, 1.48786", \
-          "0.744743, 0.90157, 1.04635, 1.31537, 1.55112", \
-          "0.946473, 1.10339, 1.24822, 1.51707, 1.75298", \
-          "1.23016, 1.38723, 1.53208, 1.80094, 2.0369", \
-          "1.72321, 1.92112, 2.08514, 2.36423, 2.60225"
+          "0.681574, 0.838318, 0.98312, 1.25213, 1.48786", \
+          "0.744738, 0.901545, 1.04634, 1.31534, 1.55117", \
+          "0.946478, 1.10339, 1.24821, 1.51707, 1.75304", \
+          "1.23014, 1.38724, 1.53207, 1.80095, 2.03686", \
+          "1.7232, 1.92114, 2.08511, 2.36424, 2.60225"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.101976, 0.179259, 0.280788, 0.54572, 0.828548", \
-          "0.102052, 0.179491, 0.280876, 0.545685, 0.827823", \
-          "0.102205, 0.179284, 0.280877, 0.545746, 0.828585", \
-          "0.102524, 0.179269, 0.280889, 0.545688, 0.828896", \
-          "0.141295, 0.21465, 0.306685, 0.556376, 0.834428"
+          "0.101982, 0.178954, 0.2808, 0.545596, 0.828302", \
+          "0.1021, 0.179109, 0.280805, 0.545799, 0.828729", \
+          "0.102197, 0.179283, 0.281038, 0.545746, 0.828919", \
+          "0.10254, 0.179235, 0.281061, 0.545697, 0.828728", \
+          "0.141247, 0.214344, 0.307202, 0.556377, 0.833844"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.81763, 2.00062, 2.15368, 2.40684, 2.6097", \
-          "1.88471, 2.06755, 2.22055, 2.47364, 2.67629", \
-          "2.09455, 2.27701, 2.42987, 2.68245, 2.88471", \
-          "2.38007, 2.56208, 2.71462, 2.96659, 3.16846", \
-          "2.95908, 3.14127, 3.29362, 3.54563, 3.74772"
+          "1.81764, 2.00062, 2.1537, 2.40683, 2.60969", \
+          "1.8847, 2.06755, 2.22065, 2.4736, 2.6763", \
+          "2.09463, 2.27705, 2.42986, 2.68244, 2.88448", \
+          "2.38006, 2.56209, 2.71451, 2.96648, 3.16837", \
+          "2.95911, 3.14124, 3.29361, 3.5457, 3.74765"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.123675, 0.194849, 0.275999, 0.469055, 0.670052", \
-          "0.123493, 0.194804, 0.275746, 0.468814, 0.669402", \
-          "0.123256, 0.194895, 0.275663, 0.468986, 0.669844", \
-          "0.123135, 0.19478, 0.275643, 0.469602, 0.670119", \
-          "0.123368, 0.195075, 0.275777, 0.468433, 0.669334"
+          "0.123622, 0.194881, 0.276007, 0.469024, 0.670026", \
+          "0.123493, 0.194818, 0.275671, 0.46947, 0.669329", \
+          "0.12327, 0.194813, 0.275676, 0.469506, 0.669473", \
+          "0.123144, 0.19491, 0.275673, 0.46901, 0.669581", \
+          "0.123168, 0.194631, 0.276183, 0.469657, 0.669856"
           );
         }
       }
@@ -1065,44 +1065,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.32152, 2.3215, 2.32158, 2.31962, 2.31617", \
-          "2.36969, 2.37067, 2.37133, 2.3692, 2.36371", \
-          "2.50448, 2.50705, 2.50993, 2.51281, 2.51391", \
-          "2.79642, 2.79891, 2.80167, 2.80454, 2.80558", \
-          "3.40868, 3.41115, 3.41397, 3.41678, 3.41778"
+          "2.32126, 2.32166, 2.32167, 2.31962, 2.31625", \
+          "2.36937, 2.37041, 2.37134, 2.36919, 2.36371", \
+          "2.50448, 2.50707, 2.50997, 2.51286, 2.51385", \
+          "2.79655, 2.79893, 2.80168, 2.80454, 2.80557", \
+          "3.40869, 3.41093, 3.41395, 3.41681, 3.41787"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.719037, 0.718226, 0.718353, 0.718519, 0.718285", \
-          "0.71615, 0.715971, 0.716029, 0.716713, 0.716293", \
-          "0.71119, 0.710649, 0.710935, 0.711252, 0.710699", \
-          "0.711295, 0.71144, 0.710795, 0.700228, 0.694359", \
-          "0.681154, 0.682353, 0.683137, 0.684367, 0.684771"
+          "0.719095, 0.718297, 0.718427, 0.718445, 0.718323", \
+          "0.716102, 0.715937, 0.716021, 0.716719, 0.716293", \
+          "0.71109, 0.710535, 0.71092, 0.711065, 0.710477", \
+          "0.711369, 0.711528, 0.710694, 0.699989, 0.69447", \
+          "0.680806, 0.682326, 0.683189, 0.684307, 0.685056"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.20408, 1.2041, 1.20412, 1.20414, 1.20415", \
-          "1.26314, 1.26312, 1.26313, 1.26315, 1.26316", \
-          "1.46291, 1.46293, 1.46294, 1.46296, 1.46297", \
-          "1.75463, 1.7546, 1.75461, 1.75463, 1.75464", \
-          "2.36829, 2.36829, 2.3683, 2.36833, 2.36834"
+          "1.20409, 1.20412, 1.20414, 1.20416, 1.20417", \
+          "1.26306, 1.2631, 1.26311, 1.26313, 1.26314", \
+          "1.46292, 1.46293, 1.46294, 1.46296, 1.46297", \
+          "1.75465, 1.75463, 1.75464, 1.75464, 1.75465", \
+          "2.36828, 2.36829, 2.3683, 2.36832, 2.36834"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.12298, 1.12348, 1.12367, 1.12378, 1.12381", \
-          "1.12295, 1.1235, 1.12368, 1.12377, 1.1237", \
-          "1.12281, 1.12345, 1.12362, 1.12372, 1.12375", \
-          "1.12281, 1.12298, 1.12316, 1.12327, 1.1233", \
-          "1.18583, 1.18639, 1.18657, 1.18668, 1.18671"
+          "1.12269, 1.1232, 1.12343, 1.12362, 1.12376", \
+          "1.12279, 1.12351, 1.12367, 1.12376, 1.12379", \
+          "1.12301, 1.12346, 1.12362, 1.12372, 1.12375", \
+          "1.12287, 1.12316, 1.12328, 1.12326, 1.12329", \
+          "1.18583, 1.18643, 1.18661, 1.18672, 1.18675"
           );
         }
       }
@@ -1112,22 +1112,22 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.14272, 0.143447, 0.143798, 0.143223, 0.142794", \
-          "0.142719, 0.143447, 0.143782, 0.143204, 0.142844", \
-          "0.160387, 0.16108, 0.161443, 0.160881, 0.160496", \
-          "0.190652, 0.191282, 0.191693, 0.19127, 0.190523", \
-          "0.254855, 0.255379, 0.255793, 0.255421, 0.255001"
+          "0.142833, 0.143549, 0.143905, 0.143329, 0.142954", \
+          "0.142826, 0.143546, 0.143889, 0.143307, 0.142942", \
+          "0.16051, 0.161198, 0.161552, 0.16099, 0.16061", \
+          "0.190793, 0.191409, 0.191817, 0.191399, 0.190631", \
+          "0.255017, 0.255531, 0.255937, 0.25557, 0.255154"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.173455, 0.174206, 0.174605, 0.174794, 0.174845", \
-          "0.175873, 0.176642, 0.17701, 0.177226, 0.177272", \
-          "0.19209, 0.192867, 0.193241, 0.193437, 0.193487", \
-          "0.217256, 0.218028, 0.218385, 0.21859, 0.218643", \
-          "0.271101, 0.271864, 0.272227, 0.27239, 0.272442"
+          "0.173455, 0.174219, 0.174601, 0.174794, 0.174852", \
+          "0.175876, 0.176646, 0.17702, 0.177226, 0.177277", \
+          "0.192091, 0.192867, 0.193236, 0.193437, 0.193487", \
+          "0.217252, 0.218028, 0.218385, 0.21859, 0.218643", \
+          "0.2711, 0.271865, 0.272225, 0.272385, 0.272435"
           );
         }
       }

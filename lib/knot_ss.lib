@@ -443,7 +443,7 @@ library (knot_ss) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00957651;
+      capacitance : 0.00959472;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -465,20 +465,20 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000378167, -0.000612442, -0.00023388, 0.000543213, 0.0023861"
+          "-0.000552789, -0.000780473, -0.000402877, 0.000371659, 0.0022151"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.010743, 0.0105299, 0.0108754, 0.0116155, 0.0134041"
+          "0.0107405, 0.0105159, 0.0108586, 0.0115971, 0.0133814"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00555262;
+      capacitance : 0.00555414;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -487,7 +487,7 @@ library (knot_ss) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.119609, 0.320234, 0.563281", \
+          "0.143531, 0.320234, 0.563281", \
           "0.384281, 0.601875, 0.837586", \
           "0.844922, 1.0953, 1.77469"
           );
@@ -496,7 +496,7 @@ library (knot_ss) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0478438, 0, -0.0563281", \
+          "0.0717656, 0, -0.0563281", \
           "0.320234, 0.24075, 0.257719", \
           "0.675938, 0.644297, 0.709875"
           );
@@ -528,20 +528,20 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000669125, -0.000744594, -0.000439148, 0.000107841, 0.00128281"
+          "-0.000654791, -0.000726153, -0.00042094, 0.000124933, 0.0012961"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00545308, 0.00538843, 0.00560071, 0.00603876, 0.00705458"
+          "0.00544605, 0.00538015, 0.00559175, 0.00602764, 0.00704116"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00480037;
+      capacitance : 0.00480211;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -565,13 +565,13 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0103479, 0.0103773, 0.0103957, 0.0103761, 0.0104124"
+          "0.0102837, 0.01038, 0.0104209, 0.0103311, 0.0103453"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00837744, 0.00827382, 0.00824074, 0.00820915, 0.00816918"
+          "0.00837877, 0.00827012, 0.00822522, 0.0081965, 0.00814945"
           );
         }
       }
@@ -583,7 +583,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00704343;
+      capacitance : 0.00703974;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -593,44 +593,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.213452, 0.346903, 0.544076, 1.07221, 1.617", \
-          "0.282235, 0.415515, 0.612823, 1.14115, 1.68599", \
-          "0.465036, 0.6021, 0.799163, 1.32817, 1.87328", \
-          "0.624217, 0.78377, 0.985517, 1.51443, 2.05972", \
-          "0.822244, 1.02422, 1.24119, 1.77188, 2.31803"
+          "0.213193, 0.346647, 0.543839, 1.07196, 1.61674", \
+          "0.281997, 0.415282, 0.612574, 1.14092, 1.68576", \
+          "0.464819, 0.601889, 0.798982, 1.32796, 1.87309", \
+          "0.624109, 0.783564, 0.985303, 1.51423, 2.0595", \
+          "0.821989, 1.02403, 1.241, 1.77168, 2.31783"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.074653, 0.21122, 0.460971, 1.1777, 1.92481", \
-          "0.0749331, 0.211469, 0.460667, 1.17767, 1.92494", \
-          "0.0878402, 0.216014, 0.461891, 1.17809, 1.92589", \
-          "0.116269, 0.240163, 0.47078, 1.17965, 1.92702", \
-          "0.161234, 0.295315, 0.498491, 1.18688, 1.93266"
+          "0.0746369, 0.211227, 0.460816, 1.17768, 1.92582", \
+          "0.0749204, 0.211469, 0.460936, 1.17769, 1.92538", \
+          "0.0879057, 0.216036, 0.461927, 1.1781, 1.9257", \
+          "0.116523, 0.240294, 0.47066, 1.17966, 1.92685", \
+          "0.1613, 0.295343, 0.498433, 1.18689, 1.93243"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.244358, 0.376752, 0.548802, 0.944301, 1.35058", \
-          "0.318618, 0.450779, 0.622806, 1.01838, 1.42468", \
-          "0.473624, 0.603345, 0.774914, 1.17056, 1.57682", \
-          "0.592458, 0.722547, 0.892951, 1.28663, 1.69286", \
-          "0.748167, 0.878905, 1.05006, 1.44417, 1.84875"
+          "0.244345, 0.376752, 0.548803, 0.944303, 1.35058", \
+          "0.318639, 0.45078, 0.622808, 1.01837, 1.42469", \
+          "0.473632, 0.603345, 0.774914, 1.17056, 1.57682", \
+          "0.592456, 0.722556, 0.892947, 1.28662, 1.69285", \
+          "0.74817, 0.878904, 1.05006, 1.44417, 1.84876"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0802974, 0.19834, 0.365884, 0.849506, 1.38089", \
-          "0.0801727, 0.198323, 0.365896, 0.849457, 1.38073", \
-          "0.0783071, 0.196525, 0.365085, 0.848926, 1.3801", \
-          "0.0790568, 0.196489, 0.362454, 0.846697, 1.37949", \
-          "0.0808143, 0.19794, 0.364844, 0.845733, 1.37602"
+          "0.0802916, 0.19844, 0.365883, 0.849514, 1.38089", \
+          "0.0801561, 0.198374, 0.365899, 0.849472, 1.38073", \
+          "0.0782618, 0.196524, 0.36508, 0.848926, 1.3801", \
+          "0.0790453, 0.196496, 0.36247, 0.846817, 1.37976", \
+          "0.080814, 0.197949, 0.364609, 0.845733, 1.37595"
           );
         }
       }
@@ -642,44 +642,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.969845, 1.22501, 1.4915, 2.06498, 2.62902", \
-          "1.05311, 1.30863, 1.57517, 2.1488, 2.71301", \
-          "1.30721, 1.56343, 1.83045, 2.40552, 2.97094", \
-          "1.65236, 1.90892, 2.17681, 2.75432, 3.32155", \
-          "2.34981, 2.60799, 2.87746, 3.45903, 4.02939"
+          "0.969895, 1.22499, 1.49158, 2.065, 2.62897", \
+          "1.05315, 1.3087, 1.57521, 2.1488, 2.71304", \
+          "1.30727, 1.56346, 1.8305, 2.40555, 2.97108", \
+          "1.6524, 1.909, 2.1768, 2.75419, 3.32142", \
+          "2.34985, 2.60809, 2.87755, 3.45905, 4.0294"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.227515, 0.372332, 0.60203, 1.28902, 2.04521", \
-          "0.227634, 0.372334, 0.602898, 1.28901, 2.04584", \
-          "0.226897, 0.372317, 0.602901, 1.29073, 2.04791", \
-          "0.225944, 0.37156, 0.604691, 1.29377, 2.05215", \
-          "0.226454, 0.372982, 0.60707, 1.30059, 2.05949"
+          "0.227482, 0.371946, 0.602148, 1.28896, 2.04615", \
+          "0.227625, 0.37233, 0.602646, 1.28898, 2.04626", \
+          "0.226957, 0.372319, 0.603622, 1.2906, 2.04893", \
+          "0.22592, 0.372287, 0.604625, 1.29374, 2.0522", \
+          "0.226561, 0.372803, 0.607482, 1.3, 2.05866"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.22477, 2.48734, 2.73198, 3.22036, 3.66818", \
-          "2.30554, 2.56749, 2.81175, 3.29878, 3.74597", \
-          "2.55351, 2.81502, 3.05828, 3.54331, 3.98976", \
-          "2.89454, 3.15658, 3.39973, 3.88458, 4.33135", \
-          "3.58727, 3.85028, 4.09395, 4.5791, 5.02635"
+          "2.22471, 2.48731, 2.7319, 3.22034, 3.66821", \
+          "2.30531, 2.5674, 2.81169, 3.2988, 3.74597", \
+          "2.55351, 2.81503, 3.05837, 3.54331, 3.98965", \
+          "2.8945, 3.15644, 3.39974, 3.8846, 4.33136", \
+          "3.58722, 3.85035, 4.09392, 4.57945, 5.02635"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.206647, 0.309078, 0.493856, 1.01155, 1.55962", \
-          "0.206255, 0.308176, 0.491809, 1.00724, 1.55482", \
-          "0.205878, 0.306667, 0.488525, 1.00037, 1.54657", \
-          "0.206032, 0.306928, 0.487239, 0.998792, 1.54583", \
-          "0.20769, 0.307246, 0.487336, 0.998823, 1.54604"
+          "0.206575, 0.308776, 0.493336, 1.01083, 1.55974", \
+          "0.206293, 0.308541, 0.491914, 1.00706, 1.55512", \
+          "0.205845, 0.306673, 0.488321, 1.00039, 1.54641", \
+          "0.206227, 0.306858, 0.487314, 0.998804, 1.54585", \
+          "0.207698, 0.307256, 0.487368, 1.00017, 1.54603"
           );
         }
       }
@@ -691,44 +691,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.35294, 2.35478, 2.36038, 2.36851, 2.36543", \
-          "2.4253, 2.4308, 2.43929, 2.44605, 2.43808", \
-          "2.52782, 2.54049, 2.54752, 2.65202, 2.57736", \
-          "2.85298, 2.86572, 2.87315, 2.87816, 2.87965", \
-          "3.50719, 3.52128, 3.52882, 3.53436, 3.53593"
+          "2.3529, 2.35483, 2.3601, 2.3682, 2.36525", \
+          "2.42548, 2.43056, 2.43905, 2.44584, 2.43784", \
+          "2.52776, 2.54027, 2.54728, 2.65201, 2.58069", \
+          "2.85283, 2.86558, 2.87312, 2.87799, 2.87949", \
+          "3.50725, 3.52083, 3.52865, 3.53425, 3.53584"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.873228, 0.870597, 0.869694, 0.877779, 0.885242", \
-          "0.863638, 0.862679, 0.8646, 0.875124, 0.883029", \
-          "0.857117, 0.857645, 0.863, 0.87752, 0.885321", \
-          "0.878086, 0.880271, 0.88979, 0.902348, 0.902105", \
-          "0.801531, 0.809977, 0.813497, 0.816095, 0.816752"
+          "0.872678, 0.870181, 0.869928, 0.877816, 0.885142", \
+          "0.862995, 0.862306, 0.864023, 0.874936, 0.88295", \
+          "0.857656, 0.857958, 0.862821, 0.87759, 0.885258", \
+          "0.878105, 0.880388, 0.88972, 0.90226, 0.902074", \
+          "0.801335, 0.809877, 0.813978, 0.816446, 0.816635"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.922265, 0.923041, 0.923575, 0.924296, 0.924621", \
-          "1.00198, 1.00276, 1.0033, 1.00405, 1.00439", \
-          "1.24444, 1.2451, 1.24564, 1.24639, 1.24671", \
-          "1.57057, 1.57127, 1.57165, 1.57233, 1.57283", \
-          "2.22797, 2.22874, 2.22936, 2.22996, 2.23023"
+          "0.922247, 0.923007, 0.92353, 0.924257, 0.924571", \
+          "1.00194, 1.00271, 1.0033, 1.00402, 1.00433", \
+          "1.24439, 1.24507, 1.24561, 1.24634, 1.24668", \
+          "1.57068, 1.57139, 1.57175, 1.57248, 1.5728", \
+          "2.22802, 2.22883, 2.22933, 2.22992, 2.23021"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.01876, 1.02848, 1.03151, 1.03328, 1.03389", \
-          "1.01927, 1.02857, 1.03196, 1.03373, 1.03429", \
-          "1.01884, 1.0283, 1.03147, 1.03346, 1.0343", \
-          "1.01829, 1.02854, 1.03097, 1.03286, 1.03403", \
-          "1.1216, 1.12977, 1.13277, 1.13613, 1.13608"
+          "1.01876, 1.02852, 1.03165, 1.03327, 1.03401", \
+          "1.01883, 1.02916, 1.03177, 1.03375, 1.03428", \
+          "1.0188, 1.02839, 1.03151, 1.03374, 1.03431", \
+          "1.01844, 1.02794, 1.03096, 1.03361, 1.03412", \
+          "1.1197, 1.13027, 1.1327, 1.13493, 1.13534"
           );
         }
       }
@@ -738,22 +738,22 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0238551, 0.0241474, 0.0243978, 0.0241185, 0.0238468", \
-          "0.0236401, 0.0238763, 0.0241426, 0.0238867, 0.0236263", \
-          "0.0242024, 0.0241677, 0.0243737, 0.0241728, 0.0239494", \
-          "0.0257377, 0.0254235, 0.0254607, 0.0252509, 0.0250574", \
-          "0.0293483, 0.0285377, 0.0283496, 0.0280014, 0.0277437"
+          "0.0237455, 0.0240391, 0.0242982, 0.0240101, 0.0237414", \
+          "0.0235308, 0.0237679, 0.0240337, 0.0237765, 0.0235178", \
+          "0.0240901, 0.0240549, 0.0242594, 0.024057, 0.0238499", \
+          "0.0256164, 0.0253016, 0.0253378, 0.0251274, 0.0249315", \
+          "0.0292058, 0.0283923, 0.0282105, 0.0278578, 0.0276089"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0316545, 0.0319742, 0.0321905, 0.0324344, 0.0325578", \
-          "0.0313813, 0.031669, 0.0318699, 0.0321335, 0.032266", \
-          "0.0316869, 0.0319196, 0.0320924, 0.0323801, 0.0325423", \
-          "0.0325858, 0.0327784, 0.0329286, 0.0332273, 0.0334143", \
-          "0.0347819, 0.0349129, 0.0350337, 0.03534, 0.0355642"
+          "0.0316526, 0.0319726, 0.0321892, 0.0324359, 0.0325556", \
+          "0.0313821, 0.031669, 0.0318703, 0.0321325, 0.0322657", \
+          "0.0316854, 0.0319195, 0.0320924, 0.0323801, 0.0325433", \
+          "0.0325853, 0.0327785, 0.0329284, 0.0332278, 0.0334142", \
+          "0.0347819, 0.0349122, 0.0350334, 0.03534, 0.0355642"
           );
         }
       }
@@ -817,7 +817,7 @@ library (knot_ss) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0360901;
+      capacitance : 0.0361629;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -839,20 +839,20 @@ library (knot_ss) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.00363357, 0.00398387, 0.0114335"
+          "0.00316468, 0.00357575, 0.0110558"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0351594, 0.0354519, 0.0426368"
+          "0.0352425, 0.0355152, 0.0427235"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0287599;
+      capacitance : 0.0287641;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -870,8 +870,8 @@ library (knot_ss) {
           index_1 ("0.0186, 0.6408, 2.5074");
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0478438, 0, -0.112656", \
-          "0.288211, 0.24075, 0.257719", \
+          "0.0478437, 0, -0.112656", \
+          "0.320234, 0.24075, 0.257719", \
           "0.675938, 0.579867, 0.709875"
           );
         }
@@ -902,20 +902,20 @@ library (knot_ss) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "-0.00554827, -0.00482635, -0.000387746"
+          "-0.00538498, -0.0046406, -0.000161986"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0164861, 0.0170239, 0.0207606"
+          "0.0165937, 0.017148, 0.020929"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.0258702;
+      capacitance : 0.0258841;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -939,13 +939,13 @@ library (knot_ss) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0239588, 0.0243482, 0.023789"
+          "0.0239868, 0.0243973, 0.0238907"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0299404, 0.0301581, 0.0314839"
+          "0.0300564, 0.0302363, 0.0315479"
           );
         }
       }
@@ -957,7 +957,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00564704;
+      capacitance : 0.00564706;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -967,44 +967,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.526032, 0.643379, 0.846567, 1.39436, 1.95152", \
-          "0.590923, 0.708013, 0.910905, 1.45807, 2.01494", \
-          "0.747933, 0.864804, 1.06736, 1.61392, 2.17043", \
-          "0.889103, 1.00568, 1.20827, 1.75488, 2.31143", \
-          "1.07329, 1.18875, 1.38935, 1.93459, 2.49231"
+          "0.526197, 0.643494, 0.846646, 1.39432, 1.95145", \
+          "0.591069, 0.708146, 0.910952, 1.45807, 2.0149", \
+          "0.748106, 0.864974, 1.06746, 1.61401, 2.17052", \
+          "0.889263, 1.00589, 1.20846, 1.75501, 2.3116", \
+          "1.07343, 1.18889, 1.38951, 1.93473, 2.49244"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0449803, 0.189011, 0.459477, 1.18792, 1.93235", \
-          "0.0448788, 0.188667, 0.458985, 1.18705, 1.93426", \
-          "0.044823, 0.188382, 0.458511, 1.18619, 1.93307", \
-          "0.0447942, 0.188192, 0.458513, 1.18627, 1.93216", \
-          "0.0451497, 0.186426, 0.455559, 1.18632, 1.93378"
+          "0.0449817, 0.188966, 0.459511, 1.18778, 1.9346", \
+          "0.0449178, 0.18858, 0.458682, 1.18694, 1.9342", \
+          "0.0448548, 0.188321, 0.458525, 1.18611, 1.93261", \
+          "0.0448781, 0.188171, 0.458635, 1.18623, 1.93265", \
+          "0.0451384, 0.186332, 0.455656, 1.18631, 1.93315"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.52343, 0.618246, 0.772354, 1.18992, 1.61695", \
-          "0.596595, 0.691306, 0.845278, 1.26253, 1.68936", \
-          "0.758936, 0.853035, 1.00602, 1.42146, 1.84725", \
-          "0.888254, 0.981776, 1.13383, 1.54764, 1.9725", \
-          "1.05912, 1.15217, 1.30364, 1.7156, 2.13892"
+          "0.523431, 0.618236, 0.772366, 1.18992, 1.61695", \
+          "0.596591, 0.69131, 0.845273, 1.26254, 1.68938", \
+          "0.758937, 0.853038, 1.00601, 1.42146, 1.84723", \
+          "0.888265, 0.981762, 1.13383, 1.54763, 1.9725", \
+          "1.05913, 1.15219, 1.30364, 1.71559, 2.13893"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0401631, 0.142088, 0.337839, 0.875524, 1.41611", \
-          "0.0400994, 0.141919, 0.337865, 0.87505, 1.41568", \
-          "0.0397492, 0.140908, 0.335884, 0.872261, 1.41302", \
-          "0.0394865, 0.139994, 0.334674, 0.869816, 1.41089", \
-          "0.0393108, 0.139594, 0.332972, 0.866541, 1.40744"
+          "0.0401572, 0.142085, 0.338301, 0.875491, 1.41614", \
+          "0.0401047, 0.141919, 0.337988, 0.874892, 1.41566", \
+          "0.0397478, 0.140856, 0.335846, 0.872273, 1.4131", \
+          "0.0395136, 0.139974, 0.334428, 0.869927, 1.41091", \
+          "0.0393232, 0.139574, 0.332975, 0.866535, 1.40745"
           );
         }
       }
@@ -1016,44 +1016,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.80455, 3.35766, 3.83648, 4.64341, 5.29522", \
-          "2.8759, 3.42915, 3.90821, 4.71485, 5.36665", \
-          "3.09667, 3.65008, 4.12885, 4.93592, 5.58778", \
-          "3.40376, 3.95757, 4.43633, 5.24327, 5.89528", \
-          "4.04636, 4.60037, 5.07953, 5.88646, 6.53846"
+          "2.8047, 3.35757, 3.83655, 4.64339, 5.29549", \
+          "2.87607, 3.42929, 3.90815, 4.71499, 5.36681", \
+          "3.09669, 3.65015, 4.12904, 4.93587, 5.58785", \
+          "3.40381, 3.95757, 4.43656, 5.24346, 5.89538", \
+          "4.04634, 4.60032, 5.07934, 5.88647, 6.53845"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.374263, 0.608848, 0.876945, 1.51658, 2.17926", \
-          "0.374452, 0.608814, 0.876304, 1.51753, 2.17887", \
-          "0.374988, 0.607335, 0.877477, 1.51648, 2.17879", \
-          "0.375228, 0.609027, 0.877509, 1.51733, 2.17905", \
-          "0.375454, 0.609379, 0.876341, 1.51689, 2.17874"
+          "0.374213, 0.60888, 0.876713, 1.51643, 2.17862", \
+          "0.374591, 0.608991, 0.876345, 1.51752, 2.17867", \
+          "0.374862, 0.608273, 0.8774, 1.51738, 2.17886", \
+          "0.375326, 0.60927, 0.877005, 1.51726, 2.17881", \
+          "0.375454, 0.609479, 0.877701, 1.51666, 2.17875"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "6.6678, 7.19678, 7.62061, 8.28871, 8.80239", \
-          "6.7399, 7.26912, 7.69285, 8.36055, 8.87468", \
-          "6.9638, 7.49266, 7.91649, 8.58475, 9.09867", \
-          "7.27337, 7.80221, 8.22631, 8.89409, 9.40822", \
-          "7.91728, 8.44647, 8.8702, 9.53856, 10.0524"
+          "6.6678, 7.19679, 7.6206, 8.28871, 8.80237", \
+          "6.74001, 7.26912, 7.69287, 8.36046, 8.87518", \
+          "6.96392, 7.49264, 7.91643, 8.58483, 9.09909", \
+          "7.27333, 7.80241, 8.22634, 8.89408, 9.40846", \
+          "7.91727, 8.44617, 8.87021, 9.5382, 10.0524"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.377606, 0.555069, 0.745215, 1.18835, 1.64879", \
-          "0.377721, 0.55563, 0.746709, 1.18769, 1.64835", \
-          "0.377575, 0.5553, 0.745974, 1.19001, 1.64986", \
-          "0.376524, 0.555474, 0.745316, 1.18899, 1.65139", \
-          "0.377079, 0.555449, 0.747325, 1.18764, 1.65055"
+          "0.377608, 0.555067, 0.745218, 1.18833, 1.64879", \
+          "0.377545, 0.555649, 0.746972, 1.18868, 1.65046", \
+          "0.377059, 0.555287, 0.745462, 1.19013, 1.65138", \
+          "0.376624, 0.555316, 0.745364, 1.18908, 1.65063", \
+          "0.377081, 0.554134, 0.747351, 1.18981, 1.65032"
           );
         }
       }
@@ -1065,44 +1065,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "7.30726, 7.30863, 7.3108, 7.31801, 7.32641", \
-          "7.38605, 7.3875, 7.3904, 7.39816, 7.40664", \
-          "7.63093, 7.63296, 7.63673, 7.64519, 7.65351", \
-          "7.96581, 7.96766, 7.97178, 7.98011, 7.98844", \
-          "8.64642, 8.64805, 8.65214, 8.65969, 8.66673"
+          "7.30909, 7.31051, 7.31266, 7.31987, 7.32819", \
+          "7.38766, 7.38931, 7.39197, 7.39993, 7.40829", \
+          "7.63243, 7.63423, 7.63801, 7.64646, 7.65479", \
+          "7.96669, 7.96857, 7.97284, 7.98098, 7.98925", \
+          "8.64647, 8.64882, 8.65273, 8.66019, 8.66733"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.21971, 2.21825, 2.21863, 2.21648, 2.21409", \
-          "2.21766, 2.21635, 2.21573, 2.2146, 2.21339", \
-          "2.21109, 2.2109, 2.21014, 2.20913, 2.20609", \
-          "2.20295, 2.2018, 2.20226, 2.19961, 2.19883", \
-          "2.19037, 2.18873, 2.18866, 2.18821, 2.18677"
+          "2.21914, 2.2186, 2.21885, 2.21633, 2.21519", \
+          "2.21775, 2.21658, 2.21555, 2.21544, 2.21349", \
+          "2.21076, 2.21088, 2.21028, 2.2092, 2.20639", \
+          "2.203, 2.20179, 2.20233, 2.19965, 2.19897", \
+          "2.18914, 2.18863, 2.18867, 2.18823, 2.18661"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "3.60718, 3.60716, 3.60714, 3.60716, 3.60715", \
-          "3.67684, 3.67676, 3.67676, 3.67684, 3.67676", \
-          "3.89055, 3.89051, 3.8906, 3.89061, 3.89036", \
-          "4.18452, 4.18455, 4.18454, 4.18458, 4.18406", \
-          "4.79412, 4.79414, 4.79423, 4.79397, 4.79179"
+          "3.60937, 3.60897, 3.60894, 3.609, 3.60899", \
+          "3.67882, 3.67879, 3.67879, 3.67887, 3.67878", \
+          "3.89215, 3.8921, 3.89218, 3.89222, 3.89197", \
+          "4.18569, 4.18572, 4.18571, 4.18575, 4.18524", \
+          "4.7946, 4.79457, 4.79472, 4.79449, 4.79232"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "3.28252, 3.28223, 3.28168, 3.28138, 3.28171", \
-          "3.28387, 3.2819, 3.28189, 3.28171, 3.28194", \
-          "3.28429, 3.28311, 3.28272, 3.28219, 3.28243", \
-          "3.28463, 3.28393, 3.28319, 3.28304, 3.28325", \
-          "3.28557, 3.28544, 3.28472, 3.28449, 3.285"
+          "3.28256, 3.28238, 3.28163, 3.28135, 3.28168", \
+          "3.28394, 3.28196, 3.28195, 3.28177, 3.282", \
+          "3.28428, 3.28316, 3.28263, 3.28221, 3.28246", \
+          "3.28466, 3.28417, 3.2833, 3.28312, 3.28333", \
+          "3.28553, 3.28549, 3.28471, 3.2844, 3.28491"
           );
         }
       }
@@ -1112,22 +1112,22 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0925913, 0.0930737, 0.0933574, 0.093088, 0.0926623", \
-          "0.0915912, 0.0920734, 0.0923596, 0.092086, 0.0917129", \
-          "0.0917199, 0.0922, 0.0924865, 0.0922149, 0.0918457", \
-          "0.0947119, 0.0951712, 0.0954637, 0.095204, 0.0948467", \
-          "0.102693, 0.103145, 0.10343, 0.103204, 0.102799"
+          "0.0932778, 0.0937492, 0.0940374, 0.0937666, 0.0933943", \
+          "0.0922872, 0.0927677, 0.0930549, 0.0927825, 0.0924036", \
+          "0.0924691, 0.0929469, 0.0932343, 0.0929618, 0.0925801", \
+          "0.0955444, 0.095996, 0.096292, 0.0960353, 0.0956536", \
+          "0.103691, 0.104147, 0.104428, 0.104203, 0.103807"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.110114, 0.110658, 0.110826, 0.110936, 0.110929", \
-          "0.109467, 0.110014, 0.11019, 0.110298, 0.110293", \
-          "0.111275, 0.11183, 0.112005, 0.112107, 0.112109", \
-          "0.114392, 0.114936, 0.115121, 0.115224, 0.115234", \
-          "0.121449, 0.122007, 0.12218, 0.122284, 0.122312"
+          "0.110113, 0.110648, 0.110838, 0.110945, 0.110928", \
+          "0.109466, 0.110014, 0.110193, 0.110299, 0.110294", \
+          "0.111277, 0.111831, 0.112005, 0.112107, 0.11211", \
+          "0.114391, 0.114938, 0.11512, 0.115224, 0.115237", \
+          "0.12145, 0.122005, 0.122178, 0.122286, 0.122313"
           );
         }
       }

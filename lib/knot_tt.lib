@@ -443,7 +443,7 @@ library (knot_tt) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00977187;
+      capacitance : 0.00978589;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -465,20 +465,20 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00069686, -0.00082682, 0.000387625, 0.00252813, 0.00740605"
+          "-0.000894489, -0.00101148, 0.000200843, 0.0023455, 0.00722666"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0132943, 0.0132195, 0.0145073, 0.0167223, 0.0216791"
+          "0.0132786, 0.0132173, 0.0145041, 0.0167193, 0.0216754"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00552123;
+      capacitance : 0.00552176;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -497,7 +497,7 @@ library (knot_tt) {
           index_2 ("0.0186, 0.6408, 2.5074");
           values ( \
           "0.0478438, 0, -0.0563281", \
-          "0.224164, 0.200625, 0.257719", \
+          "0.256188, 0.200625, 0.257719", \
           "0.450625, 0.451008, 0.532406"
           );
         }
@@ -528,20 +528,20 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00087735, -0.000855972, 6.22587e-05, 0.00147, 0.0042962"
+          "-0.000844824, -0.000819967, 9.92223e-05, 0.00150597, 0.00433125"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00666162, 0.00666308, 0.00741064, 0.0086569, 0.0113314"
+          "0.00666787, 0.00666944, 0.00741754, 0.00866517, 0.0113377"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00487157;
+      capacitance : 0.00487333;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -565,13 +565,13 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0129986, 0.0131146, 0.0130047, 0.0129362, 0.0129859"
+          "0.0129935, 0.0130665, 0.0130298, 0.0129484, 0.0129173"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0105609, 0.0104377, 0.0103639, 0.0103049, 0.0102192"
+          "0.0105726, 0.0104371, 0.0103659, 0.0103054, 0.0102137"
           );
         }
       }
@@ -583,7 +583,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00690689;
+      capacitance : 0.00690949;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -593,44 +593,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.132558, 0.218231, 0.345982, 0.682857, 1.02768", \
-          "0.198459, 0.283526, 0.411294, 0.748432, 1.09335", \
-          "0.337571, 0.433805, 0.563118, 0.900219, 1.24524", \
-          "0.438789, 0.555366, 0.691141, 1.0295, 1.37446", \
-          "0.542856, 0.689058, 0.844217, 1.18473, 1.5297"
+          "0.13253, 0.218206, 0.345958, 0.682821, 1.02764", \
+          "0.198437, 0.283503, 0.411274, 0.748402, 1.0933", \
+          "0.337499, 0.433779, 0.563099, 0.900198, 1.24522", \
+          "0.4388, 0.555347, 0.691111, 1.02947, 1.37442", \
+          "0.542822, 0.689013, 0.844219, 1.18471, 1.52968"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0466505, 0.13657, 0.29887, 0.757424, 1.2372", \
-          "0.0466552, 0.136745, 0.298878, 0.757431, 1.23707", \
-          "0.0659084, 0.148964, 0.303083, 0.757845, 1.23883", \
-          "0.087935, 0.174913, 0.315477, 0.761301, 1.24124", \
-          "0.121973, 0.224364, 0.348418, 0.768855, 1.24284"
+          "0.0466687, 0.136571, 0.298894, 0.757401, 1.23882", \
+          "0.0466729, 0.13674, 0.298839, 0.757057, 1.23963", \
+          "0.0658803, 0.14893, 0.303096, 0.757844, 1.23857", \
+          "0.0878557, 0.174913, 0.315644, 0.761187, 1.2415", \
+          "0.122051, 0.224433, 0.348414, 0.768866, 1.24284"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.154682, 0.239348, 0.347306, 0.588922, 0.833395", \
-          "0.2226, 0.306933, 0.414787, 0.656427, 0.9009", \
-          "0.330775, 0.413644, 0.520208, 0.761045, 1.00554", \
-          "0.40967, 0.492828, 0.599931, 0.840272, 1.08349", \
-          "0.514539, 0.598456, 0.70602, 0.946996, 1.19076"
+          "0.154683, 0.239355, 0.347306, 0.58892, 0.833388", \
+          "0.222604, 0.306932, 0.414792, 0.656432, 0.900902", \
+          "0.330775, 0.413637, 0.520216, 0.761046, 1.00554", \
+          "0.40967, 0.492828, 0.599951, 0.840272, 1.08349", \
+          "0.514548, 0.598453, 0.70602, 0.946998, 1.19076"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0503201, 0.125391, 0.227388, 0.517962, 0.839151", \
-          "0.0500714, 0.125203, 0.227311, 0.517813, 0.839297", \
-          "0.049158, 0.123612, 0.225165, 0.51685, 0.839111", \
-          "0.0497033, 0.12444, 0.226096, 0.515168, 0.836766", \
-          "0.0518818, 0.125924, 0.227238, 0.516417, 0.83726"
+          "0.0503698, 0.125394, 0.227385, 0.51798, 0.839366", \
+          "0.0500807, 0.125208, 0.227282, 0.517865, 0.838872", \
+          "0.049158, 0.123614, 0.225211, 0.51685, 0.839195", \
+          "0.0497052, 0.12444, 0.226149, 0.515168, 0.836613", \
+          "0.0518592, 0.125923, 0.227238, 0.516399, 0.837275"
           );
         }
       }
@@ -642,44 +642,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.472672, 0.608803, 0.760668, 1.11094, 1.4664", \
-          "0.553057, 0.68948, 0.841529, 1.19226, 1.54789", \
-          "0.799692, 0.9366, 1.08975, 1.44281, 1.79988", \
-          "1.13084, 1.26938, 1.42372, 1.7795, 2.13817", \
-          "1.70454, 1.87884, 2.04875, 2.41164, 2.77195"
+          "0.472671, 0.608814, 0.760728, 1.11092, 1.4664", \
+          "0.55306, 0.689487, 0.841546, 1.19228, 1.54792", \
+          "0.799693, 0.936602, 1.08976, 1.44278, 1.79991", \
+          "1.13084, 1.26942, 1.42373, 1.7795, 2.13824", \
+          "1.70453, 1.87882, 2.04871, 2.41164, 2.77187"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.114116, 0.20203, 0.351855, 0.803764, 1.29419", \
-          "0.114032, 0.202134, 0.352304, 0.804309, 1.29492", \
-          "0.113247, 0.202371, 0.353948, 0.807558, 1.2983", \
-          "0.115785, 0.203731, 0.355953, 0.811664, 1.30163", \
-          "0.166079, 0.243893, 0.383126, 0.821923, 1.30838"
+          "0.114135, 0.202148, 0.351853, 0.803771, 1.29419", \
+          "0.114028, 0.202134, 0.352304, 0.80431, 1.29492", \
+          "0.113246, 0.202371, 0.353771, 0.807524, 1.2983", \
+          "0.115821, 0.203877, 0.355898, 0.811405, 1.30197", \
+          "0.166007, 0.243893, 0.383131, 0.821855, 1.30808"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.16125, 1.317, 1.46291, 1.75496, 2.02428", \
-          "1.24537, 1.40064, 1.54632, 1.83844, 2.10772", \
-          "1.49116, 1.64649, 1.79219, 2.08485, 2.35476", \
-          "1.82066, 1.97622, 2.12203, 2.41488, 2.68505", \
-          "2.45952, 2.61637, 2.76232, 3.05499, 3.32492"
+          "1.16124, 1.31699, 1.46291, 1.75489, 2.02428", \
+          "1.24536, 1.40065, 1.54632, 1.83843, 2.10789", \
+          "1.49117, 1.64647, 1.79219, 2.08485, 2.35477", \
+          "1.82068, 1.97624, 2.12198, 2.41488, 2.68513", \
+          "2.45949, 2.61638, 2.76228, 3.05495, 3.32492"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.120314, 0.181856, 0.292048, 0.602408, 0.935922", \
-          "0.120262, 0.182032, 0.292523, 0.603022, 0.935939", \
-          "0.120372, 0.182397, 0.293304, 0.605071, 0.937447", \
-          "0.120657, 0.182701, 0.29364, 0.605739, 0.938358", \
-          "0.121512, 0.1828, 0.293763, 0.605255, 0.937603"
+          "0.120315, 0.181963, 0.292313, 0.602831, 0.935925", \
+          "0.120265, 0.182179, 0.292568, 0.603051, 0.936183", \
+          "0.120363, 0.182399, 0.293304, 0.605058, 0.937401", \
+          "0.120705, 0.182706, 0.293683, 0.605766, 0.938448", \
+          "0.12161, 0.182951, 0.293802, 0.605073, 0.938076"
           );
         }
       }
@@ -691,44 +691,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.23691, 1.24346, 1.24706, 1.24928, 1.25001", \
-          "1.3159, 1.32289, 1.3267, 1.32923, 1.32988", \
-          "1.56041, 1.56741, 1.57149, 1.57405, 1.5748", \
-          "1.88997, 1.89735, 1.90175, 1.90462, 1.90536", \
-          "2.55198, 2.56005, 2.56456, 2.56753, 2.56839"
+          "1.23688, 1.24345, 1.24704, 1.2493, 1.25005", \
+          "1.31588, 1.32287, 1.32678, 1.3292, 1.32984", \
+          "1.5603, 1.5674, 1.57149, 1.57397, 1.57479", \
+          "1.88992, 1.89734, 1.90182, 1.9046, 1.90543", \
+          "2.55165, 2.56008, 2.5646, 2.5676, 2.56846"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.405233, 0.409289, 0.411029, 0.412042, 0.412109", \
-          "0.404702, 0.408665, 0.410602, 0.411751, 0.411839", \
-          "0.404912, 0.408955, 0.410789, 0.411858, 0.412259", \
-          "0.405672, 0.40942, 0.411292, 0.412177, 0.412608", \
-          "0.407857, 0.411363, 0.412611, 0.413676, 0.413843"
+          "0.40519, 0.409155, 0.411022, 0.412097, 0.412106", \
+          "0.404639, 0.408559, 0.4102, 0.411671, 0.411938", \
+          "0.404927, 0.408926, 0.410699, 0.411758, 0.41225", \
+          "0.405585, 0.409491, 0.411052, 0.412258, 0.412443", \
+          "0.407602, 0.411391, 0.412912, 0.413682, 0.41383"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.565568, 0.565979, 0.56628, 0.56671, 0.566907", \
-          "0.645572, 0.645972, 0.646284, 0.646721, 0.646926", \
-          "0.890556, 0.890928, 0.891232, 0.891652, 0.891853", \
-          "1.22135, 1.22174, 1.22207, 1.22246, 1.22264", \
-          "1.86307, 1.86347, 1.86381, 1.86415, 1.8643"
+          "0.56558, 0.565991, 0.566291, 0.566725, 0.566917", \
+          "0.64559, 0.645991, 0.646291, 0.646729, 0.646934", \
+          "0.89058, 0.890976, 0.891237, 0.891661, 0.891864", \
+          "1.22136, 1.2217, 1.22205, 1.22245, 1.22262", \
+          "1.86314, 1.86352, 1.8638, 1.86412, 1.86427"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.623538, 0.630047, 0.631521, 0.632532, 0.63303", \
-          "0.623442, 0.629576, 0.631437, 0.632422, 0.632781", \
-          "0.623515, 0.629869, 0.631244, 0.632763, 0.633082", \
-          "0.651299, 0.657353, 0.659262, 0.66043, 0.660755", \
-          "0.853836, 0.860078, 0.862023, 0.862973, 0.863228"
+          "0.623438, 0.629924, 0.631637, 0.632465, 0.63321", \
+          "0.623421, 0.629848, 0.631638, 0.632348, 0.632794", \
+          "0.623584, 0.629675, 0.63139, 0.63239, 0.632677", \
+          "0.651254, 0.656029, 0.658553, 0.659955, 0.660475", \
+          "0.85406, 0.858072, 0.860031, 0.86094, 0.863571"
           );
         }
       }
@@ -738,22 +738,22 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0296813, 0.0300096, 0.0303446, 0.0299099, 0.0296791", \
-          "0.0295446, 0.0297136, 0.0300489, 0.0296869, 0.029483", \
-          "0.0319594, 0.0315402, 0.0316363, 0.0312723, 0.0310675", \
-          "0.0362638, 0.0352209, 0.0350243, 0.0344879, 0.0342704", \
-          "0.0458062, 0.0437045, 0.042917, 0.0421014, 0.0415604"
+          "0.029639, 0.029964, 0.0303037, 0.0298639, 0.0296036", \
+          "0.029504, 0.0296732, 0.0300078, 0.0296503, 0.0294542", \
+          "0.0319166, 0.0314978, 0.0315928, 0.0312273, 0.031027", \
+          "0.036219, 0.0351724, 0.0349763, 0.0344395, 0.0342291", \
+          "0.045751, 0.0436493, 0.042859, 0.0420424, 0.0415025"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0396548, 0.0399528, 0.0402269, 0.0404153, 0.040537", \
-          "0.0394563, 0.0397062, 0.0399551, 0.040168, 0.0403038", \
-          "0.0408102, 0.0409839, 0.0412016, 0.0414223, 0.0415843", \
-          "0.0433348, 0.043452, 0.0436321, 0.0438425, 0.0440191", \
-          "0.0491695, 0.0491541, 0.0492843, 0.0494594, 0.0496522"
+          "0.0396559, 0.0399585, 0.040227, 0.0404146, 0.0405351", \
+          "0.0394572, 0.0397065, 0.039956, 0.0401662, 0.040305", \
+          "0.0408102, 0.0409832, 0.0412005, 0.0414223, 0.0415843", \
+          "0.0433348, 0.043452, 0.0436332, 0.0438425, 0.0440192", \
+          "0.0491681, 0.0491553, 0.0492844, 0.049459, 0.0496509"
           );
         }
       }
@@ -817,7 +817,7 @@ library (knot_tt) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0366775;
+      capacitance : 0.0367382;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -839,20 +839,20 @@ library (knot_tt) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.00383844, 0.00677177, 0.0269401"
+          "0.00323414, 0.00622998, 0.0264205"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.043511, 0.0468232, 0.0675871"
+          "0.0435105, 0.0468302, 0.0675972"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0286687;
+      capacitance : 0.0286746;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -902,20 +902,20 @@ library (knot_tt) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "-0.00567897, -0.00273494, 0.00940487"
+          "-0.00556856, -0.00261164, 0.00953114"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0215821, 0.0240854, 0.0354142"
+          "0.0216188, 0.0241213, 0.0354638"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.0260515;
+      capacitance : 0.0260636;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -939,13 +939,13 @@ library (knot_tt) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0309101, 0.0304166, 0.0292501"
+          "0.0309469, 0.0304641, 0.0292735"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.043529, 0.0425671, 0.041623"
+          "0.0435602, 0.0425754, 0.0416132"
           );
         }
       }
@@ -957,7 +957,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00550584;
+      capacitance : 0.00550672;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -967,44 +967,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.331738, 0.40525, 0.532016, 0.87466, 1.22439", \
-          "0.391833, 0.465205, 0.591709, 0.934027, 1.28359", \
-          "0.509814, 0.583116, 0.709612, 1.05183, 1.40134", \
-          "0.60057, 0.673331, 0.799214, 1.14163, 1.49156", \
-          "0.693803, 0.766197, 0.891219, 1.23174, 1.5813"
+          "0.331767, 0.405288, 0.532047, 0.874696, 1.22442", \
+          "0.391859, 0.465234, 0.591741, 0.934054, 1.28361", \
+          "0.509851, 0.583152, 0.709646, 1.05187, 1.40138", \
+          "0.600597, 0.673361, 0.799244, 1.14165, 1.49158", \
+          "0.693822, 0.766215, 0.891225, 1.23176, 1.58131"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0282859, 0.119146, 0.290489, 0.756043, 1.23634", \
-          "0.0282425, 0.118883, 0.29013, 0.755605, 1.23578", \
-          "0.0283143, 0.118897, 0.290076, 0.755278, 1.23694", \
-          "0.0284112, 0.118211, 0.289346, 0.755937, 1.23812", \
-          "0.0290781, 0.117541, 0.2877, 0.753924, 1.23528"
+          "0.0283343, 0.119106, 0.290482, 0.75604, 1.23639", \
+          "0.0282882, 0.118872, 0.290129, 0.755576, 1.23582", \
+          "0.0282579, 0.11886, 0.290022, 0.755452, 1.23679", \
+          "0.0284407, 0.118215, 0.289337, 0.755952, 1.23811", \
+          "0.0290799, 0.117526, 0.287725, 0.753885, 1.23518"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.323603, 0.381538, 0.473861, 0.725209, 0.980652", \
-          "0.39208, 0.44984, 0.541932, 0.792711, 1.04784", \
-          "0.506848, 0.564123, 0.655519, 0.904959, 1.15941", \
-          "0.593612, 0.650652, 0.741684, 0.990071, 1.24386", \
-          "0.708221, 0.765001, 0.855669, 1.1035, 1.35691"
+          "0.323607, 0.381539, 0.473862, 0.725215, 0.980653", \
+          "0.39208, 0.44984, 0.541933, 0.792696, 1.04784", \
+          "0.506849, 0.564123, 0.655519, 0.904959, 1.15941", \
+          "0.593607, 0.650656, 0.74169, 0.990072, 1.24386", \
+          "0.708215, 0.765011, 0.855675, 1.10349, 1.3569"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0246091, 0.0857669, 0.203899, 0.528708, 0.856467", \
-          "0.0244819, 0.0855522, 0.203388, 0.527882, 0.855748", \
-          "0.0242776, 0.0848852, 0.202109, 0.526043, 0.853933", \
-          "0.024178, 0.0846641, 0.201364, 0.524424, 0.852251", \
-          "0.0241095, 0.0843961, 0.200754, 0.523498, 0.850968"
+          "0.0245864, 0.0857672, 0.203899, 0.528727, 0.856515", \
+          "0.0244819, 0.0855524, 0.203377, 0.527951, 0.854904", \
+          "0.0242775, 0.0848851, 0.202109, 0.526043, 0.853932", \
+          "0.0241785, 0.0846259, 0.201363, 0.524426, 0.852057", \
+          "0.0241052, 0.0842963, 0.200755, 0.523492, 0.850953"
           );
         }
       }
@@ -1016,44 +1016,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.33588, 1.61419, 1.86669, 2.31989, 2.70727", \
-          "1.40766, 1.68603, 1.93847, 2.39217, 2.77899", \
-          "1.63019, 1.90893, 2.16151, 2.61505, 3.00252", \
-          "1.94003, 2.21924, 2.47196, 2.92588, 3.31257", \
-          "2.58152, 2.86124, 3.11399, 3.56738, 3.95418"
+          "1.33588, 1.61421, 1.86671, 2.31999, 2.70728", \
+          "1.40763, 1.68609, 1.93851, 2.39216, 2.77891", \
+          "1.63021, 1.90892, 2.16151, 2.61508, 3.00254", \
+          "1.94, 2.21923, 2.47195, 2.92583, 3.3128", \
+          "2.58152, 2.86124, 3.11401, 3.56753, 3.95406"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.181189, 0.313108, 0.47811, 0.892356, 1.32947", \
-          "0.181215, 0.313702, 0.477602, 0.892832, 1.32922", \
-          "0.181503, 0.313985, 0.47748, 0.89218, 1.3295", \
-          "0.182189, 0.314219, 0.477799, 0.892002, 1.32895", \
-          "0.182594, 0.314535, 0.478456, 0.893024, 1.32982"
+          "0.181026, 0.31288, 0.478113, 0.891559, 1.32948", \
+          "0.181208, 0.313738, 0.477279, 0.892257, 1.32951", \
+          "0.181445, 0.313102, 0.477962, 0.892055, 1.3295", \
+          "0.182062, 0.314222, 0.477835, 0.892074, 1.3296", \
+          "0.182599, 0.314545, 0.478303, 0.891957, 1.32938"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "3.43629, 3.74235, 3.9911, 4.3883, 4.69684", \
-          "3.50808, 3.81414, 4.06283, 4.46008, 4.76863", \
-          "3.73087, 4.03695, 4.28576, 4.68313, 4.99162", \
-          "4.03886, 4.34487, 4.59366, 4.99098, 5.29973", \
-          "4.67674, 4.98293, 5.23207, 5.63038, 5.93956"
+          "3.43636, 3.74235, 3.9911, 4.3883, 4.6963", \
+          "3.50808, 3.81413, 4.06288, 4.46009, 4.76862", \
+          "3.73084, 4.03694, 4.28572, 4.68298, 4.99153", \
+          "4.03886, 4.34487, 4.5937, 4.99098, 5.29942", \
+          "4.67673, 4.98293, 5.23205, 5.63044, 5.93965"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.2116, 0.321112, 0.439959, 0.713643, 0.996545", \
-          "0.211359, 0.320855, 0.439722, 0.715245, 0.996476", \
-          "0.211529, 0.321519, 0.439836, 0.711783, 0.995491", \
-          "0.211434, 0.32129, 0.439987, 0.713535, 0.996437", \
-          "0.211127, 0.320984, 0.440129, 0.712378, 0.996759"
+          "0.211373, 0.321118, 0.439786, 0.713657, 0.994401", \
+          "0.211359, 0.320846, 0.439843, 0.715245, 0.996446", \
+          "0.211313, 0.321518, 0.439682, 0.714031, 0.996519", \
+          "0.211434, 0.321252, 0.440785, 0.712993, 0.99453", \
+          "0.211128, 0.320991, 0.440066, 0.713226, 0.996847"
           );
         }
       }
@@ -1065,44 +1065,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "4.16604, 4.16739, 4.16926, 4.17422, 4.17882", \
-          "4.23706, 4.23894, 4.24147, 4.24682, 4.25166", \
-          "4.46639, 4.46801, 4.47098, 4.4759, 4.47994", \
-          "4.78279, 4.78447, 4.78689, 4.79108, 4.79457", \
-          "5.43793, 5.44012, 5.44222, 5.44645, 5.4492"
+          "4.16608, 4.16746, 4.16929, 4.17422, 4.17884", \
+          "4.23719, 4.2387, 4.24141, 4.24696, 4.25149", \
+          "4.46633, 4.46797, 4.47103, 4.47592, 4.47999", \
+          "4.78284, 4.78439, 4.78691, 4.79108, 4.79448", \
+          "5.43781, 5.43981, 5.44245, 5.44648, 5.44925"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.06324, 1.06255, 1.06237, 1.06091, 1.06029", \
-          "1.06173, 1.06137, 1.06114, 1.05987, 1.05868", \
-          "1.0579, 1.05707, 1.05658, 1.05525, 1.05442", \
-          "1.05202, 1.05147, 1.05098, 1.04982, 1.0488", \
-          "1.0405, 1.04025, 1.03942, 1.03848, 1.03869"
+          "1.06325, 1.06255, 1.06237, 1.06091, 1.06029", \
+          "1.06171, 1.06154, 1.06113, 1.05983, 1.05888", \
+          "1.05756, 1.05685, 1.05658, 1.05526, 1.05435", \
+          "1.05203, 1.0516, 1.05097, 1.05013, 1.04878", \
+          "1.04073, 1.04025, 1.03951, 1.03846, 1.03882"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.1717, 2.17196, 2.17036, 2.16128, 2.14708", \
-          "2.24136, 2.24113, 2.23618, 2.20963, 2.1923", \
-          "2.38451, 2.38453, 2.38456, 2.3846, 2.38462", \
-          "2.68351, 2.68353, 2.68356, 2.68359, 2.68361", \
-          "3.3107, 3.31072, 3.31075, 3.31078, 3.3108"
+          "2.17171, 2.17196, 2.17037, 2.16128, 2.14709", \
+          "2.2413, 2.24126, 2.23629, 2.21112, 2.19352", \
+          "2.38455, 2.38455, 2.3846, 2.38464, 2.38466", \
+          "2.68353, 2.68356, 2.68359, 2.68362, 2.68364", \
+          "3.31075, 3.31073, 3.31076, 3.31079, 3.31081"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.99253, 1.99166, 1.99143, 1.99218, 1.99309", \
-          "1.9932, 1.99209, 1.99214, 1.99318, 1.99411", \
-          "1.99524, 1.99453, 1.99466, 1.99607, 1.9967", \
-          "2.00026, 1.99949, 1.99993, 2.00127, 2.00106", \
-          "2.01413, 2.01408, 2.01346, 2.0098, 2.00288"
+          "1.99257, 1.99168, 1.99146, 1.99222, 1.99312", \
+          "1.99311, 1.99236, 1.99212, 1.99305, 1.99403", \
+          "1.99524, 1.99454, 1.99465, 1.99605, 1.99668", \
+          "2.00027, 1.99954, 1.99991, 2.00125, 2.00105", \
+          "2.01414, 2.01408, 2.01346, 2.0098, 2.00288"
           );
         }
       }
@@ -1112,22 +1112,22 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.114914, 0.115536, 0.115891, 0.115426, 0.115141", \
-          "0.113308, 0.113934, 0.11428, 0.113827, 0.113525", \
-          "0.117177, 0.117794, 0.118145, 0.117692, 0.117344", \
-          "0.126425, 0.127022, 0.127382, 0.12695, 0.126544", \
-          "0.147967, 0.148518, 0.148891, 0.148654, 0.147992"
+          "0.115165, 0.115775, 0.116122, 0.11568, 0.115374", \
+          "0.113559, 0.114181, 0.114526, 0.114076, 0.113772", \
+          "0.117447, 0.11806, 0.118406, 0.117963, 0.117616", \
+          "0.126721, 0.127316, 0.127674, 0.127247, 0.126839", \
+          "0.148328, 0.148874, 0.149246, 0.149013, 0.148359"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.136766, 0.137466, 0.137706, 0.137859, 0.137899", \
-          "0.136625, 0.13733, 0.137568, 0.137716, 0.137751", \
-          "0.14148, 0.142191, 0.142429, 0.142574, 0.142609", \
-          "0.149311, 0.150016, 0.150257, 0.150399, 0.150439", \
-          "0.166934, 0.167637, 0.167867, 0.167995, 0.168041"
+          "0.136769, 0.137459, 0.137707, 0.13786, 0.137895", \
+          "0.136625, 0.13733, 0.137569, 0.137716, 0.137754", \
+          "0.14148, 0.142192, 0.142428, 0.142574, 0.142609", \
+          "0.14931, 0.150016, 0.150259, 0.150398, 0.150436", \
+          "0.166933, 0.167637, 0.167873, 0.167991, 0.16804"
           );
         }
       }

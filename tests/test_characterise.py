@@ -6,7 +6,7 @@ import pytest
 from conftest import ramp
 from knot.characterise import liberty
 from knot.bench import spice
-from knot.characterise import cells, measure
+from knot.characterise import cells, flipflop, measure
 from knot.characterise.__main__ import KINDS, bench_for
 from knot.characterise.deck import Bench, Corner, Wave, ramp_of
 from knot.characterise.flipflop import FlipFlop
@@ -439,6 +439,31 @@ def test_a_start_net_missing_from_the_run_fails(tmp_path):
     cell = FlipFlop(StartBench({"v(q)": VDD}), tmp_path, ("a", "b", "c"))
     with pytest.raises(MeasureError, match="wrote no v\\(xdut.memorynode2a\\)"):
         cell.simulate("start", {}, 10e-9, 1)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_start_is_written_by_a_clock_pulse_before_the_check(value, tmp_path):
+    clock, data = FlipFlop(StartBench({}), tmp_path).written(value)
+    times, levels = zip(*clock.points)
+    rises = measure.crossing("CLK", times, levels, VDD / 2, "rise")
+    falls = measure.crossing("CLK", times, levels, VDD / 2, "fall", rises)
+    assert (rises, falls) == pytest.approx((flipflop.WRITE_RISES, flipflop.WRITE_FALLS), abs=1e-15)
+    assert times[-1] < flipflop.STARTED < 6e-9 and levels[-1] == 0.0
+    assert data.points == [(0.0, VDD * value)]
+
+
+class LateBench(StartBench):
+    """Q and MemoryNode2 at VDD until the writing pulse, then at 0 from 5 ns on."""
+
+    def run(self, folder, sources, stop, initial=None, **options):
+        times = [0.0, 1.0e-9, flipflop.WRITE_FALLS, 5e-9, stop]
+        levels = [VDD, VDD, VDD, 0.0, 0.0]
+        return {"time": times, "v(q)": levels, "v(xdut.memorynode2)": levels}
+
+
+def test_a_start_lost_in_the_writing_pulse_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not start at the stored 1"):
+        FlipFlop(LateBench({}), tmp_path).simulate("late", {}, 10e-9, 1)
 
 
 def test_triple_jobs_take_one_enable_side_and_three_input_slews(tmp_path):

@@ -133,10 +133,10 @@ The characteriser (Characterisation) wrote lib/knot_tt.lib, lib/knot_ss.lib and 
 ====================================  ===================  ===================  =================
 Entry (ps)                            tt, 1.2 V, 25 C      ss, 1.08 V, 125 C    ff, 1.32 V, -40 C
 ====================================  ===================  ===================  =================
-CLK to Q rising                       284 (312)            416 (464)            206 (215)
+CLK to Q rising                       284 (312)            415 (464)            206 (215)
 CLK to Q falling                      307 (287)            451 (432)            214 (202)
 Q rising and falling transition       137, 125 (103, 79)   211, 198 (160, 130)  92, 85 (67, 54)
-setup of D rising, falling            96, 48 (112, 115)    120, 48 (188, 183)   72, 24 (73, 68)
+setup of D rising, falling            96, 48 (112, 115)    144, 72 (188, 183)   72, 24 (73, 68)
 hold of D rising, falling             -48, 0 (-56, -32)    -72, 0 (-93, -46)    -24, 0 (-39, -22)
 CLK pulse high, low                   238, 111 (112, 131)  428, 159 (176, 214)  159, 79 (77, 86)
 SLEEP to Q enable, Q rising, falling  689, 1401            1309, 2567           400, 797
@@ -153,7 +153,7 @@ The kit's flip-flop has a reset and is 2.57 times smaller. knot_rdff_1 is within
 ==============================================  ===============  =================  =================
 Pin capacitance and leakage                     tt, 1.2 V, 25 C  ss, 1.08 V, 125 C  ff, 1.32 V, -40 C
 ==============================================  ===============  =================  =================
-CLK (fF)                                        9.77 (2.80)      9.58 (2.61)        9.99 (3.02)
+CLK (fF)                                        9.79 (2.80)      9.59 (2.61)        10.0 (3.02)
 D (fF)                                          5.52 (1.55)      5.55 (1.46)        5.53 (1.65)
 SLEEP (fF)                                      4.87             4.80               5.01
 Q with the driver off (fF)                      6.91             7.04               6.88

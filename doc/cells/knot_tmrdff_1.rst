@@ -48,14 +48,14 @@ The characteriser (Characterisation) writes the cell's groups in lib/knot_tt.lib
 ====================================  ======================  =======================  =====================
 Entry (ps)                            tt, 1.2 V, 25 C         ss, 1.08 V, 125 C        ff, 1.32 V, -40 C
 ====================================  ======================  =======================  =====================
-CLK to Q rising                       465 (284)               708 (416)                317 (206)
+CLK to Q rising                       465 (284)               708 (415)                317 (206)
 CLK to Q falling                      450 (307)               691 (451)                309 (214)
 Q rising and falling transition       119, 86 (137, 125)      189, 142 (211, 198)      75, 59 (92, 85)
-setup of D rising, falling            96, 48 (96, 48)         144, 48 (120, 48)        72, 24 (72, 24)
+setup of D rising, falling            96, 48 (96, 48)         144, 48 (144, 72)        72, 24 (72, 24)
 hold of D rising, falling             -48, 0 (-48, 0)         -72, 0 (-72, 0)          -24, 0 (-24, 0)
 CLK pulse high, low                   428, 111 (238, 111)     904, 175 (428, 159)      238, 79 (159, 79)
 SLEEP to Q enable, Q rising, falling  1686, 3814 (689, 1401)  3429, 7269 (1309, 2567)  902, 2068 (400, 797)
-SLEEP to Q disable, from Q low, high  4239, 2241 (1323, 646)  7388, 3677 (2431, 1003)  2371, 1263 (762, 409)
+SLEEP to Q disable, from Q low, high  4239, 2241 (1323, 646)  7389, 3679 (2431, 1003)  2370, 1263 (762, 409)
 recovery and removal of SLEEP         0, 0 (0, 0)             78, 0 (0, 0)             0, 0 (0, 0)
 ====================================  ======================  =======================  =====================
 
@@ -68,7 +68,7 @@ The vote and the output inverter add about 140 to 180 ps at tt to the clock-to-Q
 ==================================================  ===============  =================  =================
 Pin capacitance and leakage                         tt, 1.2 V, 25 C  ss, 1.08 V, 125 C  ff, 1.32 V, -40 C
 ==================================================  ===============  =================  =================
-CLK (fF)                                            36.7 (9.77)      36.1 (9.58)        37.3 (9.99)
+CLK (fF)                                            36.7 (9.79)      36.2 (9.59)        37.4 (10.0)
 D (fF)                                              28.7 (5.52)      28.8 (5.55)        28.7 (5.53)
 SLEEP (fF)                                          26.1 (4.87)      25.9 (4.80)        26.3 (5.01)
 Q with the driver off (fF)                          5.51 (6.91)      5.65 (7.04)        5.48 (6.88)

@@ -13,8 +13,10 @@ RECOVERY_REACH = 10e-9
 REMOVAL_REACH = 4e-9
 SLEEP_NETS = ("xdut.sleep_b", "xdut.sleep_d")
 
-# the start state is checked here, before the first edge of any trial at 6 ns
-STARTED = 1e-9
+# CLK pulse that writes the start state, and the check of that state before the first edge of any trial at 6 ns
+WRITE_RISES = 2e-9
+WRITE_FALLS = 4e-9
+STARTED = 5.5e-9
 
 # a constraint search near a known point spans this many grid intervals either side of it,
 # and bisects that span in this many steps
@@ -74,11 +76,13 @@ class FlipFlop:
         return stored_state(value, self.vdd, self.copies)
 
     def written(self, value):
-        """Sources of a cell that starts storing value, with CLK low and D at value.
+        """Sources of a cell that stores value, written by a CLK pulse with D at value, CLK low after it.
 
-        The state is set by initial conditions rather than by a clock pulse, which saves
-        about two fifths of a trial's time steps."""
-        return Wave(0.0), Wave(self.level(value))
+        Initial conditions start the storage nets at value, and the pulse writes it again. MasterHoldN
+        and MasterHoldP float while their half of the master's feedback is off, and an operating point
+        leaves them far from where a clock edge does, which moved the setup at ss by a step of its search."""
+        clock = Wave(0.0).edge(WRITE_RISES, self.vdd).edge(WRITE_FALLS, 0.0)
+        return clock, Wave(self.level(value))
 
     def leakage_of(self, table, start, end):
         return measure.supply_energy(table, self.vdd, start, end) / (end - start)

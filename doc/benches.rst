@@ -671,6 +671,83 @@ A call of min_pulse_tmr makes the same 8 runs, each with two instances of knot_t
 
 The second method's scan of 23 widths runs outside CI only, in 4 min 54 s on one core.
 
+Setup bench
+-----------
+
+Design
+~~~~~~
+
+The setup bench (benches/setup.py, with knot/bench/setup.py) checks that a D edge which meets the Liberty setup is captured by a cell that a clock edge has just written, as it is in a running block. The command names the cell, as in ``python3 benches/setup.py knot_rdff_1``, and knot_tmrdff_1 has an entry of its own. Each call reads the setup_rising tables of pin D from the Liberty file of its own corner and runs every point of them, three D slews by three CLK slews. A call away from the corner's own supply, temperature and models stops with an error, because no Liberty file describes such a point.
+
+Each point is one ngspice run with two instances of the cell on one CLK source, Q open as in the characteriser's setup trial, SLEEP at VDD and VGND on the fixture's switch. In one instance D rises from 0 and in the other it falls from 1. Initial conditions start each instance's Q, MemoryNode2 and SlaveOut at the new value and MemoryNode1 and Node3 at its complement, so the earlier CLK edge has to write the old value.
+
+=========================  ==================================================================
+Item                       Value
+=========================  ==================================================================
+CLK and D edges            straight ramps of the point's slews, slew divided by 0.6 rail to rail
+earlier CLK rise           its ramp begins at 0.5 ns, and CLK stays high for 4 ns
+CLK rise under test        10 ns after the earlier rise, between 50 % points
+D edge                     its 50 % point lies the Liberty setup before that of CLK
+CLK after the edge         high for 6 ns, then low for 3 ns after its ramp ends
+transient options          the characteriser's, with a largest step of 1 ns
+=========================  ==================================================================
+
+At the slowest slews the earlier fall ends 1.82 ns before the edge under test, and a setup larger than that less half of D's ramp stops the bench, since D would then move before the earlier cycle ends. When D starts to move, Q and every copy's MemoryNode2 must lie within 10 % of VDD of the old value, or the bench stops with an error. At the end of the run the bench takes the distance of Q and of each MemoryNode2 from the new value.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+==================  ==============================================================================
+Figure              Meaning
+==================  ==============================================================================
+rise_error_pct      largest distance of Q or a MemoryNode2 from the new 1 at the end, over the
+                    nine points, as a share of VDD
+fall_error_pct      the same for the new 0
+==================  ==============================================================================
+
+The rows setup_after_edge_rise and setup_after_edge_fall of knot_rdff_1, and setup_tmr_after_edge_rise and setup_tmr_after_edge_fall of knot_tmrdff_1, hold each figure at 10 % or less at tt, ss and ff. A comment line gives the verdict and the distance at each point.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/knot.toml setup --corner CORNER`` and its setup_tmr counterpart were run at each corner on the Liberty files of commit 6823d84, whose trials started from initial conditions alone. The new value was lost at these points, and captured within 0.01 % of VDD at all others.
+
+===============  ======  ==================  ===============  ==============
+Cell             Corner  D edge              D and CLK slews  Liberty setup
+===============  ======  ==================  ===============  ==============
+knot_rdff_1      ss      rising              0.0186, 0.0186   0.1196 ns
+knot_rdff_1      ss      falling             0.0186, 0.0186   0.0478 ns
+knot_rdff_1      tt      falling             0.6408, 0.0186   0.2242 ns
+knot_tmrdff_1    ss      falling             0.6408, 0.0186   0.2882 ns
+knot_tmrdff_1    ff      falling             2.5074, 0.6408   0.2577 ns
+===============  ======  ==================  ===============  ==============
+
+The characteriser now starts each trial after a clock pulse (Characterisation, section Design). Each of those five entries moved up by one step of the search's grid, and no other constraint entry of either cell changed. On the Liberty files of commit 3ce906e the same commands capture every point at every corner, the largest distance being 0.0043 % of VDD.
+
+Second method
+~~~~~~~~~~~~~
+
+benches/setup_second_method.sp checks knot_rdff_1 at ss with the fastest slews by a scan of setups in place of the Liberty value. It writes the old value by an edge 5 ns before the edge under test instead of 10 ns, judges 20 ns after that edge, and integrates by the trapezoidal rule with a largest step of 10 ps instead of gear with 1 ns. The setups step by 10 ps from 0.02 to 0.16 ns, and four more are the Liberty values of the two commits.
+
+.. code-block:: sh
+
+   make extract
+   benches/run_deck.sh benches/setup_second_method.sp build/extracted/knot_rdff_1.spice
+
+==========  ==================  ======================  =====================  ====================
+D edge      Scan, largest lost  Scan, least captured    Setup of 6823d84       Present setup
+==========  ==================  ======================  =====================  ====================
+rising      0.12 ns             0.13 ns                 0.1196 ns, lost        0.1435 ns, captured
+falling     0.05 ns             0.06 ns                 0.0478 ns, lost        0.0718 ns, captured
+==========  ==================  ======================  =====================  ====================
+
+The scan agrees with the bench at both setups of each direction. The deck of commit 3ce906e took 79 s on one core outside CI.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes nine runs, and the four rows make six calls with 54 runs. On commit 3ce906e, ``signoff sim`` of one call took 14 to 22 s for knot_rdff_1 and 47 to 55 s for knot_tmrdff_1 on one core, extraction included, while a CI run used six other cores.
+
 Hold bench
 ----------
 

@@ -91,20 +91,20 @@ Figure at tt, slew 0.174 ns                     Liberty      Second method  Meth
 ==============================================  ===========  =============  ====================================
 disable, Q low (SLEEP falling to SLEEP_D)       1.323 ns     1.319 ns       benches/characterise_second_method.sp
 disable, Q high (SLEEP falling to SLEEP_B)      0.646 ns     0.637 ns       the same deck
-SLEEP rise_power, mean of both stored values    13.11 fJ     13.29 fJ       the same deck, by the running integral
+SLEEP rise_power, mean of both stored values    13.07 fJ     13.29 fJ       the same deck, by the running integral
 SLEEP fall_power, mean of both stored values    10.44 fJ     10.54 fJ       the same deck
 recovery_rising                                 0            works from     benches/recovery_second_method.sp,
                                                              -0.5 ns        an offset scan
 removal_falling                                 0            -2.78 ns       the sleep bench's removal search
-Q capacitance in sleep                          6.907 fF     6.96 to        benches/q_capacitance_second_method.sp,
+Q capacitance in sleep                          6.909 fF     6.96 to        benches/q_capacitance_second_method.sp,
                                                              7.55 fF        the slope under a forced 2 uA
 ==============================================  ===========  =============  ====================================
 
 The deck found the first characterisation's SLEEP energies swapped between rise_power and fall_power, because SLEEP's first edge in its run falls where the other inputs' rise. The characteriser now names each edge by its direction, and a unit test holds it so.
 
-The characteriser drives Q of the cut output stage with voltage ramps and takes the charge over the swing. benches/q_capacitance_second_method.sp instead forces 2 uA into Q for 5 ns and back, 30 ns after SLEEP falls, and takes the capacitance from the time between 20 and 80 % of VDD, for both stored values and both directions. Its four values lie 0.8 to 9.4 % above the Liberty figure, the larger with a stored 1, whose Q starts at VDD. The deck checks that SLEEP_B is at VDD and SLEEP_D at 0 V before the current starts.
+The characteriser drives Q of the cut output stage with voltage ramps and takes the charge over the swing. benches/q_capacitance_second_method.sp instead forces 2 uA into Q for 5 ns and back, 30 ns after SLEEP falls, and takes the capacitance from the time between 20 and 80 % of VDD, for both stored values and both directions. Its four values lie 0.7 to 9.3 % above the Liberty figure, the larger with a stored 1, whose Q starts at VDD. The deck checks that SLEEP_B is at VDD and SLEEP_D at 0 V before the current starts.
 
-Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable delays and the recovery deck run on commit 122217c, the SLEEP energies run on commit 998b33c, the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib as committed, which that run rebuilt unchanged for knot_rdff_1.
+Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable delays and the recovery deck run on commit 122217c, the SLEEP energies run on commit 998b33c, the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib of commit 3ce906e. The capacitance deck, run again on that commit, gave the same four values.
 
 Known limits
 ------------

@@ -685,14 +685,14 @@ Each point is one ngspice run with two instances of the cell on one CLK source, 
 Item                       Value
 =========================  ==================================================================
 CLK and D edges            straight ramps of the point's slews, slew divided by 0.6 rail to rail
-earlier CLK rise           its ramp begins at 0.5 ns, and CLK stays high for 4 ns
-CLK rise under test        10 ns after the earlier rise, between 50 % points
+earlier CLK rise           its ramp begins at 0.5 ns, and CLK stays high for 5 ns
+CLK rise under test        12 ns after the earlier rise, between 50 % points
 D edge                     its 50 % point lies the Liberty setup before that of CLK
 CLK after the edge         high for 6 ns, then low for 3 ns after its ramp ends
 transient options          the characteriser's, with a largest step of 1 ns
 =========================  ==================================================================
 
-At the slowest slews the earlier fall ends 1.82 ns before the edge under test, and a setup larger than that less half of D's ramp stops the bench, since D would then move before the earlier cycle ends. When D starts to move, Q and every copy's MemoryNode2 must lie within 10 % of VDD of the old value, or the bench stops with an error. At the end of the run the bench takes the distance of Q and of each MemoryNode2 from the new value.
+Both CLK pulses reach VDD at every slew of the table, and a high time shorter than the CLK ramp stops the bench. At the slowest slews the earlier fall ends 4.91 ns before the edge under test, and a setup larger than that less half of D's ramp stops the bench, since D would then move before the earlier cycle ends. When D starts to move, Q and every copy's MemoryNode2 must lie within 10 % of VDD of the old value, or the bench stops with an error. At the end of the run the bench takes the distance of Q and of each MemoryNode2 from the new value.
 
 Figures and spec rows
 ~~~~~~~~~~~~~~~~~~~~~

@@ -78,8 +78,10 @@ def test_edges_lie_where_the_case_puts_them(point):
     earlier = waveform.crossing(times, levels, VDD / 2, "rise")
     tested = waveform.crossing(times, levels, VDD / 2, "rise", after=earlier + 1e-9)
     assert earlier == pytest.approx(at["earlier"], abs=1e-15)
-    assert tested - earlier == pytest.approx(10e-9, abs=1e-15)
-    assert waveform.crossing(times, levels, VDD / 2, "fall") - earlier == pytest.approx(4e-9, abs=1e-15)
+    assert tested - earlier == pytest.approx(12e-9, abs=1e-15)
+    assert waveform.crossing(times, levels, VDD / 2, "fall") - earlier == pytest.approx(5e-9, abs=1e-15)
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+    assert max(levels) == VDD
     for direction, sense in (("rise", "rise"), ("fall", "fall")):
         data_times, data_levels = zip(*setup.data_points(point, direction, VDD))
         moved = waveform.crossing(data_times, data_levels, VDD / 2, sense)
@@ -93,8 +95,8 @@ def test_data_starts_at_the_old_value_and_ends_at_the_new():
 
 
 def test_timing_just_past_the_earlier_fall_fails():
-    # at the slowest slews the earlier fall ends at 0.5 + 2.0895 + 4 + 2.0895 = 8.679 ns and the tested edge
-    # lies at 12.5895 ns, so D's 50 % point may lie at most 12.5895 - 8.679 - 2.0895 = 1.821 ns before it
+    # at the slowest slews the earlier fall ends at 0.5 + 2.0895 + 5 + 2.0895 = 9.679 ns and the tested edge
+    # lies at 14.5895 ns, so D's 50 % point may lie at most 14.5895 - 9.679 - 2.0895 = 2.821 ns before it
     ramp = setup.ramp_of(2.5074e-9)
     limit = setup.TIMES["period"] - setup.TIMES["earlier_high"] - ramp
     inside = setup.Point(2.5074e-9, 2.5074e-9, {"rise": limit - 1e-12, "fall": 0.0})
@@ -102,6 +104,15 @@ def test_timing_just_past_the_earlier_fall_fails():
     setup.check_timing(inside)
     with pytest.raises(spice.SpiceError):
         setup.check_timing(past)
+
+
+def test_a_clock_pulse_just_short_of_its_ramp_fails():
+    # the slowest ramp is 2.5074 / 0.6 = 4.179 ns, so a high time of 4.178 ns would not reach VDD
+    ramp = setup.ramp_of(2.5074e-9)
+    for name in ("earlier_high", "tested_high"):
+        setup.check_timing(SLOW, {**setup.TIMES, name: ramp})
+        with pytest.raises(spice.SpiceError):
+            setup.check_timing(SLOW, {**setup.TIMES, name: ramp - 1e-12})
 
 
 def test_deck_writes_both_instances_from_the_new_value():

@@ -15,9 +15,9 @@ DIRECTIONS = {"rise": 0, "fall": 1}
 
 BAND = 0.10
 
-# The earlier CLK edge lies 10 ns before the one under test and CLK stays high 4 ns after it, so at the
-# slowest slew its fall ends before D may start to move.
-TIMES = {"start": 0.5e-9, "period": 10e-9, "earlier_high": 4e-9, "tested_high": 6e-9, "settle": 3e-9}
+# The earlier CLK edge lies 12 ns before the one under test and CLK stays high 5 ns after it, so at the
+# slowest slew both pulses reach VDD and the earlier fall ends before D may start to move.
+TIMES = {"start": 0.5e-9, "period": 12e-9, "earlier_high": 5e-9, "tested_high": 6e-9, "settle": 3e-9}
 
 
 @dataclass(frozen=True)
@@ -88,9 +88,14 @@ def stop_time(point, times=TIMES):
 
 
 def check_timing(point, times=TIMES):
-    """D must start to move after the earlier CLK fall has ended and after D's own start, or the run is not the case."""
+    """Each CLK pulse must reach VDD, and D must start to move after the earlier CLK fall has ended, or the
+    run is not the case."""
     at = edges(point, times)
     clock_ramp, data_ramp = ramp_of(point.clock_slew), ramp_of(point.data_slew)
+    for name in ("earlier_high", "tested_high"):
+        if times[name] < clock_ramp:
+            raise spice.SpiceError(f"a CLK pulse of {times[name] * 1e9:.4g} ns between 50 % points does not reach "
+                                   f"VDD with a ramp of {clock_ramp * 1e9:.4g} ns")
     fall_ends = at["earlier_fall"] + clock_ramp / 2
     for direction, data_at in at["data"].items():
         if data_at - data_ramp / 2 < fall_ends:

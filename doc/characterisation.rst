@@ -8,9 +8,9 @@ The characteriser (knot/characterise) writes lib/knot_tt.lib, lib/knot_ss.lib an
 
 Every simulation takes the kit's corner sections under PDK_ROOT, the corner's temperature and supply, and signoff's transient options (Gear integration, reltol 1e-3, trtol 0.15). An input edge is a straight ramp whose 20 to 80 % time is the Liberty slew, so it takes the slew divided by 0.6 from rail to rail. Delays run between 50 % points and slews between 20 and 80 %, as in the kit's libraries. The load is a capacitor on the output. Edges that only set up a state take 0.1632 ns.
 
-A flip-flop trial starts from a state that a clock edge has written. Initial conditions on Q and on each copy's MasterIn, MasterOut, Node3, SlaveOut, MemoryNode1, MemoryNode2 and MemoryFeedback place the stored value, with CLK low and D at that value. The operating point holds these nets and the run releases them. CLK then rises at 2 ns and falls at 4 ns with D unchanged, so the value is written again by a real edge. Each run checks at 5.5 ns, before the first edge of any trial at 6 ns, that Q and every copy's MemoryNode2 are within 10 % of VDD of the stored rail, and fails otherwise.
+A flip-flop trial starts from a state that a clock edge has written. For each cell, corner and stored value one run places the value by initial conditions on Q and on each copy's MasterIn, MasterOut, Node3, SlaveOut, MemoryNode1, MemoryNode2 and MemoryFeedback, with CLK low and D at that value, and writes it again by a CLK pulse that rises at 2 ns and falls at 4 ns. The levels of Q and of every inner net of the extracted cell at 5.5 ns become the initial conditions of every trial of that value. Each trial checks at 5.5 ns, before its first edge at 6 ns, that Q and every copy's MemoryNode2 are within 10 % of VDD of the stored rail, and fails otherwise.
 
-The pulse is there for MasterHoldN and MasterHoldP, the inner nodes of the master's feedback stacks. They float while their half of the feedback is off, and an operating point with CLK low leaves them near the rails, where a clock edge leaves them part way. From the operating point alone, the setup search at ss ended one step of its grid too short, and the setup bench (Benches, section Setup bench) lost the value there. The pulse makes a trial take about a quarter longer.
+The clock edge is there for MasterHoldN and MasterHoldP, the inner nodes of the master's feedback stacks. They float while their half of the feedback is off, and an operating point with CLK low leaves them near the rails, where a clock edge leaves them part way. From the operating point alone, the setup search at ss ended one step of its grid too short, and the setup bench (Benches, section Setup bench) lost the value there. A pulse simulated in every trial gave the same setup, hold and pulse-width tables and made knot_tmrdff_1's trials about a quarter longer, so the levels are taken once.
 
 A figure leaves the simulation only through a small measurement layer (knot/characterise/measure.py). It fails on a waveform file with an unparsed or missing line, a crossing that never happens, a window outside the run, a printed value that is missing, repeated or not finite, and an ngspice error or non-zero exit. A failed measurement fails the whole run once the others have ended, and no Liberty file is written.
 
@@ -26,7 +26,8 @@ input energy (no output change)        the same five slews, or those of the cons
                                        tables for knot_tmrdff_1
 setup and hold                         D slew by CLK slew, 0.0186, 0.6408, 2.5074 ns         3 by 3
 minimum pulse width                    CLK slew 0.0186, 0.6408, 2.5074 ns                    3
-recovery and removal                   worst of SLEEP slews 0.0186 and 2.5074 ns             scalar
+recovery and removal                   worst of both stored values, SLEEP slews 0.0186 and   scalar
+                                       2.5074 ns and the three CLK slews of the pulse table
 =====================================  ====================================================  =========================
 
 The slews and loads are points of the kit's own index, from its least slew to its largest transition and load. The constraint tables have three points on each axis to keep the count of simulations within CI's budget (Benches, section CI budget). In the CI run of commit 5596713 signoff's arcs check found every delay and slew that it drew within 5 % or 2 ps of its own simulation, so no points were added between the index points.
@@ -41,9 +42,9 @@ CLK to Q                 D set, CLK rises with the slew under test, then the oth
 SLEEP to Q (enable)      a value stored, SLEEP falls, Q held at the other rail through 1 kohm for 20 ns of sleep and released 0.5 ns before SLEEP rises with the slew under test; the slower of D low and D high
 SLEEP to Q (disable)     from SLEEP falling to the cut of the output stage's half that held Q (SLEEP_D falling for a low Q, SLEEP_B rising for a high one), with that node's transition
 setup, hold              bisection of the D edge against the CLK edge, 7 steps after a check of the far end; a trial passes when Q and MemoryNode2 hold the intended value after CLK falls
-minimum pulse width      bisection of the CLK pulse between 50 % points, both data values, 7 steps; a pulse narrower than its ramp is a triangle with the ramp's slope
-recovery_rising          SLEEP rising to CLK rising, D the complement of the stored value, searched from 0 to 10 ns
-removal_falling          CLK falling to SLEEP falling after a 5 ns CLK pulse, searched from 0 to 4 ns
+minimum pulse width      bisection of the CLK pulse between 50 % points, both data values, 7 steps; a pulse narrower than its ramp is a triangle with the ramp's slope; a CLK-high pulse with each load of the index on Q, a CLK-low pulse with Q open
+recovery_rising          SLEEP rising to the rise of a CLK-high pulse of the cell's Liberty width at its CLK slew, D the complement of the stored value, 0.3 pF on Q, searched from 0 to 16 ns
+removal_falling          the fall of a CLK-high pulse of the cell's Liberty width at its CLK slew to SLEEP falling, 0.3 pF on Q, searched from 0 to 12 ns
 pin capacitance          charge from the input's source over each edge divided by VDD, mean of both edges, both states and all slews
 Q capacitance            in sleep, charge from a source that drives Q up and down from 30 ns after SLEEP falls, once SLEEP_B and SLEEP_D are checked to have cut the output stage
 internal energy          energy from VDD over the event, less the leakage before it and, for a rising output, the load's C times VDD squared
@@ -52,9 +53,13 @@ leakage                  DC operating point in each state, with nodesets on the 
 
 knot_tmrdff_1 is characterised with the same methods and index as knot_rdff_1, with three cuts that keep its three copies within CI's budget. Its enable arc takes D at the stored value only, and its input energies and pin capacitances take the three slews of the constraint tables. Its setup and hold searches start at knot_rdff_1's figure at the same corner and point, because D reaches three masters of knot_rdff_1's circuit and sizes. Such a search tries the points of knot_rdff_1's grid two intervals either side of that figure, and if the first passes and the second fails it bisects between them in two steps, which gives the point that the whole search would give in 4 runs instead of 8. Otherwise it searches the whole reach. ``python -m knot.characterise`` on commit 886b03f, whose searches start this way, wrote Liberty files equal line for line to those of the whole searches on commit 0e0a803, where knot_tmrdff_1 took 506 to 513 runs at each corner. In the CI run of commit 5596713 it took 366 to 374. ``python benches/study_enable_sides.py`` times both levels of D at the four corner points of the enable table, at tt, ss and ff and both stored values, on the extracted netlist. Run on commit 9f5dbe2, it found D at the stored value the slower side at 23 of the 24 points, by 0.002 to 0.85 %, and 0.012 % faster at the last (ff, 2.507 ns, 0.3 pF, stored 0). signoff times the slowest side state, and its arcs check allows 5 % or 2 ps, so it sees the same arc.
 
-Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there and Liberty gives 0.
+The CLK-high pulse writes the slave, and N1 and N2 finish writing the retention cell after CLK falls. A light load on Q lets Io swing late into Node3 while they do, so the CLK-high width of knot_rdff_1 is the largest over the five loads of the index. The CLK-low pulse ends with CLK high and the slave open, so Q's load does not bear on it. Recovery and removal are measured with CLK-high pulses of the width that the cell's own Liberty table gives at each CLK slew, so that a write which meets all three constraints at once keeps its value (Benches, section Constraints bench).
 
-The bisections have a fixed count of steps and never a time limit. The far end must pass, or the measurement fails. The result is the passing end of the last interval, so each constraint lies no more than one step above the edge that was found.
+Recovery and removal are searched from 0, not from below it. A CLK edge that came before SLEEP's would pass through the state that the cell's legal condition (SLEEP or not CLK) excludes. Where the cell works at 0, the search stops there.
+
+The bisections have a fixed count of steps and never a time limit. The far end must pass, or the measurement fails. The result is the passing end of the last interval, so each constraint lies no more than one step above the edge that was found. Where a figure is the worst of several cases (the loads of a CLK-high width, the twelve cases of recovery or removal), the first case gets the whole search. Each later case runs once at the point found so far and is searched above it, by doubling strides and then bisection, only where it fails there. The result equals the largest of the whole searches wherever each case passes at every point above its own edge.
+
+The CLK-high width, recovery and removal then take the next point of their grid above that edge, 16 to 48 ps for the width and 94 and 125 ps for removal and recovery. At the least CLK-high width of knot_tmrdff_1 at tt and the slowest slew, one copy's MemoryNode2 hovered near half VDD for several nanoseconds before it resolved, and the constraints bench, whose earlier clock edge differs, lost that copy's write at the width and kept it one step above.
 
 Liberty
 -------
@@ -110,4 +115,5 @@ Known limits
 ------------
 
 * Recovery and removal are not re-simulated by signoff. A CLK edge before SLEEP's lies outside the cell's legal inputs, so Liberty never gives them below 0 even where the cell would work.
+* Recovery and removal are measured with 0.3 pF on Q only. The CLK-high width takes every load of the index, but a lighter load on Q during a wake or a sleep entry is not searched.
 * The enable arc is measured after a sleep of 20 ns, and the sleep bench gives the wake after a sleep of 180 ns. A longer sleep lets VGND and the gated nodes drift further before the wake.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Design review of the KNOT plan found twelve faults in the first plan (R1 to R12). A second reading of the plan added five cases (C1 to C5), the review of its first revision six more faults (D1 to D6), and the review of its third revision five (G1 to G5). Reviews of the project's own changes added seven cases on the 21-track row and the sizes drawn in knot_rdff_1 (E1 to E7), five on the ties of knot_tmrdff_1 (F1 to F5), eight on wider sleep inverters in knot_tmrdff_1 (H1 to H8), a reading of commit 9627b98 against its own CI run found twelve faults in the project's checks, tests and documents (J1 to J12), and the Liberty files have one fault of their own (K1). The tables give, for each, the failing case, its severity, the fix, and the test or run that shows it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
+Design review of the KNOT plan found twelve faults in the first plan (R1 to R12). A second reading of the plan added five cases (C1 to C5), the review of its first revision six more faults (D1 to D6), and the review of its third revision five (G1 to G5). Reviews of the project's own changes added seven cases on the 21-track row and the sizes drawn in knot_rdff_1 (E1 to E7), five on the ties of knot_tmrdff_1 (F1 to F5), eight on wider sleep inverters in knot_tmrdff_1 (H1 to H8), a reading of commit 9627b98 against its own CI run found twelve faults in the project's checks, tests and documents (J1 to J12), and the Liberty files have two faults of their own (K1 and K2). The tables give, for each, the failing case, its severity, the fix, and the test or run that shows it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
 
 A result that names no commit of its own comes from the CI run of commit 5596713, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on six cores. In that run ``signoff run signoff/knot.toml`` ended SIGNOFF OPEN, with every failing item listed in signoff/pending. The package moved into knot/layout, knot/characterise and knot/bench after that run, and the paths below are the new ones.
 
@@ -344,7 +344,7 @@ Neither set is drawn. No variant of the recipe with wider thick N devices or wit
      - Judge H2 and H3 again on the extraction of the redrawn cell.
      - On the schematic the proposed SLEEP_D is earlier than knot_rdff_1's at all 33 points, by 0.17 to 0.91 ns with a stored 1, because the wiring of the 56 um nets is missing, so only an extraction can judge the rule. The extracted netlists carry capacitance and no resistance along SLEEP_B and SLEEP_D, and the proposed widths were edited into the drawn extraction. The 5 ps margin of H2 is smaller than the redraw can move it.
 
-H5 concerns the removal of knot_tmrdff_1. knot_rdff_1 shares the part that decides it, N1 and N2 on SLEEP, but the review did not run it. Liberty gives removal_falling as 0, measured after a 5 ns CLK-high pulse (Characterisation, section Measurements), and a pulse just above the Liberty width followed soon by SLEEP falling is not characterised. signoff/pending lists it as case:removal_short_pulse.
+H5 concerns the removal of knot_tmrdff_1. knot_rdff_1 shares the part that decides it, N1 and N2 on SLEEP, but the review did not run it. Liberty's removal_falling was then 0, measured after a 5 ns CLK-high pulse. It is now measured after CLK-high pulses of the Liberty width (Characterisation, section Measurements, and K2 below), and the constraints bench checks it at tt, ss and ff. The crossed point of H5 at 1.08 V and 125 C is not run against it.
 
 Review of the checks, tests and documents of commit 9627b98
 -----------------------------------------------------------
@@ -440,3 +440,8 @@ Faults found in the Liberty files after they were written, each in one row.
      - major
      - Trials start after a clock pulse.
      - Rows setup_after_edge_rise, setup_after_edge_fall and their knot_tmrdff_1 rows.
+   * - K2
+     - Writes meeting the Liberty CLK-high width, recovery and removal together lost the value.
+     - major
+     - The width takes every load, recovery and removal use pulses of that width, and all three take one guard step.
+     - Rows constraints_* of both cells.

@@ -443,7 +443,7 @@ library (knot_ff) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0100031;
+      capacitance : 0.010001;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -451,7 +451,7 @@ library (knot_ff) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.158672, 0.431438, 0.482734"
+          "0.190406, 0.455406, 0.482734"
           );
         }
         fall_constraint (pulse_3) {
@@ -465,20 +465,20 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00132604, -0.000753727, 0.00376385, 0.0109356, 0.0262694"
+          "-0.00131917, -0.000752441, 0.00376489, 0.0109345, 0.0262713"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0162137, 0.0169886, 0.0218706, 0.0292504, 0.0447568"
+          "0.0162083, 0.0169887, 0.0218704, 0.0292525, 0.0447529"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00552805;
+      capacitance : 0.0055274;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -528,27 +528,27 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.00108462, -0.000537809, 0.00242039, 0.0063912, 0.0142065"
+          "-0.00108103, -0.000537658, 0.00241945, 0.0063936, 0.0142097"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0080667, 0.00851637, 0.0112253, 0.0151346, 0.0230437"
+          "0.00806761, 0.00851599, 0.0112241, 0.0151337, 0.0230387"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00500587;
+      capacitance : 0.00500589;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "0"
+          "1.625"
           );
         }
       }
@@ -557,7 +557,7 @@ library (knot_ff) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "0"
+          "2.15625"
           );
         }
       }
@@ -565,13 +565,13 @@ library (knot_ff) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0163552, 0.0164002, 0.0162499, 0.0161559, 0.0162367"
+          "0.0163536, 0.0164325, 0.016206, 0.0162184, 0.0163098"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0133761, 0.0131888, 0.0130571, 0.0129678, 0.0129135"
+          "0.013366, 0.013188, 0.0130565, 0.0129663, 0.012911"
           );
         }
       }
@@ -583,7 +583,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00687995;
+      capacitance : 0.00687999;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -593,44 +593,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0905466, 0.147818, 0.231458, 0.444174, 0.660718", \
-          "0.149011, 0.20569, 0.289185, 0.502039, 0.718646", \
-          "0.23747, 0.308072, 0.395719, 0.609339, 0.825725", \
-          "0.281593, 0.36631, 0.46401, 0.678997, 0.895369", \
-          "0.277693, 0.37909, 0.496882, 0.719348, 0.934658"
+          "0.0905477, 0.147817, 0.231458, 0.444175, 0.660699", \
+          "0.149013, 0.205692, 0.289185, 0.502039, 0.718639", \
+          "0.237481, 0.308064, 0.39572, 0.60934, 0.825717", \
+          "0.281593, 0.366309, 0.46401, 0.678999, 0.895371", \
+          "0.27769, 0.379086, 0.496882, 0.719349, 0.934649"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.031649, 0.0912311, 0.194535, 0.483126, 0.789291", \
-          "0.0333419, 0.091728, 0.194658, 0.483264, 0.788565", \
-          "0.0519647, 0.110438, 0.203735, 0.485325, 0.789009", \
-          "0.070057, 0.136307, 0.221928, 0.490103, 0.790374", \
-          "0.099454, 0.176489, 0.261492, 0.503978, 0.797189"
+          "0.0316455, 0.0912464, 0.194535, 0.48313, 0.788621", \
+          "0.0333593, 0.0917241, 0.194658, 0.483264, 0.788684", \
+          "0.051941, 0.110455, 0.203735, 0.485323, 0.789057", \
+          "0.0700557, 0.136335, 0.221928, 0.490073, 0.791494", \
+          "0.0994577, 0.176487, 0.261492, 0.503935, 0.796343"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.101663, 0.158367, 0.232311, 0.398769, 0.566365", \
-          "0.158065, 0.214174, 0.287965, 0.454413, 0.622029", \
-          "0.230134, 0.28562, 0.358816, 0.524153, 0.691449", \
-          "0.284425, 0.340224, 0.413716, 0.579556, 0.746632", \
-          "0.357245, 0.414355, 0.488385, 0.654511, 0.821811"
+          "0.101664, 0.15837, 0.232311, 0.398767, 0.566365", \
+          "0.158064, 0.214173, 0.287965, 0.454413, 0.622034", \
+          "0.230136, 0.285619, 0.358814, 0.524157, 0.691442", \
+          "0.284426, 0.340224, 0.413716, 0.579546, 0.746639", \
+          "0.357242, 0.414351, 0.488385, 0.654491, 0.821813"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0332383, 0.085339, 0.157979, 0.362716, 0.58749", \
-          "0.0322991, 0.0848599, 0.157763, 0.362448, 0.587849", \
-          "0.0326288, 0.084464, 0.156855, 0.361012, 0.587348", \
-          "0.0336307, 0.0853355, 0.157655, 0.361466, 0.585516", \
-          "0.0368725, 0.0876769, 0.159063, 0.362182, 0.587074"
+          "0.0332501, 0.0853387, 0.157977, 0.362713, 0.58749", \
+          "0.0322987, 0.0849078, 0.157763, 0.362447, 0.587808", \
+          "0.0326398, 0.0844567, 0.156851, 0.360997, 0.587372", \
+          "0.0336368, 0.0853354, 0.157655, 0.361384, 0.585522", \
+          "0.0368823, 0.087672, 0.159063, 0.362147, 0.587318"
           );
         }
       }
@@ -642,44 +642,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.249077, 0.32787, 0.418895, 0.636144, 0.858511", \
-          "0.321051, 0.400202, 0.491605, 0.709378, 0.93214", \
-          "0.538615, 0.620899, 0.713942, 0.934317, 1.15826", \
-          "0.762249, 0.868315, 0.972181, 1.1978, 1.42259", \
-          "1.07523, 1.22032, 1.34817, 1.5914, 1.81858"
+          "0.249078, 0.327871, 0.418895, 0.636145, 0.858511", \
+          "0.321049, 0.400202, 0.491605, 0.709377, 0.93214", \
+          "0.538615, 0.620899, 0.713937, 0.934318, 1.15826", \
+          "0.762248, 0.868314, 0.972213, 1.1978, 1.42259", \
+          "1.07523, 1.22032, 1.34824, 1.59139, 1.81858"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.064217, 0.118098, 0.214396, 0.504524, 0.815888", \
-          "0.0639001, 0.118376, 0.214945, 0.505777, 0.816964", \
-          "0.0695681, 0.120851, 0.217793, 0.50926, 0.819792", \
-          "0.0999092, 0.14792, 0.23626, 0.516471, 0.823831", \
-          "0.149213, 0.197778, 0.28133, 0.540597, 0.837772"
+          "0.0642298, 0.118098, 0.214396, 0.504524, 0.815888", \
+          "0.0639016, 0.118376, 0.214944, 0.505777, 0.816964", \
+          "0.0695683, 0.120851, 0.217754, 0.50927, 0.819785", \
+          "0.0999094, 0.147921, 0.236261, 0.516471, 0.823832", \
+          "0.149215, 0.197777, 0.281333, 0.540641, 0.837784"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.627312, 0.723335, 0.817017, 1.01192, 1.19549", \
-          "0.700939, 0.796715, 0.890324, 1.08549, 1.2693", \
-          "0.919599, 1.01562, 1.10936, 1.30493, 1.48913", \
-          "1.19018, 1.28745, 1.38138, 1.57695, 1.76116", \
-          "1.60367, 1.7055, 1.80066, 1.99659, 2.18028"
+          "0.627316, 0.723334, 0.817017, 1.01191, 1.19549", \
+          "0.700939, 0.796715, 0.890324, 1.08549, 1.26929", \
+          "0.919577, 1.0156, 1.10936, 1.30493, 1.48911", \
+          "1.19019, 1.28744, 1.38138, 1.57699, 1.76118", \
+          "1.60367, 1.70551, 1.80066, 1.99659, 2.18028"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0728938, 0.115556, 0.193106, 0.413272, 0.649509", \
-          "0.0728944, 0.11564, 0.193578, 0.414565, 0.650567", \
-          "0.0730618, 0.115839, 0.193932, 0.415304, 0.651791", \
-          "0.073889, 0.116224, 0.194245, 0.41538, 0.651722", \
-          "0.0778152, 0.118445, 0.195243, 0.414213, 0.65007"
+          "0.0729084, 0.115546, 0.193097, 0.413356, 0.649508", \
+          "0.0728952, 0.115651, 0.193578, 0.414565, 0.650571", \
+          "0.0730619, 0.115834, 0.193932, 0.415303, 0.651866", \
+          "0.0739094, 0.116224, 0.194244, 0.415323, 0.651504", \
+          "0.0777893, 0.118452, 0.195245, 0.414166, 0.650063"
           );
         }
       }
@@ -691,44 +691,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.682226, 0.686669, 0.68892, 0.69028, 0.690669", \
-          "0.757302, 0.761828, 0.764276, 0.765762, 0.766166", \
-          "0.990664, 0.995379, 0.998024, 0.99968, 1.00011", \
-          "1.30419, 1.30925, 1.31206, 1.31383, 1.31434", \
-          "1.86157, 1.86757, 1.87046, 1.8727, 1.87323"
+          "0.682256, 0.686689, 0.68892, 0.690282, 0.690654", \
+          "0.757303, 0.761818, 0.764276, 0.765762, 0.766153", \
+          "0.990646, 0.995366, 0.998024, 0.999681, 1.00013", \
+          "1.30417, 1.30925, 1.31206, 1.31384, 1.31432", \
+          "1.86159, 1.8677, 1.87046, 1.87259, 1.8732"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.225132, 0.227589, 0.228657, 0.229386, 0.229634", \
-          "0.224886, 0.2272, 0.228465, 0.229195, 0.229468", \
-          "0.2254, 0.227678, 0.228891, 0.229583, 0.229775", \
-          "0.227118, 0.229235, 0.230049, 0.230659, 0.23076", \
-          "0.254641, 0.255563, 0.255857, 0.256017, 0.255873"
+          "0.225103, 0.227711, 0.228657, 0.22942, 0.229546", \
+          "0.224885, 0.227311, 0.228466, 0.229195, 0.229483", \
+          "0.225389, 0.227712, 0.228891, 0.229584, 0.229709", \
+          "0.227177, 0.229235, 0.230049, 0.23068, 0.230772", \
+          "0.254633, 0.255524, 0.255857, 0.255771, 0.255873"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.332958, 0.333164, 0.333332, 0.333589, 0.333704", \
-          "0.408431, 0.408602, 0.408759, 0.409011, 0.409134", \
-          "0.642427, 0.642596, 0.642754, 0.643001, 0.643109", \
-          "0.949328, 0.949514, 0.949659, 0.949849, 0.949941", \
-          "1.4261, 1.42627, 1.42638, 1.42656, 1.42666"
+          "0.332961, 0.333167, 0.333329, 0.333585, 0.333701", \
+          "0.408429, 0.408605, 0.408764, 0.409025, 0.409148", \
+          "0.642428, 0.642576, 0.642765, 0.642984, 0.64309", \
+          "0.949319, 0.949507, 0.949668, 0.94986, 0.949953", \
+          "1.42611, 1.42627, 1.42639, 1.42657, 1.42667"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.372721, 0.375846, 0.37659, 0.377157, 0.377261", \
-          "0.37266, 0.375932, 0.376512, 0.377214, 0.37724", \
-          "0.386141, 0.389097, 0.38959, 0.390213, 0.390575", \
-          "0.488254, 0.49115, 0.491727, 0.492327, 0.492517", \
-          "0.763572, 0.766954, 0.766767, 0.766907, 0.766972"
+          "0.372737, 0.375851, 0.376586, 0.377225, 0.377408", \
+          "0.372857, 0.375908, 0.376698, 0.377328, 0.377381", \
+          "0.386103, 0.38894, 0.390016, 0.390703, 0.390697", \
+          "0.487532, 0.491244, 0.492259, 0.492838, 0.49285", \
+          "0.763436, 0.766984, 0.7673, 0.768113, 0.768412"
           );
         }
       }
@@ -738,22 +738,22 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0376534, 0.0377789, 0.0380456, 0.0375773, 0.0373334", \
-          "0.0386264, 0.0383139, 0.0384882, 0.038092, 0.0378885", \
-          "0.0477757, 0.0459527, 0.0454248, 0.0446786, 0.0443639", \
-          "0.0618004, 0.0584076, 0.0570087, 0.0556798, 0.0549042", \
-          "0.0899359, 0.0843941, 0.0813633, 0.0786373, 0.0776785"
+          "0.0376561, 0.037786, 0.0380477, 0.0375794, 0.0373285", \
+          "0.0386286, 0.0383174, 0.0384903, 0.0380943, 0.0378927", \
+          "0.0477784, 0.0459533, 0.0454271, 0.0446807, 0.0443669", \
+          "0.0618025, 0.0584149, 0.0570113, 0.0556855, 0.0549221", \
+          "0.0899392, 0.0844019, 0.0813664, 0.0786397, 0.0776718"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0517642, 0.0517038, 0.0520058, 0.0522135, 0.0522716", \
-          "0.0522776, 0.0521676, 0.0524398, 0.0526948, 0.0527742", \
-          "0.0576986, 0.0574546, 0.0576514, 0.0578935, 0.0579942", \
-          "0.0662815, 0.0658696, 0.0659922, 0.0661953, 0.0662905", \
-          "0.0847596, 0.0839887, 0.0839803, 0.084094, 0.0841627"
+          "0.0517652, 0.0517046, 0.0520061, 0.0522158, 0.0522716", \
+          "0.052278, 0.0521673, 0.0524398, 0.0526948, 0.0527763", \
+          "0.0576976, 0.0574559, 0.0576503, 0.0578943, 0.0579952", \
+          "0.066281, 0.0658696, 0.0659922, 0.0661952, 0.0662908", \
+          "0.084761, 0.0839896, 0.0839805, 0.0840901, 0.0841638"
           );
         }
       }
@@ -817,7 +817,7 @@ library (knot_ff) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0373674;
+      capacitance : 0.03737;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -825,7 +825,7 @@ library (knot_ff) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.238008, 0.407469, 0.434461"
+          "0.253875, 0.431438, 0.482734"
           );
         }
         fall_constraint (pulse_3) {
@@ -839,20 +839,20 @@ library (knot_ff) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.00324432, 0.0174962, 0.083424"
+          "0.00323856, 0.0175002, 0.0834266"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0530021, 0.0691199, 0.136592"
+          "0.0530042, 0.0691255, 0.136599"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0286876;
+      capacitance : 0.0286875;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -902,13 +902,13 @@ library (knot_ff) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "-0.00652121, 0.00386474, 0.038895"
+          "-0.00652067, 0.00386749, 0.0389004"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0265766, 0.0361681, 0.0712448"
+          "0.0265777, 0.036171, 0.0712494"
           );
         }
       }
@@ -922,7 +922,7 @@ library (knot_ff) {
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "0"
+          "3.125"
           );
         }
       }
@@ -931,7 +931,7 @@ library (knot_ff) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "0"
+          "2.25"
           );
         }
       }
@@ -939,13 +939,13 @@ library (knot_ff) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.038204, 0.0370144, 0.0355075"
+          "0.0381852, 0.0370208, 0.0355104"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0531858, 0.0512478, 0.0498923"
+          "0.0532185, 0.0512454, 0.0498973"
           );
         }
       }
@@ -957,7 +957,7 @@ library (knot_ff) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.0054762;
+      capacitance : 0.00547695;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -967,44 +967,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.219486, 0.265847, 0.344541, 0.557725, 0.776283", \
-          "0.270332, 0.316609, 0.395209, 0.608234, 0.826707", \
-          "0.344559, 0.390669, 0.469174, 0.682529, 0.901121", \
-          "0.379437, 0.42538, 0.503375, 0.716036, 0.934767", \
-          "0.366293, 0.412221, 0.489729, 0.701628, 0.919758"
+          "0.219482, 0.265842, 0.344546, 0.557719, 0.776275", \
+          "0.270328, 0.316592, 0.395207, 0.60823, 0.826703", \
+          "0.344558, 0.390666, 0.469155, 0.682528, 0.90111", \
+          "0.379452, 0.425384, 0.503373, 0.716036, 0.93476", \
+          "0.366299, 0.412216, 0.489722, 0.701631, 0.91977"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0187392, 0.0752104, 0.183208, 0.478774, 0.786239", \
-          "0.0187365, 0.0750498, 0.183042, 0.478404, 0.78603", \
-          "0.0188177, 0.0749649, 0.183102, 0.479029, 0.786067", \
-          "0.0191932, 0.0746302, 0.182152, 0.478509, 0.785439", \
-          "0.0201017, 0.0743875, 0.181321, 0.477082, 0.785345"
+          "0.0187326, 0.0751937, 0.183207, 0.478766, 0.786257", \
+          "0.01873, 0.0750611, 0.183039, 0.478375, 0.786059", \
+          "0.0188153, 0.0749184, 0.183116, 0.479033, 0.786023", \
+          "0.0191932, 0.0745929, 0.182149, 0.47851, 0.785723", \
+          "0.0201005, 0.0744878, 0.181345, 0.477093, 0.78534"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.211814, 0.251022, 0.31344, 0.483365, 0.655938", \
-          "0.269504, 0.308531, 0.370712, 0.540162, 0.712494", \
-          "0.346868, 0.385642, 0.447435, 0.616077, 0.788029", \
-          "0.405754, 0.444407, 0.506075, 0.674481, 0.846202", \
-          "0.483189, 0.521693, 0.583177, 0.751373, 0.923105"
+          "0.211815, 0.251017, 0.313434, 0.483365, 0.655937", \
+          "0.269503, 0.308531, 0.370711, 0.540157, 0.712494", \
+          "0.34687, 0.385636, 0.447435, 0.616077, 0.788029", \
+          "0.405748, 0.444419, 0.506075, 0.674482, 0.846195", \
+          "0.483185, 0.521705, 0.58319, 0.751373, 0.923104"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0166951, 0.0589905, 0.140561, 0.36525, 0.594358", \
-          "0.016613, 0.0587495, 0.140072, 0.364545, 0.593497", \
-          "0.0164945, 0.0584169, 0.139454, 0.36338, 0.591797", \
-          "0.0164667, 0.0582726, 0.139261, 0.362844, 0.591147", \
-          "0.0164259, 0.0580824, 0.138864, 0.362799, 0.592301"
+          "0.0166956, 0.058983, 0.140557, 0.365248, 0.594357", \
+          "0.016615, 0.0587503, 0.140096, 0.364465, 0.592784", \
+          "0.016493, 0.0583862, 0.139443, 0.36338, 0.591797", \
+          "0.0164613, 0.058273, 0.139261, 0.362836, 0.591132", \
+          "0.016432, 0.0580386, 0.138914, 0.362782, 0.592318"
           );
         }
       }
@@ -1016,44 +1016,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.681574, 0.838318, 0.98312, 1.25213, 1.48786", \
-          "0.744738, 0.901545, 1.04634, 1.31534, 1.55117", \
-          "0.946478, 1.10339, 1.24821, 1.51707, 1.75304", \
-          "1.23014, 1.38724, 1.53207, 1.80095, 2.03686", \
-          "1.7232, 1.92114, 2.08511, 2.36424, 2.60225"
+          "0.681577, 0.838322, 0.983124, 1.25214, 1.48788", \
+          "0.744739, 0.901539, 1.04635, 1.31535, 1.55115", \
+          "0.946479, 1.10337, 1.24818, 1.51706, 1.75307", \
+          "1.23014, 1.38723, 1.53208, 1.80094, 2.03685", \
+          "1.7232, 1.92113, 2.08511, 2.36423, 2.60225"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.101982, 0.178954, 0.2808, 0.545596, 0.828302", \
-          "0.1021, 0.179109, 0.280805, 0.545799, 0.828729", \
-          "0.102197, 0.179283, 0.281038, 0.545746, 0.828919", \
-          "0.10254, 0.179235, 0.281061, 0.545697, 0.828728", \
-          "0.141247, 0.214344, 0.307202, 0.556377, 0.833844"
+          "0.101984, 0.178954, 0.280803, 0.545596, 0.828582", \
+          "0.102098, 0.179015, 0.280845, 0.545811, 0.828618", \
+          "0.102199, 0.179086, 0.280753, 0.545741, 0.828913", \
+          "0.102544, 0.179161, 0.280931, 0.545687, 0.828573", \
+          "0.141227, 0.214351, 0.307202, 0.556376, 0.834428"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.81764, 2.00062, 2.1537, 2.40683, 2.60969", \
-          "1.8847, 2.06755, 2.22065, 2.4736, 2.6763", \
-          "2.09463, 2.27705, 2.42986, 2.68244, 2.88448", \
-          "2.38006, 2.56209, 2.71451, 2.96648, 3.16837", \
-          "2.95911, 3.14124, 3.29361, 3.5457, 3.74765"
+          "1.81763, 2.00059, 2.15367, 2.40685, 2.60965", \
+          "1.88471, 2.06755, 2.22055, 2.47361, 2.67633", \
+          "2.0945, 2.27702, 2.42983, 2.68229, 2.88444", \
+          "2.38012, 2.56206, 2.71459, 2.96657, 3.1684", \
+          "2.95911, 3.14124, 3.29376, 3.54563, 3.74759"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.123622, 0.194881, 0.276007, 0.469024, 0.670026", \
-          "0.123493, 0.194818, 0.275671, 0.46947, 0.669329", \
-          "0.12327, 0.194813, 0.275676, 0.469506, 0.669473", \
-          "0.123144, 0.19491, 0.275673, 0.46901, 0.669581", \
-          "0.123168, 0.194631, 0.276183, 0.469657, 0.669856"
+          "0.123666, 0.194706, 0.275986, 0.469123, 0.669375", \
+          "0.123493, 0.194802, 0.275692, 0.469139, 0.670083", \
+          "0.123277, 0.194894, 0.275686, 0.468858, 0.669519", \
+          "0.122974, 0.194916, 0.275625, 0.469524, 0.669393", \
+          "0.123237, 0.194658, 0.275563, 0.468697, 0.669538"
           );
         }
       }
@@ -1065,44 +1065,44 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.32126, 2.32166, 2.32167, 2.31962, 2.31625", \
-          "2.36937, 2.37041, 2.37134, 2.36919, 2.36371", \
-          "2.50448, 2.50707, 2.50997, 2.51286, 2.51385", \
-          "2.79655, 2.79893, 2.80168, 2.80454, 2.80557", \
-          "3.40869, 3.41093, 3.41395, 3.41681, 3.41787"
+          "2.32153, 2.32153, 2.3216, 2.31963, 2.31622", \
+          "2.36979, 2.37052, 2.37137, 2.36926, 2.36373", \
+          "2.50449, 2.50708, 2.50998, 2.51288, 2.51391", \
+          "2.7965, 2.79877, 2.80165, 2.80456, 2.80559", \
+          "3.40876, 3.41112, 3.41394, 3.41677, 3.41797"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.719095, 0.718297, 0.718427, 0.718445, 0.718323", \
-          "0.716102, 0.715937, 0.716021, 0.716719, 0.716293", \
-          "0.71109, 0.710535, 0.71092, 0.711065, 0.710477", \
-          "0.711369, 0.711528, 0.710694, 0.699989, 0.69447", \
-          "0.680806, 0.682326, 0.683189, 0.684307, 0.685056"
+          "0.719035, 0.718252, 0.718368, 0.718516, 0.717583", \
+          "0.716115, 0.715826, 0.715464, 0.716573, 0.716294", \
+          "0.711295, 0.71057, 0.710835, 0.711055, 0.710449", \
+          "0.711215, 0.711334, 0.710741, 0.700184, 0.694359", \
+          "0.681101, 0.682172, 0.682804, 0.684521, 0.685014"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.20409, 1.20412, 1.20414, 1.20416, 1.20417", \
-          "1.26306, 1.2631, 1.26311, 1.26313, 1.26314", \
-          "1.46292, 1.46293, 1.46294, 1.46296, 1.46297", \
-          "1.75465, 1.75463, 1.75464, 1.75464, 1.75465", \
-          "2.36828, 2.36829, 2.3683, 2.36832, 2.36834"
+          "1.20411, 1.20414, 1.20416, 1.20418, 1.20419", \
+          "1.26308, 1.26311, 1.26313, 1.26315, 1.26316", \
+          "1.46293, 1.46293, 1.46294, 1.46296, 1.46297", \
+          "1.75464, 1.75466, 1.75467, 1.75469, 1.7547", \
+          "2.36826, 2.36827, 2.36828, 2.3683, 2.36832"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.12269, 1.1232, 1.12343, 1.12362, 1.12376", \
-          "1.12279, 1.12351, 1.12367, 1.12376, 1.12379", \
-          "1.12301, 1.12346, 1.12362, 1.12372, 1.12375", \
-          "1.12287, 1.12316, 1.12328, 1.12326, 1.12329", \
-          "1.18583, 1.18643, 1.18661, 1.18672, 1.18675"
+          "1.12302, 1.12347, 1.12366, 1.12377, 1.12381", \
+          "1.12299, 1.12351, 1.12366, 1.12375, 1.12378", \
+          "1.12296, 1.12331, 1.12348, 1.12358, 1.12361", \
+          "1.1225, 1.12312, 1.12298, 1.12316, 1.1232", \
+          "1.18644, 1.18696, 1.18712, 1.18722, 1.18726"
           );
         }
       }
@@ -1112,22 +1112,22 @@ library (knot_ff) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.142833, 0.143549, 0.143905, 0.143329, 0.142954", \
-          "0.142826, 0.143546, 0.143889, 0.143307, 0.142942", \
-          "0.16051, 0.161198, 0.161552, 0.16099, 0.16061", \
-          "0.190793, 0.191409, 0.191817, 0.191399, 0.190631", \
-          "0.255017, 0.255531, 0.255937, 0.25557, 0.255154"
+          "0.142722, 0.143449, 0.1438, 0.143223, 0.142854", \
+          "0.142718, 0.143444, 0.143782, 0.143204, 0.142839", \
+          "0.160388, 0.16108, 0.161441, 0.160874, 0.160494", \
+          "0.190652, 0.191281, 0.191691, 0.191267, 0.190407", \
+          "0.254854, 0.255378, 0.25579, 0.255414, 0.255001"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.173455, 0.174219, 0.174601, 0.174794, 0.174852", \
-          "0.175876, 0.176646, 0.17702, 0.177226, 0.177277", \
-          "0.192091, 0.192867, 0.193236, 0.193437, 0.193487", \
-          "0.217252, 0.218028, 0.218385, 0.21859, 0.218643", \
-          "0.2711, 0.271865, 0.272225, 0.272385, 0.272435"
+          "0.173439, 0.174228, 0.174577, 0.174794, 0.174846", \
+          "0.175875, 0.176644, 0.177023, 0.177222, 0.177273", \
+          "0.192092, 0.192869, 0.193238, 0.193436, 0.193487", \
+          "0.21725, 0.218029, 0.218385, 0.218594, 0.218645", \
+          "0.271101, 0.271876, 0.272223, 0.27239, 0.272442"
           );
         }
       }

@@ -443,7 +443,7 @@ library (knot_ss) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00959472;
+      capacitance : 0.00959434;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -451,7 +451,7 @@ library (knot_ss) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.428414, 0.838906, 1.54475"
+          "0.50775, 0.886844, 1.59302"
           );
         }
         fall_constraint (pulse_3) {
@@ -465,20 +465,20 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000552789, -0.000780473, -0.000402877, 0.000371659, 0.0022151"
+          "-0.000539248, -0.000768481, -0.000390131, 0.000386903, 0.00223227"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0107405, 0.0105159, 0.0108586, 0.0115971, 0.0133814"
+          "0.0107568, 0.0105303, 0.0108746, 0.0116147, 0.0134044"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00555414;
+      capacitance : 0.00555172;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -528,27 +528,27 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000654791, -0.000726153, -0.00042094, 0.000124933, 0.0012961"
+          "-0.000635785, -0.000711766, -0.000405567, 0.000142233, 0.001318"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00544605, 0.00538015, 0.00559175, 0.00602764, 0.00704116"
+          "0.00545963, 0.00539654, 0.00561043, 0.0060486, 0.00706826"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00480211;
+      capacitance : 0.00480049;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "0"
+          "2.5"
           );
         }
       }
@@ -557,7 +557,7 @@ library (knot_ss) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "0"
+          "2.625"
           );
         }
       }
@@ -565,13 +565,13 @@ library (knot_ss) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0102837, 0.01038, 0.0104209, 0.0103311, 0.0103453"
+          "0.0103173, 0.0104093, 0.0103646, 0.0103485, 0.0103673"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00837877, 0.00827012, 0.00822522, 0.0081965, 0.00814945"
+          "0.00838368, 0.00827346, 0.0082403, 0.00820884, 0.00816862"
           );
         }
       }
@@ -583,7 +583,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00703974;
+      capacitance : 0.0070427;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -593,44 +593,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.213193, 0.346647, 0.543839, 1.07196, 1.61674", \
-          "0.281997, 0.415282, 0.612574, 1.14092, 1.68576", \
-          "0.464819, 0.601889, 0.798982, 1.32796, 1.87309", \
-          "0.624109, 0.783564, 0.985303, 1.51423, 2.0595", \
-          "0.821989, 1.02403, 1.241, 1.77168, 2.31783"
+          "0.213432, 0.34688, 0.544052, 1.07221, 1.61699", \
+          "0.28222, 0.415509, 0.612811, 1.14112, 1.68597", \
+          "0.465049, 0.602083, 0.799172, 1.32815, 1.87328", \
+          "0.624275, 0.783758, 0.985503, 1.51442, 2.05971", \
+          "0.822247, 1.0242, 1.24118, 1.77187, 2.31803"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0746369, 0.211227, 0.460816, 1.17768, 1.92582", \
-          "0.0749204, 0.211469, 0.460936, 1.17769, 1.92538", \
-          "0.0879057, 0.216036, 0.461927, 1.1781, 1.9257", \
-          "0.116523, 0.240294, 0.47066, 1.17966, 1.92685", \
-          "0.1613, 0.295343, 0.498433, 1.18689, 1.93243"
+          "0.0746515, 0.211217, 0.460909, 1.17765, 1.92516", \
+          "0.0749178, 0.211536, 0.460452, 1.17767, 1.92543", \
+          "0.0878625, 0.215997, 0.461842, 1.17809, 1.92542", \
+          "0.1165, 0.240169, 0.470869, 1.17965, 1.92762", \
+          "0.161247, 0.295315, 0.498268, 1.18688, 1.93253"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.244345, 0.376752, 0.548803, 0.944303, 1.35058", \
-          "0.318639, 0.45078, 0.622808, 1.01837, 1.42469", \
-          "0.473632, 0.603345, 0.774914, 1.17056, 1.57682", \
-          "0.592456, 0.722556, 0.892947, 1.28662, 1.69285", \
-          "0.74817, 0.878904, 1.05006, 1.44417, 1.84876"
+          "0.244358, 0.37675, 0.548812, 0.944305, 1.35058", \
+          "0.318635, 0.450783, 0.622807, 1.01838, 1.42468", \
+          "0.473622, 0.603345, 0.774922, 1.17056, 1.57682", \
+          "0.592452, 0.722551, 0.892956, 1.28662, 1.69287", \
+          "0.748167, 0.878906, 1.05007, 1.44418, 1.84874"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0802916, 0.19844, 0.365883, 0.849514, 1.38089", \
-          "0.0801561, 0.198374, 0.365899, 0.849472, 1.38073", \
-          "0.0782618, 0.196524, 0.36508, 0.848926, 1.3801", \
-          "0.0790453, 0.196496, 0.36247, 0.846817, 1.37976", \
-          "0.080814, 0.197949, 0.364609, 0.845733, 1.37595"
+          "0.0802972, 0.198362, 0.365715, 0.849422, 1.38089", \
+          "0.080172, 0.198339, 0.365958, 0.849486, 1.38073", \
+          "0.0783136, 0.196524, 0.365424, 0.848926, 1.3801", \
+          "0.0790575, 0.196463, 0.362457, 0.846833, 1.3793", \
+          "0.0808137, 0.197981, 0.364951, 0.84572, 1.37634"
           );
         }
       }
@@ -642,44 +642,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.969895, 1.22499, 1.49158, 2.065, 2.62897", \
-          "1.05315, 1.3087, 1.57521, 2.1488, 2.71304", \
-          "1.30727, 1.56346, 1.8305, 2.40555, 2.97108", \
-          "1.6524, 1.909, 2.1768, 2.75419, 3.32142", \
-          "2.34985, 2.60809, 2.87755, 3.45905, 4.0294"
+          "0.969847, 1.22493, 1.49154, 2.06499, 2.629", \
+          "1.05311, 1.30866, 1.57517, 2.1488, 2.713", \
+          "1.30723, 1.56349, 1.83039, 2.40552, 2.97088", \
+          "1.65236, 1.90893, 2.17677, 2.75416, 3.32156", \
+          "2.34981, 2.60801, 2.87747, 3.45903, 4.0294"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.227482, 0.371946, 0.602148, 1.28896, 2.04615", \
-          "0.227625, 0.37233, 0.602646, 1.28898, 2.04626", \
-          "0.226957, 0.372319, 0.603622, 1.2906, 2.04893", \
-          "0.22592, 0.372287, 0.604625, 1.29374, 2.0522", \
-          "0.226561, 0.372803, 0.607482, 1.3, 2.05866"
+          "0.227459, 0.372092, 0.602157, 1.28902, 2.0452", \
+          "0.227608, 0.372314, 0.602836, 1.28901, 2.04581", \
+          "0.226912, 0.371888, 0.60286, 1.29076, 2.0482", \
+          "0.225921, 0.372156, 0.604695, 1.29377, 2.05278", \
+          "0.226468, 0.373066, 0.60766, 1.3006, 2.05989"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.22471, 2.48731, 2.7319, 3.22034, 3.66821", \
-          "2.30531, 2.5674, 2.81169, 3.2988, 3.74597", \
-          "2.55351, 2.81503, 3.05837, 3.54331, 3.98965", \
-          "2.8945, 3.15644, 3.39974, 3.8846, 4.33136", \
-          "3.58722, 3.85035, 4.09392, 4.57945, 5.02635"
+          "2.22478, 2.4872, 2.73198, 3.22035, 3.66834", \
+          "2.30528, 2.56745, 2.8117, 3.29865, 3.74594", \
+          "2.55353, 2.815, 3.05827, 3.54332, 3.9896", \
+          "2.89451, 3.15662, 3.39972, 3.88457, 4.33149", \
+          "3.58727, 3.85028, 4.09391, 4.57943, 5.02614"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.206575, 0.308776, 0.493336, 1.01083, 1.55974", \
-          "0.206293, 0.308541, 0.491914, 1.00706, 1.55512", \
-          "0.205845, 0.306673, 0.488321, 1.00039, 1.54641", \
-          "0.206227, 0.306858, 0.487314, 0.998804, 1.54585", \
-          "0.207698, 0.307256, 0.487368, 1.00017, 1.54603"
+          "0.206647, 0.309076, 0.493858, 1.01076, 1.5597", \
+          "0.206328, 0.308278, 0.491497, 1.00707, 1.55518", \
+          "0.205843, 0.306891, 0.488401, 1.00037, 1.54652", \
+          "0.206032, 0.30686, 0.487404, 0.998776, 1.54516", \
+          "0.207684, 0.307254, 0.487363, 1.00016, 1.54688"
           );
         }
       }
@@ -691,44 +691,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.3529, 2.35483, 2.3601, 2.3682, 2.36525", \
-          "2.42548, 2.43056, 2.43905, 2.44584, 2.43784", \
-          "2.52776, 2.54027, 2.54728, 2.65201, 2.58069", \
-          "2.85283, 2.86558, 2.87312, 2.87799, 2.87949", \
-          "3.50725, 3.52083, 3.52865, 3.53425, 3.53584"
+          "2.35293, 2.35477, 2.36025, 2.36838, 2.36544", \
+          "2.42529, 2.43079, 2.43939, 2.44606, 2.43807", \
+          "2.52783, 2.54044, 2.54744, 2.65271, 2.57591", \
+          "2.85302, 2.86583, 2.87326, 2.87818, 2.87956", \
+          "3.50731, 3.52124, 3.52886, 3.5345, 3.53598"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.872678, 0.870181, 0.869928, 0.877816, 0.885142", \
-          "0.862995, 0.862306, 0.864023, 0.874936, 0.88295", \
-          "0.857656, 0.857958, 0.862821, 0.87759, 0.885258", \
-          "0.878105, 0.880388, 0.88972, 0.90226, 0.902074", \
-          "0.801335, 0.809877, 0.813978, 0.816446, 0.816635"
+          "0.872152, 0.87038, 0.870149, 0.877945, 0.885207", \
+          "0.8638, 0.862682, 0.864727, 0.875043, 0.883137", \
+          "0.857604, 0.857939, 0.863048, 0.877555, 0.885239", \
+          "0.878081, 0.880199, 0.889561, 0.902184, 0.902094", \
+          "0.801231, 0.80934, 0.813627, 0.8164, 0.816936"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.922247, 0.923007, 0.92353, 0.924257, 0.924571", \
-          "1.00194, 1.00271, 1.0033, 1.00402, 1.00433", \
-          "1.24439, 1.24507, 1.24561, 1.24634, 1.24668", \
-          "1.57068, 1.57139, 1.57175, 1.57248, 1.5728", \
-          "2.22802, 2.22883, 2.22933, 2.22992, 2.23021"
+          "0.922295, 0.923025, 0.923556, 0.92426, 0.924615", \
+          "1.00199, 1.00276, 1.0033, 1.00405, 1.00438", \
+          "1.24445, 1.24512, 1.24563, 1.2464, 1.24673", \
+          "1.57068, 1.57138, 1.5719, 1.57257, 1.57292", \
+          "2.22802, 2.22883, 2.22943, 2.23003, 2.2303"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.01876, 1.02852, 1.03165, 1.03327, 1.03401", \
-          "1.01883, 1.02916, 1.03177, 1.03375, 1.03428", \
-          "1.0188, 1.02839, 1.03151, 1.03374, 1.03431", \
-          "1.01844, 1.02794, 1.03096, 1.03361, 1.03412", \
-          "1.1197, 1.13027, 1.1327, 1.13493, 1.13534"
+          "1.01877, 1.02841, 1.03162, 1.03336, 1.03427", \
+          "1.01876, 1.02844, 1.03162, 1.03328, 1.03383", \
+          "1.01882, 1.02895, 1.03148, 1.03385, 1.03441", \
+          "1.01818, 1.02791, 1.03162, 1.03309, 1.03338", \
+          "1.12066, 1.13075, 1.13405, 1.13593, 1.13649"
           );
         }
       }
@@ -738,22 +738,22 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0237455, 0.0240391, 0.0242982, 0.0240101, 0.0237414", \
-          "0.0235308, 0.0237679, 0.0240337, 0.0237765, 0.0235178", \
-          "0.0240901, 0.0240549, 0.0242594, 0.024057, 0.0238499", \
-          "0.0256164, 0.0253016, 0.0253378, 0.0251274, 0.0249315", \
-          "0.0292058, 0.0283923, 0.0282105, 0.0278578, 0.0276089"
+          "0.0238456, 0.0241379, 0.0243993, 0.0241137, 0.0238393", \
+          "0.0236324, 0.0238707, 0.0241355, 0.0238808, 0.0236219", \
+          "0.0241969, 0.0241618, 0.0243669, 0.0241654, 0.0239569", \
+          "0.0257306, 0.0254162, 0.0254538, 0.0252441, 0.0250518", \
+          "0.0293398, 0.0285292, 0.0283461, 0.0279935, 0.0277426"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0316526, 0.0319726, 0.0321892, 0.0324359, 0.0325556", \
-          "0.0313821, 0.031669, 0.0318703, 0.0321325, 0.0322657", \
-          "0.0316854, 0.0319195, 0.0320924, 0.0323801, 0.0325433", \
-          "0.0325853, 0.0327785, 0.0329284, 0.0332278, 0.0334142", \
-          "0.0347819, 0.0349122, 0.0350334, 0.03534, 0.0355642"
+          "0.0316547, 0.0319732, 0.0321884, 0.0324359, 0.0325558", \
+          "0.0313819, 0.0316695, 0.03187, 0.0321334, 0.0322651", \
+          "0.0316864, 0.0319195, 0.0320922, 0.0323801, 0.032543", \
+          "0.0325863, 0.0327777, 0.0329297, 0.0332288, 0.0334158", \
+          "0.034782, 0.0349139, 0.0350333, 0.0353412, 0.0355646"
           );
         }
       }
@@ -817,7 +817,7 @@ library (knot_ss) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0361629;
+      capacitance : 0.0361447;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -825,7 +825,7 @@ library (knot_ss) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.90443, 1.1505, 1.54475"
+          "0.920297, 1.17447, 1.59302"
           );
         }
         fall_constraint (pulse_3) {
@@ -839,20 +839,20 @@ library (knot_ss) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.00316468, 0.00357575, 0.0110558"
+          "0.00315594, 0.0035203, 0.0109797"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0352425, 0.0355152, 0.0427235"
+          "0.0351838, 0.0354514, 0.0426391"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0287641;
+      capacitance : 0.0287613;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -902,27 +902,27 @@ library (knot_ss) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "-0.00538498, -0.0046406, -0.000161986"
+          "-0.0054458, -0.0047176, -0.000266061"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0165937, 0.017148, 0.020929"
+          "0.0165228, 0.0170643, 0.020815"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.0258841;
+      capacitance : 0.0258739;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "0.078125"
+          "7.625"
           );
         }
       }
@@ -931,7 +931,7 @@ library (knot_ss) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "0"
+          "3.5625"
           );
         }
       }
@@ -939,13 +939,13 @@ library (knot_ss) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0239868, 0.0243973, 0.0238907"
+          "0.0239461, 0.0243689, 0.023817"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0300564, 0.0302363, 0.0315479"
+          "0.0299595, 0.0301757, 0.0314604"
           );
         }
       }
@@ -957,7 +957,7 @@ library (knot_ss) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00564706;
+      capacitance : 0.00564644;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -967,44 +967,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.526197, 0.643494, 0.846646, 1.39432, 1.95145", \
-          "0.591069, 0.708146, 0.910952, 1.45807, 2.0149", \
-          "0.748106, 0.864974, 1.06746, 1.61401, 2.17052", \
-          "0.889263, 1.00589, 1.20846, 1.75501, 2.3116", \
-          "1.07343, 1.18889, 1.38951, 1.93473, 2.49244"
+          "0.526033, 0.643381, 0.846583, 1.39436, 1.95152", \
+          "0.590932, 0.708051, 0.910919, 1.45807, 2.01495", \
+          "0.74794, 0.864811, 1.06736, 1.6139, 2.17044", \
+          "0.889118, 1.00572, 1.2083, 1.75485, 2.31146", \
+          "1.07328, 1.18875, 1.38936, 1.93458, 2.49232"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0449817, 0.188966, 0.459511, 1.18778, 1.9346", \
-          "0.0449178, 0.18858, 0.458682, 1.18694, 1.9342", \
-          "0.0448548, 0.188321, 0.458525, 1.18611, 1.93261", \
-          "0.0448781, 0.188171, 0.458635, 1.18623, 1.93265", \
-          "0.0451384, 0.186332, 0.455656, 1.18631, 1.93315"
+          "0.0449245, 0.189011, 0.45963, 1.1879, 1.93506", \
+          "0.0449324, 0.188548, 0.459063, 1.18706, 1.93424", \
+          "0.0448363, 0.18839, 0.458521, 1.18619, 1.93259", \
+          "0.0448612, 0.188207, 0.458725, 1.18626, 1.93216", \
+          "0.0450828, 0.186365, 0.455579, 1.18626, 1.93332"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.523431, 0.618236, 0.772366, 1.18992, 1.61695", \
-          "0.596591, 0.69131, 0.845273, 1.26254, 1.68938", \
-          "0.758937, 0.853038, 1.00601, 1.42146, 1.84723", \
-          "0.888265, 0.981762, 1.13383, 1.54763, 1.9725", \
-          "1.05913, 1.15219, 1.30364, 1.71559, 2.13893"
+          "0.523438, 0.618279, 0.77235, 1.18992, 1.61695", \
+          "0.596585, 0.691338, 0.845293, 1.26254, 1.68938", \
+          "0.758931, 0.853037, 1.00602, 1.42147, 1.84726", \
+          "0.88825, 0.98177, 1.13382, 1.54764, 1.97249", \
+          "1.05913, 1.15219, 1.30364, 1.71559, 2.13894"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0401572, 0.142085, 0.338301, 0.875491, 1.41614", \
-          "0.0401047, 0.141919, 0.337988, 0.874892, 1.41566", \
-          "0.0397478, 0.140856, 0.335846, 0.872273, 1.4131", \
-          "0.0395136, 0.139974, 0.334428, 0.869927, 1.41091", \
-          "0.0393232, 0.139574, 0.332975, 0.866535, 1.40745"
+          "0.0401756, 0.142003, 0.337869, 0.875526, 1.41576", \
+          "0.0400916, 0.141865, 0.338049, 0.874946, 1.41538", \
+          "0.0397206, 0.14086, 0.335877, 0.872308, 1.41305", \
+          "0.0395128, 0.139995, 0.334636, 0.869857, 1.41089", \
+          "0.0393042, 0.139658, 0.33297, 0.86654, 1.40744"
           );
         }
       }
@@ -1016,44 +1016,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.8047, 3.35757, 3.83655, 4.64339, 5.29549", \
-          "2.87607, 3.42929, 3.90815, 4.71499, 5.36681", \
-          "3.09669, 3.65015, 4.12904, 4.93587, 5.58785", \
-          "3.40381, 3.95757, 4.43656, 5.24346, 5.89538", \
-          "4.04634, 4.60032, 5.07934, 5.88647, 6.53845"
+          "2.80468, 3.35779, 3.83665, 4.64352, 5.29542", \
+          "2.876, 3.42922, 3.90805, 4.71494, 5.36719", \
+          "3.09665, 3.65013, 4.1289, 4.93577, 5.5878", \
+          "3.40378, 3.95759, 4.43639, 5.24345, 5.8953", \
+          "4.0464, 4.6004, 5.07946, 5.88649, 6.53858"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.374213, 0.60888, 0.876713, 1.51643, 2.17862", \
-          "0.374591, 0.608991, 0.876345, 1.51752, 2.17867", \
-          "0.374862, 0.608273, 0.8774, 1.51738, 2.17886", \
-          "0.375326, 0.60927, 0.877005, 1.51726, 2.17881", \
-          "0.375454, 0.609479, 0.877701, 1.51666, 2.17875"
+          "0.374212, 0.608931, 0.877442, 1.51729, 2.17931", \
+          "0.374297, 0.609001, 0.876566, 1.51775, 2.17906", \
+          "0.3749, 0.607233, 0.877494, 1.5172, 2.17903", \
+          "0.375269, 0.609028, 0.877377, 1.5165, 2.17909", \
+          "0.375293, 0.609398, 0.877654, 1.51763, 2.17823"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "6.6678, 7.19679, 7.6206, 8.28871, 8.80237", \
-          "6.74001, 7.26912, 7.69287, 8.36046, 8.87518", \
-          "6.96392, 7.49264, 7.91643, 8.58483, 9.09909", \
-          "7.27333, 7.80241, 8.22634, 8.89408, 9.40846", \
-          "7.91727, 8.44617, 8.87021, 9.5382, 10.0524"
+          "6.6678, 7.19678, 7.62061, 8.28851, 8.80238", \
+          "6.74, 7.26913, 7.69318, 8.36052, 8.87518", \
+          "6.96379, 7.49265, 7.91652, 8.58462, 9.09906", \
+          "7.27335, 7.80232, 8.22597, 8.89409, 9.40847", \
+          "7.91717, 8.4465, 8.8702, 9.53821, 10.053"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.377608, 0.555067, 0.745218, 1.18833, 1.64879", \
-          "0.377545, 0.555649, 0.746972, 1.18868, 1.65046", \
-          "0.377059, 0.555287, 0.745462, 1.19013, 1.65138", \
-          "0.376624, 0.555316, 0.745364, 1.18908, 1.65063", \
-          "0.377081, 0.554134, 0.747351, 1.18981, 1.65032"
+          "0.377607, 0.555068, 0.745214, 1.18772, 1.64878", \
+          "0.377543, 0.555644, 0.747417, 1.18815, 1.65037", \
+          "0.377582, 0.555288, 0.746235, 1.18915, 1.65081", \
+          "0.376626, 0.555695, 0.745466, 1.18904, 1.65064", \
+          "0.377349, 0.554104, 0.747338, 1.18911, 1.65059"
           );
         }
       }
@@ -1065,44 +1065,44 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "7.30909, 7.31051, 7.31266, 7.31987, 7.32819", \
-          "7.38766, 7.38931, 7.39197, 7.39993, 7.40829", \
-          "7.63243, 7.63423, 7.63801, 7.64646, 7.65479", \
-          "7.96669, 7.96857, 7.97284, 7.98098, 7.98925", \
-          "8.64647, 8.64882, 8.65273, 8.66019, 8.66733"
+          "7.30731, 7.30867, 7.31087, 7.318, 7.32636", \
+          "7.38575, 7.38748, 7.39035, 7.3982, 7.40676", \
+          "7.63093, 7.63306, 7.63669, 7.64518, 7.65369", \
+          "7.96587, 7.96758, 7.97174, 7.98006, 7.98845", \
+          "8.64565, 8.64838, 8.65217, 8.65965, 8.66669"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.21914, 2.2186, 2.21885, 2.21633, 2.21519", \
-          "2.21775, 2.21658, 2.21555, 2.21544, 2.21349", \
-          "2.21076, 2.21088, 2.21028, 2.2092, 2.20639", \
-          "2.203, 2.20179, 2.20233, 2.19965, 2.19897", \
-          "2.18914, 2.18863, 2.18867, 2.18823, 2.18661"
+          "2.21969, 2.21823, 2.21889, 2.21648, 2.21408", \
+          "2.2174, 2.21728, 2.21575, 2.21541, 2.21271", \
+          "2.21103, 2.21089, 2.21015, 2.20915, 2.20611", \
+          "2.20282, 2.20188, 2.20226, 2.19961, 2.19883", \
+          "2.18841, 2.18935, 2.18865, 2.18821, 2.18679"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "3.60937, 3.60897, 3.60894, 3.609, 3.60899", \
-          "3.67882, 3.67879, 3.67879, 3.67887, 3.67878", \
-          "3.89215, 3.8921, 3.89218, 3.89222, 3.89197", \
-          "4.18569, 4.18572, 4.18571, 4.18575, 4.18524", \
-          "4.7946, 4.79457, 4.79472, 4.79449, 4.79232"
+          "3.60734, 3.60735, 3.60733, 3.60736, 3.60734", \
+          "3.67697, 3.6769, 3.67691, 3.67699, 3.6769", \
+          "3.89064, 3.89059, 3.89069, 3.89071, 3.89045", \
+          "4.18455, 4.18458, 4.18457, 4.18461, 4.18409", \
+          "4.79423, 4.79424, 4.7943, 4.79404, 4.79187"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "3.28256, 3.28238, 3.28163, 3.28135, 3.28168", \
-          "3.28394, 3.28196, 3.28195, 3.28177, 3.282", \
-          "3.28428, 3.28316, 3.28263, 3.28221, 3.28246", \
-          "3.28466, 3.28417, 3.2833, 3.28312, 3.28333", \
-          "3.28553, 3.28549, 3.28471, 3.2844, 3.28491"
+          "3.28366, 3.28224, 3.28173, 3.28142, 3.28175", \
+          "3.28392, 3.28193, 3.28193, 3.28175, 3.28198", \
+          "3.28429, 3.28317, 3.28274, 3.2822, 3.28244", \
+          "3.28463, 3.28392, 3.28319, 3.28303, 3.28325", \
+          "3.28556, 3.28539, 3.28466, 3.28443, 3.28494"
           );
         }
       }
@@ -1112,22 +1112,22 @@ library (knot_ss) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0932778, 0.0937492, 0.0940374, 0.0937666, 0.0933943", \
-          "0.0922872, 0.0927677, 0.0930549, 0.0927825, 0.0924036", \
-          "0.0924691, 0.0929469, 0.0932343, 0.0929618, 0.0925801", \
-          "0.0955444, 0.095996, 0.096292, 0.0960353, 0.0956536", \
-          "0.103691, 0.104147, 0.104428, 0.104203, 0.103807"
+          "0.092598, 0.0930805, 0.0933726, 0.0930911, 0.0927162", \
+          "0.0915963, 0.0920811, 0.0923665, 0.0920918, 0.0917174", \
+          "0.0917246, 0.0922051, 0.0924922, 0.0922207, 0.0918375", \
+          "0.0947148, 0.0951737, 0.0954693, 0.0952155, 0.0948452", \
+          "0.102702, 0.103155, 0.103432, 0.103213, 0.102808"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.110113, 0.110648, 0.110838, 0.110945, 0.110928", \
-          "0.109466, 0.110014, 0.110193, 0.110299, 0.110294", \
-          "0.111277, 0.111831, 0.112005, 0.112107, 0.11211", \
-          "0.114391, 0.114938, 0.11512, 0.115224, 0.115237", \
-          "0.12145, 0.122005, 0.122178, 0.122286, 0.122313"
+          "0.110101, 0.110649, 0.110825, 0.110936, 0.110928", \
+          "0.109467, 0.110012, 0.11019, 0.110297, 0.110295", \
+          "0.111275, 0.111831, 0.112005, 0.112108, 0.11211", \
+          "0.114392, 0.114937, 0.115119, 0.115223, 0.115234", \
+          "0.12145, 0.122006, 0.122178, 0.122286, 0.122312"
           );
         }
       }

@@ -443,7 +443,7 @@ library (knot_tt) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00978589;
+      capacitance : 0.00978481;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -451,7 +451,7 @@ library (knot_tt) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.238008, 0.599219, 0.965469"
+          "0.269742, 0.623188, 1.01374"
           );
         }
         fall_constraint (pulse_3) {
@@ -465,20 +465,20 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000894489, -0.00101148, 0.000200843, 0.0023455, 0.00722666"
+          "-0.00088355, -0.00100889, 0.00020391, 0.00234994, 0.00722819"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0132786, 0.0132173, 0.0145041, 0.0167193, 0.0216754"
+          "0.0132856, 0.0132201, 0.0145074, 0.0167214, 0.0216773"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00552176;
+      capacitance : 0.0055222;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -528,27 +528,27 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "-0.000844824, -0.000819967, 9.92223e-05, 0.00150597, 0.00433125"
+          "-0.000839167, -0.000817369, 0.000101432, 0.00150802, 0.00433402"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.00666787, 0.00666944, 0.00741754, 0.00866517, 0.0113377"
+          "0.00667622, 0.00667198, 0.00741947, 0.00866767, 0.0113406"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.00487333;
+      capacitance : 0.00487103;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "0"
+          "2.125"
           );
         }
       }
@@ -557,7 +557,7 @@ library (knot_tt) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "0"
+          "2.25"
           );
         }
       }
@@ -565,13 +565,13 @@ library (knot_tt) {
         rise_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0129935, 0.0130665, 0.0130298, 0.0129484, 0.0129173"
+          "0.0129974, 0.0130701, 0.013007, 0.0129412, 0.0129203"
           );
         }
         fall_power (passive_power_5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           values ( \
-          "0.0105726, 0.0104371, 0.0103659, 0.0103054, 0.0102137"
+          "0.0105654, 0.0104386, 0.0103645, 0.0103054, 0.0102202"
           );
         }
       }
@@ -583,7 +583,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00690949;
+      capacitance : 0.00690697;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -593,44 +593,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.13253, 0.218206, 0.345958, 0.682821, 1.02764", \
-          "0.198437, 0.283503, 0.411274, 0.748402, 1.0933", \
-          "0.337499, 0.433779, 0.563099, 0.900198, 1.24522", \
-          "0.4388, 0.555347, 0.691111, 1.02947, 1.37442", \
-          "0.542822, 0.689013, 0.844219, 1.18471, 1.52968"
+          "0.132553, 0.218229, 0.345984, 0.682854, 1.02767", \
+          "0.19846, 0.283525, 0.411298, 0.74843, 1.09332", \
+          "0.33752, 0.433808, 0.563128, 0.900223, 1.24524", \
+          "0.438785, 0.555363, 0.691133, 1.0295, 1.37444", \
+          "0.542859, 0.68907, 0.844228, 1.18472, 1.5297"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0466687, 0.136571, 0.298894, 0.757401, 1.23882", \
-          "0.0466729, 0.13674, 0.298839, 0.757057, 1.23963", \
-          "0.0658803, 0.14893, 0.303096, 0.757844, 1.23857", \
-          "0.0878557, 0.174913, 0.315644, 0.761187, 1.2415", \
-          "0.122051, 0.224433, 0.348414, 0.768866, 1.24284"
+          "0.0466659, 0.13657, 0.298921, 0.757119, 1.23771", \
+          "0.0466679, 0.136743, 0.29892, 0.757431, 1.23963", \
+          "0.0658776, 0.148969, 0.303113, 0.757839, 1.23857", \
+          "0.0879411, 0.174906, 0.315598, 0.761171, 1.24155", \
+          "0.121958, 0.224357, 0.348412, 0.768852, 1.24284"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.154683, 0.239355, 0.347306, 0.58892, 0.833388", \
-          "0.222604, 0.306932, 0.414792, 0.656432, 0.900902", \
-          "0.330775, 0.413637, 0.520216, 0.761046, 1.00554", \
-          "0.40967, 0.492828, 0.599951, 0.840272, 1.08349", \
-          "0.514548, 0.598453, 0.70602, 0.946998, 1.19076"
+          "0.154683, 0.239348, 0.347302, 0.588922, 0.833397", \
+          "0.2226, 0.30693, 0.414787, 0.656432, 0.900902", \
+          "0.330775, 0.413645, 0.520216, 0.761047, 1.00554", \
+          "0.409677, 0.492832, 0.599934, 0.840272, 1.08349", \
+          "0.514543, 0.598453, 0.70602, 0.946996, 1.19076"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0503698, 0.125394, 0.227385, 0.51798, 0.839366", \
-          "0.0500807, 0.125208, 0.227282, 0.517865, 0.838872", \
-          "0.049158, 0.123614, 0.225211, 0.51685, 0.839195", \
-          "0.0497052, 0.12444, 0.226149, 0.515168, 0.836613", \
-          "0.0518592, 0.125923, 0.227238, 0.516399, 0.837275"
+          "0.0503697, 0.125396, 0.227394, 0.518007, 0.839318", \
+          "0.050071, 0.125199, 0.227287, 0.517865, 0.839346", \
+          "0.049158, 0.123611, 0.22521, 0.516852, 0.839195", \
+          "0.0497264, 0.124429, 0.226152, 0.515168, 0.836613", \
+          "0.0518611, 0.125923, 0.227238, 0.516417, 0.837243"
           );
         }
       }
@@ -642,44 +642,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.472671, 0.608814, 0.760728, 1.11092, 1.4664", \
-          "0.55306, 0.689487, 0.841546, 1.19228, 1.54792", \
-          "0.799693, 0.936602, 1.08976, 1.44278, 1.79991", \
-          "1.13084, 1.26942, 1.42373, 1.7795, 2.13824", \
-          "1.70453, 1.87882, 2.04871, 2.41164, 2.77187"
+          "0.472672, 0.608814, 0.760727, 1.11092, 1.46643", \
+          "0.553059, 0.689489, 0.841546, 1.19228, 1.54792", \
+          "0.799692, 0.936606, 1.08975, 1.44278, 1.79991", \
+          "1.13084, 1.2694, 1.42375, 1.77949, 2.13823", \
+          "1.70453, 1.87882, 2.04876, 2.41169, 2.77187"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.114135, 0.202148, 0.351853, 0.803771, 1.29419", \
-          "0.114028, 0.202134, 0.352304, 0.80431, 1.29492", \
-          "0.113246, 0.202371, 0.353771, 0.807524, 1.2983", \
-          "0.115821, 0.203877, 0.355898, 0.811405, 1.30197", \
-          "0.166007, 0.243893, 0.383131, 0.821855, 1.30808"
+          "0.114135, 0.202148, 0.351851, 0.803783, 1.29419", \
+          "0.114028, 0.202134, 0.352304, 0.804307, 1.29492", \
+          "0.113246, 0.202371, 0.353773, 0.807522, 1.2983", \
+          "0.115821, 0.203965, 0.355923, 0.811432, 1.30197", \
+          "0.166024, 0.243893, 0.383126, 0.822041, 1.30808"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.16124, 1.31699, 1.46291, 1.75489, 2.02428", \
-          "1.24536, 1.40065, 1.54632, 1.83843, 2.10789", \
-          "1.49117, 1.64647, 1.79219, 2.08485, 2.35477", \
-          "1.82068, 1.97624, 2.12198, 2.41488, 2.68513", \
-          "2.45949, 2.61638, 2.76228, 3.05495, 3.32492"
+          "1.16121, 1.31692, 1.46291, 1.75495, 2.02424", \
+          "1.24538, 1.40064, 1.54629, 1.83842, 2.10777", \
+          "1.49116, 1.64645, 1.79219, 2.08483, 2.35475", \
+          "1.82067, 1.97625, 2.12205, 2.41488, 2.68504", \
+          "2.45949, 2.61637, 2.76225, 3.05499, 3.32495"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.120315, 0.181963, 0.292313, 0.602831, 0.935925", \
-          "0.120265, 0.182179, 0.292568, 0.603051, 0.936183", \
-          "0.120363, 0.182399, 0.293304, 0.605058, 0.937401", \
-          "0.120705, 0.182706, 0.293683, 0.605766, 0.938448", \
-          "0.12161, 0.182951, 0.293802, 0.605073, 0.938076"
+          "0.120304, 0.182101, 0.292312, 0.602289, 0.935382", \
+          "0.120262, 0.182053, 0.2927, 0.603028, 0.935745", \
+          "0.120394, 0.1824, 0.293305, 0.604992, 0.937501", \
+          "0.120612, 0.182491, 0.293698, 0.605743, 0.939759", \
+          "0.121477, 0.182804, 0.293784, 0.604847, 0.9375"
           );
         }
       }
@@ -691,44 +691,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.23688, 1.24345, 1.24704, 1.2493, 1.25005", \
-          "1.31588, 1.32287, 1.32678, 1.3292, 1.32984", \
-          "1.5603, 1.5674, 1.57149, 1.57397, 1.57479", \
-          "1.88992, 1.89734, 1.90182, 1.9046, 1.90543", \
-          "2.55165, 2.56008, 2.5646, 2.5676, 2.56846"
+          "1.23683, 1.24349, 1.24705, 1.24931, 1.25", \
+          "1.3158, 1.32289, 1.32669, 1.3292, 1.32983", \
+          "1.56044, 1.56741, 1.57148, 1.57402, 1.57482", \
+          "1.88997, 1.89734, 1.90179, 1.90461, 1.90533", \
+          "2.55199, 2.56004, 2.56443, 2.56765, 2.56847"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.40519, 0.409155, 0.411022, 0.412097, 0.412106", \
-          "0.404639, 0.408559, 0.4102, 0.411671, 0.411938", \
-          "0.404927, 0.408926, 0.410699, 0.411758, 0.41225", \
-          "0.405585, 0.409491, 0.411052, 0.412258, 0.412443", \
-          "0.407602, 0.411391, 0.412912, 0.413682, 0.41383"
+          "0.405255, 0.40929, 0.411001, 0.412089, 0.412085", \
+          "0.404425, 0.40865, 0.410601, 0.411825, 0.411935", \
+          "0.405011, 0.408972, 0.410788, 0.411755, 0.412246", \
+          "0.405592, 0.409518, 0.411092, 0.412195, 0.412659", \
+          "0.407721, 0.411343, 0.412903, 0.413713, 0.413766"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.56558, 0.565991, 0.566291, 0.566725, 0.566917", \
-          "0.64559, 0.645991, 0.646291, 0.646729, 0.646934", \
-          "0.89058, 0.890976, 0.891237, 0.891661, 0.891864", \
-          "1.22136, 1.2217, 1.22205, 1.22245, 1.22262", \
-          "1.86314, 1.86352, 1.8638, 1.86412, 1.86427"
+          "0.565571, 0.565982, 0.566283, 0.566713, 0.56691", \
+          "0.645583, 0.645983, 0.646295, 0.646731, 0.646936", \
+          "0.890595, 0.890958, 0.891263, 0.891682, 0.89189", \
+          "1.22127, 1.22174, 1.22208, 1.22236, 1.22253", \
+          "1.86303, 1.86342, 1.86374, 1.86408, 1.86424"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.623438, 0.629924, 0.631637, 0.632465, 0.63321", \
-          "0.623421, 0.629848, 0.631638, 0.632348, 0.632794", \
-          "0.623584, 0.629675, 0.63139, 0.63239, 0.632677", \
-          "0.651254, 0.656029, 0.658553, 0.659955, 0.660475", \
-          "0.85406, 0.858072, 0.860031, 0.86094, 0.863571"
+          "0.623457, 0.629466, 0.631631, 0.632439, 0.632697", \
+          "0.623549, 0.629819, 0.631651, 0.632378, 0.632922", \
+          "0.623621, 0.629669, 0.631701, 0.63278, 0.633081", \
+          "0.650728, 0.657478, 0.659444, 0.659962, 0.659984", \
+          "0.852952, 0.859493, 0.861348, 0.862371, 0.862664"
           );
         }
       }
@@ -738,22 +738,22 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.029639, 0.029964, 0.0303037, 0.0298639, 0.0296036", \
-          "0.029504, 0.0296732, 0.0300078, 0.0296503, 0.0294542", \
-          "0.0319166, 0.0314978, 0.0315928, 0.0312273, 0.031027", \
-          "0.036219, 0.0351724, 0.0349763, 0.0344395, 0.0342291", \
-          "0.045751, 0.0436493, 0.042859, 0.0420424, 0.0415025"
+          "0.0296813, 0.0300083, 0.0303455, 0.029914, 0.029671", \
+          "0.0295449, 0.0297137, 0.0300498, 0.0296865, 0.0294963", \
+          "0.0319596, 0.0315396, 0.0316363, 0.0312708, 0.031071", \
+          "0.0362642, 0.0352212, 0.0350228, 0.0344883, 0.0342848", \
+          "0.0458057, 0.0437034, 0.0429157, 0.0421012, 0.0415588"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0396559, 0.0399585, 0.040227, 0.0404146, 0.0405351", \
-          "0.0394572, 0.0397065, 0.039956, 0.0401662, 0.040305", \
-          "0.0408102, 0.0409832, 0.0412005, 0.0414223, 0.0415843", \
-          "0.0433348, 0.043452, 0.0436332, 0.0438425, 0.0440192", \
-          "0.0491681, 0.0491553, 0.0492844, 0.049459, 0.0496509"
+          "0.0396559, 0.0399531, 0.0402328, 0.0404148, 0.0405335", \
+          "0.039456, 0.0397068, 0.0399555, 0.0401662, 0.0403025", \
+          "0.0408102, 0.0409842, 0.0412005, 0.0414226, 0.0415843", \
+          "0.0433357, 0.0434542, 0.0436335, 0.0438425, 0.0440192", \
+          "0.0491685, 0.0491553, 0.0492843, 0.0494594, 0.0496514"
           );
         }
       }
@@ -817,7 +817,7 @@ library (knot_tt) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.0367382;
+      capacitance : 0.0367229;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -825,7 +825,7 @@ library (knot_tt) {
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.428414, 0.647156, 0.868922"
+          "0.444281, 0.671125, 0.917195"
           );
         }
         fall_constraint (pulse_3) {
@@ -839,20 +839,20 @@ library (knot_tt) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.00323414, 0.00622998, 0.0264205"
+          "0.00324502, 0.00622582, 0.0264111"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0435105, 0.0468302, 0.0675972"
+          "0.0434772, 0.0468225, 0.067589"
           );
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0286746;
+      capacitance : 0.0286738;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -902,27 +902,27 @@ library (knot_tt) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "-0.00556856, -0.00261164, 0.00953114"
+          "-0.00557433, -0.00261917, 0.00951901"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0216188, 0.0241213, 0.0354638"
+          "0.0216098, 0.0241129, 0.0354538"
           );
         }
       }
     }
     pin (SLEEP) {
       direction : input;
-      capacitance : 0.0260636;
+      capacitance : 0.0260624;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "0"
+          "4.75"
           );
         }
       }
@@ -931,7 +931,7 @@ library (knot_tt) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "0"
+          "2.625"
           );
         }
       }
@@ -939,13 +939,13 @@ library (knot_tt) {
         rise_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0309469, 0.0304641, 0.0292735"
+          "0.0309026, 0.0304088, 0.0292452"
           );
         }
         fall_power (passive_power_3) {
           index_1 ("0.0186, 0.6408, 2.5074");
           values ( \
-          "0.0435602, 0.0425754, 0.0416132"
+          "0.0435507, 0.0425689, 0.0416263"
           );
         }
       }
@@ -957,7 +957,7 @@ library (knot_tt) {
       direction : output;
       function : "IQ";
       three_state : "!SLEEP";
-      capacitance : 0.00550672;
+      capacitance : 0.00550529;
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
@@ -967,44 +967,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.331767, 0.405288, 0.532047, 0.874696, 1.22442", \
-          "0.391859, 0.465234, 0.591741, 0.934054, 1.28361", \
-          "0.509851, 0.583152, 0.709646, 1.05187, 1.40138", \
-          "0.600597, 0.673361, 0.799244, 1.14165, 1.49158", \
-          "0.693822, 0.766215, 0.891225, 1.23176, 1.58131"
+          "0.331736, 0.405254, 0.532013, 0.874665, 1.22438", \
+          "0.39183, 0.465201, 0.591735, 0.934026, 1.28359", \
+          "0.509811, 0.58311, 0.709617, 1.05185, 1.40134", \
+          "0.60057, 0.673336, 0.799215, 1.14163, 1.49156", \
+          "0.693798, 0.766173, 0.891218, 1.23175, 1.5813"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0283343, 0.119106, 0.290482, 0.75604, 1.23639", \
-          "0.0282882, 0.118872, 0.290129, 0.755576, 1.23582", \
-          "0.0282579, 0.11886, 0.290022, 0.755452, 1.23679", \
-          "0.0284407, 0.118215, 0.289337, 0.755952, 1.23811", \
-          "0.0290799, 0.117526, 0.287725, 0.753885, 1.23518"
+          "0.028274, 0.119117, 0.290484, 0.756027, 1.23578", \
+          "0.0282428, 0.11888, 0.290131, 0.755606, 1.23713", \
+          "0.0283146, 0.118892, 0.29002, 0.755471, 1.23693", \
+          "0.0284321, 0.118221, 0.289333, 0.75605, 1.23812", \
+          "0.0290633, 0.117574, 0.287701, 0.753866, 1.2352"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.323607, 0.381539, 0.473862, 0.725215, 0.980653", \
-          "0.39208, 0.44984, 0.541933, 0.792696, 1.04784", \
-          "0.506849, 0.564123, 0.655519, 0.904959, 1.15941", \
-          "0.593607, 0.650656, 0.74169, 0.990072, 1.24386", \
-          "0.708215, 0.765011, 0.855675, 1.10349, 1.3569"
+          "0.323604, 0.381539, 0.473861, 0.725213, 0.980647", \
+          "0.39208, 0.44984, 0.541933, 0.792704, 1.04784", \
+          "0.506848, 0.564123, 0.655518, 0.904959, 1.15941", \
+          "0.593611, 0.650658, 0.741685, 0.990071, 1.24386", \
+          "0.708209, 0.765011, 0.855675, 1.10349, 1.3569"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0245864, 0.0857672, 0.203899, 0.528727, 0.856515", \
-          "0.0244819, 0.0855524, 0.203377, 0.527951, 0.854904", \
-          "0.0242775, 0.0848851, 0.202109, 0.526043, 0.853932", \
-          "0.0241785, 0.0846259, 0.201363, 0.524426, 0.852057", \
-          "0.0241052, 0.0842963, 0.200755, 0.523492, 0.850953"
+          "0.0245786, 0.0857761, 0.203898, 0.528711, 0.856344", \
+          "0.024482, 0.0855522, 0.203372, 0.527881, 0.85536", \
+          "0.0242776, 0.0848853, 0.202108, 0.526043, 0.853933", \
+          "0.0241619, 0.0846244, 0.201379, 0.524424, 0.852108", \
+          "0.0241049, 0.0842962, 0.200755, 0.523503, 0.851069"
           );
         }
       }
@@ -1016,44 +1016,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.33588, 1.61421, 1.86671, 2.31999, 2.70728", \
-          "1.40763, 1.68609, 1.93851, 2.39216, 2.77891", \
-          "1.63021, 1.90892, 2.16151, 2.61508, 3.00254", \
-          "1.94, 2.21923, 2.47195, 2.92583, 3.3128", \
-          "2.58152, 2.86124, 3.11401, 3.56753, 3.95406"
+          "1.3359, 1.6142, 1.86661, 2.31992, 2.70727", \
+          "1.40763, 1.68599, 1.93844, 2.39197, 2.77894", \
+          "1.63021, 1.9089, 2.1615, 2.61509, 3.00253", \
+          "1.94004, 2.21928, 2.47198, 2.92585, 3.31262", \
+          "2.58157, 2.8613, 3.11398, 3.56751, 3.95421"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.181026, 0.31288, 0.478113, 0.891559, 1.32948", \
-          "0.181208, 0.313738, 0.477279, 0.892257, 1.32951", \
-          "0.181445, 0.313102, 0.477962, 0.892055, 1.3295", \
-          "0.182062, 0.314222, 0.477835, 0.892074, 1.3296", \
-          "0.182599, 0.314545, 0.478303, 0.891957, 1.32938"
+          "0.180975, 0.312846, 0.477702, 0.892461, 1.32948", \
+          "0.181208, 0.313373, 0.477618, 0.892518, 1.32947", \
+          "0.181443, 0.313272, 0.47783, 0.89222, 1.3295", \
+          "0.182207, 0.31421, 0.477934, 0.891846, 1.32924", \
+          "0.182511, 0.314626, 0.478309, 0.891993, 1.32935"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "3.43636, 3.74235, 3.9911, 4.3883, 4.6963", \
-          "3.50808, 3.81413, 4.06288, 4.46009, 4.76862", \
-          "3.73084, 4.03694, 4.28572, 4.68298, 4.99153", \
-          "4.03886, 4.34487, 4.5937, 4.99098, 5.29942", \
-          "4.67673, 4.98293, 5.23205, 5.63044, 5.93965"
+          "3.43623, 3.74235, 3.9911, 4.3883, 4.6963", \
+          "3.50808, 3.81413, 4.06288, 4.46007, 4.76863", \
+          "3.73078, 4.03695, 4.28572, 4.68305, 4.99153", \
+          "4.03885, 4.34486, 4.59371, 4.99097, 5.29942", \
+          "4.67674, 4.98293, 5.23204, 5.63037, 5.93956"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.211373, 0.321118, 0.439786, 0.713657, 0.994401", \
-          "0.211359, 0.320846, 0.439843, 0.715245, 0.996446", \
-          "0.211313, 0.321518, 0.439682, 0.714031, 0.996519", \
-          "0.211434, 0.321252, 0.440785, 0.712993, 0.99453", \
-          "0.211128, 0.320991, 0.440066, 0.713226, 0.996847"
+          "0.211394, 0.321117, 0.439754, 0.713665, 0.994401", \
+          "0.211359, 0.320847, 0.439848, 0.715238, 0.996468", \
+          "0.211083, 0.32152, 0.439085, 0.71253, 0.996507", \
+          "0.211434, 0.32097, 0.439503, 0.713461, 0.994527", \
+          "0.211127, 0.320987, 0.440062, 0.713601, 0.99675"
           );
         }
       }
@@ -1065,44 +1065,44 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "4.16608, 4.16746, 4.16929, 4.17422, 4.17884", \
-          "4.23719, 4.2387, 4.24141, 4.24696, 4.25149", \
-          "4.46633, 4.46797, 4.47103, 4.47592, 4.47999", \
-          "4.78284, 4.78439, 4.78691, 4.79108, 4.79448", \
-          "5.43781, 5.43981, 5.44245, 5.44648, 5.44925"
+          "4.16604, 4.16737, 4.16921, 4.17419, 4.17882", \
+          "4.23714, 4.23868, 4.2414, 4.24676, 4.25162", \
+          "4.46639, 4.46802, 4.47098, 4.4759, 4.47998", \
+          "4.78277, 4.78446, 4.78683, 4.79103, 4.79455", \
+          "5.43793, 5.44005, 5.44244, 5.44646, 5.44918"
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.06325, 1.06255, 1.06237, 1.06091, 1.06029", \
-          "1.06171, 1.06154, 1.06113, 1.05983, 1.05888", \
-          "1.05756, 1.05685, 1.05658, 1.05526, 1.05435", \
-          "1.05203, 1.0516, 1.05097, 1.05013, 1.04878", \
-          "1.04073, 1.04025, 1.03951, 1.03846, 1.03882"
+          "1.06324, 1.06255, 1.06251, 1.06091, 1.06029", \
+          "1.06169, 1.06154, 1.06123, 1.05995, 1.05884", \
+          "1.05777, 1.05707, 1.05658, 1.05524, 1.05439", \
+          "1.05202, 1.05147, 1.05097, 1.04985, 1.0488", \
+          "1.0404, 1.04025, 1.03948, 1.03875, 1.03876"
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "2.17171, 2.17196, 2.17037, 2.16128, 2.14709", \
-          "2.2413, 2.24126, 2.23629, 2.21112, 2.19352", \
-          "2.38455, 2.38455, 2.3846, 2.38464, 2.38466", \
-          "2.68353, 2.68356, 2.68359, 2.68362, 2.68364", \
-          "3.31075, 3.31073, 3.31076, 3.31079, 3.31081"
+          "2.17173, 2.17196, 2.17037, 2.16132, 2.14715", \
+          "2.24128, 2.24106, 2.23612, 2.20967, 2.19231", \
+          "2.38452, 2.38455, 2.38457, 2.38461, 2.38463", \
+          "2.6835, 2.68353, 2.68356, 2.6836, 2.68362", \
+          "3.3108, 3.31079, 3.31081, 3.31085, 3.31087"
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "1.99257, 1.99168, 1.99146, 1.99222, 1.99312", \
-          "1.99311, 1.99236, 1.99212, 1.99305, 1.99403", \
-          "1.99524, 1.99454, 1.99465, 1.99605, 1.99668", \
-          "2.00027, 1.99954, 1.99991, 2.00125, 2.00105", \
-          "2.01414, 2.01408, 2.01346, 2.0098, 2.00288"
+          "1.99255, 1.99166, 1.99143, 1.99218, 1.99309", \
+          "1.99278, 1.992, 1.99202, 1.99309, 1.99403", \
+          "1.99525, 1.99454, 1.99466, 1.99607, 1.99671", \
+          "2.00031, 1.99958, 1.99993, 2.00127, 2.00106", \
+          "2.01415, 2.01411, 2.01348, 2.00983, 2.00292"
           );
         }
       }
@@ -1112,22 +1112,22 @@ library (knot_tt) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.115165, 0.115775, 0.116122, 0.11568, 0.115374", \
-          "0.113559, 0.114181, 0.114526, 0.114076, 0.113772", \
-          "0.117447, 0.11806, 0.118406, 0.117963, 0.117616", \
-          "0.126721, 0.127316, 0.127674, 0.127247, 0.126839", \
-          "0.148328, 0.148874, 0.149246, 0.149013, 0.148359"
+          "0.11492, 0.115543, 0.115873, 0.115432, 0.115135", \
+          "0.113308, 0.113934, 0.114276, 0.113825, 0.113511", \
+          "0.117177, 0.117794, 0.118136, 0.117692, 0.117344", \
+          "0.126423, 0.127021, 0.127376, 0.126948, 0.126544", \
+          "0.147969, 0.148517, 0.148886, 0.148654, 0.147998"
           );
         }
         fall_power (power_5x5) {
           index_1 ("0.0186, 0.174, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.136769, 0.137459, 0.137707, 0.13786, 0.137895", \
-          "0.136625, 0.13733, 0.137569, 0.137716, 0.137754", \
-          "0.14148, 0.142192, 0.142428, 0.142574, 0.142609", \
-          "0.14931, 0.150016, 0.150259, 0.150398, 0.150436", \
-          "0.166933, 0.167637, 0.167873, 0.167991, 0.16804"
+          "0.136777, 0.137462, 0.137706, 0.137859, 0.137895", \
+          "0.136625, 0.13733, 0.137569, 0.137717, 0.137754", \
+          "0.14148, 0.142191, 0.142429, 0.142574, 0.142609", \
+          "0.149309, 0.150018, 0.150259, 0.150398, 0.150438", \
+          "0.166935, 0.167637, 0.167873, 0.167991, 0.16804"
           );
         }
       }

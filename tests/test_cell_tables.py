@@ -87,8 +87,8 @@ def test_kit_figures_in_parentheses(liberty, kit_case):
     assert "284 (311)" in timing and "307 (322)" in timing
     assert "137, 125 (51, 43)" in timing
     assert "96, 48 (114, 116)" in timing and "-48, 0 (-57, -33)" in timing
-    assert "238, 111 (113, 132)" in timing
-    assert "9.79 (2.81)" in pins and "5.52 (1.55)" in pins
+    assert "270, 111 (113, 132)" in timing
+    assert "9.78 (2.81)" in pins and "5.52 (1.55)" in pins
     assert "532 (650)" in pins
     assert re.search(r"sg13g2_dfrbp_1 awake over knot_rdff_1 in sleep +13\.9 ", pins)
 

@@ -1,4 +1,5 @@
 import math
+from itertools import product
 from pathlib import Path
 
 import pytest
@@ -16,6 +17,14 @@ from knot.characterise.measure import MeasureError
 VDD = 1.2
 ROOT = Path(__file__).resolve().parents[1]
 ENTRIES = ROOT / "tests" / "cases" / "cell_entries.toml"
+ONE_COPY = ROOT / "tests" / "cases" / "retention_one_copy.spice"
+THREE_COPIES = ROOT / "tests" / "cases" / "retention_three_copies.spice"
+
+
+def written_zero(stop, saves):
+    """The writing run of a cell that stores 0, with Q and every saved net at 0 V."""
+    times = [0.0, stop]
+    return {"time": times, "v(q)": [0.0, 0.0], **{f"v({save})": [0.0, 0.0] for save in saves}}
 
 
 def edge_table(delay=50e-12, rise=100e-12, top=VDD):
@@ -126,6 +135,65 @@ def test_search_counts_its_trials():
     trials = []
     measure.least_passing(lambda value: trials.append(value) or value > 0.5, 0.0, 1.0, 6)
     assert len(trials) == 7
+
+
+def searched(thresholds, steps=6, floor=False):
+    """The search over trials that pass from their thresholds on, and the points each trial ran at."""
+    tried = [[] for _ in thresholds]
+
+    def trial(number, threshold):
+        return lambda value: tried[number].append(value) or value >= threshold
+
+    trials = [trial(number, threshold) for number, threshold in enumerate(thresholds)]
+    return measure.least_passing_all(trials, 0.0, 1.0, steps, floor), tried
+
+
+def test_search_of_all_trials_finds_the_greatest_least_point_in_any_order():
+    # on the grid of 1/64 the least points of 0.30, 0.55 and 0.10 are 20/64, 36/64 and 7/64
+    for order in ([0.30, 0.55, 0.10], [0.55, 0.10, 0.30], [0.10, 0.30, 0.55]):
+        found, _ = searched(order)
+        assert found == pytest.approx(36 / 64)
+
+
+def test_search_of_all_trials_equals_the_worst_whole_search():
+    for thresholds in ([0.2, 0.21], [0.21, 0.2], [0.9, 0.05, 0.6], [0.0, 0.0], [1 / 64, 63 / 64]):
+        whole = max(measure.least_passing(lambda value, edge=edge: value >= edge, 0.0, 1.0, 6) for edge in thresholds)
+        assert searched(thresholds)[0] == pytest.approx(whole)
+
+
+def test_a_later_trial_that_passes_at_the_point_found_runs_once():
+    found, tried = searched([0.5, 0.2, 0.5])
+    assert found == pytest.approx(0.5)
+    assert len(tried[0]) == 7 and tried[1] == [pytest.approx(0.5)] and tried[2] == [pytest.approx(0.5)]
+
+
+def test_a_later_trial_just_past_the_point_found_moves_it_one_step():
+    found, tried = searched([0.5, 0.5 + 1e-9])
+    assert found == pytest.approx(0.5 + 1 / 64)
+    assert tried[1] == [pytest.approx(0.5), pytest.approx(0.5 + 1 / 64)]
+
+
+def test_search_of_all_trials_just_past_the_end_fails():
+    assert searched([0.1, 1.0])[0] == 1.0
+    with pytest.raises(MeasureError):
+        searched([0.1, 1.0 + 1e-9])
+    with pytest.raises(MeasureError):
+        searched([1.0 + 1e-9, 0.1])
+    with pytest.raises(MeasureError):
+        measure.least_passing_all([], 0.0, 1.0, 6)
+
+
+def test_search_of_all_trials_with_a_floor():
+    found, tried = searched([0.0, 0.0], floor=True)
+    assert found == 0.0 and tried[1] == [0.0]
+    assert searched([0.0, 0.3], floor=True)[0] == pytest.approx(20 / 64)
+
+
+def test_search_of_all_trials_with_a_margin_moves_up_by_whole_intervals():
+    found, _ = searched([0.30, 0.55])
+    trials = [lambda value, edge=edge: value >= edge for edge in (0.30, 0.55)]
+    assert measure.least_passing_all(trials, 0.0, 1.0, 6, margin=1) == pytest.approx(found + 1 / 64)
+    assert measure.least_passing_all(trials, 0.0, 1.0, 6, margin=0) == pytest.approx(found)
 
 
 # stimulus
@@ -289,9 +357,8 @@ def test_flip_flop_leakage_states_split_by_sleep_and_stored_value(tmp_path):
     assert {(key[1], key[4]) for key in keys} == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
 
-# recovery and removal of stored 0 and 1, each at the first and the last wake slew
-RECOVERY = [10e-12, 25e-12, 15e-12, 40e-12]
-REMOVAL = [0.0, 12e-12, 6e-12, 30e-12]
+RECOVERY = 40e-12
+REMOVAL = 30e-12
 
 
 def flip_flop_results(plan, slow_side=0, slow_data=0, recovery=RECOVERY, removal=REMOVAL):
@@ -300,7 +367,8 @@ def flip_flop_results(plan, slow_side=0, slow_data=0, recovery=RECOVERY, removal
     by their energy."""
     wake = {"recovery": recovery, "removal": removal}
     results = {}
-    for key in plan.jobs():
+    keys = list(plan.jobs()) + [("recovery",), ("removal",)]
+    for key in keys:
         kind = key[0]
         if kind == "clock_to_q":
             results[key] = {"rise": (300e-12, 100e-12, 20e-15), "fall": (310e-12, 90e-12, 25e-15)}
@@ -310,7 +378,7 @@ def flip_flop_results(plan, slow_side=0, slow_data=0, recovery=RECOVERY, removal
         elif kind == "pulse":
             results[key] = 200e-12 + (10e-12 if key[2] == slow_data else 0.0)
         elif kind in ("recovery", "removal"):
-            results[key] = wake[kind][2 * key[1] + cells.WAKE_SLEWS.index(key[2])]
+            results[key] = wake[kind]
         elif kind == "input":
             results[key] = ({"rise": 5e-15, "fall": 5e-15}, {"rise": 1e-15, "fall": 3e-15})
         elif kind in ("setup", "hold", "q_capacitance"):
@@ -337,19 +405,46 @@ def sleep_constraint(cell, timing_type, table):
     return next(timing for timing in sleep.timings if timing.timing_type == timing_type).tables[table].values
 
 
-# The reversed lists put the largest figure first instead of last.
-@pytest.mark.parametrize("order", [1, -1])
-def test_flip_flop_recovery_is_the_worst_stored_value_and_slew(order, tmp_path):
+def test_flip_flop_recovery_and_removal_carry_their_searches(tmp_path):
     plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
-    cell = plan.liberty(flip_flop_results(plan, recovery=RECOVERY[::order], removal=REMOVAL[::order]), 135.48)
+    cell = plan.liberty(flip_flop_results(plan), 135.48)
     assert sleep_constraint(cell, "recovery_rising", "rise_constraint") == pytest.approx(0.040)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_flip_flop_removal_is_the_worst_stored_value_and_slew(order, tmp_path):
-    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
-    cell = plan.liberty(flip_flop_results(plan, recovery=RECOVERY[::order], removal=REMOVAL[::order]), 135.48)
     assert sleep_constraint(cell, "removal_falling", "fall_constraint") == pytest.approx(0.030)
+
+
+def pulse_results(plan, widths):
+    """Made-up CLK-high widths of each data value at each slew of the pulse table."""
+    return {key: widths[(key[2], key[3])] for key in plan.jobs() if key[:2] == ("pulse", "high")}
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_recovery_and_removal_take_the_liberty_width_at_each_clock_slew(slower, tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    widths = {(data, slew): (300e-12 if data == slower else 200e-12) + index * 100e-12
+              for data in (0, 1) for index, slew in enumerate(cells.PULSE_SLEWS)}
+    later = plan.later_jobs(pulse_results(plan, widths))
+    assert set(later) == {("recovery",), ("removal",)}
+    for (kind,), (call, cases) in later.items():
+        assert call == (plan.cell.recovery if kind == "recovery" else plan.cell.removal)
+        assert len(cases) == 2 * len(cells.PULSE_SLEWS) * len(cells.WAKE_SLEWS)
+        assert {case[:3] for case in cases} == set(product((0, 1), cells.WAKE_SLEWS, cells.PULSE_SLEWS))
+        for _, _, clock_slew, width in cases:
+            assert width == pytest.approx(300e-12 + cells.PULSE_SLEWS.index(clock_slew) * 100e-12)
+        assert cases[0][:3] == (1, cells.WAKE_SLEWS[-1], cells.PULSE_SLEWS[0])
+
+
+def test_recovery_and_removal_without_the_widths_fail(tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    with pytest.raises(KeyError):
+        plan.later_jobs({})
+
+
+@pytest.mark.parametrize("level, loaded", [("high", True), ("low", False)])
+def test_only_the_clock_high_width_takes_every_load(level, loaded, tmp_path):
+    plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
+    for key, call in plan.jobs().items():
+        if key[:2] == ("pulse", level):
+            assert (sorted(call[-1]) == cells.LOADS if loaded else len(call) == 4)
 
 
 @pytest.mark.parametrize("pin", ["CLK", "D", "SLEEP"])
@@ -365,11 +460,14 @@ class SpikeBench:
     """Stands in for ngspice: VDD delivers 1 uA only while the named pin's first edge ramps."""
 
     corner = Corner("tt", "tt", VDD, 25)
+    cell, netlist = "knot_rdff_1", ONE_COPY
 
     def __init__(self, pin):
         self.pin = pin
 
-    def run(self, folder, sources, stop, **options):
+    def run(self, folder, sources, stop, saves=(), **options):
+        if Path(folder).name.startswith("written"):
+            return written_zero(stop, saves)
         wave = sources[self.pin]
         begin, end = wave.points[-4][0], wave.points[-3][0]
         times = [index * 1e-11 for index in range(int(stop / 1e-11) + 1)]
@@ -388,42 +486,136 @@ def test_input_edges_name_each_edge_by_its_direction(pin, first, tmp_path):
     assert abs(energies[other]) < 1e-18
 
 
+# the level of every saved net that a StartBench is not told
+OTHER_NETS = 0.6
+
+
 class StartBench:
-    """Stands in for ngspice: the cell's Q and MemoryNode2 nets sit at fixed levels."""
+    """Stands in for ngspice: the cell's Q and MemoryNode2 nets sit at fixed levels, and every other net
+    that a run saves at OTHER_NETS. It keeps each run's name, sources, end and initial conditions."""
 
     corner = Corner("tt", "tt", VDD, 25)
 
-    def __init__(self, levels):
+    def __init__(self, levels, three=False):
         self.levels = levels
+        self.cell, self.netlist = ("knot_tmrdff_1", THREE_COPIES) if three else ("knot_rdff_1", ONE_COPY)
         self.initial = None
+        self.runs = []
 
-    def run(self, folder, sources, stop, initial=None, **options):
+    def run(self, folder, sources, stop, initial=None, saves=(), **options):
         self.initial = initial
+        self.runs.append((Path(folder).name, sources, stop, initial))
         times = [0.0, 0.5e-9, 1.0e-9, 1.5e-9, stop]
-        return {"time": times, **{net: [level] * len(times) for net, level in self.levels.items()}}
+        columns = {net: [level] * len(times) for net, level in self.levels.items()}
+        for save in saves:
+            columns.setdefault(f"v({save})", [OTHER_NETS] * len(times))
+        return {"time": times, **columns}
+
+
+class RecordingBench(StartBench):
+    """As StartBench, keeping the sources and loads of the last run."""
+
+    def run(self, folder, sources, stop, initial=None, saves=(), **options):
+        self.sources, self.loads = sources, options.get("loads")
+        return super().run(folder, sources, stop, initial, saves, **options)
+
+
+def mid_points(wave, direction, count=1):
+    times, levels = zip(*wave.points)
+    found, after = [], None
+    for _ in range(count):
+        found.append(measure.crossing("wave", times, levels, VDD / 2, direction, after))
+        after = found[-1] + 1e-15
+    return found
+
+
+@pytest.mark.parametrize("clock_slew, width", [(0.0186e-9, 0.3e-9), (2.5074e-9, 0.9e-9)])
+@pytest.mark.parametrize("offset", [0.0, 1.5e-9])
+def test_removal_trial_places_sleep_after_the_pulse_of_the_width(clock_slew, width, offset, tmp_path):
+    bench = RecordingBench(triple_levels(0.0, {"": 0.0}))
+    FlipFlop(bench, tmp_path).removal_trial(1, 2.5074e-9, clock_slew, width, offset)
+    clock, sleep = bench.sources["CLK"], bench.sources["SLEEP"]
+    rises, falls = mid_points(clock, "rise"), mid_points(clock, "fall")
+    assert falls[0] - rises[0] == pytest.approx(width, abs=1e-15)
+    assert mid_points(sleep, "fall")[0] - falls[0] == pytest.approx(offset, abs=1e-15)
+    assert bench.loads == {"Q": flipflop.WAKE_LOAD}
+
+
+@pytest.mark.parametrize("sleep_slew", [0.0186e-9, 2.5074e-9])
+@pytest.mark.parametrize("offset", [0.0, 6e-9])
+def test_recovery_trial_places_the_pulse_after_the_wake(sleep_slew, offset, tmp_path):
+    bench = RecordingBench(triple_levels(0.0, {"": 0.0}))
+    FlipFlop(bench, tmp_path).recovery_trial(0, sleep_slew, 0.6408e-9, 0.5e-9, offset)
+    clock, sleep = bench.sources["CLK"], bench.sources["SLEEP"]
+    rises, falls = mid_points(clock, "rise"), mid_points(clock, "fall")
+    assert rises[0] - mid_points(sleep, "rise")[0] == pytest.approx(offset, abs=1e-15)
+    assert falls[0] - rises[0] == pytest.approx(0.5e-9, abs=1e-15)
+    assert bench.loads == {"Q": flipflop.WAKE_LOAD}
+
+
+def test_only_the_clock_high_width_takes_the_guard(tmp_path):
+    cell = FlipFlop(StartBench({}), tmp_path)
+    cell.pulse_trial = lambda level, data, slew, width, load=None: width >= 1e-9
+    step = (flipflop.PULSE_REACH + ramp_of(0.6408e-9)) / 2 ** flipflop.SEARCH_STEPS
+    low = cell.pulse_width("low", 1, 0.6408e-9)
+    assert 1e-9 <= low < 1e-9 + step
+    assert cell.pulse_width("high", 1, 0.6408e-9) == pytest.approx(low + flipflop.GUARD_STEPS * step)
+
+
+def test_pulse_trial_takes_its_load(tmp_path):
+    bench = RecordingBench(triple_levels(0.0, {"": 0.0}))
+    FlipFlop(bench, tmp_path).pulse_trial("high", 1, 0.0186e-9, 0.3e-9, 0.0648e-12)
+    assert bench.loads == {"Q": 0.0648e-12}
+    FlipFlop(bench, tmp_path).pulse_trial("high", 1, 0.0186e-9, 0.3e-9)
+    assert bench.loads == {}
 
 
 def triple_levels(q, copies):
     return {"v(q)": q, **{f"v(xdut.memorynode2{copy})": level for copy, level in copies.items()}}
 
 
-def test_triple_start_sets_every_copy_and_is_checked(tmp_path):
-    bench = StartBench(triple_levels(VDD, {"a": VDD, "b": VDD, "c": VDD}))
+def test_start_is_written_once_by_a_clock_pulse_and_taken_from_every_net(tmp_path):
+    bench = StartBench(triple_levels(VDD, {"a": VDD, "b": VDD, "c": VDD}), three=True)
     cell = FlipFlop(bench, tmp_path, ("a", "b", "c"))
-    cell.simulate("start", {}, 10e-9, 1)
-    assert bench.initial["q"] == VDD
+    cell.simulate("first", {}, 10e-9, 1)
+    cell.simulate("second", {}, 10e-9, 1)
+    assert [run[0] for run in bench.runs] == ["written1", "first", "second"]
+
+    # the writing run starts from the stored levels, its CLK pulse ends before the state is taken
+    name, sources, stop, initial = bench.runs[0]
+    assert stop == flipflop.STARTED
+    assert initial["q"] == VDD
     for copy in "abc":
-        assert bench.initial[f"xdut.memorynode2{copy}"] == VDD
-        assert bench.initial[f"xdut.memorynode1{copy}"] == 0.0
-        assert bench.initial[f"xdut.node3{copy}"] == 0.0
-        assert bench.initial[f"xdut.slaveout{copy}"] == VDD
+        assert initial[f"xdut.memorynode2{copy}"] == VDD and initial[f"xdut.memorynode1{copy}"] == 0.0
+        assert initial[f"xdut.node3{copy}"] == 0.0 and initial[f"xdut.slaveout{copy}"] == VDD
+    times, levels = zip(*sources["CLK"].points)
+    rises = measure.crossing("CLK", times, levels, VDD / 2, "rise")
+    falls = measure.crossing("CLK", times, levels, VDD / 2, "fall", rises)
+    assert (rises, falls) == pytest.approx((flipflop.WRITE_RISES, flipflop.WRITE_FALLS), abs=1e-15)
+    assert times[-1] < flipflop.STARTED < 6e-9 and levels[-1] == 0.0
+    assert sources["D"] == VDD and sources["SLEEP"] == VDD
+
+    # each trial starts from the last levels of every net of that run
+    started = bench.runs[1][3]
+    assert started == bench.runs[2][3]
+    # the case netlist has five nets in each copy and one of the voter
+    assert started["q"] == VDD and started["xdut.memorynode2b"] == VDD
+    assert started["xdut.node3a"] == OTHER_NETS and started["xdut.voten1"] == OTHER_NETS
+    assert len(started) == 1 + 3 * 5 + 1
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_trial_sources_keep_clock_low_and_data_at_the_value(value, tmp_path):
+    clock, data = FlipFlop(StartBench({}), tmp_path).written(value)
+    assert clock.points == [(0.0, 0.0)]
+    assert data.points == [(0.0, VDD * value)]
 
 
 @pytest.mark.parametrize("wrong", ["a", "c"])
 def test_a_copy_that_does_not_start_at_the_stored_value_fails(wrong, tmp_path):
     copies = {copy: (0.5 * VDD if copy == wrong else VDD) for copy in "abc"}
-    cell = FlipFlop(StartBench(triple_levels(VDD, copies)), tmp_path, ("a", "b", "c"))
-    with pytest.raises(MeasureError, match="does not start at the stored 1"):
+    cell = FlipFlop(StartBench(triple_levels(VDD, copies), three=True), tmp_path, ("a", "b", "c"))
+    with pytest.raises(MeasureError, match="does not leave the cell storing 1"):
         cell.simulate("start", {}, 10e-9, 1)
 
 
@@ -435,35 +627,29 @@ def test_a_start_level_just_inside_and_just_past_the_band(tmp_path):
         past.simulate("past", {}, 10e-9, 1)
 
 
-def test_a_start_net_missing_from_the_run_fails(tmp_path):
-    cell = FlipFlop(StartBench({"v(q)": VDD}), tmp_path, ("a", "b", "c"))
-    with pytest.raises(MeasureError, match="wrote no v\\(xdut.memorynode2a\\)"):
-        cell.simulate("start", {}, 10e-9, 1)
-
-
-@pytest.mark.parametrize("value", [0, 1])
-def test_start_is_written_by_a_clock_pulse_before_the_check(value, tmp_path):
-    clock, data = FlipFlop(StartBench({}), tmp_path).written(value)
-    times, levels = zip(*clock.points)
-    rises = measure.crossing("CLK", times, levels, VDD / 2, "rise")
-    falls = measure.crossing("CLK", times, levels, VDD / 2, "fall", rises)
-    assert (rises, falls) == pytest.approx((flipflop.WRITE_RISES, flipflop.WRITE_FALLS), abs=1e-15)
-    assert times[-1] < flipflop.STARTED < 6e-9 and levels[-1] == 0.0
-    assert data.points == [(0.0, VDD * value)]
+def test_a_start_net_missing_from_the_netlist_fails(tmp_path):
+    bench = StartBench({"v(q)": VDD})
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text(".subckt knot_rdff_1 D CLK SLEEP Q VDD VSS VGND\n.ends\n")
+    bench.netlist = netlist
+    with pytest.raises(MeasureError, match="no inner nets"):
+        FlipFlop(bench, tmp_path).simulate("start", {}, 10e-9, 1)
 
 
 class LateBench(StartBench):
-    """Q and MemoryNode2 at VDD until the writing pulse, then at 0 from 5 ns on."""
+    """Writes the state, and then in each trial lets Q and MemoryNode2 fall from VDD to 0 by 5 ns."""
 
-    def run(self, folder, sources, stop, initial=None, **options):
-        times = [0.0, 1.0e-9, flipflop.WRITE_FALLS, 5e-9, stop]
+    def run(self, folder, sources, stop, initial=None, saves=(), **options):
+        if Path(folder).name.startswith("written"):
+            return super().run(folder, sources, stop, initial, saves, **options)
+        times = [0.0, 1.0e-9, 4e-9, 5e-9, stop]
         levels = [VDD, VDD, VDD, 0.0, 0.0]
         return {"time": times, "v(q)": levels, "v(xdut.memorynode2)": levels}
 
 
-def test_a_start_lost_in_the_writing_pulse_fails(tmp_path):
+def test_a_start_lost_before_the_check_fails(tmp_path):
     with pytest.raises(MeasureError, match="does not start at the stored 1"):
-        FlipFlop(LateBench({}), tmp_path).simulate("late", {}, 10e-9, 1)
+        FlipFlop(LateBench(triple_levels(VDD, {"": VDD})), tmp_path).simulate("late", {}, 10e-9, 1)
 
 
 def test_triple_jobs_take_one_enable_side_and_three_input_slews(tmp_path):
@@ -483,15 +669,19 @@ def test_triple_setup_and_hold_start_at_the_reference_figures(tmp_path):
     plan = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path)
     single = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path).jobs()
     reference = {key: 1e-12 * index for index, key in enumerate(key for key in single if key[0] in ("setup", "hold"))}
-    later = plan.later_jobs(reference)
-    assert set(later) == set(reference)
-    assert all(call[-1] == reference[key] for key, call in later.items())
+    widths = {(data, slew): 400e-12 for data in (0, 1) for slew in cells.PULSE_SLEWS}
+    later = plan.later_jobs(pulse_results(plan, widths), reference)
+    assert set(later) == set(reference) | {("recovery",), ("removal",)}
+    assert all(call[-1] == reference[key] for key, call in later.items() if key in reference)
 
 
 def test_triple_setup_and_hold_without_a_reference_point_fail(tmp_path):
     plan = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path)
+    widths = {(data, slew): 400e-12 for data in (0, 1) for slew in cells.PULSE_SLEWS}
     with pytest.raises(MeasureError, match="knot_rdff_1 has no setup rise"):
-        plan.later_jobs({})
+        plan.later_jobs(pulse_results(plan, widths), {})
+    with pytest.raises(MeasureError, match="needs knot_rdff_1"):
+        plan.later_jobs(pulse_results(plan, widths))
 
 
 def searching_cell(tmp_path, boundary):
@@ -571,12 +761,15 @@ class DriveBench:
     """Stands in for ngspice: Q's source delivers a steady 1 uA, and the output stage's cut nodes sit still."""
 
     corner = Corner("tt", "tt", VDD, 25)
+    cell, netlist = "knot_rdff_1", ONE_COPY
 
     def __init__(self, sleep_b, sleep_d):
         self.levels = {"v(xdut.sleep_b)": sleep_b, "v(xdut.sleep_d)": sleep_d, "v(q)": 0.0,
                        "v(xdut.memorynode2)": 0.0}
 
-    def run(self, folder, sources, stop, initial=None, **options):
+    def run(self, folder, sources, stop, initial=None, saves=(), **options):
+        if Path(folder).name.startswith("written"):
+            return written_zero(stop, saves)
         times = [index * 0.5e-9 for index in range(int(stop / 0.5e-9) + 1)]
         return {"time": times, "i(vq)": [1e-6] * len(times),
                 **{net: [level] * len(times) for net, level in self.levels.items()}}

@@ -133,15 +133,15 @@ The characteriser (Characterisation) wrote lib/knot_tt.lib, lib/knot_ss.lib and 
 ====================================  ===================  ===================  =================
 Entry (ps)                            tt, 1.2 V, 25 C      ss, 1.08 V, 125 C    ff, 1.32 V, -40 C
 ====================================  ===================  ===================  =================
-CLK to Q rising                       284 (312)            415 (464)            206 (215)
+CLK to Q rising                       284 (312)            416 (464)            206 (215)
 CLK to Q falling                      307 (287)            451 (432)            214 (202)
-Q rising and falling transition       137, 125 (103, 79)   211, 198 (160, 130)  92, 85 (67, 54)
+Q rising and falling transition       137, 125 (103, 79)   212, 198 (160, 130)  92, 85 (67, 54)
 setup of D rising, falling            96, 48 (112, 115)    144, 72 (188, 183)   72, 24 (73, 68)
 hold of D rising, falling             -48, 0 (-56, -32)    -72, 0 (-93, -46)    -24, 0 (-39, -22)
-CLK pulse high, low                   238, 111 (112, 131)  428, 159 (176, 214)  159, 79 (77, 86)
+CLK pulse high, low                   270, 111 (112, 131)  508, 159 (176, 214)  190, 79 (77, 86)
 SLEEP to Q enable, Q rising, falling  689, 1401            1309, 2567           400, 797
 SLEEP to Q disable, from Q low, high  1323, 646            2431, 1003           762, 409
-recovery and removal of SLEEP         0, 0                 0, 0                 0, 0
+recovery and removal of SLEEP         2125, 2250           2500, 2625           1625, 2156
 ====================================  ===================  ===================  =================
 
 .. end of the timing table
@@ -153,7 +153,7 @@ The kit's flip-flop has a reset and is 2.57 times smaller. knot_rdff_1 is within
 ==============================================  ===============  =================  =================
 Pin capacitance and leakage                     tt, 1.2 V, 25 C  ss, 1.08 V, 125 C  ff, 1.32 V, -40 C
 ==============================================  ===============  =================  =================
-CLK (fF)                                        9.79 (2.80)      9.59 (2.61)        10.0 (3.02)
+CLK (fF)                                        9.78 (2.80)      9.59 (2.61)        10.0 (3.02)
 D (fF)                                          5.52 (1.55)      5.55 (1.46)        5.53 (1.65)
 SLEEP (fF)                                      4.87             4.80               5.01
 Q with the driver off (fF)                      6.91             7.04               6.88
@@ -166,7 +166,7 @@ sg13g2_dfrbp_1 awake over knot_rdff_1 in sleep  12.1             17.5           
 
 The kit's awake leakage is the mean of its twelve states, the reset among them. CLK carries 3.3 to 3.7 times the kit's capacitance. Besides the clock inverter it drives TGcell's thick P gate, 0.6 um wide and 0.4 um long, and the slave's transmission gates. The last row compares the cell in sleep with the kit's flip-flop awake, each at the temperature of its library. The leakage bench below compares the two on their extracted netlists at 25 C and 110 C.
 
-Recovery and removal are searched from 0 (Characterisation, section Measurements). The cell works at 0 at every corner, so Liberty gives 0 for both, and the sleep bench finds the removal time negative (above).
+The CLK-high width is the largest over the loads of the index, and recovery and removal are measured with CLK-high pulses of that width at each CLK slew (Characterisation, section Measurements). At that width N1 and N2 finish writing the retention cell after CLK falls, so SLEEP may fall only some time after the last CLK edge, and after a wake the first such pulse writes only some time after SLEEP rises. Both are therefore above 0 at every corner. The constraints bench finds every write that meets the three constraints together keeping its value at tt, ss and ff (Benches, section Constraints bench). The sleep bench's negative removal time (above) holds after a 5 ns CLK-high pulse only.
 
 Sleep leakage and isolation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

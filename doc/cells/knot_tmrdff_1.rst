@@ -45,30 +45,30 @@ The characteriser (Characterisation) writes the cell's groups in lib/knot_tt.lib
 
 .. begin timing table, written by python -m knot.characterise.tables from the Liberty files
 
-====================================  ======================  =======================  =====================
-Entry (ps)                            tt, 1.2 V, 25 C         ss, 1.08 V, 125 C        ff, 1.32 V, -40 C
-====================================  ======================  =======================  =====================
-CLK to Q rising                       465 (284)               708 (415)                317 (206)
-CLK to Q falling                      450 (307)               691 (451)                309 (214)
-Q rising and falling transition       119, 86 (137, 125)      189, 142 (211, 198)      75, 59 (92, 85)
-setup of D rising, falling            96, 48 (96, 48)         144, 48 (144, 72)        72, 24 (72, 24)
-hold of D rising, falling             -48, 0 (-48, 0)         -72, 0 (-72, 0)          -24, 0 (-24, 0)
-CLK pulse high, low                   428, 111 (238, 111)     904, 175 (428, 159)      238, 79 (159, 79)
-SLEEP to Q enable, Q rising, falling  1686, 3814 (689, 1401)  3429, 7269 (1309, 2567)  902, 2068 (400, 797)
-SLEEP to Q disable, from Q low, high  4239, 2241 (1323, 646)  7389, 3679 (2431, 1003)  2370, 1263 (762, 409)
-recovery and removal of SLEEP         0, 0 (0, 0)             78, 0 (0, 0)             0, 0 (0, 0)
-====================================  ======================  =======================  =====================
+====================================  =======================  =======================  =======================
+Entry (ps)                            tt, 1.2 V, 25 C          ss, 1.08 V, 125 C        ff, 1.32 V, -40 C
+====================================  =======================  =======================  =======================
+CLK to Q rising                       465 (284)                708 (416)                317 (206)
+CLK to Q falling                      450 (307)                691 (451)                309 (214)
+Q rising and falling transition       119, 86 (137, 125)       189, 142 (212, 198)      75, 59 (92, 85)
+setup of D rising, falling            96, 48 (96, 48)          144, 48 (144, 72)        72, 24 (72, 24)
+hold of D rising, falling             -48, 0 (-48, 0)          -72, 0 (-72, 0)          -24, 0 (-24, 0)
+CLK pulse high, low                   444, 111 (270, 111)      920, 175 (508, 159)      254, 79 (190, 79)
+SLEEP to Q enable, Q rising, falling  1686, 3814 (689, 1401)   3429, 7269 (1309, 2567)  902, 2068 (400, 797)
+SLEEP to Q disable, from Q low, high  4239, 2241 (1323, 646)   7387, 3677 (2431, 1003)  2371, 1263 (762, 409)
+recovery and removal of SLEEP         4750, 2625 (2125, 2250)  7625, 3562 (2500, 2625)  3125, 2250 (1625, 2156)
+====================================  =======================  =======================  =======================
 
 .. end of the timing table
 
-The vote and the output inverter add about 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells. At ss its recovery time is above 0, where knot_rdff_1 works at 0.
+The vote and the output inverter add about 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells. Its recovery is 1.9 to 3.1 times knot_rdff_1's and exceeds the enable arc of a stored 0, because its slaves are driven low again only once the shared SLEEP_D has risen (section Wake).
 
 .. begin pins table, written by python -m knot.characterise.tables from the Liberty files
 
 ==================================================  ===============  =================  =================
 Pin capacitance and leakage                         tt, 1.2 V, 25 C  ss, 1.08 V, 125 C  ff, 1.32 V, -40 C
 ==================================================  ===============  =================  =================
-CLK (fF)                                            36.7 (9.79)      36.2 (9.59)        37.4 (10.0)
+CLK (fF)                                            36.7 (9.78)      36.1 (9.59)        37.4 (10.0)
 D (fF)                                              28.7 (5.52)      28.8 (5.55)        28.7 (5.53)
 SLEEP (fF)                                          26.1 (4.87)      25.9 (4.80)        26.3 (5.01)
 Q with the driver off (fF)                          5.51 (6.91)      5.65 (7.04)        5.48 (6.88)
@@ -84,7 +84,7 @@ The cell leaks about two and a half times what knot_rdff_1 leaks awake and about
 Wake
 ----
 
-The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the recovery time of Liberty, which the cell meets, but Q holds its final value only after the enable arc.
+The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the Liberty recovery, and the constraints bench finds the first write after a wake keeping its value at that recovery at tt, ss and ff (Benches, section Constraints bench). Q holds its final value only after the enable arc.
 
 The review of wider sleep inverters (Design review, section Review of wider sleep inverters in knot_tmrdff_1) edited wider sizes into copies of the schematic and of the extracted netlist. They shorten the enable arc, but the retention cell of a copy whose SlaveOut is upset in sleep then flips more often, though the vote still holds Q (H3). No size of the sleep inverters removes the charge sharing that flips such a copy at a fast wake edge (H4). No variant of the recipe with wider thick N devices or with two-finger devices routes at 21 tracks, so the sizes stay as drawn, and signoff/pending carries the case.
 

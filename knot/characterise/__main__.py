@@ -78,15 +78,19 @@ def main(argv=None):
                 jobs[(corner.name, cell) + key] = call
     results = run_all(jobs, workers)
 
-    # searches that start from another cell's figures at the same corner
+    # searches that start from the cell's own figures or another cell's at the same corner
     later = {}
     for (corner_name, cell), plan in plans.items():
-        if hasattr(plan, "later_jobs"):
+        if not hasattr(plan, "later_jobs"):
+            continue
+        own = {key[2:]: value for key, value in results.items() if key[:2] == (corner_name, cell)}
+        reference = None
+        if getattr(plan, "reference", None):
             if (corner_name, plan.reference) not in plans:
                 raise MeasureError(f"{cell} needs {plan.reference} characterised at {corner_name} too")
             reference = {key[2:]: value for key, value in results.items() if key[:2] == (corner_name, plan.reference)}
-            for key, call in plan.later_jobs(reference).items():
-                later[(corner_name, cell) + key] = call
+        for key, call in plan.later_jobs(own, reference).items():
+            later[(corner_name, cell) + key] = call
     results.update(run_all(later, workers))
 
     for corner in chosen:

@@ -13,6 +13,9 @@ CONSTRAINT_SLEWS = [SLEWS[0], SLEWS[2], SLEWS[4]]
 PULSE_SLEWS = CONSTRAINT_SLEWS
 WAKE_SLEWS = [SLEWS[0], SLEWS[4]]
 
+# the loads that lost the write at the narrowest widths come first, so the others mostly pass in one run
+PULSE_LOADS = [LOADS[2], LOADS[1], LOADS[3], LOADS[4], LOADS[0]]
+
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 
 
@@ -56,11 +59,13 @@ class FlipFlopJobs:
         for kind, direction in product(("setup", "hold"), ("rise", "fall")):
             for data_slew, clock_slew in product(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS):
                 jobs[(kind, direction, data_slew, clock_slew)] = (cell.constraint, kind, direction, data_slew, clock_slew)
-        for level, data, slew in product(("high", "low"), (0, 1), PULSE_SLEWS):
-            jobs[("pulse", level, data, slew)] = (cell.pulse_width, level, data, slew)
-        for stored, slew in product((0, 1), WAKE_SLEWS):
-            jobs[("recovery", stored, slew)] = (cell.recovery, stored, slew)
-            jobs[("removal", stored, slew)] = (cell.removal, stored, slew)
+
+        # A CLK-high pulse ends the slave's write, which N1 and N2 finish into the retention cell after CLK
+        # falls, and a load on Q couples Io's late swing back into Node3. Its width therefore takes every load.
+        # A CLK-low pulse ends with CLK high and the slave open, so Q's load does not bear on it.
+        for data, slew in product((0, 1), PULSE_SLEWS):
+            jobs[("pulse", "high", data, slew)] = (cell.pulse_width, "high", data, slew, PULSE_LOADS)
+            jobs[("pulse", "low", data, slew)] = (cell.pulse_width, "low", data, slew)
         for pin, slew, state in product(("CLK", "D", "SLEEP"), self.input_slews, (0, 1)):
             jobs[("input", pin, slew, state)] = (cell.input_edges, pin, slew, state)
         jobs[("q_capacitance",)] = (cell.output_capacitance,)
@@ -69,6 +74,16 @@ class FlipFlopJobs:
         for data, stored in product((0, 1), (0, 1)):
             jobs[("leakage", 0, 0, data, stored)] = (cell.leakage, 0, 0, data, stored)
         return jobs
+
+    def later_jobs(self, own, reference=None):
+        """Recovery and removal, each with CLK-high pulses of the width that the cell's own Liberty
+        table will give at each CLK slew, at both SLEEP slews and both stored values. The fastest CLK
+        edge, the slowest SLEEP edge and a stored 1 come first, since they most often set the figure,
+        and every later case then needs one run."""
+        widths = {slew: worst(own[("pulse", "high", data, slew)] for data in (0, 1)) for slew in PULSE_SLEWS}
+        cases = [(stored, sleep_slew, clock_slew, widths[clock_slew])
+                 for clock_slew in PULSE_SLEWS for sleep_slew in reversed(WAKE_SLEWS) for stored in (1, 0)]
+        return {("recovery",): (self.cell.recovery, cases), ("removal",): (self.cell.removal, cases)}
 
     def liberty(self, results, area):
         slews_ns = [slew * NS for slew in SLEWS]
@@ -111,8 +126,8 @@ class FlipFlopJobs:
             values = [worst(results[("pulse", level, data, slew)] for data in (0, 1)) * NS for slew in PULSE_SLEWS]
             return liberty.Table(values, tuple(slew * NS for slew in PULSE_SLEWS))
 
-        recovery = worst(results[("recovery", stored, slew)] for stored in (0, 1) for slew in WAKE_SLEWS)
-        removal = worst(results[("removal", stored, slew)] for stored in (0, 1) for slew in WAKE_SLEWS)
+        recovery = results[("recovery",)]
+        removal = results[("removal",)]
 
         def passive(pin):
             tables = {}
@@ -184,9 +199,12 @@ class TripleFlipFlopJobs(FlipFlopJobs):
     def jobs(self):
         return {key: call for key, call in super().jobs().items() if key[0] not in ("setup", "hold")}
 
-    def later_jobs(self, reference):
-        """Setup and hold searches that start at the reference cell's figure at the same point."""
-        jobs = {}
+    def later_jobs(self, own, reference=None):
+        """Recovery and removal as in knot_rdff_1, and setup and hold searches that start at the
+        reference cell's figure at the same point."""
+        if reference is None:
+            raise MeasureError(f"{self.name} needs {self.reference}'s setup and hold at the same corner")
+        jobs = super().later_jobs(own)
         for kind, direction in product(("setup", "hold"), ("rise", "fall")):
             for data_slew, clock_slew in product(CONSTRAINT_SLEWS, CONSTRAINT_SLEWS):
                 key = (kind, direction, data_slew, clock_slew)

@@ -1,5 +1,7 @@
+import threading
 from pathlib import Path
 
+from knot.bench import spice
 from knot.characterise import measure
 from knot.characterise.deck import Wave, ramp_of
 from knot.characterise.measure import MeasureError
@@ -9,11 +11,24 @@ SLEEP_LENGTH = 20e-9
 SEARCH_STEPS = 7
 CONSTRAINT_MARGIN = 0.5e-9
 PULSE_REACH = 2e-9
-RECOVERY_REACH = 10e-9
-REMOVAL_REACH = 4e-9
+
+# After a CLK-high pulse of the least width, N1 and N2 finish the write of knot_tmrdff_1 at tt some 4 to
+# 5 ns after CLK falls, and at ss its first pulse after a wake writes only once SLEEP_D has risen, about
+# 8 ns after SLEEP, so both searches reach far
+REMOVAL_REACH = 12e-9
+RECOVERY_REACH = 16e-9
+
+# Q's load while recovery and removal are measured, the largest of the index
+WAKE_LOAD = 0.3e-12
+
+# At the least CLK-high width that writes knot_tmrdff_1 at tt and the slowest slew, one copy's MemoryNode2
+# hovers near half VDD for some nanoseconds before it resolves, and a bench with a different history
+# loses the write. The CLK-high width, recovery and removal therefore take the next point of their grid.
+GUARD_STEPS = 1
 SLEEP_NETS = ("xdut.sleep_b", "xdut.sleep_d")
 
-# CLK pulse that writes the start state, and the check of that state before the first edge of any trial at 6 ns
+# CLK pulse that writes the start state, and the time at which that state is taken and, in each trial,
+# checked, before the first edge of any trial at 6 ns
 WRITE_RISES = 2e-9
 WRITE_FALLS = 4e-9
 STARTED = 5.5e-9
@@ -53,6 +68,8 @@ class FlipFlop:
         self.copies = tuple(copies)
         self.runs = 0
         self.saved = tuple(f"xdut.memorynode2{copy}" for copy in self.copies) + SLEEP_NETS
+        self.states = {}
+        self.writing = threading.Lock()
 
     def simulate(self, name, sources, stop, start, **options):
         self.runs += 1
@@ -72,17 +89,44 @@ class FlipFlop:
                 and all(measure.level(f"MemoryNode2{copy.upper()}", table, f"v(xdut.memorynode2{copy})", when,
                                       target, self.vdd) for copy in self.copies))
 
+    def inner_nets(self):
+        try:
+            ports, nets = spice.subcircuit(Path(self.bench.netlist).read_text(), self.bench.cell)
+        except spice.SpiceError as error:
+            raise MeasureError(str(error)) from None
+        inner = sorted(nets - {port.lower() for port in ports})
+        if not inner:
+            raise MeasureError(f"{self.bench.netlist} gives {self.bench.cell} no inner nets")
+        return ["q"] + [f"xdut.{net}" for net in inner]
+
     def initial(self, value):
-        return stored_state(value, self.vdd, self.copies)
+        """Every inner net and Q at its level in a cell to which a clock edge has just written value.
+
+        One run per value starts the storage nets at value by initial conditions and writes it again by a
+        CLK pulse with D at value, and the levels of every net at STARTED start each trial. MasterHoldN and
+        MasterHoldP float while their half of the master's feedback is off, and an operating point alone
+        leaves them far from where a clock edge does, which moved the setup at ss by a step of its search.
+        Taking the levels once instead of simulating the pulse in every trial saves about a quarter of
+        knot_tmrdff_1's time steps."""
+        with self.writing:
+            if value not in self.states:
+                self.states[value] = self.written_state(value)
+            return self.states[value]
+
+    def written_state(self, value):
+        nets = self.inner_nets()
+        clock = Wave(0.0).edge(WRITE_RISES, self.vdd).edge(WRITE_FALLS, 0.0)
+        sources = {"CLK": clock, "D": self.level(value), "SLEEP": self.vdd}
+        self.runs += 1
+        table = self.bench.run(self.folder / f"written{value}", sources, STARTED,
+                               initial=stored_state(value, self.vdd, self.copies), saves=nets[1:])
+        if not self.stored(table, value):
+            raise MeasureError(f"written{value}: the clock edge does not leave the cell storing {value}")
+        return {net: measure.finite(f"v({net})", table[f"v({net})"][-1]) for net in nets}
 
     def written(self, value):
-        """Sources of a cell that stores value, written by a CLK pulse with D at value, CLK low after it.
-
-        Initial conditions start the storage nets at value, and the pulse writes it again. MasterHoldN
-        and MasterHoldP float while their half of the master's feedback is off, and an operating point
-        leaves them far from where a clock edge does, which moved the setup at ss by a step of its search."""
-        clock = Wave(0.0).edge(WRITE_RISES, self.vdd).edge(WRITE_FALLS, 0.0)
-        return clock, Wave(self.level(value))
+        """Sources of a cell that stores value (see initial), with CLK low and D at value."""
+        return Wave(0.0), Wave(self.level(value))
 
     def leakage_of(self, table, start, end):
         return measure.supply_energy(table, self.vdd, start, end) / (end - start)
@@ -193,7 +237,7 @@ class FlipFlop:
         return measure.least_passing(passes, -reach, reach, SEARCH_STEPS)
 
     # CLK pulse of one level, both data values
-    def pulse_trial(self, level, data_value, slew, width):
+    def pulse_trial(self, level, data_value, slew, width, load=None):
         ramp = ramp_of(slew)
         clock, data = self.written(1 - data_value)
         if level == "high":
@@ -207,47 +251,59 @@ class FlipFlop:
             clock.pulse(at, width, ramp, 0.0)
         stop = at + width + ramp + SETTLE
         name = f"pulse_{level}_d{data_value}_{slew:g}_{width * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop, 1 - data_value)
+        loads = {}
+        if load is not None:
+            name += f"_{load * 1e15:g}ff"
+            loads = {"Q": load}
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": self.vdd}, stop, 1 - data_value, loads=loads)
         return self.stored(table, data_value)
 
-    def pulse_width(self, level, data_value, slew):
-        return measure.least_passing(lambda width: self.pulse_trial(level, data_value, slew, width),
-                                     0.0, PULSE_REACH + ramp_of(slew), SEARCH_STEPS)
+    def pulse_width(self, level, data_value, slew, loads=(None,)):
+        """The least width that writes the value with each of the loads on Q, a CLK-high one with the guard."""
+        trials = [lambda width, load=load: self.pulse_trial(level, data_value, slew, width, load) for load in loads]
+        margin = GUARD_STEPS if level == "high" else 0
+        return measure.least_passing_all(trials, 0.0, PULSE_REACH + ramp_of(slew), SEARCH_STEPS, margin=margin)
 
-    # first CLK rise after the wake
-    def recovery_trial(self, stored, slew, offset):
-        ramp = ramp_of(slew)
+    # first CLK-high pulse after the wake, of the Liberty width at its slew
+    def recovery_trial(self, stored, sleep_slew, clock_slew, width, offset):
+        sleep_ramp, clock_ramp = ramp_of(sleep_slew), ramp_of(clock_slew)
         clock, data = self.written(stored)
         data.edge(6e-9, self.level(1 - stored))
-        rises_at = 8e-9 + SLEEP_LENGTH + ramp / 2
-        sleep = Wave(self.vdd).edge(8e-9, 0.0).edge(rises_at, self.vdd, ramp)
+        rises_at = 8e-9 + SLEEP_LENGTH + sleep_ramp / 2
+        sleep = Wave(self.vdd).edge(8e-9, 0.0).edge(rises_at, self.vdd, sleep_ramp)
         clock_at = rises_at + offset
-        clock.edge(clock_at, self.vdd).edge(clock_at + SETTLE, 0.0)
-        stop = clock_at + SETTLE + 4e-9
-        name = f"recovery_stored{stored}_{slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, stored, loads={"Q": 0.3e-12})
+        clock.pulse(clock_at, width, clock_ramp, self.vdd)
+        stop = clock_at + width + clock_ramp + SETTLE + 4e-9
+        name = f"recovery_stored{stored}_{sleep_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, stored,
+                              loads={"Q": WAKE_LOAD})
         return self.stored(table, 1 - stored)
 
-    def recovery(self, stored, slew):
-        return measure.least_passing(lambda offset: self.recovery_trial(stored, slew, offset),
-                                     0.0, RECOVERY_REACH, SEARCH_STEPS, floor=True)
+    def recovery(self, cases):
+        """The least recovery at which every case writes, each case a stored value, a SLEEP slew,
+        a CLK slew and the CLK-high width there."""
+        trials = [lambda offset, case=case: self.recovery_trial(*case, offset) for case in cases]
+        return measure.least_passing_all(trials, 0.0, RECOVERY_REACH, SEARCH_STEPS, floor=True, margin=GUARD_STEPS)
 
-    # SLEEP falling after the last CLK fall
-    def removal_trial(self, stored, slew, offset):
-        ramp = ramp_of(slew)
+    # SLEEP falling after a CLK-high pulse of the Liberty width at its slew
+    def removal_trial(self, stored, sleep_slew, clock_slew, width, offset):
+        sleep_ramp, clock_ramp = ramp_of(sleep_slew), ramp_of(clock_slew)
         clock, data = self.written(1 - stored)
         data.edge(6e-9, self.level(stored))
-        clock.edge(8e-9, self.vdd).edge(13e-9, 0.0)
-        falls_at = 13e-9 + offset
-        sleep = Wave(self.vdd).edge(falls_at, 0.0, ramp).edge(falls_at + ramp + SLEEP_LENGTH, self.vdd)
-        stop = falls_at + ramp + SLEEP_LENGTH + 2 * SETTLE
-        name = f"removal_stored{stored}_{slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, 1 - stored, loads={"Q": 0.3e-12})
+        rises_at = 8e-9 + clock_ramp / 2
+        clock.pulse(rises_at, width, clock_ramp, self.vdd)
+        falls_at = rises_at + width + offset
+        sleep = Wave(self.vdd).edge(falls_at, 0.0, sleep_ramp).edge(falls_at + sleep_ramp + SLEEP_LENGTH, self.vdd)
+        stop = falls_at + sleep_ramp + SLEEP_LENGTH + 2 * SETTLE
+        name = f"removal_stored{stored}_{sleep_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, 1 - stored,
+                              loads={"Q": WAKE_LOAD})
         return self.stored(table, stored)
 
-    def removal(self, stored, slew):
-        return measure.least_passing(lambda offset: self.removal_trial(stored, slew, offset),
-                                     0.0, REMOVAL_REACH, SEARCH_STEPS, floor=True)
+    def removal(self, cases):
+        """The least removal at which every case keeps the value written, with cases as for recovery."""
+        trials = [lambda offset, case=case: self.removal_trial(*case, offset) for case in cases]
+        return measure.least_passing_all(trials, 0.0, REMOVAL_REACH, SEARCH_STEPS, floor=True, margin=GUARD_STEPS)
 
     # charge over swing of one input, and the supplies' energy on its edges
     def input_edges(self, pin, slew, state):

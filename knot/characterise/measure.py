@@ -95,3 +95,41 @@ def least_passing(trial, low, high, steps, floor=False):
         else:
             low = middle
     return high
+
+
+def least_passing_all(trials, low, high, steps, floor=False, margin=0):
+    """Least point of the grid of 2**steps intervals between low and high at which every trial passes,
+    moved up by margin intervals.
+
+    The first trial gets the whole search. Each later one runs first at the point found so far, and
+    only where it fails there is the grid searched above that point, by doubling strides and then
+    bisection. For trials that pass at every point above their own least, this is the greatest of
+    their least points in far fewer runs than a whole search for each."""
+    trials = list(trials)
+    if not trials:
+        raise MeasureError("no trials to search")
+    count = 2 ** steps
+    step = (high - low) / count
+    found = least_passing(trials[0], low, high, steps, floor)
+    index = round((found - low) / step)
+    for trial in trials[1:]:
+        point = low + index * step
+        if trial(point):
+            continue
+        failing, stride = index, 1
+        while True:
+            probe = min(index + stride, count)
+            if trial(low + probe * step):
+                break
+            if probe == count:
+                raise MeasureError(f"fails even at {high:.4g}, the end of the search")
+            failing, stride = probe, 2 * stride
+        passing = probe
+        while passing - failing > 1:
+            middle = (failing + passing) // 2
+            if trial(low + middle * step):
+                passing = middle
+            else:
+                failing = middle
+        index = passing
+    return low + (index + margin) * step

@@ -38,8 +38,8 @@ SFOOTER_TMR vgnd_tmr vss sleep 0 footer
 
 * The bench judges 10 ns after the pulse on gear integration with a largest step of 1 ns. This scan
 * judges at 199 ns, about 174 ns after the pulse, on trapezoidal integration with a largest step of
-* 50 ps. Two widths of the scan are the Liberty widths at tt, 0.868922 ns of knot_tmrdff_1 and
-* 0.965469 ns of knot_rdff_1.
+* 50 ps. Two widths of the scan are the Liberty widths at tt in the files of commit 5596713,
+* 0.868922 ns of knot_tmrdff_1 and 0.965469 ns of knot_rdff_1.
 .control
 set num_threads=1
 set rdff_lost = none

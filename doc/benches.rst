@@ -621,9 +621,9 @@ thin ff, thick ss      0.555         1.255           0.579           0.434      
 thin ss, thick ff      1.279         2.003           1.424           1.062           0.676
 =====================  ============  ==============  ==============  ==============  ==============
 
-At the three corners' own points the Liberty widths are 0.965 ns at tt, 1.545 ns at ss and 0.483 ns at ff, and the margins 0.048, 0.072 and 0.072 ns, so min_pulse_margin passes. The write of a 1 sets the width at every point except five at 1.32 V and 125 C, where the write of a 0 does.
+The CI run of commit 5555b90, whose Liberty widths take every load and a guard step (section Constraints bench), found the same widths. At the three corners' own points its Liberty widths are 1.014 ns at tt, 1.593 ns at ss and 0.483 ns at ff, and the margins 0.097, 0.121 and 0.072 ns, so min_pulse_margin passes. The write of a 1 sets the width at every point except five at 1.32 V and 125 C, where the write of a 0 does.
 
-Every model set writes most slowly at 1.08 V and -40 C. No Liberty file is characterised there, and at four of those points the width exceeds the ss width of 1.545 ns. min_pulse_margin_bounds misses at ss (-0.579 ns) and tt (-0.097 ns), and min_pulse_margin_skewed_bounds at thin ss with thick ff (-0.459 ns) and sf (-0.338 ns). min_pulse_margin_skewed passes. A block timed with the ss file can therefore give the cell too short a CLK-high pulse at 1.08 V and -40 C. The two rows are listed in signoff/pending. A Liberty corner at 1.08 V and -40 C, or a faster write, would close them, and neither is made here.
+Every model set writes most slowly at 1.08 V and -40 C. No Liberty file is characterised there, and at four of those points the width exceeds the ss width of 1.593 ns. In the CI run of commit 5555b90 min_pulse_margin_bounds misses at ss (-0.531 ns) and tt (-0.048 ns), and min_pulse_margin_skewed_bounds at thin ss with thick ff (-0.410 ns) and sf (-0.290 ns). min_pulse_margin_skewed passes. A block timed with the ss file can therefore give the cell too short a CLK-high pulse at 1.08 V and -40 C. The two rows are listed in signoff/pending. A Liberty corner at 1.08 V and -40 C, or a faster write, would close them, and neither is made here.
 
 knot_tmrdff_1 has the entry min_pulse_tmr and the rows min_pulse_tmr_margin, min_pulse_tmr_margin_bounds, min_pulse_tmr_margin_skewed and min_pulse_tmr_margin_skewed_bounds. The same run gave its widths below in ns.
 
@@ -639,12 +639,12 @@ thin ff, thick ss      0.507         1.328           0.579           0.386      
 thin ss, thick ff      1.255         1.979           1.376           1.038           0.628
 =====================  ============  ==============  ==============  ==============  ==============
 
-At the three corners' own points the Liberty widths of knot_tmrdff_1 are 0.869 ns at tt, 1.545 ns at ss and 0.434 ns at ff. At tt and ss the bench's search ends on the Liberty width itself, a point that both searches share, so the margin is 0, and at ff it is 0.024 ns. Its widths lie within 0.073 ns of knot_rdff_1's at every point, three steps of the search, wider at four points and narrower at most others, and it misses at the same four points at 1.08 V and -40 C, by -0.652 ns at ss, -0.072 ns at tt, -0.435 ns with thin ss and thick ff and -0.338 ns at sf. Its two rows are listed in signoff/pending with those of knot_rdff_1.
+In the CI run of commit 5555b90 the Liberty widths of knot_tmrdff_1 at the three corners' own points are 0.917 ns at tt, 1.593 ns at ss and 0.483 ns at ff, and the margins 0.048, 0.048 and 0.072 ns. Its widths lie within 0.073 ns of knot_rdff_1's at every point, three steps of the search, wider at four points and narrower at most others, and it misses at the same four points at 1.08 V and -40 C, in the CI run of commit 5555b90 by -0.603 ns at ss, -0.024 ns at tt, -0.386 ns with thin ss and thick ff and -0.290 ns at sf. Its two rows are listed in signoff/pending with those of knot_rdff_1.
 
 Second method
 ~~~~~~~~~~~~~
 
-benches/min_pulse_second_method.sp checks the width at tt, 1.2 V and 25 C by a scan of fixed widths in place of the bisection. One run holds two instances of knot_rdff_1 and two of knot_tmrdff_1, one of each writing a 0 and one writing a 1, with 0.3 pF on each Q. A 5 ns CLK pulse with 100 ps edges first writes the complement, D moves to the new value at 10 ns, and the pulse under test begins at 20 ns with the bench's ramp of 4.179 ns. The deck judges Q and MemoryNode2 of every copy at 199 ns, about 174 ns after the pulse, where the bench judges 10 ns after it, and it integrates by the trapezoidal rule with a largest step of 50 ps, where the bench uses gear with 1 ns. The widths step by 10 ps from 0.80 to 1.00 ns, and two more are the Liberty widths of the two cells at tt. The deck echoes an error, which fails the run, if the complement is not in place before the pulse.
+benches/min_pulse_second_method.sp checks the width at tt, 1.2 V and 25 C by a scan of fixed widths in place of the bisection. One run holds two instances of knot_rdff_1 and two of knot_tmrdff_1, one of each writing a 0 and one writing a 1, with 0.3 pF on each Q. A 5 ns CLK pulse with 100 ps edges first writes the complement, D moves to the new value at 10 ns, and the pulse under test begins at 20 ns with the bench's ramp of 4.179 ns. The deck judges Q and MemoryNode2 of every copy at 199 ns, about 174 ns after the pulse, where the bench judges 10 ns after it, and it integrates by the trapezoidal rule with a largest step of 50 ps, where the bench uses gear with 1 ns. The widths step by 10 ps from 0.80 to 1.00 ns, and two more are the Liberty widths of the two cells at tt in the files of commit 5596713. The deck echoes an error, which fails the run, if the complement is not in place before the pulse.
 
 .. code-block:: sh
 
@@ -657,10 +657,10 @@ benches/min_pulse_second_method.sp checks the width at tt, 1.2 V and 25 C by a s
 Cell at tt      Bench width   Bench margin  Scan, widest width lost  Scan, least width written
 ==============  ============  ============  =======================  ===================================
 knot_rdff_1     0.917 ns      0.048 ns      0.91 ns                  0.92 ns
-knot_tmrdff_1   0.869 ns      0 ns          0.86 ns                  0.868922 ns, the Liberty width
+knot_tmrdff_1   0.869 ns      0 ns          0.86 ns                  0.868922 ns, the old Liberty width
 ==============  ============  ============  =======================  ===================================
 
-Each bench width lies in the scan's step where the outcome changes, so the two methods agree within 10 ps. In both cells the write of a 0 passes at every width of the scan and the write of a 1 sets the width, as in the bench. The pulse of the Liberty width writes both values in each cell. The scan therefore places knot_rdff_1's margin between 0.045 and 0.055 ns and confirms knot_tmrdff_1's margin of 0. The deck of commit 436b16c ran on the netlists extracted from commit 122217c, which equal those of the CI run of commit 5596713, and the bench at the same point gave that run's figures.
+Each bench width lies in the scan's step where the outcome changes, so the two methods agree within 10 ps. In both cells the write of a 0 passes at every width of the scan and the write of a 1 sets the width, as in the bench. The pulse of the Liberty width writes both values in each cell. The scan therefore placed knot_rdff_1's margin against the files of commit 5596713 between 0.045 and 0.055 ns and confirmed knot_tmrdff_1's margin of 0. The deck of commit 436b16c ran on the netlists extracted from commit 122217c, which equal those of the CI run of commit 5596713, and the bench at the same point gave that run's figures. The Liberty widths have since grown (section Constraints bench), and the bench's widths have not changed.
 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -747,6 +747,77 @@ Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A call makes nine runs, and the four rows make six calls with 54 runs. On commit 3ce906e, ``signoff sim`` of one call took 14 to 22 s for knot_rdff_1 and 47 to 55 s for knot_tmrdff_1 on one core, extraction included, while a CI run used six other cores.
+
+Constraints bench
+-----------------
+
+Design
+~~~~~~
+
+STA checks the min_pulse_width of CLK and the recovery_rising and removal_falling of SLEEP each on its own. The constraints bench (benches/constraints.py, with knot/bench/constraints.py) checks that they hold together, so that a write which meets all of them keeps its value. The command names the cell, as in ``python3 benches/constraints.py knot_rdff_1``, and knot_tmrdff_1 has an entry of its own. Each call reads the Liberty file of its own corner and stops with an error away from that corner's supply, temperature and models.
+
+Each run holds one instance of the cell for each new value, and in the pulse runs one for each load as well, with VGND on the fixture's switch and the characteriser's transient options. Initial conditions start each instance at the new value. An earlier CLK pulse, 5 ns high with the ramp of the run's CLK slew, writes the old value with D at it, and D then moves to the new value. When the part under test begins, Q and every copy's MemoryNode2 must lie within 10 % of VDD of the old value, or the bench stops with an error.
+
+=================  ====================================================================================
+Case               Part under test
+=================  ====================================================================================
+pulse              a CLK-high pulse of the Liberty width at each CLK slew of the pulse table, with 23.4
+                   and 64.8 fF on Q and SLEEP high, judged 10 ns after the pulse
+pulse_short        as pulse at 0.0186 ns CLK slew with 0.7 times the Liberty width, where the write must
+                   be lost
+removal            the same pulse with 0.3 pF on Q, SLEEP falling at the Liberty removal after CLK's
+                   falling 50 % point, 100 ns of sleep, judged 40 ns after SLEEP rises, at SLEEP slews
+                   of 0.0186 and 2.5074 ns
+recovery           D at the complement of the stored value, a 20 ns sleep, then a CLK-high pulse of the
+                   Liberty width at each CLK slew, rising at the Liberty recovery after SLEEP's rising
+                   50 % point, 0.3 pF on Q, judged 30 ns after the pulse, at both SLEEP slews
+recovery_long      as recovery with a 5 ns CLK-high pulse at 0.0186 ns CLK slew
+=================  ====================================================================================
+
+A pulse narrower than its ramp is a triangle with the ramp's slope, as in the characteriser. The loads of the pulse case are the two at which the narrowest widths lost the write in knot_rdff_1. Edges are checked for their order before a run, so a removal or recovery so negative that the pulse would fall inside the sleep stops the bench.
+
+Figures and spec rows
+~~~~~~~~~~~~~~~~~~~~~
+
+Each figure is the largest distance of Q or any MemoryNode2 from the new value at the end of a run, over every case, value and load of its kind, as a share of VDD. The rows constraints_pulse, constraints_removal, constraints_recovery and constraints_recovery_long of knot_rdff_1, and the same rows with constraints_tmr for knot_tmrdff_1, hold each at 10 % or less at tt, ss and ff. The rows constraints_pulse_short and constraints_tmr_pulse_short ask at least 10 %, so that a pulse 30 % short of the Liberty width loses the write somewhere. They stand in for signoff's own check of the width 30 % short, which judges Q alone (Characterisation, section Second methods). A comment line gives the verdict of every instance.
+
+==========================  =====================================================================
+Figure                      Kind
+==========================  =====================================================================
+pulse_error_pct             pulse
+pulse_short_error_pct       pulse_short
+removal_error_pct           removal
+recovery_error_pct          recovery
+recovery_long_error_pct     recovery_long
+==========================  =====================================================================
+
+Results
+~~~~~~~
+
+``signoff sim signoff/knot.toml constraints --corner CORNER`` and its constraints_tmr counterpart were run at each corner on the Liberty files of commit 152bc01. Those files gave recovery and removal of 0, except a recovery of 0.078 ns for knot_tmrdff_1 at ss, measured after pulses of 5 ns and 8 ns, and CLK-high widths measured with Q open.
+
+===============  ==========================================================================
+Cell             Cases lost
+===============  ==========================================================================
+knot_rdff_1      pulse at 0.0186 ns CLK slew with both loads at every corner, and at 0.6408 ns
+                 at ss; removal in 35 of 36 cases; recovery in 29 of 36
+knot_tmrdff_1    pulse at tt at 2.5074 ns CLK slew, copy C; removal and recovery in every
+                 case; recovery_long at ss with a stored 1 at both SLEEP slews
+===============  ==========================================================================
+
+The characteriser now takes the CLK-high width over every load and measures recovery and removal with pulses of that width, each with one guard step (Characterisation, section Measurements). On the Liberty files of commit 5555b90 the same commands write or keep the value in every case of both cells at every corner, the largest distance being 0.0041 % of VDD. The pulse_short case, added to the bench after that commit and run on the same files, loses the write at every corner in both cells, with figures of 91.8 to 100 % of VDD.
+
+Second methods
+~~~~~~~~~~~~~~
+
+The removal and recovery cases are the characteriser's twelve, and benches/removal_second_method.sp and benches/recovery_second_method.sp scan them for knot_rdff_1 at tt with another start, another integration and later judgements (Characterisation, section Second methods). At the Liberty removal of 2.25 ns, a point of its scan, the removal deck keeps the value in all twelve cases, and the recovery deck writes in all twelve from 1.90 ns, below the Liberty recovery of 2.125 ns. Both agree with the bench at tt.
+
+For the pulse case, the characteriser's own trial and the bench disagreed at knot_tmrdff_1's width before the guard step, 0.869 ns at tt and 2.5074 ns. The trial wrote copy C and the bench's run of commit 152bc01 lost it. The same deck with the pulse one, two and three steps wider, 0.917, 0.966 and 1.014 ns, run outside CI, wrote every copy of every instance, and the width now takes one such step.
+
+Simulation count and time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A call makes 18 runs: three pulse runs and one pulse_short run of four instances, and six removal runs, six recovery runs and two recovery_long runs of two instances each. The six calls make 108 runs. On commit 5555b90, with six calls sharing six cores, the runs of a call took 42 s for knot_rdff_1 at tt and 128 to 152 s for knot_tmrdff_1 at ss and tt, summed from the files that each run leaves.
 
 Hold bench
 ----------

@@ -89,7 +89,7 @@ internal energy                    rise plus fall energy of each pin at one poin
 leakage                            up to three of a cell's states, and its mean                  within a factor of 1.35
 =================================  ============================================================  ===============================
 
-In the CI run of commit 5596713 the check passed all 253 of its items. Of the twelve leakage states of each flip-flop it drew two or three of the eight awake states at each corner and none of the four sleep states, and it took every energy at the least slew and load, 0.0186 ns and 0.001 pF. It does not simulate the three-state disable arcs, Q's capacitance with the driver off, the energy of SLEEP, or recovery and removal, for which it finds no legal input sequence. Each of those figures has a second method of its own, at tt on the netlist from ``signoff extract``.
+In the CI run of commit 5596713 the check passed all 253 of its items. In the CI run of commit 5555b90, whose CLK-high widths take every load and a guard step, it passed 251. It found knot_rdff_1's width too wide at ss, 507.8 ps against a cell working at 272.5 ps, and at ff, 190.4 ps against 122.2 ps from D at 0. signoff judges the pulse by Q alone, and the characteriser's trial of 272.5 ps at ss leaves Q at the new 1 while MemoryNode2 stays near 0.1 V, so the retention cell would bring the old value back after a sleep. The two items stand in signoff/pending as faults of the tool, and the constraints bench checks the width and a pulse 30 % short of it by Q and MemoryNode2 (Benches, section Constraints bench). Of the twelve leakage states of each flip-flop it drew two or three of the eight awake states at each corner and none of the four sleep states, and it took every energy at the least slew and load, 0.0186 ns and 0.001 pF. It does not simulate the three-state disable arcs, Q's capacitance with the driver off, the energy of SLEEP, or recovery and removal, for which it finds no legal input sequence. Each of those figures has a second method of its own, at tt on the netlist from ``signoff extract``.
 
 ==============================================  ===========  =============  ====================================
 Figure at tt, slew 0.174 ns                     Liberty      Second method  Method
@@ -98,18 +98,21 @@ disable, Q low (SLEEP falling to SLEEP_D)       1.323 ns     1.319 ns       benc
 disable, Q high (SLEEP falling to SLEEP_B)      0.646 ns     0.637 ns       the same deck
 SLEEP rise_power, mean of both stored values    13.07 fJ     13.29 fJ       the same deck, by the running integral
 SLEEP fall_power, mean of both stored values    10.44 fJ     10.54 fJ       the same deck
-recovery_rising                                 0            works from     benches/recovery_second_method.sp,
-                                                             -0.5 ns        an offset scan
-removal_falling                                 0            -2.78 ns       the sleep bench's removal search
-Q capacitance in sleep                          6.909 fF     6.96 to        benches/q_capacitance_second_method.sp,
+recovery_rising                                 2.125 ns     1.90 ns        benches/recovery_second_method.sp,
+                                                                            a scan of the twelve cases
+removal_falling                                 2.25 ns      2.15 ns        benches/removal_second_method.sp,
+                                                                            a scan of the twelve cases
+Q capacitance in sleep                          6.907 fF     6.96 to        benches/q_capacitance_second_method.sp,
                                                              7.55 fF        the slope under a forced 2 uA
 ==============================================  ===========  =============  ====================================
 
 The deck found the first characterisation's SLEEP energies swapped between rise_power and fall_power, because SLEEP's first edge in its run falls where the other inputs' rise. The characteriser now names each edge by its direction, and a unit test holds it so.
 
-The characteriser drives Q of the cut output stage with voltage ramps and takes the charge over the swing. benches/q_capacitance_second_method.sp instead forces 2 uA into Q for 5 ns and back, 30 ns after SLEEP falls, and takes the capacitance from the time between 20 and 80 % of VDD, for both stored values and both directions. Its four values lie 0.7 to 9.3 % above the Liberty figure, the larger with a stored 1, whose Q starts at VDD. The deck checks that SLEEP_B is at VDD and SLEEP_D at 0 V before the current starts.
+The characteriser drives Q of the cut output stage with voltage ramps and takes the charge over the swing. benches/q_capacitance_second_method.sp instead forces 2 uA into Q for 5 ns and back, 30 ns after SLEEP falls, and takes the capacitance from the time between 20 and 80 % of VDD, for both stored values and both directions. Its four values lie 0.8 to 9.4 % above the Liberty figure, the larger with a stored 1, whose Q starts at VDD. The deck checks that SLEEP_B is at VDD and SLEEP_D at 0 V before the current starts.
 
-Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable delays and the recovery deck run on commit 122217c, the SLEEP energies run on commit 998b33c, the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the removal search of that CI run. The Liberty column is lib/knot_tt.lib of commit 3ce906e. The capacitance deck, run again on that commit, gave the same four values.
+Run the decks with ``benches/run_deck.sh DECK build/extracted/knot_rdff_1.spice``. The second methods in the table are the disable delays run on commit 122217c, the SLEEP energies run on commit 998b33c and the capacitance deck run on commit 4e0a5c8, all on an extracted knot_rdff_1 equal to that of the CI run of commit 5596713, and the recovery and removal decks run with the Liberty widths of commit 5555b90. The Liberty column is lib/knot_tt.lib of commit 5555b90. The capacitance deck, run again on commit 3ce906e, gave the same four values.
+
+The recovery and removal decks run the characteriser's twelve cases as twelve instances in one transient for each offset, in steps of 50 ps, on trapezoidal integration with a largest step of 20 ps where the characteriser uses gear with 1 ns. They write the old value by a real CLK pulse and start from the new one, and they judge 30 and 40 ns after the part under test. The scan's least offset lies below the Liberty figure by less than the characteriser's step and guard, 125 and 94 ps, in both. Case 1, with the fastest CLK edge, the slow SLEEP edge and a stored 1, sets both. The recovery deck took 672 s and the removal deck 751 s on one core.
 
 Known limits
 ------------

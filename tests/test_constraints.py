@@ -76,11 +76,11 @@ def test_limits_of_a_wrong_or_garbled_file_fail(text, tmp_path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("cell", ["knot_rdff_1", "knot_tmrdff_1"])
-def test_committed_liberty_files_give_seventeen_runs(corner, cell):
+def test_committed_liberty_files_give_eighteen_runs(corner, cell):
     limits = constraints.read_limits(specify.read_library(ROOT / "lib" / f"knot_{corner}.lib"), cell)
     assert [slew for slew, _ in limits.widths] == pytest.approx([0.0186e-9, 0.6408e-9, 2.5074e-9])
     runs = constraints.plan(limits)
-    assert len(runs) == 17
+    assert len(runs) == 18
     assert sorted({run.name for run in runs}) == sorted(run.name for run in runs)
     for run in runs:
         constraints.check_timing(run)
@@ -89,9 +89,13 @@ def test_committed_liberty_files_give_seventeen_runs(corner, cell):
 def test_plan_covers_every_case(tmp_path):
     runs = constraints.plan(limits_of(LIBERTY, tmp_path=tmp_path))
     kinds = [run.kind for run in runs]
-    assert [kinds.count(kind) for kind in constraints.KINDS] == [3, 6, 6, 2]
-    assert all(len(constraints.instances(run)) == 4 for run in runs if run.kind == "pulse")
-    assert all(len(constraints.instances(run)) == 2 for run in runs if run.kind != "pulse")
+    assert [kinds.count(kind) for kind in constraints.KINDS] == [3, 1, 6, 6, 2]
+    assert all(len(constraints.instances(run)) == 4 for run in runs if run.sequence == "pulse")
+    assert all(len(constraints.instances(run)) == 2 for run in runs if run.sequence != "pulse")
+    [short] = [run for run in runs if run.kind == "pulse_short"]
+    [fastest] = [run for run in runs if run.kind == "pulse" and run.clock_slew == short.clock_slew]
+    assert short.clock_slew == pytest.approx(0.0186e-9)
+    assert short.width == pytest.approx(constraints.SHORT * fastest.width)
     assert [run.offset for run in runs if run.kind == "removal"] == pytest.approx([-0.05e-9] * 6)
     assert [run.offset for run in runs if run.kind.startswith("recovery")] == pytest.approx([0.08e-9] * 8)
 
@@ -329,18 +333,18 @@ def test_main_prints_the_worst_of_each_kind(tmp_path, monkeypatch, capsys, fake_
     assert constraints.main() == 0
     out = capsys.readouterr().out
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
-    assert figures == {"pulse_error_pct": 0, "removal_error_pct": 100, "recovery_error_pct": 0,
-                       "recovery_long_error_pct": 0}
-    assert out.count(": lost,") == 4 and out.count(": written,") == 12 + 8 + 12 + 4
-    assert len(list((tmp_path / "runs").iterdir())) == 17
+    assert figures == {"pulse_error_pct": 0, "pulse_short_error_pct": 0, "removal_error_pct": 100,
+                       "recovery_error_pct": 0, "recovery_long_error_pct": 0}
+    assert out.count(": lost,") == 4 and out.count(": written,") == 12 + 4 + 8 + 12 + 4
+    assert len(list((tmp_path / "runs").iterdir())) == 18
 
 
 def test_main_with_every_case_written(tmp_path, monkeypatch, capsys, fake_ngspice):
     bench_environment(monkeypatch, tmp_path)
     fake_ngspice("LOST = set()\n" + FAKE, sys.executable)
     assert constraints.main() == 0
-    assert printed(capsys) == {"pulse_error_pct": 0, "removal_error_pct": 0, "recovery_error_pct": 0,
-                               "recovery_long_error_pct": 0}
+    assert printed(capsys) == {"pulse_error_pct": 0, "pulse_short_error_pct": 0, "removal_error_pct": 0,
+                               "recovery_error_pct": 0, "recovery_long_error_pct": 0}
 
 
 def test_main_away_from_the_corner_fails(tmp_path, monkeypatch, capsys, fake_ngspice):

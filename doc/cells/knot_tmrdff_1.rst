@@ -108,7 +108,7 @@ Benches
 
 The cell joins the minimum pulse, hold and leakage benches with [[bench]] entries of its own, min_pulse_tmr, hold_tmr and leakage_tmr, and rows named after them (Benches, sections Minimum pulse bench, Hold bench and Leakage bench). In the CI run they give the following.
 
-* min_pulse_tmr runs at the 35 points of the sleep set. The least CLK-high pulse at 0.3 pF and the slowest slew equals the Liberty width at tt and ss, to the step that both searches share, and lies 24 ps within it at ff. At 1.08 V and -40 C it exceeds the ss Liberty width of 1.545 ns at ss (2.196 ns), tt (1.617 ns), thin ss with thick ff (1.979 ns) and sf (1.883 ns), as knot_rdff_1 does, and signoff/pending lists the two rows.
+* min_pulse_tmr runs at the 35 points of the sleep set. The least CLK-high pulse at 0.3 pF and the slowest slew lies 48 to 72 ps within the Liberty width at the three corners in the CI run of commit 5555b90. At 1.08 V and -40 C it exceeds the ss Liberty width of 1.593 ns at ss (2.196 ns), tt (1.617 ns), thin ss with thick ff (1.979 ns) and sf (1.883 ns), as knot_rdff_1 does, and signoff/pending lists the two rows.
 * hold_tmr runs at the 35 points of the sleep set, and every row passes. The largest resting current is 152 nA, at ff, 1.32 V and 125 C, and the largest mean after a restore 356 nA, with thin ff and thick ss at 1.32 V and 125 C, against the 400 nA limit, and the largest ratio of the two restores is 1.89.
 * leakage_tmr runs at tt, ss and ff, each at 25 C and 110 C. Every ratio to sg13g2_dfrbp_1 lies below 1, the largest 0.359 at ss and 25 C.
 

@@ -11,7 +11,7 @@ LIBERTY = "lib/knot_{corner}.lib"
 
 BAND = 0.10
 VALUES = (0, 1)
-KINDS = ("pulse", "removal", "recovery", "recovery_long")
+KINDS = ("pulse", "pulse_short", "removal", "recovery", "recovery_long")
 RECOVERIES = ("recovery", "recovery_long")
 
 # The CLK-high pulse runs with the two loads of the index at which the narrowest widths lost the write in
@@ -21,6 +21,10 @@ LOAD = 0.3e-12
 SLEEP_SLEWS = (0.0186e-9, 2.5074e-9)
 LONG_SLEW = 0.0186e-9
 LONG_WIDTH = 5e-9
+
+# A pulse this share of the Liberty width at the fastest CLK slew must lose a write, as signoff's arcs
+# check asks of every constraint, but judged here by the retention cell as well as Q.
+SHORT = 0.7
 
 # the earlier pulse reaches VDD at the slowest CLK slew, whose ramp is 4.179 ns
 TIMES = {
@@ -75,6 +79,8 @@ class Run:
 
     @property
     def sequence(self):
+        if self.kind == "pulse_short":
+            return "pulse"
         return "recovery" if self.kind in RECOVERIES else self.kind
 
 
@@ -126,6 +132,8 @@ def read_limits(library, cell):
 
 def plan(limits):
     runs = [Run("pulse", slew, width, loads=LOADS) for slew, width in limits.widths]
+    slew, width = limits.widths[0]
+    runs.append(Run("pulse_short", slew, SHORT * width, loads=LOADS))
     for kind, offset in (("removal", limits.removal), ("recovery", limits.recovery)):
         for slew, width in limits.widths:
             runs += [Run(kind, slew, width, sleep_slew, offset) for sleep_slew in SLEEP_SLEWS]

@@ -17,11 +17,11 @@ The project needs `signoff`, the sign-off command of this machine, on PATH, and 
 |---|---|
 | knot/layout/ | the generator, with its rule table (tech.py), primitives, row template, placer, channel router (bands.py plans and draws, router.py assigns tracks), cell builder, GDS and LEF writers, and the latch-up check |
 | knot/characterise/ | the characteriser, the Liberty writer, the specify writer and the writer of the cell pages' Liberty tables |
-| knot/bench/ | the benches' ngspice runner, waveform reader and plotter, and each bench's logic (sleep.py, footer.py, leakage.py, isolation.py, seu.py, min_pulse.py, setup.py, hold.py) |
+| knot/bench/ | the benches' ngspice runner, waveform reader and plotter, and each bench's logic (sleep.py, footer.py, leakage.py, isolation.py, seu.py, min_pulse.py, setup.py, constraints.py, hold.py) |
 | cells/ | schematics (CELL.spice) and recipes (CELL.py) |
 | verilog/ | behavioural models, with specify blocks that `make verilog` writes from lib/knot_tt.lib |
 | lef/, lib/ | committed LEF and Liberty, equal to the rebuilt views |
-| benches/ | the entries of the sleep, footer, leakage, isolation, seu, min_pulse, setup and hold benches, second-method decks, their runner (run_deck.sh), studies and reviews, described in the Benches page |
+| benches/ | the entries of the sleep, footer, leakage, isolation, seu, min_pulse, setup, constraints and hold benches, second-method decks, their runner (run_deck.sh), studies and reviews, described in the Benches page |
 | signoff/ | knot.toml and the pending list |
 | tests/ | unit tests, cases written here, planted faults |
 | doc/ | reference manual |

@@ -968,53 +968,60 @@ The second method's deck runs outside CI only, in 5 min 47 s on one core, most o
 CI budget
 ---------
 
-signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The CI runs of fresh clones of commit 9f5dbe2 and of commit ca959d1, whose setup and hold searches of knot_tmrdff_1 start at knot_rdff_1's figures, were held to two cores with ``taskset -c 0,1`` and an empty HOME. They passed in 54 min 17 s and in 46 min 27 s.
+signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The CI runs of fresh clones of commits ca959d1, 47511de and e4fa646 were held to two cores with ``taskset -c 0,1`` and an empty HOME. They passed in 46 min 27 s, 56 min 47 s and 52 min 26 s. Commit 47511de simulated the writing clock pulse in every flip-flop trial. Commit e4fa646 takes the written state once and adds the constraints bench, the CLK-high widths over every load and the recovery and removal searches with pulses of the Liberty width. A second CI run of commit e4fa646 used the other six cores during the first 22 minutes of its two-core run.
 
-The CI run of commit 5596713, which the sections above cite, ran ``CI=true bash .ci/run`` with an empty HOME on six cores. Its stages took 3 s (install), 418 s (make, with the characterisation's 3,381 runs in 404 s) and 615 s (make check). The run times that the sections above give for it are read from the files that each ngspice run leaves in its folder, from the first file written to the last, on cores that signoff's other checks shared.
+The CI run of commit 5596713, which the sections above cite where they name no other, ran ``CI=true bash .ci/run`` with an empty HOME on six cores. Its stages took 3 s (install), 418 s (make, with the characterisation's 3,381 runs in 404 s) and 615 s (make check). The run times that the sections give are read from the files that each ngspice run leaves in its folder, from the first file written to the last, on cores that signoff's other checks shared.
 
-======================  ============  ============  =====================================================
-Stage or check          9f5dbe2       ca959d1       Count on ca959d1
-======================  ============  ============  =====================================================
-install                 3 s           2 s
-make                    1,712 s       1,212 s       seven cells, and the characterisation in 1,198 s
-make check              1,542 s       1,573 s       492 unit tests, the latch-up check, then signoff
-drc                     12 s          30 s          seven cells
-abutment                50 s          38 s
-logic                   373 s         224 s         at three corners
-arcs                    508 s         448 s         253 items
-spec                    1,428 s       1,457 s       1,950 bench runs in 235 calls
-faults                  90 s          90 s          six entries
-whole run               3,257 s       2,787 s
-======================  ============  ============  =====================================================
+======================  ============  ============  ============  ========================================================
+Stage or check          ca959d1       47511de       e4fa646       Count on e4fa646
+======================  ============  ============  ============  ========================================================
+install                 2 s           3 s           2 s
+make                    1,212 s       1,657 s       1,391 s       seven cells, and the characterisation's 3,683 runs in 1,376 s
+make check              1,573 s       1,747 s       1,753 s       787 unit tests, the latch-up check, then signoff
+drc                     30 s          54 s          24 s          seven cells
+abutment                38 s          67 s          74 s
+logic                   224 s         346 s         240 s         at three corners
+arcs                    448 s         528 s         447 s         253 items
+spec                    1,457 s       1,608 s       1,654 s       2,112 bench runs in 247 calls
+faults                  90 s          110 s         71 s          six entries
+whole run               2,787 s       3,407 s       3,146 s
+======================  ============  ============  ============  ========================================================
 
 signoff's checks overlap and share the two cores, so the check times add up to more than make check.
 
-Summed over the runs of each clone, the characterisation took these times on one core.
+Summed over the runs of each two-core clone, the characterisation took these times on one core.
 
 ===============  ======================  ======================
-Cell             9f5dbe2                 ca959d1
+Cell             ca959d1                 e4fa646
 ===============  ======================  ======================
-knot_tmrdff_1    1,525 runs, 2,069 s     1,107 runs, 1,379 s
-knot_rdff_1      1,704 runs, 1,147 s     1,704 runs, 862 s
-knot_maj3_1      564 runs, 143 s         564 runs, 124 s
+knot_tmrdff_1    1,107 runs, 1,379 s     1,250 runs, 1,607 s
+knot_rdff_1      1,704 runs, 862 s       1,863 runs, 998 s
+knot_maj3_1      564 runs, 124 s         564 runs, 111 s
 knot_footer_w8   6 runs, 1 s             6 runs, 1 s
 ===============  ======================  ======================
 
-On 9f5dbe2, knot_tmrdff_1's setup and hold searches took 1,143 s, the pulse widths 394 s, the enable arc 199 s and the clock-to-Q tables 154 s. Starting the setup and hold searches near knot_rdff_1's figures took 418 runs out of the count. knot_rdff_1's runs are the same in both clones, and their times differ by the load of the machine.
+The runs added on e4fa646 are the CLK-high widths over five loads, the twelve cases of recovery and removal with the cell's own widths, and one run per stored value that writes the start state.
 
-The benches' calls took these times summed over the run of ca959d1, on cores that other checks shared.
+The benches' calls took these times summed over the two-core run of e4fa646, on cores that other checks shared.
 
 ================  ===========  ============  ===============
 Bench             Calls        Runs          Summed
 ================  ===========  ============  ===============
-sleep             65           1,058         1,506 s
-min_pulse_tmr     35           280           596 s
-hold_tmr          35           70            237 s
-seu               3            108           180 s
-leakage_tmr       6            24            8 s
+sleep             65           1,058         1,041 s
+min_pulse_tmr     35           280           577 s
+constraints_tmr   3            54            333 s
+hold_tmr          35           70            211 s
+min_pulse         35           280           196 s
+seu               3            108           157 s
+setup_tmr         3            27            129 s
+constraints       3            54            110 s
+hold              35           70            62 s
+setup             3            27            44 s
+footer            9            18            14 s
+leakage_tmr       6            24            7 s
+leakage           6            24            4 s
+isolation         6            18            3 s
 ================  ===========  ============  ===============
-
-The other benches took 294 s (footer, with the faults' copies), 207 s (min_pulse), 74 s (hold), 6 s (leakage) and 4 s (isolation) on 9f5dbe2, and make the same runs on ca959d1.
 
 The plan gives each part of release 1 an allowance on two cores (KNOT architecture, section Sign-off configuration). Two of them are measured here.
 
@@ -1023,12 +1030,12 @@ Part                                          Allowance           Measured on tw
 ============================================  ==================  ==========================================
 removal searches of the sleep bench kept to   about 9 min saved   1,306 fewer runs, from 2,364 to 1,058, about 9.8 min at 0.9 s a run
 tt, ss, ff and the supply bounds
-knot_tmrdff_1: characterisation, logic,       8 min               at least 20 min on commit ca959d1
+knot_tmrdff_1: characterisation, logic,       8 min               about 25 min on commit e4fa646
 arcs, its entries in the benches
 ============================================  ==================  ==========================================
 
-knot_tmrdff_1's figure is the sum of its characterisation, 1,379 s of one core or 11.5 min on two, and its four benches, 1,021 s summed or 8.5 min. Its share of logic and arcs was not measured apart and is not in it. It is about two and a half times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews and setup and hold searches that start near knot_rdff_1's figures. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
+knot_tmrdff_1's figure is the sum of its characterisation, 1,607 s of one core or 13.4 min on two, and its six benches (min_pulse_tmr, constraints_tmr, hold_tmr, seu, setup_tmr and leakage_tmr), 1,414 s summed or 11.8 min. Its share of logic and arcs was not measured apart and is not in it. It is about three times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews, setup and hold searches that start near knot_rdff_1's figures, and searches of several cases that run a later case once where it passes. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
 
-The whole run leaves about 13.5 minutes on two cores. The parts still to come have allowances of 24 minutes in all, so later issues must cut further before they fit.
+The whole run of commit e4fa646 leaves about 7.5 minutes on two cores. The parts still to come have allowances of 24 minutes in all, so later issues must cut further before they fit.
 
 The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage benches' lists of misses and signoff/pending.

@@ -794,7 +794,7 @@ recovery_long_error_pct     recovery_long
 Results
 ~~~~~~~
 
-``signoff sim signoff/knot.toml constraints --corner CORNER`` and its constraints_tmr counterpart were run at each corner on the Liberty files of commit 152bc01. Those files gave recovery and removal of 0, except a recovery of 0.078 ns for knot_tmrdff_1 at ss, measured after pulses of 5 ns and 8 ns, and CLK-high widths measured with Q open.
+``signoff sim signoff/knot.toml constraints --corner CORNER`` and its constraints_tmr counterpart were run at each corner on the Liberty files of commit 152bc01. Those files gave recovery and removal of 0, except a recovery of 0.078 ns for knot_tmrdff_1 at ss. Removal was measured after a 5 ns CLK-high pulse, recovery with an 8 ns one, and the CLK-high widths with Q open.
 
 ===============  ==========================================================================
 Cell             Cases lost
@@ -817,7 +817,7 @@ For the pulse case, the characteriser's own trial and the bench disagreed at kno
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes 18 runs: three pulse runs and one pulse_short run of four instances, and six removal runs, six recovery runs and two recovery_long runs of two instances each. The six calls make 108 runs. On commit 5555b90, with six calls sharing six cores, the runs of a call took 42 s for knot_rdff_1 at tt and 128 to 152 s for knot_tmrdff_1 at ss and tt, summed from the files that each run leaves.
+A call makes 18 runs: three pulse runs and one pulse_short run of four instances, and six removal runs, six recovery runs and two recovery_long runs of two instances each. The six calls make 108 runs. In the two-core CI run of commit e4fa646 the runs of knot_rdff_1's three calls took 110 s and those of knot_tmrdff_1's 333 s, summed from the files that each run leaves.
 
 Hold bench
 ----------

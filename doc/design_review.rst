@@ -438,7 +438,7 @@ Faults found in the Liberty files after they were written, each in one row.
    * - K1
      - The Liberty setup loses D once an earlier edge wrote the old value.
      - major
-     - Trials start after a clock pulse.
+     - Trials start from the state that a clock pulse leaves.
      - Rows setup_after_edge_rise, setup_after_edge_fall and their knot_tmrdff_1 rows.
    * - K2
      - Writes meeting the Liberty CLK-high width, recovery and removal together lost the value.

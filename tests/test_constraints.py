@@ -17,7 +17,7 @@ NETLIST = (CASES / "retention_one_copy.spice").read_text()
 LIBERTY = (CASES / "constraints_tt.lib").read_text()
 
 NETS = {"memorynode2": ["memorynode2"]}
-ramp_of = constraints.setup.ramp_of
+ramp_of = constraints.ramp_of
 
 PULSE = constraints.Run("pulse", 0.0186e-9, 0.25e-9, loads=constraints.LOADS)
 SLOW_PULSE = constraints.Run("pulse", 2.5074e-9, 0.97e-9, loads=constraints.LOADS)

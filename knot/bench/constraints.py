@@ -4,7 +4,7 @@ from pathlib import Path
 
 from knot.bench import min_pulse, setup, sleep, spice, waveform
 from knot.characterise import specify
-from knot.characterise.deck import OPTIONS, SETUP_RAMP
+from knot.characterise.deck import OPTIONS, SETUP_RAMP, ramp_of
 
 CONFIG = "signoff/knot.toml"
 LIBERTY = "lib/knot_{corner}.lib"
@@ -144,9 +144,9 @@ def plan(limits):
 # the waves
 
 def ramps(run):
-    out = {"clock": setup.ramp_of(run.clock_slew), "data": SETUP_RAMP}
+    out = {"clock": ramp_of(run.clock_slew), "data": SETUP_RAMP}
     if run.sleep_slew is not None:
-        out["sleep"] = setup.ramp_of(run.sleep_slew)
+        out["sleep"] = ramp_of(run.sleep_slew)
     return out
 
 
@@ -240,16 +240,6 @@ def signals(run, nets):
     return out
 
 
-def start_state(nets, label, new, vdd):
-    """The slave and retention cell at the new value, so that the earlier write must bring them to the old one."""
-    level = new * vdd
-    levels = {"memorynode2": level, "slaveout": level, "memorynode1": vdd - level, "node3": vdd - level}
-    out = [f"v(q_{label})={level:g}"]
-    for name, value in levels.items():
-        out += [f"v(x{label}.{net})={value:g}" for net in nets[name]]
-    return ".ic " + " ".join(out)
-
-
 def title(cell, run):
     text = f"{cell} {run.kind} constraints, CLK slew {run.clock_slew * 1e9:.4g} ns, width {run.width * 1e9:.6g} ns"
     if run.sleep_slew is not None:
@@ -285,7 +275,7 @@ def deck(cell, run, vdd, fixture, nets, times=TIMES):
         fixture.strip(),
         "",
         "* the operating point is released at the new value, and the earlier write brings the old one",
-        *[start_state(nets, label, new, vdd) for label, _, new in instances(run)],
+        *[setup.start_state(nets, label, new, vdd) for label, _, new in instances(run)],
         "",
         OPTIONS,
         *spice.transient("100p", f"{stop_time(run, times):.6e}", "1n", "waves.txt", signals(run, nets)),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from knot.bench import min_pulse, sleep, spice, waveform
 from knot.characterise import specify
-from knot.characterise.deck import OPTIONS
+from knot.characterise.deck import OPTIONS, ramp_of
 
 CONFIG = "signoff/knot.toml"
 LIBERTY = "lib/knot_{corner}.lib"
@@ -25,11 +25,6 @@ class Point:
     data_slew: float
     clock_slew: float
     setups: dict
-
-
-def ramp_of(slew):
-    """Full swing of a straight ramp whose 20 to 80 % time is the slew."""
-    return slew / 0.6
 
 
 def setup_points(library, cell):
@@ -127,13 +122,14 @@ def signals(nets):
     return out
 
 
-def start_state(nets, direction, vdd):
-    """The slave and retention cell at the new value, so that the earlier edge writes the old one."""
-    new = (1 - DIRECTIONS[direction]) * vdd
-    levels = {"memorynode2": new, "slaveout": new, "memorynode1": vdd - new, "node3": vdd - new}
-    out = [f"v(q_{direction})={new:g}"]
-    for name, level in levels.items():
-        out += [f"v(x{direction}.{net})={level:g}" for net in nets[name]]
+def start_state(nets, label, new, vdd):
+    """Q, the slave and the retention cell of instance x<label> at the new value, so that an earlier edge
+    has to write the old one."""
+    level = new * vdd
+    levels = {"memorynode2": level, "slaveout": level, "memorynode1": vdd - level, "node3": vdd - level}
+    out = [f"v(q_{label})={level:g}"]
+    for name, value in levels.items():
+        out += [f"v(x{label}.{net})={value:g}" for net in nets[name]]
     return ".ic " + " ".join(out)
 
 
@@ -163,7 +159,7 @@ def deck(cell, point, vdd, fixture, nets, times=TIMES):
         fixture.strip(),
         "",
         "* the operating point is released at the new value, and the earlier edge writes the old one",
-        *[start_state(nets, direction, vdd) for direction in DIRECTIONS],
+        *[start_state(nets, direction, 1 - old, vdd) for direction, old in DIRECTIONS.items()],
         "",
         OPTIONS,
         *spice.transient("100p", f"{stop_time(point, times):.6e}", "1n", "waves.txt", signals(nets)),

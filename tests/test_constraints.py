@@ -19,8 +19,8 @@ LIBERTY = (CASES / "constraints_tt.lib").read_text()
 NETS = {"memorynode2": ["memorynode2"]}
 ramp_of = constraints.ramp_of
 
-PULSE = constraints.Run("pulse", 0.0186e-9, 0.25e-9, loads=constraints.LOADS)
-SLOW_PULSE = constraints.Run("pulse", 2.5074e-9, 0.97e-9, loads=constraints.LOADS)
+PULSE = constraints.Run("pulse", 0.0186e-9, 0.25e-9, loads=constraints.PULSE_LOADS)
+SLOW_PULSE = constraints.Run("pulse", 2.5074e-9, 0.97e-9, loads=constraints.PULSE_LOADS)
 REMOVAL = constraints.Run("removal", 0.0186e-9, 0.25e-9, 2.5074e-9, -0.05e-9)
 SLOW_REMOVAL = constraints.Run("removal", 2.5074e-9, 0.97e-9, 0.0186e-9, 0.3e-9)
 RECOVERY = constraints.Run("recovery", 0.6408e-9, 0.62e-9, 2.5074e-9, 0.08e-9)
@@ -91,13 +91,41 @@ def test_plan_covers_every_case(tmp_path):
     kinds = [run.kind for run in runs]
     assert [kinds.count(kind) for kind in constraints.KINDS] == [3, 1, 6, 6, 2]
     assert all(len(constraints.instances(run)) == 4 for run in runs if run.sequence == "pulse")
-    assert all(len(constraints.instances(run)) == 2 for run in runs if run.sequence != "pulse")
+    assert all(run.loads == constraints.WAKE_LOADS for run in runs if run.kind in ("removal", "recovery"))
+    assert all(len(constraints.instances(run)) == 8 for run in runs if run.kind in ("removal", "recovery"))
+    assert all(run.loads == (0.3e-12,) for run in runs if run.kind == "recovery_long")
+    assert constraints.WAKE_LOADS == pytest.approx((0.001e-12, 0.0234e-12, 0.0648e-12, 0.3e-12))
     [short] = [run for run in runs if run.kind == "pulse_short"]
     [fastest] = [run for run in runs if run.kind == "pulse" and run.clock_slew == short.clock_slew]
     assert short.clock_slew == pytest.approx(0.0186e-9)
     assert short.width == pytest.approx(constraints.SHORT * fastest.width)
     assert [run.offset for run in runs if run.kind == "removal"] == pytest.approx([-0.05e-9] * 6)
     assert [run.offset for run in runs if run.kind.startswith("recovery")] == pytest.approx([0.08e-9] * 8)
+
+
+def test_plan_sweeping_the_loads_at_the_fastest_clock_slew(tmp_path):
+    runs = constraints.plan(limits_of(LIBERTY, tmp_path=tmp_path), "fastest")
+    assert len(runs) == 18
+    for run in runs:
+        if run.kind in ("removal", "recovery"):
+            swept = run.clock_slew == pytest.approx(0.0186e-9)
+            assert run.loads == (constraints.WAKE_LOADS if swept else (0.3e-12,))
+    assert [run.loads for run in runs if run.sequence == "pulse"] == [constraints.PULSE_LOADS] * 4
+    with pytest.raises(spice.SpiceError):
+        constraints.plan(limits_of(LIBERTY, tmp_path=tmp_path), "slowest")
+
+
+@pytest.mark.parametrize("words, chosen", [
+    (["knot_rdff_1"], ("knot_rdff_1", "every")),
+    (["knot_tmrdff_1", "--load-sweep", "fastest"], ("knot_tmrdff_1", "fastest")),
+    (["knot_tmrdff_1", "--load-sweep", "every"], ("knot_tmrdff_1", "every")),
+    (["knot_tmrdff_1", "--load-sweep", "slowest"], None),
+    (["knot_tmrdff_1", "--load-sweep"], None),
+    (["knot_tmrdff_1", "fastest", "--load-sweep"], None),
+    ([], None),
+])
+def test_arguments(words, chosen):
+    assert constraints.arguments(words) == chosen
 
 
 # the waves
@@ -197,8 +225,9 @@ def test_deck_holds_every_instance_from_the_new_value():
     nets = {name: [f"{name}a", f"{name}b", f"{name}c"] for name in ("memorynode2", "memorynode1", "slaveout", "node3")}
     text = constraints.deck("knot_tmrdff_1", PULSE, VDD, "S1 VGND VSS SLEEP 0 switch", nets)
     lines = text.splitlines()
-    assert "VSLEEP sleep 0 1.2" in lines and "S1 VGND VSS SLEEP 0 switch" in lines
-    assert "Xnew1_load1 d1 clk sleep q_new1_load1 vdd vss vgnd knot_tmrdff_1" in lines
+    assert "VSLEEP sleep 0 1.2" in lines and "S1_new0_load0 vgnd_new0_load0 VSS SLEEP 0 switch" in lines
+    assert "Xnew1_load1 d1 clk sleep q_new1_load1 vdd vss vgnd_new1_load1 knot_tmrdff_1" in lines
+    assert len([line for line in lines if line.startswith("S1_")]) == 4
     assert "Cnew0_load0 q_new0_load0 0 2.34e-14" in lines and "Cnew1_load1 q_new1_load1 0 6.48e-14" in lines
     starts = [line for line in lines if line.startswith(".ic")]
     assert len(starts) == 4
@@ -211,7 +240,38 @@ def test_deck_holds_every_instance_from_the_new_value():
 
     text = constraints.deck("knot_tmrdff_1", RECOVERY, VDD, "S1 VGND VSS SLEEP 0 switch", nets)
     assert "VSLEEP sleep 0 pwl(" in text
-    assert len([line for line in text.splitlines() if line.startswith(".ic")]) == 2
+    assert len([line for line in text.splitlines() if line.startswith(".ic")]) == 8
+    assert "Cnew1_load0 q_new1_load0 0 1e-15" in text and "Cnew0_load3 q_new0_load3 0 3e-13" in text
+
+
+FIXTURE = """
+* the footer's stand-in
+S1 VGND VSS SLEEP 0 knot_footer_switch
+R1 vgnd 0 1e12
+.model knot_footer_switch sw vt=0.6 vh=0.1 ron=1 roff=1e12
+"""
+
+
+def test_each_instance_has_its_own_fixture():
+    elements, dots = constraints.own_fixture(FIXTURE, "new1_load2")
+    assert elements == ["S1_new1_load2 vgnd_new1_load2 VSS SLEEP 0 knot_footer_switch",
+                        "R1_new1_load2 vgnd_new1_load2 0 1e12"]
+    assert dots == [".model knot_footer_switch sw vt=0.6 vh=0.1 ron=1 roff=1e12"]
+    nets = {name: [name] for name in ("memorynode2", "memorynode1", "slaveout", "node3")}
+    text = constraints.deck("knot_rdff_1", REMOVAL, VDD, FIXTURE, nets)
+    assert text.count(".model knot_footer_switch") == 1
+    assert text.count(" knot_footer_switch\n") == len(constraints.instances(REMOVAL))
+    assert " vgnd " not in text and "S1 VGND" not in text
+
+
+@pytest.mark.parametrize("fixture", [
+    "S1 VSS 0 SLEEP 0 knot_footer_switch\n.model knot_footer_switch sw",
+    "S1 VGND VSS SLEEP 0\n+ knot_footer_switch",
+    "",
+])
+def test_a_fixture_off_vgnd_or_continued_fails(fixture):
+    with pytest.raises(spice.SpiceError):
+        constraints.own_fixture(fixture, "new0_load0")
 
 
 # judging one run
@@ -238,20 +298,22 @@ def test_judge_written_and_lost():
     written = constraints.judge(made_up(PULSE, {"*": (VDD, VDD)}), PULSE, NETS, VDD)
     assert len(written) == 4 and max(written.values()) == pytest.approx(0)
     lost = constraints.judge(made_up(REMOVAL, {"*": (0, 0)}), REMOVAL, NETS, VDD)
-    assert lost == pytest.approx({(0.3e-12, 0): 100, (0.3e-12, 1): 100})
+    assert lost == pytest.approx({(load, new): 100 for load in constraints.WAKE_LOADS for new in (0, 1)})
 
 
 def test_judge_takes_the_farther_of_q_and_memorynode2():
-    ends = {"new1_load0": (0.9 * VDD, 0.6 * VDD), "new0_load0": (0.7 * VDD, 0.94 * VDD)}
+    ends = {"new1_load1": (0.9 * VDD, 0.6 * VDD), "new0_load3": (0.7 * VDD, 0.94 * VDD), "*": (VDD, VDD)}
     errors = constraints.judge(made_up(RECOVERY, ends), RECOVERY, NETS, VDD)
-    assert errors == pytest.approx({(0.3e-12, 1): 40, (0.3e-12, 0): 30})
+    assert errors[(0.0234e-12, 1)] == pytest.approx(40) and errors[(0.3e-12, 0)] == pytest.approx(30)
+    assert len(errors) == 8 and sorted(errors.values())[-3] == pytest.approx(0)
 
 
 def test_judge_every_copy():
     nets = {"memorynode2": ["memorynode2a", "memorynode2b", "memorynode2c"]}
     table = made_up(LONG, {"*": (VDD, VDD)}, nets=nets["memorynode2"])
     table["v(xnew0_load0.memorynode2b)"][-1] = 0.6
-    assert constraints.judge(table, LONG, nets, VDD) == pytest.approx({(0.3e-12, 0): 50, (0.3e-12, 1): 0})
+    errors = constraints.judge(table, LONG, nets, VDD)
+    assert errors[(0.001e-12, 0)] == pytest.approx(50) and errors[(0.001e-12, 1)] == pytest.approx(0)
 
 
 def test_judge_just_past_the_band_of_the_start():
@@ -335,8 +397,20 @@ def test_main_prints_the_worst_of_each_kind(tmp_path, monkeypatch, capsys, fake_
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
     assert figures == {"pulse_error_pct": 0, "pulse_short_error_pct": 0, "removal_error_pct": 100,
                        "recovery_error_pct": 0, "recovery_long_error_pct": 0}
-    assert out.count(": lost,") == 4 and out.count(": written,") == 12 + 4 + 8 + 12 + 4
+    # two removal runs at the slowest CLK slew lose all eight instances each
+    assert out.count(": lost,") == 16 and out.count(": written,") == 12 + 4 + 32 + 48 + 4
     assert len(list((tmp_path / "runs").iterdir())) == 18
+
+
+def test_main_sweeping_at_the_fastest_clock_slew(tmp_path, monkeypatch, capsys, fake_ngspice):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr("sys.argv", ["constraints.py", "knot_rdff_1", "--load-sweep", "fastest"])
+    fake_ngspice("LOST = {('removal', 2.507)}\n" + FAKE, sys.executable)
+    assert constraints.main() == 0
+    out = capsys.readouterr().out
+    assert "removal_error_pct = 100" in out
+    # the two removal runs at the slowest CLK slew hold 0.3 pF alone
+    assert out.count(": lost,") == 4 and out.count(": written,") == 12 + 4 + 20 + 24 + 4
 
 
 def test_main_with_every_case_written(tmp_path, monkeypatch, capsys, fake_ngspice):
@@ -398,6 +472,8 @@ def test_main_on_a_short_run_fails(tmp_path, monkeypatch, capsys, fake_ngspice):
 
 def test_main_without_a_cell_or_signoff_fails(monkeypatch):
     monkeypatch.setattr("sys.argv", ["constraints.py"])
+    assert constraints.main() == 2
+    monkeypatch.setattr("sys.argv", ["constraints.py", "knot_rdff_1", "--load-sweep", "slowest"])
     assert constraints.main() == 2
     monkeypatch.setattr("sys.argv", ["constraints.py", "knot_rdff_1"])
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):

@@ -14,10 +14,16 @@ VALUES = (0, 1)
 KINDS = ("pulse", "pulse_short", "removal", "recovery", "recovery_long")
 RECOVERIES = ("recovery", "recovery_long")
 
+# the CLK slews at which removal and recovery take WAKE_LOADS, the others taking LARGEST
+SWEEPS = ("every", "fastest")
+
 # The CLK-high pulse runs with the two loads of the index at which the narrowest widths lost the write in
-# knot_rdff_1, and the wake runs with the largest load. The characteriser takes the pulse at all five.
-LOADS = (0.0234e-12, 0.0648e-12)
-LOAD = 0.3e-12
+# knot_rdff_1. The removal and recovery runs, whose pulses have the Liberty width too, take the three
+# lightest loads, at which knot_rdff_1 lost writes that 0.3 pF kept, and the largest, since STA lets any
+# load meet the scalar recovery and removal. The characteriser takes all five loads of the index.
+PULSE_LOADS = (0.0234e-12, 0.0648e-12)
+WAKE_LOADS = (0.001e-12, 0.0234e-12, 0.0648e-12, 0.3e-12)
+LARGEST = (0.3e-12,)
 SLEEP_SLEWS = (0.0186e-9, 2.5074e-9)
 LONG_SLEW = 0.0186e-9
 LONG_WIDTH = 5e-9
@@ -68,7 +74,7 @@ class Run:
     width: float
     sleep_slew: float = None
     offset: float = 0.0
-    loads: tuple = (LOAD,)
+    loads: tuple = WAKE_LOADS
 
     @property
     def name(self):
@@ -130,14 +136,18 @@ def read_limits(library, cell):
                   scalar(removal, cell, "removal_falling") * scale)
 
 
-def plan(limits):
-    runs = [Run("pulse", slew, width, loads=LOADS) for slew, width in limits.widths]
+def plan(limits, sweep="every"):
+    if sweep not in SWEEPS:
+        raise spice.SpiceError(f"no load sweep {sweep!r}; the sweeps are {', '.join(SWEEPS)}")
+    runs = [Run("pulse", slew, width, loads=PULSE_LOADS) for slew, width in limits.widths]
     slew, width = limits.widths[0]
-    runs.append(Run("pulse_short", slew, SHORT * width, loads=LOADS))
+    runs.append(Run("pulse_short", slew, SHORT * width, loads=PULSE_LOADS))
     for kind, offset in (("removal", limits.removal), ("recovery", limits.recovery)):
-        for slew, width in limits.widths:
-            runs += [Run(kind, slew, width, sleep_slew, offset) for sleep_slew in SLEEP_SLEWS]
-    runs += [Run("recovery_long", LONG_SLEW, LONG_WIDTH, sleep_slew, limits.recovery) for sleep_slew in SLEEP_SLEWS]
+        for index, (slew, width) in enumerate(limits.widths):
+            loads = WAKE_LOADS if sweep == "every" or index == 0 else LARGEST
+            runs += [Run(kind, slew, width, sleep_slew, offset, loads) for sleep_slew in SLEEP_SLEWS]
+    runs += [Run("recovery_long", LONG_SLEW, LONG_WIDTH, sleep_slew, limits.recovery, LARGEST)
+             for sleep_slew in SLEEP_SLEWS]
     return runs
 
 
@@ -240,6 +250,26 @@ def signals(run, nets):
     return out
 
 
+def own_fixture(fixture, label):
+    """The fixture's elements for one instance, each named with _LABEL and with VGND renamed vgnd_LABEL,
+    and its dot lines, which every instance shares."""
+    elements, dots = [], []
+    for line in fixture.strip().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("."):
+            dots.append(" ".join(words))
+            continue
+        if words[0].startswith("+"):
+            raise spice.SpiceError(f"the fixture continues a line, which the bench does not read: {line.strip()}")
+        nets = [f"vgnd_{label}" if word.lower() == "vgnd" else word for word in words[1:]]
+        elements.append(" ".join([f"{words[0]}_{label}", *nets]))
+    if not any(f"vgnd_{label}" in element.split() for element in elements):
+        raise spice.SpiceError("the fixture does not reach VGND")
+    return elements, dots
+
+
 def title(cell, run):
     text = f"{cell} {run.kind} constraints, CLK slew {run.clock_slew * 1e9:.4g} ns, width {run.width * 1e9:.6g} ns"
     if run.sleep_slew is not None:
@@ -266,13 +296,18 @@ def deck(cell, run, vdd, fixture, nets, times=TIMES):
     lines += [f"VD{new} d{new} 0 {min_pulse.pwl(data_points(run, new, vdd, times))}" for new in VALUES]
     for label, load, new in instances(run):
         lines += [
-            f"X{label} d{new} clk sleep q_{label} vdd vss vgnd {cell}",
+            f"X{label} d{new} clk sleep q_{label} vdd vss vgnd_{label} {cell}",
             f"C{label} q_{label} 0 {load:g}",
         ]
+
+    # Ten knot_tmrdff_1 on one VGND lost at ss a removal that each kept on a switch of its own, since their
+    # gated nets float together in sleep. Each instance therefore has its own copy of the fixture.
+    lines += ["", "* the fixture of signoff/knot.toml, one copy for each instance"]
+    for label, _, _ in instances(run):
+        elements, dots = own_fixture(fixture, label)
+        lines += elements
+    lines += dots
     lines += [
-        "",
-        "* the fixture of signoff/knot.toml",
-        fixture.strip(),
         "",
         "* the operating point is released at the new value, and the earlier write brings the old one",
         *[setup.start_state(nets, label, new, vdd) for label, _, new in instances(run)],
@@ -338,12 +373,22 @@ def verdict_line(run, load, new, error):
     return text + f", load {load * 1e12:.4g} pF, new value {new}: {verdict}, {error:.3g} % of VDD from the new value"
 
 
+def arguments(words):
+    """The cell, and the CLK slews at which removal and recovery sweep the loads."""
+    if len(words) == 1:
+        return words[0], "every"
+    if len(words) == 3 and words[1] == "--load-sweep" and words[2] in SWEEPS:
+        return words[0], words[2]
+    return None
+
+
 def main():
-    if len(sys.argv) != 2:
-        print("constraints bench: name the cell, as in 'python3 benches/constraints.py knot_rdff_1'",
-              file=sys.stderr)
+    chosen = arguments(sys.argv[1:])
+    if chosen is None:
+        print("constraints bench: name the cell, as in 'python3 benches/constraints.py knot_rdff_1', and "
+              f"optionally the load sweep, as in '--load-sweep fastest' ({' or '.join(SWEEPS)})", file=sys.stderr)
         return 2
-    cell = sys.argv[1]
+    cell, sweep = chosen
 
     try:
         signoff = spice.signoff_environment("constraints")
@@ -353,7 +398,7 @@ def main():
         fixture = sleep.fixture_of(CONFIG, cell)
         nets = min_pulse.state_nets(signoff.netlist, cell)
         vdd = signoff.vdd
-        runs = plan(limits)
+        runs = plan(limits, sweep)
         for run in runs:
             check_timing(run)
         print(f"# {cell} at {corner}, {vdd:g} V, {temp:g} C, against the Liberty of {corner}: removal "

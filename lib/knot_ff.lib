@@ -548,7 +548,7 @@ library (knot_ff) {
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "1.625"
+          "1.75"
           );
         }
       }
@@ -557,7 +557,7 @@ library (knot_ff) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "2.15625"
+          "2.4375"
           );
         }
       }

@@ -548,7 +548,7 @@ library (knot_ss) {
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "2.5"
+          "3"
           );
         }
       }
@@ -557,7 +557,7 @@ library (knot_ss) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "2.625"
+          "3.375"
           );
         }
       }

@@ -548,7 +548,7 @@ library (knot_tt) {
         timing_type : recovery_rising;
         rise_constraint (scalar) {
           values ( \
-          "2.125"
+          "2.25"
           );
         }
       }
@@ -557,7 +557,7 @@ library (knot_tt) {
         timing_type : removal_falling;
         fall_constraint (scalar) {
           values ( \
-          "2.25"
+          "2.53125"
           );
         }
       }

@@ -426,11 +426,12 @@ def test_recovery_and_removal_take_the_liberty_width_at_each_clock_slew(slower, 
     assert set(later) == {("recovery",), ("removal",)}
     for (kind,), (call, cases) in later.items():
         assert call == (plan.cell.recovery if kind == "recovery" else plan.cell.removal)
-        assert len(cases) == 2 * len(cells.PULSE_SLEWS) * len(cells.WAKE_SLEWS)
-        assert {case[:3] for case in cases} == set(product((0, 1), cells.WAKE_SLEWS, cells.PULSE_SLEWS))
-        for _, _, clock_slew, width in cases:
+        assert len(cases) == 2 * len(cells.PULSE_SLEWS) * len(cells.WAKE_SLEWS) * len(cells.LOADS)
+        assert {case[:3] + case[4:] for case in cases} == \
+            set(product((0, 1), cells.WAKE_SLEWS, cells.PULSE_SLEWS, cells.LOADS))
+        for _, _, clock_slew, width, _ in cases:
             assert width == pytest.approx(300e-12 + cells.PULSE_SLEWS.index(clock_slew) * 100e-12)
-        assert cases[0][:3] == (1, cells.WAKE_SLEWS[-1], cells.PULSE_SLEWS[0])
+        assert cases[0][:3] + cases[0][4:] == (1, cells.WAKE_SLEWS[-1], cells.PULSE_SLEWS[0], cells.PULSE_LOADS[0])
 
 
 def test_recovery_and_removal_without_the_widths_fail(tmp_path):
@@ -533,24 +534,38 @@ def mid_points(wave, direction, count=1):
 @pytest.mark.parametrize("offset", [0.0, 1.5e-9])
 def test_removal_trial_places_sleep_after_the_pulse_of_the_width(clock_slew, width, offset, tmp_path):
     bench = RecordingBench(triple_levels(0.0, {"": 0.0}))
-    FlipFlop(bench, tmp_path).removal_trial(1, 2.5074e-9, clock_slew, width, offset)
+    FlipFlop(bench, tmp_path).removal_trial(1, 2.5074e-9, clock_slew, width, 0.0234e-12, offset)
     clock, sleep = bench.sources["CLK"], bench.sources["SLEEP"]
     rises, falls = mid_points(clock, "rise"), mid_points(clock, "fall")
     assert falls[0] - rises[0] == pytest.approx(width, abs=1e-15)
     assert mid_points(sleep, "fall")[0] - falls[0] == pytest.approx(offset, abs=1e-15)
-    assert bench.loads == {"Q": flipflop.WAKE_LOAD}
+    assert bench.loads == {"Q": 0.0234e-12}
 
 
 @pytest.mark.parametrize("sleep_slew", [0.0186e-9, 2.5074e-9])
 @pytest.mark.parametrize("offset", [0.0, 6e-9])
 def test_recovery_trial_places_the_pulse_after_the_wake(sleep_slew, offset, tmp_path):
     bench = RecordingBench(triple_levels(0.0, {"": 0.0}))
-    FlipFlop(bench, tmp_path).recovery_trial(0, sleep_slew, 0.6408e-9, 0.5e-9, offset)
+    FlipFlop(bench, tmp_path).recovery_trial(0, sleep_slew, 0.6408e-9, 0.5e-9, 0.001e-12, offset)
     clock, sleep = bench.sources["CLK"], bench.sources["SLEEP"]
     rises, falls = mid_points(clock, "rise"), mid_points(clock, "fall")
     assert rises[0] - mid_points(sleep, "rise")[0] == pytest.approx(offset, abs=1e-15)
     assert falls[0] - rises[0] == pytest.approx(0.5e-9, abs=1e-15)
-    assert bench.loads == {"Q": flipflop.WAKE_LOAD}
+    assert bench.loads == {"Q": 0.001e-12}
+
+
+@pytest.mark.parametrize("kind, reach", [("recovery", flipflop.RECOVERY_REACH), ("removal", flipflop.REMOVAL_REACH)])
+def test_recovery_and_removal_take_the_worst_load_in_either_order(kind, reach, tmp_path):
+    # the light load needs 3 ns and the heavy one 1 ns
+    needed = {0.0234e-12: 3e-9, 0.3e-12: 1e-9}
+    cell = FlipFlop(StartBench({}), tmp_path)
+    trial = lambda stored, sleep_slew, clock_slew, width, load, offset: offset >= needed[load]
+    setattr(cell, f"{kind}_trial", trial)
+    step = reach / 2 ** flipflop.SEARCH_STEPS
+    for loads in ((0.0234e-12, 0.3e-12), (0.3e-12, 0.0234e-12)):
+        cases = [(1, 2.5074e-9, 0.0186e-9, 0.3e-9, load) for load in loads]
+        found = getattr(cell, kind)(cases)
+        assert 3e-9 + flipflop.GUARD_STEPS * step <= found < 3e-9 + (flipflop.GUARD_STEPS + 1) * step
 
 
 def test_only_the_clock_high_width_takes_the_guard(tmp_path):

@@ -27,8 +27,8 @@ module knot_rdff_1 (
     (SLEEP => Q) = (0.689489, 1.40064, 1.32289, 0.689489, 0.645983, 1.40064);
     $setuphold(posedge CLK, posedge D, 0.0956875, -0.0478438);
     $setuphold(posedge CLK, negedge D, 0.0478438, 0);
-    $recovery(posedge SLEEP, posedge CLK, 2.125);
-    $removal(negedge SLEEP, negedge CLK, 2.25);
+    $recovery(posedge SLEEP, posedge CLK, 2.25);
+    $removal(negedge SLEEP, negedge CLK, 2.53125);
     $width(posedge CLK, 0.269742);
     $width(negedge CLK, 0.11107);
   endspecify

@@ -141,7 +141,7 @@ hold of D rising, falling             -48, 0 (-56, -32)    -72, 0 (-93, -46)    
 CLK pulse high, low                   270, 111 (112, 131)  508, 159 (176, 214)  190, 79 (77, 86)
 SLEEP to Q enable, Q rising, falling  689, 1401            1309, 2567           400, 797
 SLEEP to Q disable, from Q low, high  1323, 646            2431, 1003           762, 409
-recovery and removal of SLEEP         2125, 2250           2500, 2625           1625, 2156
+recovery and removal of SLEEP         2250, 2531           3000, 3375           1750, 2438
 ====================================  ===================  ===================  =================
 
 .. end of the timing table

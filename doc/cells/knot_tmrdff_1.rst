@@ -56,7 +56,7 @@ hold of D rising, falling             -48, 0 (-48, 0)          -72, 0 (-72, 0)  
 CLK pulse high, low                   444, 111 (270, 111)      920, 175 (508, 159)      254, 79 (190, 79)
 SLEEP to Q enable, Q rising, falling  1686, 3814 (689, 1401)   3429, 7269 (1309, 2567)  902, 2068 (400, 797)
 SLEEP to Q disable, from Q low, high  4239, 2241 (1323, 646)   7387, 3677 (2431, 1003)  2371, 1263 (762, 409)
-recovery and removal of SLEEP         4750, 2625 (2125, 2250)  7625, 3562 (2500, 2625)  3125, 2250 (1625, 2156)
+recovery and removal of SLEEP         4750, 2625 (2250, 2531)  7625, 3562 (3000, 3375)  3125, 2250 (1750, 2438)
 ====================================  =======================  =======================  =======================
 
 .. end of the timing table

@@ -39,6 +39,7 @@ class FlipFlopJobs:
 
     copies = ("",)
     input_slews = SLEWS
+    wake_loads = PULSE_LOADS
 
     def __init__(self, name, bench, folder):
         self.name = name
@@ -77,12 +78,14 @@ class FlipFlopJobs:
 
     def later_jobs(self, own, reference=None):
         """Recovery and removal, each with CLK-high pulses of the width that the cell's own Liberty
-        table will give at each CLK slew, at both SLEEP slews and both stored values. The fastest CLK
-        edge, the slowest SLEEP edge and a stored 1 come first, since they most often set the figure,
-        and every later case then needs one run."""
+        table will give at each CLK slew, at both SLEEP slews, both stored values and each load of
+        wake_loads, since STA lets any load up to max_capacitance meet the two scalars. The fastest CLK
+        edge, the slowest SLEEP edge, the loads in the order of the pulse widths and a stored 1 come
+        first, since they most often set the figure, and every later case then needs one run."""
         widths = {slew: worst(own[("pulse", "high", data, slew)] for data in (0, 1)) for slew in PULSE_SLEWS}
-        cases = [(stored, sleep_slew, clock_slew, widths[clock_slew])
-                 for clock_slew in PULSE_SLEWS for sleep_slew in reversed(WAKE_SLEWS) for stored in (1, 0)]
+        cases = [(stored, sleep_slew, clock_slew, widths[clock_slew], load)
+                 for clock_slew in PULSE_SLEWS for sleep_slew in reversed(WAKE_SLEWS) for load in self.wake_loads
+                 for stored in (1, 0)]
         return {("recovery",): (self.cell.recovery, cases), ("removal",): (self.cell.removal, cases)}
 
     def liberty(self, results, area):

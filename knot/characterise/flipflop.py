@@ -18,9 +18,6 @@ PULSE_REACH = 2e-9
 REMOVAL_REACH = 12e-9
 RECOVERY_REACH = 16e-9
 
-# Q's load while recovery and removal are measured, the largest of the index
-WAKE_LOAD = 0.3e-12
-
 # At the least CLK-high width that writes knot_tmrdff_1 at tt and the slowest slew, one copy's MemoryNode2
 # hovers near half VDD for some nanoseconds before it resolves, and a bench with a different history
 # loses the write. The CLK-high width, recovery and removal therefore take the next point of their grid.
@@ -265,7 +262,7 @@ class FlipFlop:
         return measure.least_passing_all(trials, 0.0, PULSE_REACH + ramp_of(slew), SEARCH_STEPS, margin=margin)
 
     # first CLK-high pulse after the wake, of the Liberty width at its slew
-    def recovery_trial(self, stored, sleep_slew, clock_slew, width, offset):
+    def recovery_trial(self, stored, sleep_slew, clock_slew, width, load, offset):
         sleep_ramp, clock_ramp = ramp_of(sleep_slew), ramp_of(clock_slew)
         clock, data = self.written(stored)
         data.edge(6e-9, self.level(1 - stored))
@@ -274,19 +271,18 @@ class FlipFlop:
         clock_at = rises_at + offset
         clock.pulse(clock_at, width, clock_ramp, self.vdd)
         stop = clock_at + width + clock_ramp + SETTLE + 4e-9
-        name = f"recovery_stored{stored}_{sleep_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, stored,
-                              loads={"Q": WAKE_LOAD})
+        name = f"recovery_stored{stored}_{sleep_slew:g}_{clock_slew:g}_{load * 1e15:g}ff_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, stored, loads={"Q": load})
         return self.stored(table, 1 - stored)
 
     def recovery(self, cases):
         """The least recovery at which every case writes, each case a stored value, a SLEEP slew,
-        a CLK slew and the CLK-high width there."""
+        a CLK slew, the CLK-high width there and a load on Q."""
         trials = [lambda offset, case=case: self.recovery_trial(*case, offset) for case in cases]
         return measure.least_passing_all(trials, 0.0, RECOVERY_REACH, SEARCH_STEPS, floor=True, margin=GUARD_STEPS)
 
     # SLEEP falling after a CLK-high pulse of the Liberty width at its slew
-    def removal_trial(self, stored, sleep_slew, clock_slew, width, offset):
+    def removal_trial(self, stored, sleep_slew, clock_slew, width, load, offset):
         sleep_ramp, clock_ramp = ramp_of(sleep_slew), ramp_of(clock_slew)
         clock, data = self.written(1 - stored)
         data.edge(6e-9, self.level(stored))
@@ -295,9 +291,8 @@ class FlipFlop:
         falls_at = rises_at + width + offset
         sleep = Wave(self.vdd).edge(falls_at, 0.0, sleep_ramp).edge(falls_at + sleep_ramp + SLEEP_LENGTH, self.vdd)
         stop = falls_at + sleep_ramp + SLEEP_LENGTH + 2 * SETTLE
-        name = f"removal_stored{stored}_{sleep_slew:g}_{clock_slew:g}_{offset * 1e12:.1f}ps"
-        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, 1 - stored,
-                              loads={"Q": WAKE_LOAD})
+        name = f"removal_stored{stored}_{sleep_slew:g}_{clock_slew:g}_{load * 1e15:g}ff_{offset * 1e12:.1f}ps"
+        table = self.simulate(name, {"CLK": clock, "D": data, "SLEEP": sleep}, stop, 1 - stored, loads={"Q": load})
         return self.stored(table, stored)
 
     def removal(self, cases):

@@ -434,6 +434,18 @@ def test_recovery_and_removal_take_the_liberty_width_at_each_clock_slew(slower, 
         assert cases[0][:3] + cases[0][4:] == (1, cells.WAKE_SLEWS[-1], cells.PULSE_SLEWS[0], cells.PULSE_LOADS[0])
 
 
+def test_triple_recovery_and_removal_take_the_largest_load(tmp_path):
+    plan = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path)
+    single = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path).jobs()
+    reference = {key: 0.0 for key in single if key[0] in ("setup", "hold")}
+    widths = {(data, slew): 400e-12 for data in (0, 1) for slew in cells.PULSE_SLEWS}
+    later = plan.later_jobs(pulse_results(plan, widths), reference)
+    for key in (("recovery",), ("removal",)):
+        cases = later[key][1]
+        assert len(cases) == 2 * len(cells.PULSE_SLEWS) * len(cells.WAKE_SLEWS)
+        assert {case[4] for case in cases} == {0.3e-12}
+
+
 def test_recovery_and_removal_without_the_widths_fail(tmp_path):
     plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)
     with pytest.raises(KeyError):

@@ -188,10 +188,13 @@ class TripleFlipFlopJobs(FlipFlopJobs):
     """knot_tmrdff_1, with fewer runs than knot_rdff_1 so that its three copies fit the CI budget.
 
     The enable arc takes only D at the stored value, the slower side of the two or within 0.02 % of
-    it wherever both were tried (doc/characterisation.rst), and the input energies take three slews."""
+    it wherever both were tried, and the input energies take three slews. Recovery and removal take
+    the largest load alone, because Q hangs off the voter's output stage and not off the copies' Node3,
+    and over every load of the index they came out the same at tt, ss and ff (doc/characterisation.rst)."""
 
     copies = ("a", "b", "c")
     input_slews = CONSTRAINT_SLEWS
+    wake_loads = LOADS[-1:]
 
     # its masters are knot_rdff_1's, whose setup and hold start its searches
     reference = "knot_rdff_1"

@@ -460,6 +460,13 @@ def test_only_the_clock_high_width_takes_every_load(level, loaded, tmp_path):
             assert (sorted(call[-1]) == cells.LOADS if loaded else len(call) == 4)
 
 
+def test_triple_clock_high_width_takes_one_load(tmp_path):
+    plan = cells.TripleFlipFlopJobs("knot_tmrdff_1", tiny_bench(tmp_path), tmp_path)
+    highs = [call for key, call in plan.jobs().items() if key[:2] == ("pulse", "high")]
+    assert len(highs) == 2 * len(cells.PULSE_SLEWS)
+    assert all(call[-1] == [0.0648e-12] for call in highs)
+
+
 @pytest.mark.parametrize("pin", ["CLK", "D", "SLEEP"])
 def test_input_energy_keeps_each_edge_in_its_own_table(pin, tmp_path):
     plan = cells.FlipFlopJobs("knot_rdff_1", tiny_bench(tmp_path), tmp_path)

@@ -39,6 +39,7 @@ class FlipFlopJobs:
 
     copies = ("",)
     input_slews = SLEWS
+    pulse_loads = PULSE_LOADS
     wake_loads = PULSE_LOADS
 
     def __init__(self, name, bench, folder):
@@ -65,7 +66,7 @@ class FlipFlopJobs:
         # falls, and a load on Q couples Io's late swing back into Node3. Its width therefore takes every load.
         # A CLK-low pulse ends with CLK high and the slave open, so Q's load does not bear on it.
         for data, slew in product((0, 1), PULSE_SLEWS):
-            jobs[("pulse", "high", data, slew)] = (cell.pulse_width, "high", data, slew, PULSE_LOADS)
+            jobs[("pulse", "high", data, slew)] = (cell.pulse_width, "high", data, slew, self.pulse_loads)
             jobs[("pulse", "low", data, slew)] = (cell.pulse_width, "low", data, slew)
         for pin, slew, state in product(("CLK", "D", "SLEEP"), self.input_slews, (0, 1)):
             jobs[("input", pin, slew, state)] = (cell.input_edges, pin, slew, state)
@@ -188,12 +189,14 @@ class TripleFlipFlopJobs(FlipFlopJobs):
     """knot_tmrdff_1, with fewer runs than knot_rdff_1 so that its three copies fit the CI budget.
 
     The enable arc takes only D at the stored value, the slower side of the two or within 0.02 % of
-    it wherever both were tried, and the input energies take three slews. Recovery and removal take
-    the largest load alone, because Q hangs off the voter's output stage and not off the copies' Node3,
-    and over every load of the index they came out the same at tt, ss and ff (doc/characterisation.rst)."""
+    it wherever both were tried, and the input energies take three slews. The CLK-high width takes
+    64.8 fF alone and recovery and removal 0.3 pF alone, because Q hangs off the voter's output stage
+    and not off the copies' Node3, and over every load of the index all three came out the same at tt,
+    ss and ff (doc/characterisation.rst)."""
 
     copies = ("a", "b", "c")
     input_slews = CONSTRAINT_SLEWS
+    pulse_loads = PULSE_LOADS[:1]
     wake_loads = LOADS[-1:]
 
     # its masters are knot_rdff_1's, whose setup and hold start its searches

@@ -1,4 +1,4 @@
-knot_rdff_1 removal at tt by an offset scan over the characteriser's twelve cases, to check its search
+knot_rdff_1 removal at tt by an offset scan over the characteriser's twelve cases at each load of the index, to check its search
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -6,6 +6,7 @@ knot_rdff_1 removal at tt by an offset scan over the characteriser's twelve case
 .temp 25
 
 .param vdd=1.2
+.param load=0.3p
 .param fast_ramp={0.0186n/0.6}
 .param middle_ramp={0.6408n/0.6}
 .param slow_ramp={2.5074n/0.6}
@@ -40,7 +41,7 @@ VD1 d1 0 pwl(0 0 10n 0 10.1n {vdd})
 VSLEEP1 sleep1 0 pwl(0 {vdd} {sleep_falls-sleep_slow_ramp/2} {vdd} {sleep_falls+sleep_slow_ramp/2} 0
 + {wake_slow-wake_edge/2} 0 {wake_slow+wake_edge/2} {vdd})
 X1 d1 clk1 sleep1 q1 vdd vss vgnd1 knot_rdff_1
-CQ1 q1 0 0.3p
+CQ1 q1 0 {load}
 S1 vgnd1 vss sleep1 0 footer
 
 * case 2
@@ -50,7 +51,7 @@ VD2 d2 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VSLEEP2 sleep2 0 pwl(0 {vdd} {sleep_falls-sleep_slow_ramp/2} {vdd} {sleep_falls+sleep_slow_ramp/2} 0
 + {wake_slow-wake_edge/2} 0 {wake_slow+wake_edge/2} {vdd})
 X2 d2 clk2 sleep2 q2 vdd vss vgnd2 knot_rdff_1
-CQ2 q2 0 0.3p
+CQ2 q2 0 {load}
 S2 vgnd2 vss sleep2 0 footer
 
 * case 3
@@ -60,7 +61,7 @@ VD3 d3 0 pwl(0 0 10n 0 10.1n {vdd})
 VSLEEP3 sleep3 0 pwl(0 {vdd} {sleep_falls-sleep_fast_ramp/2} {vdd} {sleep_falls+sleep_fast_ramp/2} 0
 + {wake_fast-wake_edge/2} 0 {wake_fast+wake_edge/2} {vdd})
 X3 d3 clk3 sleep3 q3 vdd vss vgnd3 knot_rdff_1
-CQ3 q3 0 0.3p
+CQ3 q3 0 {load}
 S3 vgnd3 vss sleep3 0 footer
 
 * case 4
@@ -70,7 +71,7 @@ VD4 d4 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VSLEEP4 sleep4 0 pwl(0 {vdd} {sleep_falls-sleep_fast_ramp/2} {vdd} {sleep_falls+sleep_fast_ramp/2} 0
 + {wake_fast-wake_edge/2} 0 {wake_fast+wake_edge/2} {vdd})
 X4 d4 clk4 sleep4 q4 vdd vss vgnd4 knot_rdff_1
-CQ4 q4 0 0.3p
+CQ4 q4 0 {load}
 S4 vgnd4 vss sleep4 0 footer
 
 * case 5
@@ -80,7 +81,7 @@ VD5 d5 0 pwl(0 0 10n 0 10.1n {vdd})
 VSLEEP5 sleep5 0 pwl(0 {vdd} {sleep_falls-sleep_slow_ramp/2} {vdd} {sleep_falls+sleep_slow_ramp/2} 0
 + {wake_slow-wake_edge/2} 0 {wake_slow+wake_edge/2} {vdd})
 X5 d5 clk5 sleep5 q5 vdd vss vgnd5 knot_rdff_1
-CQ5 q5 0 0.3p
+CQ5 q5 0 {load}
 S5 vgnd5 vss sleep5 0 footer
 
 * case 6
@@ -90,7 +91,7 @@ VD6 d6 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VSLEEP6 sleep6 0 pwl(0 {vdd} {sleep_falls-sleep_slow_ramp/2} {vdd} {sleep_falls+sleep_slow_ramp/2} 0
 + {wake_slow-wake_edge/2} 0 {wake_slow+wake_edge/2} {vdd})
 X6 d6 clk6 sleep6 q6 vdd vss vgnd6 knot_rdff_1
-CQ6 q6 0 0.3p
+CQ6 q6 0 {load}
 S6 vgnd6 vss sleep6 0 footer
 
 * case 7
@@ -100,7 +101,7 @@ VD7 d7 0 pwl(0 0 10n 0 10.1n {vdd})
 VSLEEP7 sleep7 0 pwl(0 {vdd} {sleep_falls-sleep_fast_ramp/2} {vdd} {sleep_falls+sleep_fast_ramp/2} 0
 + {wake_fast-wake_edge/2} 0 {wake_fast+wake_edge/2} {vdd})
 X7 d7 clk7 sleep7 q7 vdd vss vgnd7 knot_rdff_1
-CQ7 q7 0 0.3p
+CQ7 q7 0 {load}
 S7 vgnd7 vss sleep7 0 footer
 
 * case 8
@@ -110,7 +111,7 @@ VD8 d8 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VSLEEP8 sleep8 0 pwl(0 {vdd} {sleep_falls-sleep_fast_ramp/2} {vdd} {sleep_falls+sleep_fast_ramp/2} 0
 + {wake_fast-wake_edge/2} 0 {wake_fast+wake_edge/2} {vdd})
 X8 d8 clk8 sleep8 q8 vdd vss vgnd8 knot_rdff_1
-CQ8 q8 0 0.3p
+CQ8 q8 0 {load}
 S8 vgnd8 vss sleep8 0 footer
 
 * case 9
@@ -120,7 +121,7 @@ VD9 d9 0 pwl(0 0 10n 0 10.1n {vdd})
 VSLEEP9 sleep9 0 pwl(0 {vdd} {sleep_falls-sleep_slow_ramp/2} {vdd} {sleep_falls+sleep_slow_ramp/2} 0
 + {wake_slow-wake_edge/2} 0 {wake_slow+wake_edge/2} {vdd})
 X9 d9 clk9 sleep9 q9 vdd vss vgnd9 knot_rdff_1
-CQ9 q9 0 0.3p
+CQ9 q9 0 {load}
 S9 vgnd9 vss sleep9 0 footer
 
 * case 10
@@ -130,7 +131,7 @@ VD10 d10 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VSLEEP10 sleep10 0 pwl(0 {vdd} {sleep_falls-sleep_slow_ramp/2} {vdd} {sleep_falls+sleep_slow_ramp/2} 0
 + {wake_slow-wake_edge/2} 0 {wake_slow+wake_edge/2} {vdd})
 X10 d10 clk10 sleep10 q10 vdd vss vgnd10 knot_rdff_1
-CQ10 q10 0 0.3p
+CQ10 q10 0 {load}
 S10 vgnd10 vss sleep10 0 footer
 
 * case 11
@@ -140,7 +141,7 @@ VD11 d11 0 pwl(0 0 10n 0 10.1n {vdd})
 VSLEEP11 sleep11 0 pwl(0 {vdd} {sleep_falls-sleep_fast_ramp/2} {vdd} {sleep_falls+sleep_fast_ramp/2} 0
 + {wake_fast-wake_edge/2} 0 {wake_fast+wake_edge/2} {vdd})
 X11 d11 clk11 sleep11 q11 vdd vss vgnd11 knot_rdff_1
-CQ11 q11 0 0.3p
+CQ11 q11 0 {load}
 S11 vgnd11 vss sleep11 0 footer
 
 * case 12
@@ -150,7 +151,7 @@ VD12 d12 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 VSLEEP12 sleep12 0 pwl(0 {vdd} {sleep_falls-sleep_fast_ramp/2} {vdd} {sleep_falls+sleep_fast_ramp/2} 0
 + {wake_fast-wake_edge/2} 0 {wake_fast+wake_edge/2} {vdd})
 X12 d12 clk12 sleep12 q12 vdd vss vgnd12 knot_rdff_1
-CQ12 q12 0 0.3p
+CQ12 q12 0 {load}
 S12 vgnd12 vss sleep12 0 footer
 
 .model footer sw vt=0.6 vh=0.1 ron=1 roff=1e12
@@ -185,77 +186,89 @@ compose sleep_slews values 2.5074 2.5074 0.0186 0.0186 2.5074 2.5074 0.0186 0.01
 * comes from a second variable.
 set memory = .memorynode2
 
-* last offset at which each case lost the value, one step below the scan while it has lost none
-let last_lost = vector(12) * 0 + 1.75
+* the scan at each load of the index on Q
+let overall = 0
+set overall_load = none
+foreach load 1e-15 2.34e-14 6.48e-14 1.8e-13 3e-13
+  alterparam load=$load
+  * last offset at which each case lost the value, one step below the scan while it has lost none
+  let last_lost = vector(12) * 0 + 1.75
 
-foreach offset 1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15 2.20 2.25 2.30 2.35 2.40 2.45 2.50 2.55 2.60 2.65 2.70 2.75 2.80 2.85 2.90
-  alterparam offset_ns=$offset
-  reset
-  tran 10p 84n 0 20p
-  set kept = ""
-  set lost = ""
+  foreach offset 1.80 1.85 1.90 1.95 2.00 2.05 2.10 2.15 2.20 2.25 2.30 2.35 2.40 2.45 2.50 2.55 2.60 2.65 2.70 2.75 2.80 2.85 2.90
+    alterparam offset_ns=$offset
+    reset
+    tran 10p 84n 0 20p
+    set kept = ""
+    set lost = ""
 
+    foreach case 1 2 3 4 5 6 7 8 9 10 11 12
+      let index = $case - 1
+      let new = stored[index] * 1.2
+      let old = 1.2 - new
+
+      * judged 40 ns after the wake
+      let judged = 16n + $offset * 1n + sleep_slews[index] / 0.6 * 1n + 60n
+
+      * meas prints every result, which would bury the summary, so its output is discarded
+      meas tran q_before find v(q$case) at=12n > /dev/null
+      meas tran memory_before find v(x$case$memory) at=12n > /dev/null
+      meas tran q_end find v(q$case) at=$&judged > /dev/null
+      meas tran memory_end find v(x$case$memory) at=$&judged > /dev/null
+
+      * benches/run_deck.sh fails a run whose log holds the word error
+      let written = (abs(q_before - old) lt 0.12) * (abs(memory_before - old) lt 0.12)
+      if written eq 0
+        echo "error: case $case does not hold the old value before the pulse at offset $offset ns"
+      end
+
+      * new value kept
+      let passed = (abs(q_end - new) lt 0.12) * (abs(memory_end - new) lt 0.12)
+      if passed eq 1
+        set kept = "$kept $case"
+      else
+        set lost = "$lost $case"
+        let last_lost[index] = $offset
+      end
+    end
+    echo "offset $offset ns: kept$kept, lost$lost"
+  end
+
+  * least offset from which each case keeps the value at every larger offset of the scan
+  let least = last_lost + 0.05
+  let largest = vecmax(least)
   foreach case 1 2 3 4 5 6 7 8 9 10 11 12
     let index = $case - 1
-    let new = stored[index] * 1.2
-    let old = 1.2 - new
-
-    * judged 40 ns after the wake
-    let judged = 16n + $offset * 1n + sleep_slews[index] / 0.6 * 1n + 60n
-
-    * meas prints every result, which would bury the summary, so its output is discarded
-    meas tran q_before find v(q$case) at=12n > /dev/null
-    meas tran memory_before find v(x$case$memory) at=12n > /dev/null
-    meas tran q_end find v(q$case) at=$&judged > /dev/null
-    meas tran memory_end find v(x$case$memory) at=$&judged > /dev/null
-
-    * benches/run_deck.sh fails a run whose log holds the word error
-    let written = (abs(q_before - old) lt 0.12) * (abs(memory_before - old) lt 0.12)
-    if written eq 0
-      echo "error: case $case does not hold the old value before the pulse at offset $offset ns"
-    end
-
-    * new value kept
-    let passed = (abs(q_end - new) lt 0.12) * (abs(memory_end - new) lt 0.12)
-    if passed eq 1
-      set kept = "$kept $case"
+    let value = stored[index]
+    let clock_slew = clock_slews[index]
+    let sleep_slew = sleep_slews[index]
+    let case_least = least[index]
+    if case_least gt 2.925
+      echo "case $case, CLK $&clock_slew ns, SLEEP $&sleep_slew ns, stored $&value: lost at 2.9 ns, the top of the scan"
     else
-      set lost = "$lost $case"
-      let last_lost[index] = $offset
+      echo "case $case, CLK $&clock_slew ns, SLEEP $&sleep_slew ns, stored $&value: kept from $&case_least ns"
     end
   end
-  echo "offset $offset ns: kept$kept, lost$lost"
-end
-
-* least offset from which each case keeps the value at every larger offset of the scan
-let least = last_lost + 0.05
-let largest = vecmax(least)
-foreach case 1 2 3 4 5 6 7 8 9 10 11 12
-  let index = $case - 1
-  let value = stored[index]
-  let clock_slew = clock_slews[index]
-  let sleep_slew = sleep_slews[index]
-  let case_least = least[index]
-  if case_least gt 2.925
-    echo "case $case, CLK $&clock_slew ns, SLEEP $&sleep_slew ns, stored $&value: lost at 2.9 ns, the top of the scan"
-  else
-    echo "case $case, CLK $&clock_slew ns, SLEEP $&sleep_slew ns, stored $&value: kept from $&case_least ns"
+  set setting = ""
+  foreach case 1 2 3 4 5 6 7 8 9 10 11 12
+    let index = $case - 1
+    if abs(least[index] - largest) lt 0.001
+      set setting = "$setting $case"
+    end
+  end
+  echo "load $load F: largest over the cases $&largest ns, set by case$setting"
+  if largest gt overall
+    let overall = largest
+    set overall_load = $load
   end
 end
-set setting = ""
-foreach case 1 2 3 4 5 6 7 8 9 10 11 12
-  let index = $case - 1
-  if abs(least[index] - largest) lt 0.001
-    set setting = "$setting $case"
-  end
-end
-echo "largest over the cases $&largest ns, set by case$setting"
+echo "largest over the cases and loads $&overall ns, at load $overall_load F"
 .endc
 
 * This deck checks whether knot_rdff_1 at tt keeps the value that a CLK-high pulse of the Liberty width
-* writes when SLEEP falls the offset after CLK falls, in the characteriser's twelve cases. In the run on
-* the Liberty widths of commit 5555b90, only cases 1, 5 and 9, which store 1 under the slow SLEEP edge,
-* lost the value. Case 1 lost it up to 2.10 ns and kept it from 2.15 ns, which sets the largest least
-* offset of the scan at 2.15 ns against the Liberty removal of 2.25 ns. Case 9 kept it from 1.95 ns,
-* case 5 from 1.85 ns and the other nine cases over the whole scan.
+* writes when SLEEP falls the offset after CLK falls, in the characteriser's twelve cases at each load
+* of the index on Q. In its run on the netlist extracted from commit 74d9432, with the Liberty widths of
+* commit 5555b90, only cases 1, 5 and 9, which store 1 under the slow SLEEP edge, lost the value. Case 1
+* kept it from 2.40 ns with 23.4 and 64.8 fF, which sets the largest least offset of the scan at 2.40 ns
+* against the Liberty removal of 2.531 ns. With 1 fF case 9 set the load's figure at 2.35 ns, and with
+* 0.18 and 0.3 pF case 1 did, at 2.20 and 2.15 ns.
 .end

@@ -754,9 +754,9 @@ Constraints bench
 Design
 ~~~~~~
 
-STA checks the min_pulse_width of CLK and the recovery_rising and removal_falling of SLEEP each on its own. The constraints bench (benches/constraints.py, with knot/bench/constraints.py) checks that they hold together, so that a write which meets all of them keeps its value. The command names the cell, as in ``python3 benches/constraints.py knot_rdff_1``, and knot_tmrdff_1 has an entry of its own. Each call reads the Liberty file of its own corner and stops with an error away from that corner's supply, temperature and models.
+STA checks the min_pulse_width of CLK and the recovery_rising and removal_falling of SLEEP each on its own, and it lets any load up to max_capacitance on Q meet the two scalars. The constraints bench (benches/constraints.py, with knot/bench/constraints.py) checks that they hold together, so that a write which meets all of them keeps its value with a light load on Q as well as a heavy one. The command names the cell, as in ``python3 benches/constraints.py knot_rdff_1``, and knot_tmrdff_1 has an entry of its own. Each call reads the Liberty file of its own corner and stops with an error away from that corner's supply, temperature and models.
 
-Each run holds one instance of the cell for each new value, and in the pulse runs one for each load as well, with VGND on the fixture's switch and the characteriser's transient options. Initial conditions start each instance at the new value. An earlier CLK pulse, 5 ns high with the ramp of the run's CLK slew, writes the old value with D at it, and D then moves to the new value. When the part under test begins, Q and every copy's MemoryNode2 must lie within 10 % of VDD of the old value, or the bench stops with an error.
+Each run holds one instance of the cell for each new value and each load of its case, with the characteriser's transient options. Every instance has VGND on its own copy of the fixture's switch, as in the characteriser. Ten knot_tmrdff_1 on one switch lost at ss a removal that each kept on its own, because their gated nets float together in sleep. Initial conditions start each instance at the new value. An earlier CLK pulse, 5 ns high with the ramp of the run's CLK slew, writes the old value with D at it, and D then moves to the new value. When the part under test begins, Q and every copy's MemoryNode2 must lie within 10 % of VDD of the old value, or the bench stops with an error.
 
 =================  ====================================================================================
 Case               Part under test
@@ -765,16 +765,19 @@ pulse              a CLK-high pulse of the Liberty width at each CLK slew of the
                    and 64.8 fF on Q and SLEEP high, judged 10 ns after the pulse
 pulse_short        as pulse at 0.0186 ns CLK slew with 0.7 times the Liberty width, where the write must
                    be lost
-removal            the same pulse with 0.3 pF on Q, SLEEP falling at the Liberty removal after CLK's
-                   falling 50 % point, 100 ns of sleep, judged 40 ns after SLEEP rises, at SLEEP slews
-                   of 0.0186 and 2.5074 ns
+removal            the same pulse with 1, 23.4 and 64.8 fF and 0.3 pF on Q, SLEEP falling at the Liberty
+                   removal after CLK's falling 50 % point, 100 ns of sleep, judged 40 ns after SLEEP
+                   rises, at SLEEP slews of 0.0186 and 2.5074 ns
 recovery           D at the complement of the stored value, a 20 ns sleep, then a CLK-high pulse of the
                    Liberty width at each CLK slew, rising at the Liberty recovery after SLEEP's rising
-                   50 % point, 0.3 pF on Q, judged 30 ns after the pulse, at both SLEEP slews
-recovery_long      as recovery with a 5 ns CLK-high pulse at 0.0186 ns CLK slew
+                   50 % point, with the loads of removal, judged 30 ns after the pulse, at both SLEEP
+                   slews
+recovery_long      as recovery with a 5 ns CLK-high pulse at 0.0186 ns CLK slew and 0.3 pF on Q
 =================  ====================================================================================
 
-A pulse narrower than its ramp is a triangle with the ramp's slope, as in the characteriser. The loads of the pulse case are the two at which the narrowest widths lost the write in knot_rdff_1. Edges are checked for their order before a run, so a removal or recovery so negative that the pulse would fall inside the sleep stops the bench.
+A pulse narrower than its ramp is a triangle with the ramp's slope, as in the characteriser. The loads of the pulse case are the two at which the narrowest widths lost the write in knot_rdff_1. Those of removal and recovery are the three lightest of the index, with which knot_rdff_1 lost writes that 0.3 pF kept, and the largest. The characteriser takes all five loads of the index. Edges are checked for their order before a run, so a removal or recovery so negative that the pulse would fall inside the sleep stops the bench.
+
+knot_tmrdff_1's entry adds ``--load-sweep fastest``, which gives its removal and recovery runs the four loads at 0.0186 ns CLK slew and 0.3 pF alone at the two slower slews. It is a cut of the cell's count of runs for the CI budget (section CI budget). Q of knot_tmrdff_1 is driven by the voter's output stage and not from the copies' Node3, and the bench without the cut wrote or kept every case of the cell at tt, ss and ff (section Results).
 
 Figures and spec rows
 ~~~~~~~~~~~~~~~~~~~~~
@@ -794,30 +797,19 @@ recovery_long_error_pct     recovery_long
 Results
 ~~~~~~~
 
-``signoff sim signoff/knot.toml constraints --corner CORNER`` and its constraints_tmr counterpart were run at each corner on the Liberty files of commit 152bc01. Those files gave recovery and removal of 0, except a recovery of 0.078 ns for knot_tmrdff_1 at ss. Removal was measured after a 5 ns CLK-high pulse, recovery with an 8 ns one, and the CLK-high widths with Q open.
-
-===============  ==========================================================================
-Cell             Cases lost
-===============  ==========================================================================
-knot_rdff_1      pulse at 0.0186 ns CLK slew with both loads at every corner, and at 0.6408 ns
-                 at ss; removal in 35 of 36 cases; recovery in 29 of 36
-knot_tmrdff_1    pulse at tt at 2.5074 ns CLK slew, copy C; removal and recovery in every
-                 case; recovery_long at ss with a stored 1 at both SLEEP slews
-===============  ==========================================================================
-
-The characteriser now takes the CLK-high width over every load and measures recovery and removal with pulses of that width, each with one guard step (Characterisation, section Measurements). On the Liberty files of commit 5555b90 the same commands write or keep the value in every case of both cells at every corner, the largest distance being 0.0041 % of VDD. The pulse_short case, added to the bench after that commit and run on the same files, loses the write at every corner in both cells, with figures of 91.8 to 100 % of VDD.
+``signoff sim signoff/knot.toml constraints --corner CORNER`` and its constraints_tmr counterpart were run at tt, ss and ff on the Liberty files of commit abe8080, whose recovery and removal of knot_rdff_1 take every load of the index. knot_tmrdff_1's entry was run without ``--load-sweep fastest``, with the four loads at every CLK slew. Every case of both cells wrote or kept its value, with a largest distance of 0.0040 % of VDD in a pulse case and 0.00012 % in a removal or recovery case, both at ss. The pulse_short case lost the write at every corner in both cells, by 91.8 to 100 % of VDD.
 
 Second methods
 ~~~~~~~~~~~~~~
 
-The removal and recovery cases are the characteriser's twelve, and benches/removal_second_method.sp and benches/recovery_second_method.sp scan them for knot_rdff_1 at tt with another start, another integration and later judgements (Characterisation, section Second methods). At the Liberty removal of 2.25 ns, a point of its scan, the removal deck keeps the value in all twelve cases, and the recovery deck writes in all twelve from 1.90 ns, below the Liberty recovery of 2.125 ns. Both agree with the bench at tt.
+The removal and recovery cases are the characteriser's twelve, and benches/removal_second_method.sp and benches/recovery_second_method.sp scan them for knot_rdff_1 at tt at each load of the index, with another start, another integration and later judgements (Characterisation, section Second methods). The removal deck keeps the value in every case and load from 2.40 ns, and the recovery deck writes it from 2.05 ns, below the Liberty removal of 2.531 ns and recovery of 2.25 ns. Both agree with the bench at tt.
 
 For the pulse case, the characteriser's own trial and the bench disagreed at knot_tmrdff_1's width before the guard step, 0.869 ns at tt and 2.5074 ns. The trial wrote copy C and the bench's run of commit 152bc01 lost it. The same deck with the pulse one, two and three steps wider, 0.917, 0.966 and 1.014 ns, run outside CI, wrote every copy of every instance, and the width now takes one such step.
 
 Simulation count and time
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A call makes 18 runs: three pulse runs and one pulse_short run of four instances, and six removal runs, six recovery runs and two recovery_long runs of two instances each. The six calls make 108 runs. In the two-core CI run of commit e4fa646 the runs of knot_rdff_1's three calls took 110 s and those of knot_tmrdff_1's 333 s, summed from the files that each run leaves.
+A call makes 18 runs: three pulse runs and one pulse_short run of four instances, six removal and six recovery runs, and two recovery_long runs of two instances. knot_rdff_1's removal and recovery runs hold eight instances each. knot_tmrdff_1's hold eight at 0.0186 ns CLK slew and two at the slower slews. The six calls make 108 runs. In the two-core CI run of commit 39aadd6 the runs of knot_rdff_1's three calls took 341 s and those of knot_tmrdff_1's 581 s, summed from the files that each run leaves. In that run a removal or recovery run of eight instances took 7 to 10 s for knot_rdff_1 and 24 to 28 s for knot_tmrdff_1, and a run of two instances 1 to 2 s and 4 to 7 s.
 
 Hold bench
 ----------
@@ -968,60 +960,60 @@ The second method's deck runs outside CI only, in 5 min 47 s on one core, most o
 CI budget
 ---------
 
-signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The CI runs of fresh clones of commits ca959d1, 47511de and e4fa646 were held to two cores with ``taskset -c 0,1`` and an empty HOME. They passed in 46 min 27 s, 56 min 47 s and 52 min 26 s. Commit 47511de simulated the writing clock pulse in every flip-flop trial. Commit e4fa646 takes the written state once and adds the constraints bench, the CLK-high widths over every load and the recovery and removal searches with pulses of the Liberty width. A second CI run of commit e4fa646 used the other six cores during the first 22 minutes of its two-core run.
+signoff runs the calls of its checks and benches in parallel over the machine's cores, and the characteriser runs its simulations on a pool as wide as the cores. The CI runs of fresh clones of commits e4fa646 and 39aadd6 were held to two cores with ``taskset -c 0,1`` and an empty HOME. Commit e4fa646 passed in 52 min 26 s, while a second CI run used the other six cores during its first 22 minutes. Commit 39aadd6, which adds the lighter loads to the constraints bench and to knot_rdff_1's recovery and removal, passed in 62 min 23 s with the other cores idle, over the 60 minutes that the plan allows (KNOT architecture, section Sign-off configuration), and signoff/pending lists it. A run of commit f3fe0ae, with the CLK-high width of knot_tmrdff_1 still over every load and two second-method decks on other cores, passed in 71 min 4 s.
 
 The CI run of commit 5596713, which the sections above cite where they name no other, ran ``CI=true bash .ci/run`` with an empty HOME on six cores. Its stages took 3 s (install), 418 s (make, with the characterisation's 3,381 runs in 404 s) and 615 s (make check). The run times that the sections give are read from the files that each ngspice run leaves in its folder, from the first file written to the last, on cores that signoff's other checks shared.
 
-======================  ============  ============  ============  ========================================================
-Stage or check          ca959d1       47511de       e4fa646       Count on e4fa646
-======================  ============  ============  ============  ========================================================
-install                 2 s           3 s           2 s
-make                    1,212 s       1,657 s       1,391 s       seven cells, and the characterisation's 3,683 runs in 1,376 s
-make check              1,573 s       1,747 s       1,753 s       787 unit tests, the latch-up check, then signoff
-drc                     30 s          54 s          24 s          seven cells
-abutment                38 s          67 s          74 s
-logic                   224 s         346 s         240 s         at three corners
-arcs                    448 s         528 s         447 s         253 items
-spec                    1,457 s       1,608 s       1,654 s       2,112 bench runs in 247 calls
-faults                  90 s          110 s         71 s          six entries
-whole run               2,787 s       3,407 s       3,146 s
-======================  ============  ============  ============  ========================================================
+======================  ============  ============  ========================================================
+Stage or check          e4fa646       39aadd6       Count on 39aadd6
+======================  ============  ============  ========================================================
+install                 2 s           3 s
+make                    1,391 s       1,494 s       seven cells, and the characterisation's 3,908 runs in 1,473 s
+make check              1,753 s       2,246 s       804 unit tests, the latch-up check, then signoff
+drc                     24 s          15 s          seven cells
+abutment                74 s          147 s
+logic                   240 s         368 s         at three corners
+arcs                    447 s         531 s         253 items
+spec                    1,654 s       2,116 s       2,112 bench runs in 247 calls
+faults                  71 s          92 s          six entries
+whole run               3,146 s       3,743 s
+======================  ============  ============  ========================================================
 
-signoff's checks overlap and share the two cores, so the check times add up to more than make check.
+signoff's checks overlap and share the two cores, so the check times add up to more than make check. Checks and benches that did not change between the two commits took from 38 % less (drc) to twice as long (abutment) on commit 39aadd6, logic 53 % and the sleep bench 21 % longer, so part of the difference is the machine's.
 
 Summed over the runs of each two-core clone, the characterisation took these times on one core.
 
 ===============  ======================  ======================
-Cell             ca959d1                 e4fa646
+Cell             e4fa646                 39aadd6
 ===============  ======================  ======================
-knot_tmrdff_1    1,107 runs, 1,379 s     1,250 runs, 1,607 s
-knot_rdff_1      1,704 runs, 862 s       1,863 runs, 998 s
-knot_maj3_1      564 runs, 124 s         564 runs, 111 s
+knot_tmrdff_1    1,250 runs, 1,607 s     1,178 runs, 1,496 s
+knot_rdff_1      1,863 runs, 998 s       2,160 runs, 1,272 s
+knot_maj3_1      564 runs, 111 s         564 runs, 133 s
 knot_footer_w8   6 runs, 1 s             6 runs, 1 s
 ===============  ======================  ======================
 
-The runs added on e4fa646 are the CLK-high widths over five loads, the twelve cases of recovery and removal with the cell's own widths, and one run per stored value that writes the start state.
+knot_rdff_1's added runs are the lighter loads of its recovery and removal. knot_tmrdff_1 takes its CLK-high width at 64.8 fF alone (Characterisation, section Measurements), which saves 72 runs.
 
-The benches' calls took these times summed over the two-core run of e4fa646, on cores that other checks shared.
+The benches' calls took these times summed over the two-core runs, on cores that other checks shared.
 
-================  ===========  ============  ===============
-Bench             Calls        Runs          Summed
-================  ===========  ============  ===============
-sleep             65           1,058         1,041 s
-min_pulse_tmr     35           280           577 s
-constraints_tmr   3            54            333 s
-hold_tmr          35           70            211 s
-min_pulse         35           280           196 s
-seu               3            108           157 s
-setup_tmr         3            27            129 s
-constraints       3            54            110 s
-hold              35           70            62 s
-setup             3            27            44 s
-footer            9            18            14 s
-leakage_tmr       6            24            7 s
-leakage           6            24            4 s
-isolation         6            18            3 s
-================  ===========  ============  ===============
+================  ===========  ============  ===============  ===============
+Bench             Calls        Runs          e4fa646          39aadd6
+================  ===========  ============  ===============  ===============
+sleep             65           1,058         1,041 s          1,255 s
+min_pulse_tmr     35           280           577 s            624 s
+constraints_tmr   3            54            333 s            581 s
+constraints       3            54            110 s            341 s
+hold_tmr          35           70            211 s            258 s
+min_pulse         35           280           196 s            219 s
+seu               3            108           157 s            180 s
+setup_tmr         3            27            129 s            120 s
+hold              35           70            62 s             79 s
+setup             3            27            44 s             47 s
+footer            9            18            14 s             19 s
+leakage_tmr       6            24            7 s              8 s
+leakage           6            24            4 s              6 s
+isolation         6            18            3 s              4 s
+================  ===========  ============  ===============  ===============
 
 The plan gives each part of release 1 an allowance on two cores (KNOT architecture, section Sign-off configuration). Two of them are measured here.
 
@@ -1030,12 +1022,12 @@ Part                                          Allowance           Measured on tw
 ============================================  ==================  ==========================================
 removal searches of the sleep bench kept to   about 9 min saved   1,306 fewer runs, from 2,364 to 1,058, about 9.8 min at 0.9 s a run
 tt, ss, ff and the supply bounds
-knot_tmrdff_1: characterisation, logic,       8 min               about 25 min on commit e4fa646
+knot_tmrdff_1: characterisation, logic,       8 min               about 27 min on commit 39aadd6
 arcs, its entries in the benches
 ============================================  ==================  ==========================================
 
-knot_tmrdff_1's figure is the sum of its characterisation, 1,607 s of one core or 13.4 min on two, and its six benches (min_pulse_tmr, constraints_tmr, hold_tmr, seu, setup_tmr and leakage_tmr), 1,414 s summed or 11.8 min. Its share of logic and arcs was not measured apart and is not in it. It is about three times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews, setup and hold searches that start near knot_rdff_1's figures, and searches of several cases that run a later case once where it passes. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
+knot_tmrdff_1's figure is the sum of its characterisation, 1,496 s of one core or 12.5 min on two, and its six benches (min_pulse_tmr, constraints_tmr, hold_tmr, seu, setup_tmr and leakage_tmr), 1,771 s summed or 14.8 min. Its share of logic and arcs was not measured apart and is not in it. It is more than three times its allowance, and signoff/pending lists it. The cell has three copies of knot_rdff_1's core and its runs take about twice as long, so at knot_rdff_1's counts of measurements it costs about as much as two knot_rdff_1. The cuts made so far are the ones that leave the tables unchanged or nearly so: one enable side state, three input slews, setup and hold searches that start near knot_rdff_1's figures, searches of several cases that run a later case once where it passes, one load for the CLK-high width, recovery and removal, and the constraints bench's load sweep at the fastest CLK slew only. The allowance would need fewer or coarser tables, which the plan does not name among the cuts.
 
-The whole run of commit e4fa646 leaves about 7.5 minutes on two cores. The parts still to come have allowances of 24 minutes in all, so later issues must cut further before they fit.
+The whole run of commit 39aadd6 is 2 min 23 s over the 60 minutes on two cores, and the parts still to come have allowances of 24 minutes in all. Further cuts of counts, or fewer runs in the searches, must come before those parts land.
 
 The CI run prints each stage's time, the characteriser prints its count and time within make, signoff prints each check's time, and .ci/run prints the count of ngspice runs and calls of each bench after signoff, the leakage benches' lists of misses and signoff/pending.

@@ -39,7 +39,7 @@ The measured figures of this page come from ``HOME=$(mktemp -d) CI=true bash .ci
 Liberty
 -------
 
-The characteriser (Characterisation) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and three cuts in its count of runs. The committed files equal those of the CI run, whose liberty and arcs checks passed for the cell at every item. The arcs check simulates neither flip-flop's disable arc, SLEEP energy, recovery or removal. The characteriser measures them in knot_tmrdff_1 with the code whose second methods are given for knot_rdff_1 (Characterisation, section Second methods).
+The characteriser (Characterisation) writes the cell's groups in lib/knot_tt.lib, lib/knot_ss.lib and lib/knot_ff.lib with the methods of knot_rdff_1 and five cuts in its count of runs. The committed files equal those of the CI run, whose liberty and arcs checks passed for the cell at every item. The arcs check simulates neither flip-flop's disable arc, SLEEP energy, recovery or removal. The characteriser measures them in knot_tmrdff_1 with the code whose second methods are given for knot_rdff_1 (Characterisation, section Second methods).
 
 ``python -m knot.characterise.tables doc/cells`` writes the tables below from the Liberty files, at the slews and load of knot_rdff_1's page, with knot_rdff_1's figures in parentheses.
 
@@ -61,7 +61,7 @@ recovery and removal of SLEEP         4750, 2625 (2250, 2531)  7625, 3562 (3000,
 
 .. end of the timing table
 
-The vote and the output inverter add about 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells. Its recovery is 1.9 to 3.1 times knot_rdff_1's and exceeds the enable arc of a stored 0, because its slaves are driven low again only once the shared SLEEP_D has risen (section Wake).
+The vote and the output inverter add about 140 to 180 ps at tt to the clock-to-Q of one copy. The setup and hold are those of knot_rdff_1 to within a step of the search, because D reaches three masters of the same sizes. The CLK-high pulse is longer, because CLK drives three clock inverters and three TGcell gates and the pulse must write all three retention cells. Its recovery is 1.8 to 2.5 times knot_rdff_1's and exceeds the enable arc of a stored 0, because its slaves are driven low again only once the shared SLEEP_D has risen (section Wake). Its removal lies within 0.19 ns of knot_rdff_1's and below it at ff, because Q hangs off the voter's output stage, so the light loads on Q that set knot_rdff_1's removal do not reach the copies' Node3.
 
 .. begin pins table, written by python -m knot.characterise.tables from the Liberty files
 
@@ -84,7 +84,7 @@ The cell leaks about two and a half times what knot_rdff_1 leaks awake and about
 Wake
 ----
 
-The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the Liberty recovery, and the constraints bench finds the first write after a wake keeping its value at that recovery at tt, ss and ff (Benches, section Constraints bench). Q holds its final value only after the enable arc.
+The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the Liberty recovery, and the constraints bench finds the first write after a wake keeping its value at that recovery at tt, ss and ff, with 1, 23.4 and 64.8 fF and 0.3 pF on Q at 0.0186 ns CLK slew and 0.3 pF at the slower slews (Benches, section Constraints bench). Q holds its final value only after the enable arc.
 
 The review of wider sleep inverters (Design review, section Review of wider sleep inverters in knot_tmrdff_1) edited wider sizes into copies of the schematic and of the extracted netlist. They shorten the enable arc, but the retention cell of a copy whose SlaveOut is upset in sleep then flips more often, though the vote still holds Q (H3). No size of the sleep inverters removes the charge sharing that flips such a copy at a fast wake edge (H4). No variant of the recipe with wider thick N devices or with two-finger devices routes at 21 tracks, so the sizes stay as drawn, and signoff/pending carries the case.
 

@@ -121,5 +121,6 @@ Known limits
 ------------
 
 * Recovery and removal are not re-simulated by signoff. A CLK edge before SLEEP's lies outside the cell's legal inputs, so Liberty never gives them below 0 even where the cell would work.
-* The CLK-high width, recovery and removal are the largest over the five loads of the index. A load between two of them is not tried. At tt and 0.0186 ns CLK slew the constraints bench found knot_rdff_1 losing a removal of 2.25 ns with 23.4 and 64.8 fF that it kept with 1 fF and 0.3 pF (Benches, section Constraints bench), so the worst load need not lie on the index.
+* In knot_rdff_1 the CLK-high width, recovery and removal are the largest over the five loads of the index. A load between two of them is not tried. At tt and 0.0186 ns CLK slew the constraints bench found knot_rdff_1 losing a removal of 2.25 ns with 23.4 and 64.8 fF that it kept with 1 fF and 0.3 pF (Benches, section Constraints bench), so the worst load need not lie on the index.
+* The Liberty timing holds with VGND on the characteriser's switch, 1 ohm while SLEEP is high. A footer that lets VGND rise further, knot_footer_w8 among them, loses writes at the Liberty CLK-high width, and with them the recovery and removal cases that use such pulses.
 * The enable arc is measured after a sleep of 20 ns, and the sleep bench gives the wake after a sleep of 180 ns. A longer sleep lets VGND and the gated nodes drift further before the wake.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Design review of the KNOT plan found twelve faults in the first plan (R1 to R12). A second reading of the plan added five cases (C1 to C5), the review of its first revision six more faults (D1 to D6), and the review of its third revision five (G1 to G5). Reviews of the project's own changes added seven cases on the 21-track row and the sizes drawn in knot_rdff_1 (E1 to E7), five on the ties of knot_tmrdff_1 (F1 to F5), eight on wider sleep inverters in knot_tmrdff_1 (H1 to H8), a reading of commit 9627b98 against its own CI run found twelve faults in the project's checks, tests and documents (J1 to J12), and the Liberty files have three faults of their own (K1 to K3). The tables give, for each, the failing case, its severity, the fix, and the test or run that shows it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
+Design review of the KNOT plan found twelve faults in the first plan (R1 to R12). A second reading of the plan added five cases (C1 to C5), the review of its first revision six more faults (D1 to D6), and the review of its third revision five (G1 to G5). Reviews of the project's own changes added seven cases on the 21-track row and the sizes drawn in knot_rdff_1 (E1 to E7), five on the ties of knot_tmrdff_1 (F1 to F5), eight on wider sleep inverters in knot_tmrdff_1 (H1 to H8), a reading of commit 9627b98 against its own CI run found twelve faults in the project's checks, tests and documents (J1 to J12), and the Liberty files have four faults of their own (K1 to K4). The tables give, for each, the failing case, its severity, the fix, and the test or run that shows it. Where the part is not built yet the last column says so, and the part has a row in signoff/pending.
 
 A result that names no commit of its own comes from the CI run of commit 5596713, ``HOME=$(mktemp -d) CI=true bash .ci/run`` on six cores. In that run ``signoff run signoff/knot.toml`` ended SIGNOFF OPEN, with every failing item listed in signoff/pending. The package moved into knot/layout, knot/characterise and knot/bench after that run, and the paths below are the new ones.
 
@@ -450,3 +450,8 @@ Faults found in the Liberty files after they were written, each in one row.
      - major
      - Recovery and removal take every load of the index, as the CLK-high width does.
      - Rows constraints_removal and constraints_recovery with four loads.
+   * - K4
+     - The pages did not say that the Liberty timing holds only on the characteriser's switch, and that knot_footer_w8 loses writes.
+     - major
+     - Stated on the footer and flip-flop pages and in Known limits.
+     - None, a change of documents.

@@ -35,3 +35,8 @@ leakage with SLEEP low (pW)  0.375            36.2               0.0221
 .. end of the liberty table
 
 The footer bench (Benches, section Footer bench) gives its on-resistance and off current.
+
+Use with the flip-flops
+-----------------------
+
+The Liberty timing of knot_rdff_1 and knot_tmrdff_1 holds with VGND on the characteriser's 1 ohm switch (Characterisation, section Known limits). On knot_footer_w8, a CLK-high pulse of the Liberty width loses the write of knot_rdff_1 and knot_tmrdff_1, so the footer is too narrow for the Liberty timing of either cell. Its VGND rise with one knot_rdff_1 stage also misses the 5 % criterion (Benches, section Footer bench). The width per stage waits for the footer study.

@@ -166,7 +166,7 @@ sg13g2_dfrbp_1 awake over knot_rdff_1 in sleep  12.1             17.5           
 
 The kit's awake leakage is the mean of its twelve states, the reset among them. CLK carries 3.3 to 3.7 times the kit's capacitance. Besides the clock inverter it drives TGcell's thick P gate, 0.6 um wide and 0.4 um long, and the slave's transmission gates. The last row compares the cell in sleep with the kit's flip-flop awake, each at the temperature of its library. The leakage bench below compares the two on their extracted netlists at 25 C and 110 C.
 
-The CLK-high width, recovery and removal are each the largest over the loads of the index, and recovery and removal are measured with CLK-high pulses of that width at each CLK slew (Characterisation, section Measurements). At that width N1 and N2 finish writing the retention cell after CLK falls, so SLEEP may fall only some time after the last CLK edge, and after a wake the first such pulse writes only some time after SLEEP rises. Both are therefore above 0 at every corner, and a light load on Q, 1 to 64.8 fF, sets both. The constraints bench finds every write that meets the three constraints together keeping its value with 1, 23.4 and 64.8 fF and 0.3 pF on Q at tt, ss and ff (Benches, section Constraints bench). The sleep bench's negative removal time (above) holds after a 5 ns CLK-high pulse only.
+The CLK-high width, recovery and removal are each the largest over the loads of the index, and recovery and removal are measured with CLK-high pulses of that width at each CLK slew (Characterisation, section Measurements). At that width N1 and N2 finish writing the retention cell after CLK falls, so SLEEP may fall only some time after the last CLK edge, and after a wake the first such pulse writes only some time after SLEEP rises. Both are therefore above 0 at every corner, and a light load on Q, 1 to 64.8 fF, sets both. With VGND on the characteriser's switch, the constraints bench finds every write that meets the three constraints together keeping its value with 1, 23.4 and 64.8 fF and 0.3 pF on Q at tt, ss and ff (Benches, section Constraints bench). On knot_footer_w8 a CLK-high pulse of the Liberty width loses the write (knot_footer_w8, section Use with the flip-flops). The sleep bench's negative removal time (above) holds after a 5 ns CLK-high pulse only.
 
 Sleep leakage and isolation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

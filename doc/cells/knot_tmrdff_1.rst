@@ -84,7 +84,7 @@ The cell leaks about two and a half times what knot_rdff_1 leaks awake and about
 Wake
 ----
 
-The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the Liberty recovery, and the constraints bench finds the first write after a wake keeping its value at that recovery at tt, ss and ff, with 1, 23.4 and 64.8 fF and 0.3 pF on Q at 0.0186 ns CLK slew and 0.3 pF at the slower slews (Benches, section Constraints bench). Q holds its final value only after the enable arc.
+The enable arc is the weak point of the cell. SLEEP_D, from the shared sleep inverter, drives the pull-downs of three slaves and the output stage, 4.48 um of thin gate against 2.48 um in knot_rdff_1, and SLEEP_B drives 6.74 um of thin P gate against 3.74 um. The inverters keep knot_rdff_1's sizes. Q falls only once SLEEP_D has risen, and rises once SLEEP_B has fallen. By the timing table the enable arc of a stored 0 is therefore 2.6 to 2.8 times that of knot_rdff_1 at the three corners, and that of a stored 1, which waits only for SLEEP_B, 2.3 to 2.6 times. Before its first CLK edge after a wake a block waits the Liberty recovery. With VGND on the characteriser's switch, the constraints bench finds the first write after a wake keeping its value at that recovery at tt, ss and ff, with 1, 23.4 and 64.8 fF and 0.3 pF on Q at 0.0186 ns CLK slew and 0.3 pF at the slower slews (Benches, section Constraints bench). On knot_footer_w8 a CLK-high pulse of the Liberty width loses the write (knot_footer_w8, section Use with the flip-flops). Q holds its final value only after the enable arc.
 
 The review of wider sleep inverters (Design review, section Review of wider sleep inverters in knot_tmrdff_1) edited wider sizes into copies of the schematic and of the extracted netlist. They shorten the enable arc, but the retention cell of a copy whose SlaveOut is upset in sleep then flips more often, though the vote still holds Q (H3). No size of the sleep inverters removes the charge sharing that flips such a copy at a fast wake edge (H4). No variant of the recipe with wider thick N devices or with two-finger devices routes at 21 tracks, so the sizes stay as drawn, and signoff/pending carries the case.
 

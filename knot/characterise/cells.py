@@ -63,7 +63,8 @@ class FlipFlopJobs:
                 jobs[(kind, direction, data_slew, clock_slew)] = (cell.constraint, kind, direction, data_slew, clock_slew)
 
         # A CLK-high pulse ends the slave's write, which N1 and N2 finish into the retention cell after CLK
-        # falls, and a load on Q couples Io's late swing back into Node3. Its width therefore takes every load.
+        # falls, and a load on Q couples Io's late swing back into Node3. Its width therefore takes pulse_loads,
+        # every load of the index in knot_rdff_1.
         # A CLK-low pulse ends with CLK high and the slave open, so Q's load does not bear on it.
         for data, slew in product((0, 1), PULSE_SLEWS):
             jobs[("pulse", "high", data, slew)] = (cell.pulse_width, "high", data, slew, self.pulse_loads)
